@@ -7,7 +7,7 @@ SIZES ?= rfia/sizes.tcl
 CELLS := rfia_pair rfia_res
 HELPERS := outlay/sizefile.tcl outlay/layout.tcl outlay/run_magic.tcl
 
-.PHONY: all layout netlist signoff test clean
+.PHONY: all layout signoff test guard-ring probe-pair clean
 
 all: layout signoff
 
@@ -16,6 +16,12 @@ layout: $(CELLS:%=build/gds/%.gds)
 build/gds/%.gds: rfia/layout/%.tcl $(SIZES) $(HELPERS)
 	@mkdir -p build/gds build/mag
 	OUTLAY_SIZES=$(SIZES) OUTLAY_SCRIPT=$< $(MAGIC) outlay/run_magic.tcl </dev/null
+
+guard-ring: build/gds/rfia_pair.gds
+	OUTLAY_GDS=$< OUTLAY_SCRIPT=rfia/layout/guard_ring_rule.tcl $(MAGIC) outlay/run_magic.tcl </dev/null
+
+probe-pair:
+	tclsh rfia/benches/pair_probe.tcl build/probe/pair
 
 signoff: layout
 	signoff run signoff/rfia.toml

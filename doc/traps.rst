@@ -1,0 +1,48 @@
+Traps
+=====
+
+These are the ways in which the kit and the tools on this machine have given a
+wrong answer without an error. Check this list before you trust a new bench or
+generator.
+
+Kit models in ngspice
+---------------------
+
+The res_xhigh_po model has no body thermal noise. Its body is a
+voltage-dependent resistor, which ngspice turns into a noiseless behavioural
+source, so a noise bench must add 4kT/R across each body itself.
+
+The same body drops the card's temperature coefficient. A 2/250 um unit reads
+257.25 kOhm at -40, 27 and 125 degC, where the card gives tc1 of -2.47e-3/K
+(Outlay architecture, Supply current). Apply the coefficient by hand wherever
+the bias depends on it.
+
+The kit's subcircuits take a ``mult`` parameter that only scales the mismatch.
+It does not multiply the device. Use ``m`` on the instance line to place
+devices in parallel. In ``doc/runs/mult_probe.txt`` (``rfia/benches/mult_probe.tcl``)
+40 pfet_01v8 fingers of 5/1 um read 1.049 V of Vsg at tt, -40 degC and 5 uA
+with ``m=40``, and 1.249 V with ``mult=40``, which simulated a single finger.
+
+pfet_01v8 has a high threshold at long channel. A 200/1 um device at 5 uA
+needs 1.07 V of Vsg at -40 degC (Outlay architecture, Headroom at the worst
+corner), and a 150/1 um side of the pair at 4 uA needs
+1.107 V at sf and -40 degC (``doc/runs/pair_probe.txt``).
+
+A CMOS switch with its gates at the rails has a dead zone near mid supply at
+1.62 V. W = 10/20 um devices at L = 0.15 um showed 80 kOhm at 0.9 V (ss,
+-40 degC), against 190 Ohm at 0.5 V (Outlay architecture, Headroom at the
+worst corner).
+
+Magic
+-----
+
+Magic draws res_xhigh_po only at the widths 0.35, 0.69, 1.41, 2.85 and
+5.73 um and clamps any other width with only a warning. The ``rfia_res``
+generator refuses such a width.
+
+Magic keeps running after an error in a script given on its command line, and
+then exits with code 0 when its input ends. Run a generator through
+``outlay/run_magic.tcl``, which ends Magic with code 1 on any error.
+
+The global ``port`` command fails with an empty message when it is called from
+inside a namespace. Call ``magic::port`` there.

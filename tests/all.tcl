@@ -1,0 +1,175 @@
+# Outlay own tests
+
+package require tcltest
+namespace import tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+source outlay/sizefile.tcl
+source outlay/layout.tcl
+source outlay/extracted.tcl
+
+set magicrc $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+set sizes [outlay::sizefile::read rfia/sizes.tcl]
+set scratch [makeDirectory scratch]
+configure -verbose {start pass error}
+
+# Run a Magic script from a project folder; return {exit-code output}
+proc magic_run {folder script args} {
+    global magicrc
+    set command [list env OUTLAY_SCRIPT=$script {*}$args \
+        magic -dnull -noconsole -rcfile $magicrc outlay/run_magic.tcl]
+    set saved [pwd]
+    cd $folder
+    set code [catch {exec {*}$command </dev/null 2>@1} output]
+    cd $saved
+    return [list $code $output]
+}
+
+# Build one cell with a sizes file into a scratch folder
+proc build_cell {cell sizes_file folder} {
+    global root
+    file delete -force $folder
+    file mkdir $folder
+    foreach part {outlay rfia} {
+        file copy $root/$part $folder/$part
+    }
+    file mkdir $folder/build/gds $folder/build/mag
+    return [magic_run $folder rfia/layout/$cell.tcl OUTLAY_SIZES=[file normalize $sizes_file]]
+}
+
+proc expect_error {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+# Sizes reader
+test sizes-read "the committed sizes read cleanly" -body {
+    dict get $sizes res.w
+} -result 1.41
+
+test sizes-missing "a missing sizes file fails" -body {
+    expect_error {outlay::sizefile::read tests/cases/no_such_sizes.tcl}
+} -match glob -result "sizes: cannot read*"
+
+test sizes-garbled "a garbled sizes file fails" -body {
+    expect_error {outlay::sizefile::read tests/cases/sizes_garbled.tcl}
+} -match glob -result "*sizes_garbled.tcl:6 is garbled*"
+
+test sizes-suffix "a length with a unit suffix fails" -body {
+    expect_error {outlay::sizefile::read tests/cases/sizes_length_suffix.tcl}
+} -match glob -result "*res.l = '169.2um', which is not a length"
+
+test sizes-incomplete "a sizes file without a size fails" -body {
+    expect_error {outlay::sizefile::read tests/cases/sizes_no_r2.tcl}
+} -match glob -result "*has no res.r2_series"
+
+# Kit resistor widths
+test res-width-set "every width of the kit set is taken" -body {
+    foreach width {0.35 0.69 1.41 2.85 5.73} {
+        outlay::layout::require_res_width $width
+    }
+} -result ""
+
+test res-width-above "a width 10 nm above a kit width fails" -body {
+    expect_error {outlay::layout::require_res_width 1.42}
+} -match glob -result "*1.42 um is not one of the kit's widths*"
+
+test res-width-below "a width 10 nm below a kit width fails" -body {
+    expect_error {outlay::layout::require_res_width 1.40}
+} -match glob -result "*1.40 um is not one of the kit's widths*"
+
+test res-width-generator "the array generator refuses a width off the kit set" -body {
+    lassign [build_cell rfia_res tests/cases/sizes_width_1p42.tcl $scratch/width] code output
+    list $code [string match "*1.42 um is not one of the kit's widths*" $output]
+} -result {1 1}
+
+test res-generator-no-sizes "the array generator fails without a sizes file" -body {
+    lassign [build_cell rfia_res tests/cases/no_such_sizes.tcl $scratch/nosizes] code output
+    list $code [string match "*sizes: cannot read*" $output]
+} -result {1 1}
+
+test pair-generator-garbled "the pair generator fails on garbled sizes" -body {
+    lassign [build_cell rfia_pair tests/cases/sizes_garbled.tcl $scratch/garbled] code output
+    list $code [string match "*is garbled*" $output]
+} -result {1 1}
+
+# Extracted resistor check
+test extracted-ok "a netlist with every unit as sized passes" -body {
+    outlay::extracted::check_res $sizes \
+        [outlay::extracted::res_units tests/cases/extracted_res_ok.spice]
+} -result {}
+
+test extracted-w-off "a unit 5 nm wider than sized fails" -body {
+    outlay::extracted::check_res $sizes \
+        [outlay::extracted::res_units tests/cases/extracted_res_w_off.spice]
+} -result {{XR3 is 1.415/169.2 um where the sizes give 1.41/169.2 um}}
+
+test extracted-l-off "a unit 5 nm longer than sized fails" -body {
+    outlay::extracted::check_res $sizes \
+        [outlay::extracted::res_units tests/cases/extracted_res_l_off.spice]
+} -result {{XR3 is 1.41/169.205 um where the sizes give 1.41/169.2 um}}
+
+test extracted-count "a netlist one unit short fails" -body {
+    outlay::extracted::check_res $sizes \
+        [outlay::extracted::res_units tests/cases/extracted_res_count_short.spice]
+} -result {{29 res_xhigh_po units where the sizes give 30}}
+
+test extracted-garbled "a unit with an empty length fails" -body {
+    expect_error {outlay::extracted::res_units tests/cases/extracted_res_garbled.spice}
+} -match glob -result "*XR0 has no w or l*"
+
+test extracted-no-l "a unit without a length fails" -body {
+    expect_error {outlay::extracted::res_units tests/cases/extracted_res_no_l.spice}
+} -match glob -result "*XR0 has no w or l*"
+
+test extracted-missing "a missing netlist fails" -body {
+    expect_error {outlay::extracted::res_units tests/cases/no_such.spice}
+} -match glob -result "extracted: cannot read*"
+
+test res-extracted-w-l "every extracted res_xhigh_po w and l equals the sizes" -body {
+    file delete -force build/extracted/rfia_res.spice
+    exec signoff extract signoff/rfia.toml rfia_res 2>@1
+    outlay::extracted::check_res $sizes \
+        [outlay::extracted::res_units build/extracted/rfia_res.spice]
+} -result {}
+
+# Guard-ring rule
+test guard-ring-drawn "the rule passes on the drawn pair" -body {
+    lassign [magic_run $root rfia/layout/guard_ring_rule.tcl \
+        OUTLAY_GDS=build/gds/rfia_pair.gds] code output
+    list $code [string match "*guard ring: PASS*" $output]
+} -result {0 1}
+
+test guard-ring-missing "the rule fails without a layout" -body {
+    lassign [magic_run $root rfia/layout/guard_ring_rule.tcl \
+        OUTLAY_GDS=build/gds/no_such_pair.gds] code output
+    list $code [string match "*guard ring: FAIL*" $output]
+} -result {1 1}
+
+test guard-ring-deleted "the rule fails on a copy built without the ring" -body {
+    set copy $scratch/noring
+    file delete -force $copy
+    file mkdir $copy
+    foreach part {outlay rfia tests} {
+        file copy $root/$part $copy/$part
+    }
+    file mkdir $copy/build/gds $copy/build/mag
+    exec patch -d $copy -p1 -s -i $root/tests/faults/guard_ring.patch
+    lassign [magic_run $copy rfia/layout/rfia_pair.tcl OUTLAY_SIZES=rfia/sizes.tcl] code output
+    if {$code} {
+        return "build failed: $output"
+    }
+    lassign [magic_run $copy rfia/layout/guard_ring_rule.tcl \
+        OUTLAY_GDS=build/gds/rfia_pair.gds] code output
+    list $code [string match "*guard ring: FAIL*" $output]
+} -result {1 1}
+
+# Report
+set passed $tcltest::numTests(Passed)
+set failed $tcltest::numTests(Failed)
+cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
