@@ -56,10 +56,20 @@ proc outlay::extracted::res_units {path} {
         set name [lindex $card 0]
         set w ""
         set l ""
+        set named_w ""
         foreach word [lrange $card 1 end] {
             if {[regexp -nocase {^([wl])=(.+)$} $word -> key value]} {
                 set [string tolower $key] [um $value]
+            } elseif {[regexp -nocase {^sky130_fd_pr__res_xhigh_po_([0-9]+)p([0-9]+)$} \
+                    $word -> whole fraction]} {
+                set named_w [expr {double("$whole.$fraction")}]
             }
+        }
+
+        # Take a fixed-width unit's w from its model name, because Magic
+        # extracts it as res_xhigh_po_1p41 with an l and no w
+        if {$w eq ""} {
+            set w $named_w
         }
         if {$w eq "" || $l eq ""} {
             error "extracted: $path: $name has no w or l: '$card'"

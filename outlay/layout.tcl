@@ -59,7 +59,7 @@ proc outlay::layout::drc_count {} {
     drc catchup
     set count [drc list count total]
     if {$count > 0} {
-        foreach {why boxes} [join [drc listall why]] {
+        foreach {why boxes} [drc listall why] {
             puts "drc: $why ([llength $boxes] places)"
         }
     }

@@ -86,6 +86,11 @@ test res-width-generator "the array generator refuses a width off the kit set" -
     list $code [string match "*1.42 um is not one of the kit's widths*" $output]
 } -result {1 1}
 
+test res-width-generator-below "the array generator refuses a width just under a kit width" -body {
+    lassign [build_cell rfia_res tests/cases/sizes_width_1p40.tcl $scratch/width] code output
+    list $code [string match "*1.40 um is not one of the kit's widths*" $output]
+} -result {1 1}
+
 test res-generator-no-sizes "the array generator fails without a sizes file" -body {
     lassign [build_cell rfia_res tests/cases/no_such_sizes.tcl $scratch/nosizes] code output
     list $code [string match "*sizes: cannot read*" $output]
@@ -117,6 +122,16 @@ test extracted-count "a netlist one unit short fails" -body {
         [outlay::extracted::res_units tests/cases/extracted_res_count_short.spice]
 } -result {{29 res_xhigh_po units where the sizes give 30}}
 
+test extracted-named-ok "a unit whose width is in its model name passes" -body {
+    outlay::extracted::check_res $sizes \
+        [outlay::extracted::res_units tests/cases/extracted_res_named_ok.spice]
+} -result {}
+
+test extracted-named-0p69 "a unit of the 0.69 um model fails" -body {
+    outlay::extracted::check_res $sizes \
+        [outlay::extracted::res_units tests/cases/extracted_res_named_0p69.spice]
+} -result {{X12 is 0.69/169.2 um where the sizes give 1.41/169.2 um}}
+
 test extracted-garbled "a unit with an empty length fails" -body {
     expect_error {outlay::extracted::res_units tests/cases/extracted_res_garbled.spice}
 } -match glob -result "*XR0 has no w or l*"
@@ -135,6 +150,40 @@ test res-extracted-w-l "every extracted res_xhigh_po w and l equals the sizes" -
     outlay::extracted::check_res $sizes \
         [outlay::extracted::res_units build/extracted/rfia_res.spice]
 } -result {}
+
+# Bench arithmetic on known elements
+proc bench_lines {script netlist folder} {
+    set output [exec tclsh $script $netlist $folder 2>@1]
+    return [split $output \n]
+}
+
+test res-values-known "the network values read back known unequal resistors" -body {
+    set lines [bench_lines rfia/benches/res_values.tcl \
+        tests/cases/res_known_values.spice $scratch/values]
+    lrange [lsearch -inline $lines "tt *"] 1 4
+} -result {100.00 1000.00 110.00 1200.00}
+
+test res-values-hand "the typical unit is the model card's hand value within 0.5 %" -body {
+    set lines [bench_lines rfia/benches/res_values.tcl \
+        rfia/schematic/rfia_res.spice $scratch/values]
+    lassign [lrange [lsearch -inline $lines "tt *"] 1 6] r1p r2p r1n r2n unit hand
+    list [expr {abs($unit / $hand - 1) < 0.005}] \
+        [expr {abs($r2p / $r1p - 10) < 0.05 && abs($r2n / $r1n - 10) < 0.05}]
+} -result {1 1}
+
+test res-values-missing "the network values fail without a netlist" -body {
+    catch {exec tclsh rfia/benches/res_values.tcl tests/cases/no_such.spice $scratch/values 2>@1} output
+} -result 1
+
+test pair-cin-known "the gate capacitance reads back known unequal capacitors" -body {
+    set lines [bench_lines rfia/benches/pair_cin.tcl \
+        tests/cases/pair_known_caps.spice $scratch/cin]
+    list [lsearch -inline $lines "c_gp *"] [lsearch -inline $lines "c_gn *"]
+} -result {{c_gp 1.000 pF} {c_gn 2.500 pF}}
+
+test pair-cin-missing "the gate capacitance bench fails without a netlist" -body {
+    catch {exec tclsh rfia/benches/pair_cin.tcl tests/cases/no_such.spice $scratch/cin 2>@1} output
+} -result 1
 
 # Guard-ring rule
 test guard-ring-drawn "the rule passes on the drawn pair" -body {
