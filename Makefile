@@ -7,7 +7,7 @@ SIZES ?= rfia/sizes.tcl
 CELLS := rfia_pair rfia_res
 HELPERS := outlay/sizefile.tcl outlay/layout.tcl outlay/run_magic.tcl
 
-.PHONY: all layout signoff test guard-ring probe-pair clean
+.PHONY: all layout signoff test guard-ring probe-pair cell-figures clean
 
 all: layout signoff
 
@@ -22,6 +22,12 @@ guard-ring: build/gds/rfia_pair.gds
 
 probe-pair:
 	tclsh rfia/benches/pair_probe.tcl build/probe/pair
+
+cell-figures: layout
+	signoff extract signoff/rfia.toml $(CELLS)
+	tclsh rfia/benches/pair_cin.tcl build/extracted/rfia_pair.spice build/probe/cin
+	tclsh rfia/benches/pair_cin.tcl rfia/schematic/rfia_pair.spice build/probe/cin
+	tclsh rfia/benches/res_values.tcl build/extracted/rfia_res.spice build/probe/res
 
 signoff: layout
 	signoff run signoff/rfia.toml

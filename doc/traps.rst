@@ -36,6 +36,25 @@ worst corner).
 Magic
 -----
 
+The kit's device generators clamp a parameter that they refuse and report it
+only on standard error, and ``magic::gencell`` goes on drawing. The
+``rfia_pair`` generator compares the drawn cell's ``parameters`` property with
+what it asked for, and ``rfia_res`` checks the width before it calls the
+generator.
+
+A GDS written after a DRC check in ``drc(full)`` in the same session lost the
+urpm layer (79/20) of the res_xhigh_po units. The KLayout deck then reported
+urpm.1a and LVS saw res_generic_po. The ``rfia_res`` generator writes its GDS
+before the check.
+
+For nf above 1, pfet_01v8 from the kit's generator has a gate contact on each
+finger with nothing joining them. The ``rfia_pair`` generator joins them with
+a metal1 bar.
+
+The n-well of the pair is tied only by its perimeter ring. Magic's full rules
+then fail latch-up rule LU.3 for a wider array (16 units a side in 4 rows gave
+8 errors), so a larger pair needs taps inside the array.
+
 Magic draws res_xhigh_po only at the widths 0.35, 0.69, 1.41, 2.85 and
 5.73 um and clamps any other width with only a warning. The ``rfia_res``
 generator refuses such a width.

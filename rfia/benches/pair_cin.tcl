@@ -40,7 +40,7 @@ close $handle
 
 # Run it and print each side in pF
 set output [exec ngspice -b $run/cin.sp 2>@1]
-puts "# Written by rfia/benches/pair_cin.tcl on [file tail $netlist]; tt, 27 degC, 4 uA a side"
+puts "# Written by rfia/benches/pair_cin.tcl on [lindex $argv 0]; tt, 27 degC, 4 uA a side"
 foreach {name source} {gp vgpp gn vgnn} {
     if {![regexp -line "abs\\(imag\\(i\\($source\\)\\)\\)/\\(2\\*pi\\*10e3\\) = (\\S+)" $output -> value]} {
         puts stderr "pair_cin: no capacitance at $name"

@@ -32,7 +32,7 @@ proc hand_unit {sheet} {
 
 set r1_units [expr {double([dict get $sizes res.r1_series]) / [dict get $sizes res.r1_parallel]}]
 set r2_units [dict get $sizes res.r2_series]
-puts "# Written by rfia/benches/res_values.tcl on [file tail $netlist]; kOhm at 27 degC"
+puts "# Written by rfia/benches/res_values.tcl on [lindex $argv 0]; kOhm at 27 degC"
 puts [format "%-5s %9s %9s %9s %9s %9s %9s" corner r1p r2p r1n r2n unit hand]
 
 # Run each resistance corner

@@ -1,0 +1,43 @@
+* rfia input pair
+
+.subckt rfia_pair gp gn dp dn tail vss
+
+* side A
+XA1 dp gp tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+XA2 dp gp tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+XA3 dp gp tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+XA4 dp gp tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+XA5 dp gp tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+XA6 dp gp tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+XA7 dp gp tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+XA8 dp gp tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+XA9 dp gp tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+XA10 dp gp tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+XA11 dp gp tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+XA12 dp gp tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+
+* side B
+XB1 dn gn tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+XB2 dn gn tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+XB3 dn gn tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+XB4 dn gn tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+XB5 dn gn tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+XB6 dn gn tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+XB7 dn gn tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+XB8 dn gn tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+XB9 dn gn tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+XB10 dn gn tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+XB11 dn gn tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+XB12 dn gn tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+
+* dummies at the row ends
+XD1 tail tail tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+XD2 tail tail tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+XD3 tail tail tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+XD4 tail tail tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+XD5 tail tail tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+XD6 tail tail tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+XD7 tail tail tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+XD8 tail tail tail tail sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2
+
+.ends rfia_pair
