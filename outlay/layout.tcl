@@ -2,6 +2,13 @@
 
 namespace eval outlay::layout {
     variable kit_res_widths {0.35 0.69 1.41 2.85 5.73}
+    variable grid 0.005
+}
+
+# Round a length in um to the manufacturing grid
+proc outlay::layout::on_grid {value} {
+    variable grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
 }
 
 # Refuse a res_xhigh_po width that Magic would clamp without an error

@@ -56,7 +56,7 @@ test sizes-missing "a missing sizes file fails" -body {
 
 test sizes-garbled "a garbled sizes file fails" -body {
     expect_error {outlay::sizefile::read tests/cases/sizes_garbled.tcl}
-} -match glob -result "*sizes_garbled.tcl:6 is garbled*"
+} -match glob -result "*sizes_garbled.tcl:5 is garbled*"
 
 test sizes-suffix "a length with a unit suffix fails" -body {
     expect_error {outlay::sizefile::read tests/cases/sizes_length_suffix.tcl}
@@ -65,6 +65,11 @@ test sizes-suffix "a length with a unit suffix fails" -body {
 test sizes-incomplete "a sizes file without a size fails" -body {
     expect_error {outlay::sizefile::read tests/cases/sizes_no_r2.tcl}
 } -match glob -result "*has no res.r2_series"
+
+test front-end-garbled "the front end refuses garbled sizes" -body {
+    list [catch {exec bin/outlay sizes tests/cases/sizes_garbled.tcl 2>@1} output] \
+        [string match "*is garbled*" $output]
+} -result {1 1}
 
 # Kit resistor widths
 test res-width-set "every width of the kit set is taken" -body {

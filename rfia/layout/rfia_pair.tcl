@@ -8,7 +8,6 @@ namespace eval rfia::pair {
     namespace path ::outlay::layout
 
     # Set the drawing choices in um
-    variable grid 0.005
     variable via1 0.26
     variable pad 0.32
     variable bus 1.0
@@ -23,11 +22,6 @@ namespace eval rfia::pair {
     variable tap_width 0.6
     variable well_overlap 0.4
     variable well_to_guard 1.0
-}
-
-proc rfia::pair::on_grid {value} {
-    variable grid
-    return [format %.3f [expr {round($value / $grid) * $grid}]]
 }
 
 proc rfia::pair::box_at {layer x0 y0 x1 y1} {

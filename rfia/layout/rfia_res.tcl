@@ -5,6 +5,8 @@ source [file join $root outlay sizefile.tcl]
 source [file join $root outlay layout.tcl]
 
 namespace eval rfia::res {
+    namespace path ::outlay::layout
+
     # Set drawing rules (um)
     variable unit_space 0.48
     variable side_gap 0.8
@@ -18,13 +20,6 @@ namespace eval rfia::res {
     variable sum_gap 1.2
     variable ring_gap 0.7
     variable ring_width 0.6
-    variable grid 0.005
-}
-
-# Round to the grid
-proc rfia::res::snap {value} {
-    variable grid
-    return [format %.3f [expr {round($value / $grid) * $grid}]]
 }
 
 # Spread labels evenly by count
@@ -272,7 +267,7 @@ proc rfia::res::build {sizes} {
     cellname create rfia_res
     load rfia_res
     set columns [expr {[llength $order] + 2 * $dummies}]
-    set pitch [snap [expr {$width + $unit_space}]]
+    set pitch [on_grid [expr {$width + $unit_space}]]
     for {set column 0} {$column < $columns} {incr column} {
         set position [expr {$column - $dummies}]
         if {[dict exists $names $position]} {
@@ -280,7 +275,7 @@ proc rfia::res::build {sizes} {
         } else {
             set name dummy_$column
         }
-        set x [snap [expr {$column * $pitch}]]
+        set x [on_grid [expr {$column * $pitch}]]
         box ${x}um 0um ${x}um 0um
         magic::gencell $generator $name w $width l $length guard 0
     }
@@ -321,29 +316,29 @@ proc rfia::res::build {sizes} {
         set side [dict get $info side]
         set offset [track_offset [dict get $rows $net]]
         if {$side eq "top"} {
-            set y [snap [expr {$unit_y1 + $offset}]]
+            set y [on_grid [expr {$unit_y1 + $offset}]]
             set pad $pad_top
         } else {
-            set y [snap [expr {$unit_y0 - $offset}]]
+            set y [on_grid [expr {$unit_y0 - $offset}]]
             set pad $pad_bottom
         }
-        set y0 [snap [expr {$y - $half_track}]]
-        set y1 [snap [expr {$y + $half_track}]]
+        set y0 [on_grid [expr {$y - $half_track}]]
+        set y1 [on_grid [expr {$y + $half_track}]]
         set xs {}
         foreach position [dict get $info positions] {
             set x [expr {($position + $dummies) * $pitch + $unit_x0 + $centre_offset}]
-            set x0 [snap [expr {$x - $half_stub}]]
-            set x1 [snap [expr {$x + $half_stub}]]
+            set x0 [on_grid [expr {$x - $half_stub}]]
+            set x1 [on_grid [expr {$x + $half_stub}]]
             lappend xs $x0 $x1
             if {$side eq "top"} {
                 outlay::layout::rect m1 $x0 $pad $x1 $y1
             } else {
                 outlay::layout::rect m1 $x0 $y0 $x1 $pad
             }
-            outlay::layout::rect via1 [snap [expr {$x - $via_size / 2}]] \
-                [snap [expr {$y - $via_size / 2}]] \
-                [snap [expr {$x + $via_size / 2}]] \
-                [snap [expr {$y + $via_size / 2}]]
+            outlay::layout::rect via1 [on_grid [expr {$x - $via_size / 2}]] \
+                [on_grid [expr {$y - $via_size / 2}]] \
+                [on_grid [expr {$x + $via_size / 2}]] \
+                [on_grid [expr {$y + $via_size / 2}]]
         }
         set xs [lsort -real $xs]
         outlay::layout::rect m2 [lindex $xs 0] $y0 [lindex $xs end] $y1
@@ -351,12 +346,12 @@ proc rfia::res::build {sizes} {
     }
 
     # Draw the substrate ring
-    set x0 [snap [expr {$unit_x0 - $side_gap - $ring_width}]]
-    set x1 [snap [expr {$unit_x0 + ($columns - 1) * $pitch + $unit_x1 - $unit_x0
+    set x0 [on_grid [expr {$unit_x0 - $side_gap - $ring_width}]]
+    set x1 [on_grid [expr {$unit_x0 + ($columns - 1) * $pitch + $unit_x1 - $unit_x0
         + $side_gap + $ring_width}]]
-    set y0 [snap [expr {$unit_y0 - [dict get $reach bottom] - $half_track
+    set y0 [on_grid [expr {$unit_y0 - [dict get $reach bottom] - $half_track
         - $ring_gap - $ring_width}]]
-    set y1 [snap [expr {$unit_y1 + [dict get $reach top] + $half_track
+    set y1 [on_grid [expr {$unit_y1 + [dict get $reach top] + $half_track
         + $ring_gap + $ring_width}]]
     outlay::layout::ring psub $x0 $y0 $x1 $y1 $ring_width
 
@@ -368,8 +363,8 @@ proc rfia::res::build {sizes} {
             continue
         }
         set x [expr {$column * $pitch + $unit_x0 + $centre_offset}]
-        set stub_x0 [snap [expr {$x - $half_stub}]]
-        set stub_x1 [snap [expr {$x + $half_stub}]]
+        set stub_x0 [on_grid [expr {$x - $half_stub}]]
+        set stub_x1 [on_grid [expr {$x + $half_stub}]]
         outlay::layout::rect m1 $stub_x0 $pad_top $stub_x1 $inner_y1
         outlay::layout::rect m1 $stub_x0 $inner_y0 $stub_x1 $pad_bottom
     }
@@ -378,7 +373,7 @@ proc rfia::res::build {sizes} {
     foreach port {ap an sp sn op on} {
         outlay::layout::pin $port m2 {*}[dict get $ports $port]
     }
-    outlay::layout::pin vss m1 $x0 $y0 $x1 [snap [expr {$y0 + $ring_width}]]
+    outlay::layout::pin vss m1 $x0 $y0 $x1 [on_grid [expr {$y0 + $ring_width}]]
 
     # Report the size
     select top cell

@@ -52,6 +52,7 @@ The project is judged by `signoff`, a tool that the project needs and does not c
 | Path | Contents |
 |---|---|
 | `outlay/` | the Tcl package: sizes reader, Magic helpers, netlist readers |
+| `bin/outlay` | the front end (`bin/outlay sizes` checks and prints the sizes) |
 | `rfia/sizes.tcl` | the sizes |
 | `rfia/schematic/` | hand-written SPICE, one file a cell |
 | `rfia/layout/` | Magic Tcl generators, one a cell, and the guard-ring rule |
