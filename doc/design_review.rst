@@ -71,8 +71,10 @@ Findings of the first review
      - Six temperature and supply points, short benches, transient noise
        outside CI over a short band, reduced tables in CI, and each CI step
        timed.
-     - This release: ``.ci/run`` prints the time of each step. Release 2: one
-       run of ``.ci/run`` on 2 cores.
+     - This release: ``.ci/run`` prints the time of each step, and a run on a
+       clean clone held to 2 cores (``taskset -c 0,1``) on 2026-12-20 took
+       68 s (layout 4 s, own tests 49 s, sign-off 15 s). Release 2: the same
+       run with every bench.
    * - 6
      - The square-wave bound (pi^2/8) R1 assumes that the summing node holds
        only at baseband. The loop still has a gain of about 4 at 100 kHz, and

@@ -1,7 +1,7 @@
 # Magic batch runner
-# Magic keeps running after an uncaught error in a script, so the script is
-# sourced here and any error ends Magic with a non-zero exit code.
 
+# Source the script inside catch and exit non-zero on any error, because
+# Magic keeps running after an uncaught error and then exits with code 0
 set script $env(OUTLAY_SCRIPT)
 if {[catch {source $script} message]} {
     puts stderr "[file rootname [file tail $script]]: $message"

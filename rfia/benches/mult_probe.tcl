@@ -1,8 +1,5 @@
 #!/usr/bin/env tclsh
 # Instance multiplier probe
-# Usage: tclsh rfia/benches/mult_probe.tcl ?folder?
-# Compares Vsg of a 200/1 um pfet_01v8 at 5 uA, tt and -40 degC, drawn as one
-# device, as 40 fingers with m = 40, and as 40 fingers with the kit's mult = 40.
 
 set lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 set folder [expr {$argc > 0 ? [lindex $argv 0] : "build/probe/mult"}]

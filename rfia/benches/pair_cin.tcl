@@ -1,10 +1,5 @@
 #!/usr/bin/env tclsh
 # Input pair gate capacitance
-# Usage: tclsh rfia/benches/pair_cin.tcl NETLIST ?folder?
-# Biases rfia_pair at tt and 27 degC with 8 uA in the tail, both gates at the
-# OTA input common mode and both drains at 0.3 V, and reads the capacitance at
-# each gate from its AC current at 10 kHz. The tail is held at AC ground, as it
-# is for a differential signal.
 
 set lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 if {$argc < 1} {
@@ -20,7 +15,8 @@ if {![file readable $netlist]} {
 set run $folder/[file rootname [file tail $netlist]]
 file mkdir $run
 
-# Write the deck with one copy of the pair for each driven gate
+# Write the deck with one copy of the pair for each driven gate. The tail
+# is held at AC ground, as it is for a differential signal.
 set lines [list "pair gate capacitance" ".lib $lib tt" ".include $netlist" ".temp 27"]
 foreach side {p n} {
     set gp [expr {$side eq "p" ? "ac 1" : ""}]

@@ -1,11 +1,5 @@
 #!/usr/bin/env tclsh
 # Input pair probe
-# Usage: tclsh rfia/benches/pair_probe.tcl ?folder?
-# For each process corner at -40 and 125 degC, one pfet_01v8 side of the pair
-# at 4 uA: Vsg with the gate at the OTA input common mode and the integrated
-# gate-referred noise from 1 Hz to 1 kHz, for several total widths. The source
-# is held at AC ground by a large capacitor, as the tail is for a differential
-# signal.
 
 set lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 set folder [expr {$argc > 0 ? [lindex $argv 0] : "build/probe/pair"}]
@@ -15,7 +9,8 @@ set current 4u
 set gate 0.355
 set drain 0.3
 
-# Write one deck for a corner and temperature
+# Write one deck for a corner and temperature. The source is held at AC
+# ground by a large capacitor, as the tail is for a differential signal.
 proc deck {path corner temp} {
     global lib widths finger current gate drain
     set lines [list "input pair probe $corner $temp" \

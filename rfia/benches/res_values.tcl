@@ -1,9 +1,5 @@
 #!/usr/bin/env tclsh
 # Gain network values
-# Usage: tclsh rfia/benches/res_values.tcl NETLIST ?folder?
-# Measures R1 and R2 of both halves of rfia_res at 27 degC with 0.1 V across
-# each, at typical, high and low resistance, and the unit value that each gives
-# against the hand value from the model card.
 
 source [file join [file dirname [info script]] .. .. outlay sizefile.tcl]
 set lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
