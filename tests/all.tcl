@@ -11,8 +11,9 @@ source outlay/extracted.tcl
 
 set magicrc $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 set sizes [outlay::sizefile::read rfia/sizes.tcl]
+file mkdir build/tests
+configure -tmpdir build/tests -verbose {start pass error}
 set scratch [makeDirectory scratch]
-configure -verbose {start pass error}
 
 # Run a Magic script from a project folder; return {exit-code output}
 proc magic_run {folder script args} {

@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # Instance multiplier probe
 
-set lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+source [file join [file dirname [info script]] .. .. outlay bench.tcl]
+set lib [outlay::bench::kit_lib]
 set folder [expr {$argc > 0 ? [lindex $argv 0] : "build/probe/mult"}]
 file mkdir $folder
 

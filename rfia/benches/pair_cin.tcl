@@ -1,17 +1,9 @@
 #!/usr/bin/env tclsh
 # Input pair gate capacitance
 
-set lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
-if {$argc < 1} {
-    puts stderr "usage: pair_cin.tcl NETLIST ?folder?"
-    exit 2
-}
-set netlist [file normalize [lindex $argv 0]]
-set folder [expr {$argc > 1 ? [lindex $argv 1] : "build/probe/pair_cin"}]
-if {![file readable $netlist]} {
-    puts stderr "pair_cin: cannot read $netlist"
-    exit 1
-}
+source [file join [file dirname [info script]] .. .. outlay bench.tcl]
+set lib [outlay::bench::kit_lib]
+lassign [outlay::bench::netlist_arguments pair_cin build/probe/pair_cin] netlist folder
 set run $folder/[file rootname [file tail $netlist]]
 file mkdir $run
 

@@ -2,18 +2,10 @@
 # Gain network values
 
 source [file join [file dirname [info script]] .. .. outlay sizefile.tcl]
-set lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
-if {$argc < 1} {
-    puts stderr "usage: res_values.tcl NETLIST ?folder?"
-    exit 2
-}
-set netlist [file normalize [lindex $argv 0]]
-set folder [expr {$argc > 1 ? [lindex $argv 1] : "build/probe/res_values"}]
-set sizes [outlay::sizefile::read rfia/sizes.tcl]
-if {![file readable $netlist]} {
-    puts stderr "res_values: cannot read $netlist"
-    exit 1
-}
+source [file join [file dirname [info script]] .. .. outlay bench.tcl]
+set lib [outlay::bench::kit_lib]
+lassign [outlay::bench::netlist_arguments res_values build/probe/res_values] netlist folder
+set sizes [outlay::sizefile::read [file join $outlay::bench::root rfia sizes.tcl]]
 
 # Hand value of one unit: sheet resistance over the effective width, plus heads
 proc hand_unit {sheet} {
