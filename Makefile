@@ -6,8 +6,16 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIZES ?= rfia/sizes.tcl
 CELLS := rfia_pair rfia_res
 HELPERS := outlay/sizefile.tcl outlay/layout.tcl outlay/run_magic.tcl
+JOBS ?= $(shell nproc)
 
-.PHONY: all layout signoff test guard-ring probe-pair cell-figures clean
+# Device tables, one for each set, corner and temperature
+TABLE_SETS := $(shell tclsh bin/outlay table-sets)
+CORNERS := tt ss ff sf fs
+TEMPS := -40 27 125
+TABLES := $(foreach set,$(TABLE_SETS),$(foreach corner,$(CORNERS),$(foreach temp,$(TEMPS),build/tables/$(set)/$(corner)_$(temp).tbl)))
+TABLE_CODE := outlay/sweep.tcl outlay/raw.tcl
+
+.PHONY: all layout tables signoff test guard-ring probe-pair cell-figures clean
 
 all: layout signoff
 
@@ -16,6 +24,13 @@ layout: $(CELLS:%=build/gds/%.gds)
 build/gds/%.gds: rfia/layout/%.tcl $(SIZES) $(HELPERS)
 	@mkdir -p build/gds build/mag
 	OUTLAY_SIZES=$(SIZES) OUTLAY_SCRIPT=$< $(MAGIC) outlay/run_magic.tcl </dev/null
+
+tables:
+	@echo "tables: $(words $(TABLES)) tables of $(TABLE_SETS) on $(JOBS) jobs"
+	@$(MAKE) --no-print-directory -j$(JOBS) $(TABLES)
+
+build/tables/%.tbl build/tables/%.noise: $(TABLE_CODE)
+	@tclsh outlay/sweep.tcl $(patsubst %/,%,$(dir $*)) $(subst _, ,$(notdir $*))
 
 guard-ring: build/gds/rfia_pair.gds
 	OUTLAY_GDS=$< OUTLAY_SCRIPT=rfia/layout/guard_ring_rule.tcl $(MAGIC) outlay/run_magic.tcl </dev/null

@@ -1,0 +1,396 @@
+# Device tables and lookup
+
+namespace eval outlay::table {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable tables
+    variable blocks
+    array set tables {}
+    array set blocks {}
+    variable log_columns {id_w thermal_w flicker_w}
+    variable block_axes [dict create device {l vsb vds} noise {l vsb}]
+}
+
+# Return the folder that holds the tables
+proc outlay::table::folder {} {
+    global env
+    variable root
+    if {[info exists env(OUTLAY_TABLES)]} {
+        return $env(OUTLAY_TABLES)
+    }
+    return [file join $root build tables]
+}
+
+# Load the table of a set at a corner and temperature; kind is device or noise
+proc outlay::table::load {set_name corner temp {kind device}} {
+    set suffix [dict get {device tbl noise noise} $kind]
+    set path [file join [folder] $set_name ${corner}_$temp.$suffix]
+    if {![file exists $path]} {
+        error "table: no $kind table for $set_name at corner $corner and $temp C ($path)"
+    }
+    return [load_file $path]
+}
+
+# Load a table file, check its trailer and header, and index its blocks
+proc outlay::table::load_file {path} {
+    variable tables
+    variable block_axes
+    set handle [file normalize $path]
+    if {[info exists tables($handle)]} {
+        return $handle
+    }
+    if {[catch {open $path r} channel]} {
+        error "table: cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+
+    # Trailer
+    set cut [string last "\nend " $text]
+    if {$cut < 0 || ![regexp {^end (\d+) crc32 ([0-9a-f]{8})\n?$} \
+            [string range $text [expr {$cut + 1}] end] -> rows crc]} {
+        error "table: $path is truncated (it has no end line)"
+    }
+    set body [string range $text 0 $cut]
+    if {[format %08x [zlib crc32 [encoding convertto utf-8 $body]]] ne $crc} {
+        error "table: $path is garbled (its checksum does not match)"
+    }
+
+    # Header
+    set info [dict create path $path rows $rows]
+    set axes {}
+    foreach line [split [string range $body 0 [string first "\nblock " $body]] \n] {
+        if {[regexp {^# outlay (device|noise) table$} $line -> kind]} {
+            dict set info kind $kind
+        } elseif {[regexp {^# axis (\w+) (.+)$} $line -> axis values]} {
+            dict set axes $axis $values
+        } elseif {[regexp {^# (kit|model|corner|temp|finger_w|polarity|vds) (\S+)$} $line -> key value]} {
+            dict set info $key $value
+        } elseif {[regexp {^# bin_w (\S+) (\S+)$} $line -> low high]} {
+            dict set info bin_w [list $low $high]
+        } elseif {[regexp {^# columns (.+)$} $line -> columns]} {
+            dict set info columns $columns
+        }
+    }
+    foreach key {kind kit model corner temp finger_w bin_w polarity columns} {
+        if {![dict exists $info $key]} {
+            error "table: $path has no $key in its header"
+        }
+    }
+    set kind [dict get $info kind]
+    foreach axis [concat [dict get $block_axes $kind] vgs] {
+        if {![dict exists $axes $axis]} {
+            error "table: $path has no $axis axis"
+        }
+        set previous ""
+        foreach value [dict get $axes $axis] {
+            if {![string is double -strict $value] || ($previous ne "" && $value <= $previous)} {
+                error "table: the $axis axis of $path is garbled"
+            }
+            set previous $value
+        }
+    }
+    if {[lindex [dict get $info columns] 0] ne "vgs"} {
+        error "table: the first column of $path is not vgs"
+    }
+    dict set info axes $axes
+
+    # Blocks
+    set index {}
+    set start [string first "\nblock " $body]
+    while {$start >= 0} {
+        set line_end [string first \n $body [expr {$start + 1}]]
+        set next [string first "\nblock " $body $line_end]
+        set stop [expr {$next < 0 ? [string length $body] - 1 : $next}]
+        set header [string range $body [expr {$start + 1}] [expr {$line_end - 1}]]
+        set key {}
+        foreach part [lrange $header 1 end] {
+            lappend key [lindex [split $part =] 1]
+        }
+        dict set index $key [list [expr {$line_end + 1}] $stop]
+        set start $next
+    }
+    set expected 1
+    foreach axis [dict get $block_axes $kind] {
+        set expected [expr {$expected * [llength [dict get $axes $axis]]}]
+    }
+    if {[dict size $index] != $expected
+            || $rows != $expected * [llength [dict get $axes vgs]]} {
+        error "table: $path holds [dict size $index] blocks and $rows rows, not $expected blocks"
+    }
+    dict set info index $index
+    dict set info text $body
+    set tables($handle) $info
+    return $handle
+}
+
+# Return a header field of a loaded table
+proc outlay::table::field {handle key} {
+    variable tables
+    return [dict get $tables($handle) $key]
+}
+
+# Parse one block into a dict of column lists
+proc outlay::table::block {handle key} {
+    variable tables
+    variable blocks
+    if {[info exists blocks($handle,$key)]} {
+        return $blocks($handle,$key)
+    }
+    set info $tables($handle)
+    set path [dict get $info path]
+    if {![dict exists $info index $key]} {
+        error "table: $path has no block at [join $key {, }]"
+    }
+    lassign [dict get $info index $key] first last
+    set columns [dict get $info columns]
+    set width [llength $columns]
+    set vgs_axis [dict get $info axes vgs]
+    set rows [split [string trim [string range [dict get $info text] $first $last]] \n]
+    if {[llength $rows] != [llength $vgs_axis]} {
+        error "table: $path is garbled in block [join $key {, }]"
+    }
+    foreach column $columns {
+        set data($column) {}
+    }
+    foreach row $rows vgs $vgs_axis {
+        set fields [split $row]
+        if {[llength $fields] != $width || [lindex $fields 0] != $vgs} {
+            error "table: $path is garbled in block [join $key {, }] at '$row'"
+        }
+        foreach column $columns field $fields {
+            if {![string is double -strict $field]} {
+                error "table: $path is garbled in block [join $key {, }] at '$row'"
+            }
+            lappend data($column) $field
+        }
+    }
+    set blocks($handle,$key) [array get data]
+    return $blocks($handle,$key)
+}
+
+# Return the stored row at a grid point as a dict
+proc outlay::table::row {handle key vgs} {
+    set data [block $handle $key]
+    set position [lsearch -exact -real [dict get $data vgs] $vgs]
+    if {$position < 0} {
+        error "table: vgs $vgs is not a grid point of [field $handle path]"
+    }
+    set result {}
+    foreach column [field $handle columns] {
+        dict set result $column [lindex [dict get $data $column] $position]
+    }
+    return $result
+}
+
+# Return the grid points that bracket a value, as {index weight} pairs
+proc outlay::table::bracket {handle axis value {scale linear}} {
+    set values [dict get [field $handle axes] $axis]
+    set first [lindex $values 0]
+    set last [lindex $values end]
+    set tolerance [expr {1e-9 * max(abs($first), abs($last), 1.0)}]
+    if {![string is double -strict $value]} {
+        error "table: $axis '$value' is not a number"
+    }
+    if {$value < $first - $tolerance || $value > $last + $tolerance} {
+        error "table: $axis $value is outside the table ($first to $last) in [field $handle path]"
+    }
+    set count [llength $values]
+    for {set index 0} {$index < $count} {incr index} {
+        set point [lindex $values $index]
+        if {abs($value - $point) <= $tolerance} {
+            return [list [list $index 1.0]]
+        }
+        if {$value < $point} {
+            set low [lindex $values [expr {$index - 1}]]
+            if {$scale eq "log"} {
+                set fraction [expr {log($value / $low) / log($point / $low)}]
+            } else {
+                set fraction [expr {($value - $low) / ($point - $low)}]
+            }
+            return [list [list [expr {$index - 1}] [expr {1.0 - $fraction}]] \
+                [list $index $fraction]]
+        }
+    }
+    return [list [list [expr {$count - 1}] 1.0]]
+}
+
+# Interpolate every column of a block at position index + fraction
+proc outlay::table::at_position {handle data index fraction} {
+    variable log_columns
+    set result {}
+    foreach column [field $handle columns] {
+        set values [dict get $data $column]
+        set low [lindex $values $index]
+        if {$fraction == 0.0} {
+            dict set result $column $low
+            continue
+        }
+        set high [lindex $values [expr {$index + 1}]]
+        if {$column in $log_columns && $low > 0 && $high > 0} {
+            dict set result $column [expr {exp(log($low) + $fraction * (log($high) - log($low)))}]
+        } else {
+            dict set result $column [expr {$low + $fraction * ($high - $low)}]
+        }
+    }
+    return $result
+}
+
+# Find a target along one block's gate sweep. The search runs from the
+# peak of gm/ID upward, where gm/ID falls and ID/W rises with vgs; below
+# the peak the drain current is leakage.
+proc outlay::table::along_vgs {handle key by target} {
+    set data [block $handle $key]
+    set where "[join $key {, }] of [field $handle path]"
+    if {$by eq "vgs"} {
+        set pairs [bracket $handle vgs $target]
+        if {[llength $pairs] == 1} {
+            return [at_position $handle $data [lindex $pairs 0 0] 0.0]
+        }
+        return [at_position $handle $data [lindex $pairs 0 0] [lindex $pairs 1 1]]
+    }
+
+    set gm_id [dict get $data gm_id]
+    set peak 0
+    set count [llength $gm_id]
+    for {set index 1} {$index < $count} {incr index} {
+        if {[lindex $gm_id $index] > [lindex $gm_id $peak]} {
+            set peak $index
+        }
+    }
+    set values [dict get $data $by]
+    set low_end [lindex $values $peak]
+    set high_end [lindex $values end]
+    if {![string is double -strict $target] || $target <= 0} {
+        error "table: $by '$target' is not a positive number"
+    }
+    for {set index $peak} {$index < $count - 1} {incr index} {
+        set here [lindex $values $index]
+        set next [lindex $values [expr {$index + 1}]]
+        if {$by eq "gm_id" && $here >= $target && $target >= $next} {
+            set fraction [expr {$here == $next ? 0.0 : ($here - $target) / ($here - $next)}]
+            return [at_position $handle $data $index $fraction]
+        }
+        if {$by eq "id_w" && $here <= $target && $target <= $next} {
+            set fraction [expr {log($target / $here) / log($next / $here)}]
+            return [at_position $handle $data $index $fraction]
+        }
+    }
+    if {$target == $high_end} {
+        return [at_position $handle $data [expr {$count - 1}] 0.0]
+    }
+    error "table: $by $target is outside the table ([format %.4g $low_end] to\
+        [format %.4g $high_end]) at $where"
+}
+
+# Look up a table. Options: -l, -vsb and, in a device table, -vds give the
+# block; exactly one of -gm_id, -id_w or -vgs gives the point along the gate
+# sweep. Returns a dict of every column, interpolated along each axis.
+proc outlay::table::lookup {handle args} {
+    variable block_axes
+    variable log_columns
+    set kind [field $handle kind]
+    set axes [dict get $block_axes $kind]
+    set by ""
+    foreach {option value} $args {
+        set name [string range $option 1 end]
+        if {$name in $axes} {
+            set query($name) $value
+        } elseif {$name in {gm_id id_w vgs}} {
+            if {$by ne ""} {
+                error "table: give only one of -gm_id, -id_w and -vgs"
+            }
+            set by $name
+            set target $value
+        } else {
+            error "table: unknown option $option (use -[join $axes { -}] and -gm_id, -id_w or -vgs)"
+        }
+    }
+    if {$by eq ""} {
+        error "table: give one of -gm_id, -id_w and -vgs"
+    }
+    set corners {{{} 1.0}}
+    foreach axis $axes {
+        if {![info exists query($axis)]} {
+            error "table: no -$axis given"
+        }
+        set pairs [bracket $handle $axis $query($axis) [expr {$axis eq "l" ? "log" : "linear"}]]
+        set values [dict get [field $handle axes] $axis]
+        set grown {}
+        foreach corner $corners {
+            lassign $corner key weight
+            foreach pair $pairs {
+                lassign $pair index part
+                lappend grown [list [concat $key [list [lindex $values $index]]] \
+                    [expr {$weight * $part}]]
+            }
+        }
+        set corners $grown
+    }
+
+    set sums {}
+    foreach corner $corners {
+        lassign $corner key weight
+        if {$weight == 0.0} {
+            continue
+        }
+        set point [along_vgs $handle $key $by $target]
+        dict for {column value} $point {
+            if {$column in $log_columns && $value > 0} {
+                dict set sums $column [expr {[dict_value $sums $column] + $weight * log($value)}]
+            } else {
+                dict set sums $column [expr {[dict_value $sums $column] + $weight * $value}]
+            }
+        }
+    }
+    set result {}
+    dict for {column sum} $sums {
+        dict set result $column [expr {$column in $log_columns ? exp($sum) : $sum}]
+    }
+    return $result
+}
+
+proc outlay::table::dict_value {dictionary key} {
+    if {[dict exists $dictionary $key]} {
+        return [dict get $dictionary $key]
+    }
+    return 0.0
+}
+
+# Scale a device-table point to a device of fingers x finger_w. A finger
+# width outside the W bin of the swept width is refused, because the kit's
+# model changes between bins.
+proc outlay::table::device {handle point finger_w fingers} {
+    lassign [field $handle bin_w] low high
+    set swept [field $handle finger_w]
+    if {![string is double -strict $finger_w] || $finger_w < $low || $finger_w >= $high} {
+        error "table: a finger of $finger_w um is outside the W bin ($low to $high um)\
+            of [field $handle path], swept at $swept um"
+    }
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "table: $fingers is not a finger count"
+    }
+    set width [expr {$finger_w * $fingers}]
+    set id [expr {[dict get $point id_w] * $width}]
+    return [dict create width $width id $id \
+        gm [expr {[dict get $point gm_id] * $id}] \
+        gds [expr {[dict get $point gds_id] * $id}] \
+        gmb [expr {[dict get $point gmb_id] * $id}] \
+        cgg [expr {[dict get $point cgg_w] * $width}] \
+        cgs [expr {[dict get $point cgs_w] * $width}] \
+        cgd [expr {[dict get $point cgd_w] * $width}] \
+        vgs [dict get $point vgs] vth [dict get $point vth]]
+}
+
+# Return the gate-referred noise power in V^2 of a device of total width
+# width (um) from a noise-table point, integrated from f_low to f_high
+proc outlay::table::gate_noise {point width f_low f_high} {
+    set thermal [expr {[dict get $point thermal_w] / $width * ($f_high - $f_low)}]
+    set exponent [dict get $point exponent]
+    if {abs($exponent - 1.0) < 1e-6} {
+        set band [expr {log($f_high / $f_low)}]
+    } else {
+        set band [expr {(pow($f_high, 1.0 - $exponent) - pow($f_low, 1.0 - $exponent))
+            / (1.0 - $exponent)}]
+    }
+    return [expr {$thermal + [dict get $point flicker_w] / $width * $band}]
+}
