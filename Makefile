@@ -13,9 +13,10 @@ TABLE_SETS := $(shell tclsh bin/outlay table-sets)
 CORNERS := tt ss ff sf fs
 TEMPS := -40 27 125
 TABLES := $(foreach set,$(TABLE_SETS),$(foreach corner,$(CORNERS),$(foreach temp,$(TEMPS),build/tables/$(set)/$(corner)_$(temp).tbl)))
+TEST_TABLES := $(foreach set,$(TABLE_SETS),build/tables/$(set)/tt_27.tbl)
 TABLE_CODE := outlay/sweep.tcl outlay/raw.tcl
 
-.PHONY: all layout tables signoff test guard-ring probe-pair cell-figures clean
+.PHONY: all layout tables tables-bench signoff test guard-ring probe-pair cell-figures clean
 
 all: layout signoff
 
@@ -26,8 +27,12 @@ build/gds/%.gds: rfia/layout/%.tcl $(SIZES) $(HELPERS)
 	OUTLAY_SIZES=$(SIZES) OUTLAY_SCRIPT=$< $(MAGIC) outlay/run_magic.tcl </dev/null
 
 tables:
+	@test -n "$(TABLE_SETS)" || { echo "tables: bin/outlay table-sets gave no table set"; exit 1; }
 	@echo "tables: $(words $(TABLES)) tables of $(TABLE_SETS) on $(JOBS) jobs"
 	@$(MAKE) --no-print-directory -j$(JOBS) $(TABLES)
+
+tables-bench:
+	bash outlay/tables_bench.sh $(JOBS)
 
 build/tables/%.tbl build/tables/%.noise: $(TABLE_CODE)
 	@tclsh outlay/sweep.tcl $(patsubst %/,%,$(dir $*)) $(subst _, ,$(notdir $*))
@@ -47,7 +52,7 @@ cell-figures: layout
 signoff: layout
 	signoff run signoff/rfia.toml
 
-test: layout
+test: layout $(TEST_TABLES)
 	tclsh tests/all.tcl
 
 clean:

@@ -33,6 +33,23 @@ A CMOS switch with its gates at the rails has a dead zone near mid supply at
 -40 degC), against 190 Ohm at 0.5 V (Outlay architecture, Headroom at the
 worst corner).
 
+A ``save`` line in a control block also limits what a later ``.noise`` keeps.
+The table sweep saves only the operating-point vectors of its DC sweep, and the
+noise plots that followed held those vectors and none of the per-generator
+densities. The sweep deck runs ``delete all`` between the two analyses.
+
+For pfet_01v8 the operating point prints ``id`` and ``vth`` as magnitudes
+(``vth`` of a 12.5/1 um device read 1.03 V at tt and 27 degC), while ``cgs``
+and ``cgd`` are the transcapacitances dQg/dVs and dQg/dVd and print negative
+for both devices. The table sweep stores the magnitudes and the negated
+transcapacitances.
+
+A start of ngspice with the whole combined library (``.lib ... tt``) spends 8 s
+reading every device family. The transistors need only the section's
+parameter lines and the continuous parameter, global and FET files, which load
+in 0.2 s. The table sweep takes only those files, and the own tests compare its
+tables with a direct .op on the whole library.
+
 Magic
 -----
 

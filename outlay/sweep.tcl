@@ -8,7 +8,7 @@ namespace eval outlay::sweep {
     variable corners {tt ss ff sf fs}
     variable temps {-40 27 125}
     variable l_axis {0.15 0.18 0.25 0.35 0.5 0.7 1 1.4 2 2.8 4 5.6 8}
-    variable vsb_axis {0 0.45 0.9}
+    variable vsb_axis {0 0.3 0.6 0.9}
     variable noise_vds 0.9
     variable frequencies {1 10 100 1000}
     variable quantities {id gm gds gmbs cgg cgs cgd vth}

@@ -38,7 +38,7 @@ proc outlay::table::load_file {path} {
     if {[info exists tables($handle)]} {
         return $handle
     }
-    if {[catch {open $path r} channel]} {
+    if {[catch {open $path rb} channel]} {
         error "table: cannot read $path"
     }
     set text [read $channel]
@@ -51,7 +51,7 @@ proc outlay::table::load_file {path} {
         error "table: $path is truncated (it has no end line)"
     }
     set body [string range $text 0 $cut]
-    if {[format %08x [zlib crc32 [encoding convertto utf-8 $body]]] ne $crc} {
+    if {[format %08x [zlib crc32 $body]] ne $crc} {
         error "table: $path is garbled (its checksum does not match)"
     }
 
@@ -182,7 +182,10 @@ proc outlay::table::row {handle key vgs} {
     return $result
 }
 
-# Return the grid points that bracket a value, as {index weight} pairs
+# Return the grid points around a value with their weights, as {index
+# weight} pairs. Along a block axis the weights are those of the parabola
+# through the three nearest points, because the body effect bends ID/W
+# between VSB points far more than a straight line allows.
 proc outlay::table::bracket {handle axis value {scale linear}} {
     set values [dict get [field $handle axes] $axis]
     set first [lindex $values 0]
@@ -196,22 +199,69 @@ proc outlay::table::bracket {handle axis value {scale linear}} {
     }
     set count [llength $values]
     for {set index 0} {$index < $count} {incr index} {
-        set point [lindex $values $index]
-        if {abs($value - $point) <= $tolerance} {
+        if {abs($value - [lindex $values $index]) <= $tolerance} {
             return [list [list $index 1.0]]
         }
-        if {$value < $point} {
-            set low [lindex $values [expr {$index - 1}]]
-            if {$scale eq "log"} {
-                set fraction [expr {log($value / $low) / log($point / $low)}]
-            } else {
-                set fraction [expr {($value - $low) / ($point - $low)}]
-            }
-            return [list [list [expr {$index - 1}] [expr {1.0 - $fraction}]] \
-                [list $index $fraction]]
+        if {$value < [lindex $values $index]} {
+            break
         }
     }
-    return [list [list [expr {$count - 1}] 1.0]]
+
+    # Three nearest points, the bracketing pair first
+    set low [expr {$index - 1}]
+    set chosen [list $low $index]
+    if {$count > 2} {
+        if {$low == 0} {
+            lappend chosen [expr {$index + 1}]
+        } elseif {$index == $count - 1} {
+            lappend chosen [expr {$low - 1}]
+        } elseif {[coordinate [lindex $values $index] $scale] - [coordinate $value $scale]
+                < [coordinate $value $scale] - [coordinate [lindex $values $low] $scale]} {
+            lappend chosen [expr {$index + 1}]
+        } else {
+            lappend chosen [expr {$low - 1}]
+        }
+    }
+    set x [coordinate $value $scale]
+    set pairs {}
+    foreach node $chosen {
+        set weight 1.0
+        set here [coordinate [lindex $values $node] $scale]
+        foreach other $chosen {
+            if {$other != $node} {
+                set there [coordinate [lindex $values $other] $scale]
+                set weight [expr {$weight * ($x - $there) / ($here - $there)}]
+            }
+        }
+        lappend pairs [list $node $weight]
+    }
+    return $pairs
+}
+
+proc outlay::table::coordinate {value scale} {
+    return [expr {$scale eq "log" ? log(double($value)) : double($value)}]
+}
+
+# Return the position index + fraction of a value along the gate axis
+proc outlay::table::gate_position {handle value} {
+    set values [dict get [field $handle axes] vgs]
+    set first [lindex $values 0]
+    set last [lindex $values end]
+    if {![string is double -strict $value]} {
+        error "table: vgs '$value' is not a number"
+    }
+    if {$value < $first - 1e-9 || $value > $last + 1e-9} {
+        error "table: vgs $value is outside the table ($first to $last) in [field $handle path]"
+    }
+    set count [llength $values]
+    for {set index 1} {$index < $count} {incr index} {
+        set point [lindex $values $index]
+        if {$value < $point - 1e-9} {
+            set low [lindex $values [expr {$index - 1}]]
+            return [list [expr {$index - 1}] [expr {double($value - $low) / ($point - $low)}]]
+        }
+    }
+    return [list [expr {$count - 1}] 0.0]
 }
 
 # Interpolate every column of a block at position index + fraction
@@ -242,11 +292,8 @@ proc outlay::table::along_vgs {handle key by target} {
     set data [block $handle $key]
     set where "[join $key {, }] of [field $handle path]"
     if {$by eq "vgs"} {
-        set pairs [bracket $handle vgs $target]
-        if {[llength $pairs] == 1} {
-            return [at_position $handle $data [lindex $pairs 0 0] 0.0]
-        }
-        return [at_position $handle $data [lindex $pairs 0 0] [lindex $pairs 1 1]]
+        lassign [gate_position $handle $target] index fraction
+        return [at_position $handle $data $index $fraction]
     }
 
     set gm_id [dict get $data gm_id]
@@ -267,11 +314,11 @@ proc outlay::table::along_vgs {handle key by target} {
         set here [lindex $values $index]
         set next [lindex $values [expr {$index + 1}]]
         if {$by eq "gm_id" && $here >= $target && $target >= $next} {
-            set fraction [expr {$here == $next ? 0.0 : ($here - $target) / ($here - $next)}]
+            set fraction [expr {$here == $next ? 0.0 : double($here - $target) / ($here - $next)}]
             return [at_position $handle $data $index $fraction]
         }
         if {$by eq "id_w" && $here <= $target && $target <= $next} {
-            set fraction [expr {log($target / $here) / log($next / $here)}]
+            set fraction [expr {$here == $next ? 0.0 : log(double($target) / $here) / log(double($next) / $here)}]
             return [at_position $handle $data $index $fraction]
         }
     }
@@ -327,6 +374,9 @@ proc outlay::table::lookup {handle args} {
         set corners $grown
     }
 
+    if {[llength $corners] == 1} {
+        return [along_vgs $handle [lindex $corners 0 0] $by $target]
+    }
     set sums {}
     foreach corner $corners {
         lassign $corner key weight

@@ -222,6 +222,8 @@ test guard-ring-deleted "the rule fails on a copy built without the ring" -body 
     list $code [string match "*guard ring: FAIL*" $output]
 } -result {1 1}
 
+source tests/tables.tcl
+
 # Report
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)

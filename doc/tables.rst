@@ -1,0 +1,136 @@
+Device tables
+=============
+
+Outlay sizes every transistor from tables of nfet_01v8 and pfet_01v8 swept at
+each process corner (tt, ss, ff, sf and fs) and temperature (-40, 27 and
+125 degC). A device is always looked up at its own worst corner, so a table of
+one corner at 27 degC is never enough.
+
+Building the tables
+-------------------
+
+``make tables`` builds one device table and one noise table for each table
+set, corner and temperature under ``build/tables/SET/CORNER_TEMP.tbl`` and
+``.noise``. The table sets are listed in ``rfia/tables.tcl``, one
+``table_set DEVICE FINGER_W`` line each:
+
+============== =========== ========== ==========================================
+Set            Device      Finger W   Used for
+============== =========== ========== ==========================================
+pfet_01v8_w12.5 pfet_01v8  12.5 um    the input pair (``pair.finger_w``) and other PMOS
+nfet_01v8_w4   nfet_01v8   4 um       NMOS loads, the second stage and mirrors
+============== =========== ========== ==========================================
+
+The kit's models are binned in W, so a set is swept at the finger width that
+the layout draws and a device is scaled by its finger count. A device whose
+finger width lies in another W bin needs a set of its own (add a line to
+``rfia/tables.tcl``). Make runs one ngspice process with one thread for each
+table, in its own folder under ``build/runs/tables``, and prints one line a
+table as it finishes. Set ``JOBS`` to choose the number of parallel runs (the
+default is ``nproc``).
+
+Each run holds one device for every length and body bias, with the source at
+ground and the body reverse biased by VSB, and sweeps the gate inside the drain
+in a single DC analysis. The grid is:
+
+====== ============================================================ ======
+Axis   Values                                                       Points
+====== ============================================================ ======
+L      0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1, 1.4, 2, 2.8, 4, 5.6, 8 um  13
+VSB    0, 0.3, 0.6, 0.9 V                                           4
+VDS    0.1 to 1.8 V in 50 mV steps                                  35
+VGS    0 to 1.8 V in 10 mV steps                                    181
+====== ============================================================ ======
+
+For pfet_01v8 every voltage is a magnitude measured from the source. The deck
+takes from the kit library's corner section only the parameter lines and the
+continuous parameter, global and FET files, because the whole section costs
+8 s a start (see ``doc/traps.rst``). ngspice computes the ratios and prints
+them, and Tcl only regroups the lines into blocks.
+
+Table format
+------------
+
+A table is plain text. The header names the kit, the model, the corner, the
+temperature, the finger width, the kit's W bin that holds it, the polarity,
+the generator and the axes. A ``block l=L vsb=VSB vds=VDS`` line starts the
+181 rows of one gate sweep. The last line gives the row count and the CRC-32
+of everything above it, so a truncated or edited table is refused.
+
+======= ====== ==================================================
+Column  Unit   Contents
+======= ====== ==================================================
+vgs     V      gate-source voltage
+id_w    A/um   drain current over the finger width
+gm_id   1/V    gm/ID
+gds_id  1/V    gds/ID
+gmb_id  1/V    gmb/ID
+cgg_w   F/um   total gate capacitance over the finger width
+cgs_w   F/um   -dQg/dVs over the finger width
+cgd_w   F/um   -dQg/dVd over the finger width
+vth     V      threshold voltage (magnitude)
+======= ====== ==================================================
+
+The noise table has the same header, L and VSB blocks, gate voltages from 0.1
+to 1.8 V in 50 mV steps, and VDS fixed at 0.9 V. The noise is taken from a
+.noise analysis at 1 Hz and 1 kHz, with the drain current sensed through the
+drain source, and is referred to the gate through the gm of the same bias.
+
+========== ========== =========================================================
+Column     Unit       Contents
+========== ========== =========================================================
+vgs        V          gate-source voltage
+id_w       A/um       drain current over the finger width
+gm_id      1/V        gm/ID
+thermal_w  V^2 um/Hz  white gate noise density times the finger width
+flicker_w  V^2 um/Hz  flicker gate noise density at 1 Hz times the finger width
+exponent   1          slope of the flicker density, which falls as 1/f^exponent
+========== ========== =========================================================
+
+The white part holds every white generator of the device (the channel, the
+body and series resistances and the gate shot noise). Divide both densities by
+the total width (finger width times fingers) of the device.
+``outlay::table::gate_noise`` integrates a row over a band.
+
+Looking up a table
+------------------
+
+``bin/outlay lookup`` prints a lookup from the command line::
+
+    bin/outlay lookup pfet_01v8_w12.5 ss 125 l=1 vsb=0 vds=0.9 gm_id=15
+    bin/outlay lookup pfet_01v8_w12.5 ss 125 kind=noise l=1 vsb=0 gm_id=15
+
+In Tcl, ``outlay::table::load SET CORNER TEMP ?device|noise?`` returns a
+handle and ``outlay::table::lookup HANDLE -l L -vsb VSB -vds VDS -gm_id X``
+returns every column at that bias. Give ``-id_w`` instead of ``-gm_id`` for the
+inverse, or ``-vgs`` for a plain gate voltage. ``outlay::table::device`` scales
+a point to a device of a number of fingers and refuses a finger width outside
+the table's W bin.
+
+Along each gate sweep the lookup searches from the peak of gm/ID upward,
+because below the peak the drain current is leakage and gm/ID falls again. It
+interpolates linearly in vgs, and geometrically for ID/W and the noise
+densities. Across L (in log L), VSB and VDS it takes the parabola through the
+three nearest grid points, because the body effect bends ID/W between VSB
+points far more than a straight line allows (a straight line missed by 3.7 %
+at VSB = 0.2 V with three VSB points). A query outside any axis, a gm/ID above
+the peak or below the strong-inversion end, a missing corner or temperature,
+and a truncated or garbled table are refused with a message. Nothing is
+extrapolated.
+
+Charts
+------
+
+``make charts L=1`` draws ID/W, gm/gds and fT against gm/ID at the chosen L
+for every corner and temperature, one sheet for each table set, under
+``build/charts``.
+
+Checks and figures
+------------------
+
+The own tests (``make test``) compare a lookup on a grid point with its stored
+row, an interpolated point of each device with a direct .op on the whole kit
+library within 1 %, and the white noise of one row with the card's
+thermal-noise model by hand. They also refuse a query just past each axis end,
+a missing, truncated and garbled table, a corner named nokit and a finger
+width in another W bin.

@@ -11,7 +11,7 @@ This release holds the two central cells of `rfia`, drawn by Magic Tcl generator
 
 ## Getting started
 
-You need a machine with the SKY130 kit under `$PDK_ROOT` (`sky130A`), Magic, netgen, ngspice, KLayout and the `signoff` command on the PATH, and Tcl, GNU make and patch from Debian. `.ci/run` installs the Debian packages that are missing.
+You need a machine with the SKY130 kit under `$PDK_ROOT` (`sky130A`), Magic, netgen, ngspice, KLayout and the `signoff` command on the PATH, and Tcl, GNU make, patch and gnuplot (`gnuplot-nox`) from Debian. `.ci/run` installs the Debian packages that are missing.
 
 Two commands do all the work on a fresh clone:
 
@@ -20,7 +20,11 @@ make        # build every layout from source and run the sign-off
 make test   # build the layouts and run the own tests
 ```
 
-`make test` runs `tclsh tests/all.tcl`, which reports each test as it runs and closes with an `N passed, N failed` line.
+`make test` builds the tt, 27 °C tables that the tests read and runs `tclsh tests/all.tcl`, which reports each test as it runs and closes with an `N passed, N failed` line.
+
+## Device tables
+
+`make tables` sweeps nfet_01v8 and pfet_01v8 at every corner (tt, ss, ff, sf, fs) and temperature (-40, 27, 125 °C) and writes 30 device tables and 30 noise tables under build/tables, one ngspice run each, in parallel. `bin/outlay lookup` looks a bias up by gm/ID or ID/W. doc/tables.rst describes the table sets, the format, the lookup and its accuracy.
 
 ## Sign-off
 
@@ -42,6 +46,8 @@ The project is judged by `signoff`, a tool that the project needs and does not c
 | Target | What it does |
 |---|---|
 | `make layout` | builds build/gds/rfia_pair.gds and build/gds/rfia_res.gds |
+| `make tables` | builds every device and noise table (`JOBS` sets the parallel runs) |
+| `make tables-bench` | rebuilds the tables from clean and writes their time and size to doc/runs/tables_bench.txt |
 | `make guard-ring` | runs the guard-ring rule on the drawn pair |
 | `make probe-pair` | runs the input pair probe over corners and temperature (outside CI) |
 | `make signoff` | runs the sign-off |
@@ -51,8 +57,9 @@ The project is judged by `signoff`, a tool that the project needs and does not c
 
 | Path | Contents |
 |---|---|
-| `outlay/` | the Tcl package: sizes reader, Magic helpers, netlist readers |
-| `bin/outlay` | the front end (`bin/outlay sizes` checks and prints the sizes) |
+| `outlay/` | the Tcl package: sizes reader, table sweep and lookup, Magic helpers, netlist readers |
+| `bin/outlay` | the front end (`sizes`, `table-sets`, `lookup`) |
+| `rfia/tables.tcl` | the table sets, one device and finger width each |
 | `rfia/sizes.tcl` | the sizes |
 | `rfia/schematic/` | hand-written SPICE, one file a cell |
 | `rfia/layout/` | Magic Tcl generators, one a cell, and the guard-ring rule |
