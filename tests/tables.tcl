@@ -30,8 +30,9 @@ proc damaged_table {name command} {
     return [file join $folder tt_27.tbl]
 }
 
-# Run one direct .op with the whole kit library and return the printed values
-proc direct_op {name corner temp lines saves} {
+# Run one direct .op with the whole kit library and return the printed
+# values; extra lines run after the .op
+proc direct_op {name corner temp lines saves {extra {}}} {
     global table_scratch
     set folder [file join $table_scratch $name]
     file mkdir $folder
@@ -41,7 +42,7 @@ proc direct_op {name corner temp lines saves} {
     foreach save $saves {
         lappend deck "print $save"
     }
-    lappend deck "quit" ".endc" ".end"
+    lappend deck {*}$extra "quit" ".endc" ".end"
     set handle [open [file join $folder op.sp] w]
     puts $handle [join $deck \n]
     close $handle
@@ -101,7 +102,7 @@ set op_lines [list \
     "xp dp gp 0 bp sky130_fd_pr__pfet_01v8 w=12.5 l=1.2" \
     "vgn gn 0 $nfet_vgs" "vdn dn 0 0.675" "vbn bn 0 -0.45" \
     "xn dn gn 0 bn sky130_fd_pr__nfet_01v8 w=4 l=2.4" \
-    "vgq gq 0 -0.9" "vdq dq 0 -0.9" \
+    "vgq gq 0 -0.9 ac 1" "vdq dq 0 -0.9" "hq oq 0 vdq 1" \
     "xq dq gq 0 0 sky130_fd_pr__pfet_01v8 w=12.5 l=4"]
 set op_saves {}
 foreach {device model} {xp pfet_01v8 xn nfet_01v8 xq pfet_01v8} {
@@ -109,7 +110,10 @@ foreach {device model} {xp pfet_01v8 xn nfet_01v8 xq pfet_01v8} {
         lappend op_saves "@m.$device.msky130_fd_pr__$model\[$quantity\]"
     }
 }
-set op [direct_op interpolated tt 27 $op_lines $op_saves]
+set op_noise {"noise v(oq) vgq dec 3 1 1k" "setplot noise1"
+    "print inoise_spectrum[0]" "print inoise_spectrum[9]"}
+set op [direct_op interpolated tt 27 $op_lines \
+    [concat $op_saves {inoise_spectrum[0] inoise_spectrum[9]}] $op_noise]
 proc op_value {device model quantity} {
     global op
     return [dict get $op "@m.$device.msky130_fd_pr__$model\[$quantity\]"]
@@ -157,6 +161,19 @@ test table-noise-thermal "the thermal noise row is the card's 4kT gamma gm withi
     expr {abs([percent [dict get $row thermal_w] $hand]) < 3.0}
 } -result 1
 
+test table-noise-direct "the noise row gives a direct .noise at 1 Hz and 1 kHz within 2 %" -body {
+    set row [outlay::table::lookup $pfet_noise -l 4 -vsb 0 -vgs 0.9]
+    set results {}
+    foreach frequency {1 1000} index {0 9} {
+        set density [expr {([dict get $row thermal_w] + [dict get $row flicker_w]
+            / pow($frequency, [dict get $row exponent])) / 12.5}]
+        set direct [expr {pow([dict get $op "inoise_spectrum\[$index\]"], 2)}]
+        puts "    $frequency Hz: table [format %.4g $density], direct [format %.4g $direct] V^2/Hz"
+        lappend results [expr {abs([percent $density $direct]) < 2.0}]
+    }
+    set results
+} -result {1 1}
+
 test table-noise-integral "the gate noise integral is the hand value" -body {
     set point [dict create thermal_w 1e-16 flicker_w 1e-10 exponent 1.0]
     set unity [outlay::table::gate_noise $point 10 1 1000]
@@ -165,6 +182,26 @@ test table-noise-integral "the gate noise integral is the hand value" -body {
     list [format %.5g $unity] [format %.5g $sloped]
 } -result [list [format %.5g [expr {1e-17 * 999 + 1e-11 * log(1000)}]] \
     [format %.5g [expr {1e-17 * 999 + 1e-11 * (pow(1000, 0.16) - 1) / 0.16}]]]
+
+# Third point of the parabola, the nearer neighbour on either side
+test table-bracket-nearer "the third point is the nearer neighbour, on either side" -body {
+    lmap value {0.35 0.55 0.1 0.8} {
+        lmap pair [outlay::table::bracket $pfet vsb $value] {lindex $pair 0}
+    }
+} -result {{1 2 0} {1 2 3} {0 1 2} {2 3 1}}
+
+test table-bracket-parabola "the weights reproduce a parabola and sum to one" -body {
+    set pairs [outlay::table::bracket $pfet vsb 0.41]
+    set sum 0.0
+    set square 0.0
+    foreach pair $pairs {
+        lassign $pair index weight
+        set node [lindex {0 0.3 0.6 0.9} $index]
+        set sum [expr {$sum + $weight}]
+        set square [expr {$square + $weight * $node * $node}]
+    }
+    list [format %.9f $sum] [format %.9f $square]
+} -result [list 1.000000000 [format %.9f [expr {0.41 * 0.41}]]]
 
 # Axis ends
 foreach {axis low high} {l 0.1499 8.001 vsb -0.0001 0.9001 vds 0.0999 1.8001} {
