@@ -16,7 +16,7 @@ TABLES := $(foreach set,$(TABLE_SETS),$(foreach corner,$(CORNERS),$(foreach temp
 TEST_TABLES := $(foreach set,$(TABLE_SETS),build/tables/$(set)/tt_27.tbl)
 TABLE_CODE := outlay/sweep.tcl outlay/raw.tcl
 
-.PHONY: all layout tables tables-bench signoff test guard-ring probe-pair cell-figures clean
+.PHONY: all layout tables tables-bench charts signoff test guard-ring probe-pair cell-figures clean
 
 all: layout signoff
 
@@ -33,6 +33,14 @@ tables:
 
 tables-bench:
 	bash outlay/tables_bench.sh $(JOBS)
+
+# gm/ID charts of every table set at one length
+L ?= 1
+VDS ?= 0.9
+VSB ?= 0
+
+charts: $(TABLES) outlay/charts.tcl outlay/table.tcl
+	tclsh outlay/charts.tcl -l $(L) -vds $(VDS) -vsb $(VSB)
 
 build/tables/%.tbl build/tables/%.noise: $(TABLE_CODE)
 	@tclsh outlay/sweep.tcl $(patsubst %/,%,$(dir $*)) $(subst _, ,$(notdir $*))

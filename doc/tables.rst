@@ -107,10 +107,11 @@ inverse, or ``-vgs`` for a plain gate voltage. ``outlay::table::device`` scales
 a point to a device of a number of fingers and refuses a finger width outside
 the table's W bin.
 
-Along each gate sweep the lookup searches from the peak of gm/ID upward,
-because below the peak the drain current is leakage and gm/ID falls again. It
-interpolates linearly in vgs, and geometrically for ID/W and the noise
-densities. Across L (in log L), VSB and VDS it takes the parabola through the
+Along each gate sweep the lookup searches down from the strong-inversion end
+and takes the first crossing. gm/ID of pfet_01v8 turns back in moderate
+inversion (see ``doc/traps.rst``), so a gm/ID that is met twice is taken at the
+higher current. The lookup interpolates linearly in vgs, and geometrically for
+ID/W and the noise densities. Across L (in log L), VSB and VDS it takes the parabola through the
 three nearest grid points, because the body effect bends ID/W between VSB
 points far more than a straight line allows (a straight line missed by 3.7 %
 at VSB = 0.2 V with three VSB points). A query outside any axis, a gm/ID above

@@ -44,6 +44,13 @@ and ``cgd`` are the transcapacitances dQg/dVs and dQg/dVd and print negative
 for both devices. The table sweep stores the magnitudes and the negated
 transcapacitances.
 
+The gm/ID of pfet_01v8 is not monotonic in moderate inversion. At L = 1 um,
+VDS 0.9 V and tt it turns back near gm/ID 17 at 27 degC and rises from 20.9
+to 21.6 between 0.99 and 1.09 V of VSG at -40 degC, so one gm/ID can mean two
+currents (``make charts L=1``). The table lookup searches down from strong
+inversion and takes the higher current, and a target in the kink should be
+read off the chart before it is trusted.
+
 A start of ngspice with the whole combined library (``.lib ... tt``) spends 8 s
 reading every device family. The transistors need only the section's
 parameter lines and the continuous parameter, global and FET files, which load

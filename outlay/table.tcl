@@ -285,32 +285,26 @@ proc outlay::table::at_position {handle data index fraction} {
     return $result
 }
 
-# Find a target along one block's gate sweep. The search runs from the
-# peak of gm/ID upward, where gm/ID falls and ID/W rises with vgs; below
-# the peak the drain current is leakage.
+# Find a target along one block's gate sweep. The search runs down from
+# the strong-inversion end and takes the first crossing. In weak inversion
+# gm/ID is nearly flat and can rise again (pfet_01v8 at -40 degC), so a
+# gm/ID met twice is taken at the higher current.
 proc outlay::table::along_vgs {handle key by target} {
     set data [block $handle $key]
-    set where "[join $key {, }] of [field $handle path]"
     if {$by eq "vgs"} {
         lassign [gate_position $handle $target] index fraction
         return [at_position $handle $data $index $fraction]
     }
-
-    set gm_id [dict get $data gm_id]
-    set peak 0
-    set count [llength $gm_id]
-    for {set index 1} {$index < $count} {incr index} {
-        if {[lindex $gm_id $index] > [lindex $gm_id $peak]} {
-            set peak $index
-        }
-    }
-    set values [dict get $data $by]
-    set low_end [lindex $values $peak]
-    set high_end [lindex $values end]
     if {![string is double -strict $target] || $target <= 0} {
         error "table: $by '$target' is not a positive number"
     }
-    for {set index $peak} {$index < $count - 1} {incr index} {
+
+    set values [dict get $data $by]
+    set count [llength $values]
+    if {$target == [lindex $values end]} {
+        return [at_position $handle $data [expr {$count - 1}] 0.0]
+    }
+    for {set index [expr {$count - 2}]} {$index >= 0} {incr index -1} {
         set here [lindex $values $index]
         set next [lindex $values [expr {$index + 1}]]
         if {$by eq "gm_id" && $here >= $target && $target >= $next} {
@@ -318,15 +312,13 @@ proc outlay::table::along_vgs {handle key by target} {
             return [at_position $handle $data $index $fraction]
         }
         if {$by eq "id_w" && $here <= $target && $target <= $next} {
-            set fraction [expr {$here == $next ? 0.0 : log(double($target) / $here) / log(double($next) / $here)}]
+            set fraction [expr {$here == $next ? 0.0
+                : log(double($target) / $here) / log(double($next) / $here)}]
             return [at_position $handle $data $index $fraction]
         }
     }
-    if {$target == $high_end} {
-        return [at_position $handle $data [expr {$count - 1}] 0.0]
-    }
-    error "table: $by $target is outside the table ([format %.4g $low_end] to\
-        [format %.4g $high_end]) at $where"
+    error "table: $by $target is outside the table ([format %.4g [tcl::mathfunc::min {*}$values]]\
+        to [format %.4g [tcl::mathfunc::max {*}$values]]) at [join $key {, }] of [field $handle path]"
 }
 
 # Look up a table. Options: -l, -vsb and, in a device table, -vds give the

@@ -223,6 +223,7 @@ test guard-ring-deleted "the rule fails on a copy built without the ring" -body 
 } -result {1 1}
 
 source tests/tables.tcl
+source tests/charts.tcl
 
 # Report
 set passed $tcltest::numTests(Passed)

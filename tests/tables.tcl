@@ -235,7 +235,7 @@ test table-past-id-w "an ID/W just past the strong end fails" -body {
     expect_error {outlay::table::lookup $pfet -l 1 -vsb 0 -vds 0.9 -id_w [expr {$end * 1.0001}]}
 } -match glob -result "table: id_w * is outside the table*"
 
-# Peak of gm/ID, given in both orders
+# Crossing of gm/ID, given in both orders
 proc synthetic_table {name gm_values} {
     global table_scratch
     set lines [list "# outlay device table" "# kit sky130A" "# model sky130_fd_pr__nfet_01v8" \
@@ -253,7 +253,7 @@ proc synthetic_table {name gm_values} {
     return [outlay::table::load_file $path]
 }
 
-test table-peak-orders "the search starts at the gm/ID peak wherever it lies" -body {
+test table-crossing-orders "the gm/ID crossing is found wherever the peak lies" -body {
     set early [synthetic_table peak_early {20 25 22 18 12}]
     set late [synthetic_table peak_late {12 22 25 20 18}]
     list [format %.3f [dict get [outlay::table::lookup $early -l 1 -vsb 0 -vds 0.9 -gm_id 21] vgs]] \
@@ -261,6 +261,11 @@ test table-peak-orders "the search starts at the gm/ID peak wherever it lies" -b
         [string match "table: gm_id 21 is outside*" \
             [expect_error {outlay::table::lookup [synthetic_table peak_end {12 14 16 18 20}] -l 1 -vsb 0 -vds 0.9 -gm_id 21}]]
 } -result {0.325 0.380 1}
+
+test table-crossing-twice "a gm/ID met twice is taken at the higher current" -body {
+    set twice [synthetic_table twice {22 25 20 21.5 18}]
+    format %.4f [dict get [outlay::table::lookup $twice -l 1 -vsb 0 -vds 0.9 -gm_id 21] vgs]
+} -result 0.4143
 
 # Damaged and missing tables
 test table-missing "a missing table fails" -body {
