@@ -41,24 +41,29 @@ proc outlay::table::load_file {path} {
     if {[catch {open $path rb} channel]} {
         error "table: cannot read $path"
     }
-    set text [read $channel]
+    set bytes [read $channel]
     close $channel
 
-    # Trailer
-    set cut [string last "\nend " $text]
+    # Trailer; the bytes stay a byte array, which keeps the checksum and the
+    # block reads fast
+    set size [string length $bytes]
+    set tail [string range $bytes [expr {max(0, $size - 200)}] end]
+    set cut [string last "\nend " $tail]
     if {$cut < 0 || ![regexp {^end (\d+) crc32 ([0-9a-f]{8})\n?$} \
-            [string range $text [expr {$cut + 1}] end] -> rows crc]} {
+            [string range $tail [expr {$cut + 1}] end] -> rows crc]} {
         error "table: $path is truncated (it has no end line)"
     }
-    set body [string range $text 0 $cut]
+    set body [string range $bytes 0 [expr {$size - [string length $tail] + $cut}]]
+    unset bytes
     if {[format %08x [zlib crc32 $body]] ne $crc} {
         error "table: $path is garbled (its checksum does not match)"
     }
+    set text [encoding convertfrom iso8859-1 $body]
 
     # Header
     set info [dict create path $path rows $rows]
     set axes {}
-    foreach line [split [string range $body 0 [string first "\nblock " $body]] \n] {
+    foreach line [split [string range $text 0 [string first "\nblock " $text]] \n] {
         if {[regexp {^# outlay (device|noise) table$} $line -> kind]} {
             dict set info kind $kind
         } elseif {[regexp {^# axis (\w+) (.+)$} $line -> axis values]} {
@@ -96,12 +101,12 @@ proc outlay::table::load_file {path} {
 
     # Blocks
     set index {}
-    set start [string first "\nblock " $body]
+    set start [string first "\nblock " $text]
     while {$start >= 0} {
-        set line_end [string first \n $body [expr {$start + 1}]]
-        set next [string first "\nblock " $body $line_end]
-        set stop [expr {$next < 0 ? [string length $body] - 1 : $next}]
-        set header [string range $body [expr {$start + 1}] [expr {$line_end - 1}]]
+        set line_end [string first \n $text [expr {$start + 1}]]
+        set next [string first "\nblock " $text $line_end]
+        set stop [expr {$next < 0 ? [string length $text] - 1 : $next}]
+        set header [string range $text [expr {$start + 1}] [expr {$line_end - 1}]]
         set key {}
         foreach part [lrange $header 1 end] {
             lappend key [lindex [split $part =] 1]
@@ -118,7 +123,7 @@ proc outlay::table::load_file {path} {
         error "table: $path holds [dict size $index] blocks and $rows rows, not $expected blocks"
     }
     dict set info index $index
-    dict set info text $body
+    dict set info bytes $body
     set tables($handle) $info
     return $handle
 }
@@ -145,7 +150,7 @@ proc outlay::table::block {handle key} {
     set columns [dict get $info columns]
     set width [llength $columns]
     set vgs_axis [dict get $info axes vgs]
-    set rows [split [string trim [string range [dict get $info text] $first $last]] \n]
+    set rows [split [string trim [string range [dict get $info bytes] $first $last]] \n]
     if {[llength $rows] != [llength $vgs_axis]} {
         error "table: $path is garbled in block [join $key {, }]"
     }
