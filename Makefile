@@ -16,7 +16,7 @@ TABLES := $(foreach set,$(TABLE_SETS),$(foreach corner,$(CORNERS),$(foreach temp
 TEST_TABLES := $(foreach set,$(TABLE_SETS),build/tables/$(set)/tt_27.tbl)
 TABLE_CODE := outlay/sweep.tcl outlay/raw.tcl
 
-.PHONY: all layout tables tables-bench charts signoff test guard-ring probe-pair cell-figures clean
+.PHONY: all layout tables tables-bench charts lookup-error signoff test guard-ring probe-pair cell-figures clean
 
 all: layout signoff
 
@@ -41,6 +41,15 @@ VSB ?= 0
 
 charts: $(TABLES) outlay/charts.tcl outlay/table.tcl
 	tclsh outlay/charts.tcl -l $(L) -vds $(VDS) -vsb $(VSB)
+
+# Lookup error of the tables against a direct .op with the whole library.
+# The status file carries the script's exit code past tee.
+lookup-error: tables
+	@mkdir -p build doc/runs
+	@(tclsh outlay/lookup_error.tcl build/runs/lookup_error; echo $$? > build/lookup_error.status) \
+		| tee build/lookup_error.txt
+	@test "$$(cat build/lookup_error.status)" = 0
+	@cp build/lookup_error.txt doc/runs/lookup_error.txt
 
 build/tables/%.tbl build/tables/%.noise: $(TABLE_CODE)
 	@tclsh outlay/sweep.tcl $(patsubst %/,%,$(dir $*)) $(subst _, ,$(notdir $*))

@@ -7,7 +7,7 @@ namespace eval outlay::sweep {
     variable devices {nfet_01v8 pfet_01v8}
     variable corners {tt ss ff sf fs}
     variable temps {-40 27 125}
-    variable l_axis {0.15 0.18 0.25 0.35 0.5 0.7 1 1.4 2 2.8 4 5.6 8}
+    variable l_axis {0.15 0.165 0.18 0.21 0.25 0.35 0.5 0.7 1 1.4 2 2.8 4 5.6 8}
     variable vsb_axis {0 0.3 0.6 0.9}
     variable noise_vds 0.9
     variable frequencies {1 10 100 1000}
@@ -95,8 +95,8 @@ proc outlay::sweep::kit_lines {corner} {
     return $lines
 }
 
-# Return the kit's W bin {wmin wmax} in um that holds a finger width
-proc outlay::sweep::width_bin {device width} {
+# Return the kit's bins of a device as {wmin wmax lmin lmax} lists in um
+proc outlay::sweep::kit_bins {device} {
     set file [file join [file dirname [kit_lib]] continuous models_fet.spice]
     if {![file readable $file]} {
         error "sweep: cannot read $file"
@@ -111,19 +111,42 @@ proc outlay::sweep::width_bin {device width} {
     set start [lindex $span 0]
     set stop [string first "\n.ends" $text $start]
     set block [string range $text $start $stop]
-    set lows [regexp -all -inline {\mwmin\s*=\s*([0-9.eE+-]+)} $block]
-    set highs [regexp -all -inline {\mwmax\s*=\s*([0-9.eE+-]+)} $block]
-    if {[llength $lows] == 0 || [llength $lows] != [llength $highs]} {
-        error "sweep: cannot read the W bins of sky130_fd_pr__$device"
+    set bins {}
+    foreach name {wmin wmax lmin lmax} {
+        set found($name) [regexp -all -inline "\\m$name\\s*=\\s*(\[0-9.eE+-\]+)" $block]
     }
-    foreach {- low} $lows {- high} $highs {
-        set low_um [expr {$low * 1e6}]
-        set high_um [expr {$high * 1e6}]
-        if {$width >= $low_um - 1e-9 && $width < $high_um - 1e-9} {
-            return [list [format %g $low_um] [format %g $high_um]]
+    if {[llength $found(wmin)] == 0 || [llength $found(wmin)] != [llength $found(wmax)]
+            || [llength $found(lmin)] != [llength $found(wmin)]
+            || [llength $found(lmax)] != [llength $found(wmin)]} {
+        error "sweep: cannot read the bins of sky130_fd_pr__$device"
+    }
+    foreach {- wmin} $found(wmin) {- wmax} $found(wmax) {- lmin} $found(lmin) {- lmax} $found(lmax) {
+        lappend bins [lmap value [list $wmin $wmax $lmin $lmax] {format %g [expr {$value * 1e6}]}]
+    }
+    return $bins
+}
+
+# Return the kit's W bin {wmin wmax} in um that holds a finger width
+proc outlay::sweep::width_bin {device width} {
+    foreach bin [kit_bins $device] {
+        lassign $bin low high
+        if {$width >= $low - 1e-9 && $width < $high - 1e-9} {
+            return [list $low $high]
         }
     }
     error "sweep: no W bin of sky130_fd_pr__$device holds a finger of $width um"
+}
+
+# Return the edges in um of the kit's L bins inside one W bin
+proc outlay::sweep::length_edges {device width_bin} {
+    set edges {}
+    foreach bin [kit_bins $device] {
+        lassign $bin wmin wmax lmin lmax
+        if {[list $wmin $wmax] eq $width_bin} {
+            lappend edges $lmin $lmax
+        }
+    }
+    return [lsort -real -unique $edges]
 }
 
 # Write the sweep deck for one table
@@ -231,15 +254,16 @@ proc outlay::sweep::read_devices {folder device} {
         if {[catch {open $path r} handle]} {
             error "sweep: ngspice wrote no $path"
         }
-        set lines [split [string trimright [read $handle] \n] \n]
+        set text [string trimright [read $handle] \n]
         close $handle
+        set lines [split $text \n]
         if {[llength $lines] != $points} {
             error "sweep: $path has [llength $lines] points, not $points"
         }
-        if {[string length [join $lines ""]] != $points * 126} {
+        if {[string length $text] != $points * 127 - 1} {
             error "sweep: $path is not in fields of 14 characters"
         }
-        if {[regexp -nocase {nan|inf} [join $lines]]} {
+        if {[string first nan $text] >= 0 || [string first inf $text] >= 0} {
             error "sweep: $path holds a value that is not a number"
         }
 
@@ -258,7 +282,6 @@ proc outlay::sweep::read_devices {folder device} {
 
 # Write the table header shared by the two kinds of table
 proc outlay::sweep::header_lines {kind device width corner temp bin} {
-    global env
     return [list "# outlay $kind table" \
         "# kit sky130A" \
         "# library libs.tech/combined/sky130.lib.spice section $corner, FET files only" \
@@ -267,6 +290,7 @@ proc outlay::sweep::header_lines {kind device width corner temp bin} {
         "# temp $temp" \
         "# finger_w $width" \
         "# bin_w [lindex $bin 0] [lindex $bin 1]" \
+        "# bin_l [length_edges $device $bin]" \
         "# polarity [expr {$device eq "pfet_01v8" ? "p" : "n"}]" \
         "# generator outlay/sweep.tcl, written by make tables; do not edit"]
 }
@@ -337,7 +361,11 @@ proc outlay::sweep::write_noise_table {path devices spectra device width corner 
         set white {}
         set flicker {}
         dict for {name column} $names {
-            if {![regexp "^onoise\\.m\\.x(\\d+)\\.$model\\.(\\w+)\$" $name -> device_index generator]} {
+            if {![string match "onoise.m.x*" $name]} {
+                continue
+            }
+            lassign [split [string range $name 10 end] .] device_index part generator
+            if {$part ne $model || $generator eq ""} {
                 continue
             }
             set low [lindex $values $column]

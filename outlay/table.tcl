@@ -6,7 +6,7 @@ namespace eval outlay::table {
     variable blocks
     array set tables {}
     array set blocks {}
-    variable log_columns {id_w thermal_w flicker_w}
+    variable log_columns {id_w gds_id thermal_w flicker_w}
     variable block_axes [dict create device {l vsb vds} noise {l vsb}]
 }
 
@@ -72,11 +72,13 @@ proc outlay::table::load_file {path} {
             dict set info $key $value
         } elseif {[regexp {^# bin_w (\S+) (\S+)$} $line -> low high]} {
             dict set info bin_w [list $low $high]
+        } elseif {[regexp {^# bin_l (.+)$} $line -> edges]} {
+            dict set info bin_l $edges
         } elseif {[regexp {^# columns (.+)$} $line -> columns]} {
             dict set info columns $columns
         }
     }
-    foreach key {kind kit model corner temp finger_w bin_w polarity columns} {
+    foreach key {kind kit model corner temp finger_w bin_w bin_l polarity columns} {
         if {![dict exists $info $key]} {
             error "table: $path has no $key in its header"
         }
@@ -188,10 +190,12 @@ proc outlay::table::row {handle key vgs} {
 }
 
 # Return the grid points around a value with their weights, as {index
-# weight} pairs. Along a block axis the weights are those of the parabola
-# through the three nearest points, because the body effect bends ID/W
-# between VSB points far more than a straight line allows.
-proc outlay::table::bracket {handle axis value {scale linear}} {
+# weight} pairs. The weights are those of the parabola through the three
+# nearest points, because the body effect bends ID/W between VSB points far
+# more than a straight line allows. The kit's L bins meet in value but not in
+# slope, so along L the three points stay inside the query's own bin, and a
+# bin with only two grid points gives a straight line.
+proc outlay::table::bracket {handle axis value {scale linear} {edges {}}} {
     set values [dict get [field $handle axes] $axis]
     set first [lindex $values 0]
     set last [lindex $values end]
@@ -212,20 +216,32 @@ proc outlay::table::bracket {handle axis value {scale linear}} {
         }
     }
 
-    # Three nearest points, the bracketing pair first
+    # Bin of the query
+    set bottom -Inf
+    set top Inf
+    foreach edge $edges {
+        if {$edge <= $value} {
+            set bottom $edge
+        } elseif {$top == Inf} {
+            set top $edge
+        }
+    }
+
+    # Nearer neighbour inside the bin as the third point
     set low [expr {$index - 1}]
     set chosen [list $low $index]
-    if {$count > 2} {
-        if {$low == 0} {
-            lappend chosen [expr {$index + 1}]
-        } elseif {$index == $count - 1} {
-            lappend chosen [expr {$low - 1}]
-        } elseif {[coordinate [lindex $values $index] $scale] - [coordinate $value $scale]
-                < [coordinate $value $scale] - [coordinate [lindex $values $low] $scale]} {
-            lappend chosen [expr {$index + 1}]
-        } else {
-            lappend chosen [expr {$low - 1}]
+    set candidates {}
+    foreach neighbour [list [expr {$low - 1}] [expr {$index + 1}]] {
+        if {$neighbour >= 0 && $neighbour < $count} {
+            set node [lindex $values $neighbour]
+            if {$node >= $bottom - $tolerance && $node <= $top + $tolerance} {
+                lappend candidates [list $neighbour \
+                    [expr {abs([coordinate $node $scale] - [coordinate $value $scale])}]]
+            }
         }
+    }
+    if {[llength $candidates] > 0} {
+        lappend chosen [lindex [lsort -real -index 1 $candidates] 0 0]
     }
     set x [coordinate $value $scale]
     set pairs {}
@@ -335,6 +351,9 @@ proc outlay::table::lookup {handle args} {
     set kind [field $handle kind]
     set axes [dict get $block_axes $kind]
     set by ""
+    if {[llength $args] % 2} {
+        error "table: options come in pairs, not '$args'"
+    }
     foreach {option value} $args {
         set name [string range $option 1 end]
         if {$name in $axes} {
@@ -357,7 +376,11 @@ proc outlay::table::lookup {handle args} {
         if {![info exists query($axis)]} {
             error "table: no -$axis given"
         }
-        set pairs [bracket $handle $axis $query($axis) [expr {$axis eq "l" ? "log" : "linear"}]]
+        if {$axis eq "l"} {
+            set pairs [bracket $handle l $query(l) log [field $handle bin_l]]
+        } else {
+            set pairs [bracket $handle $axis $query($axis)]
+        }
         set values [dict get [field $handle axes] $axis]
         set grown {}
         foreach corner $corners {
@@ -374,33 +397,30 @@ proc outlay::table::lookup {handle args} {
     if {[llength $corners] == 1} {
         return [along_vgs $handle [lindex $corners 0 0] $by $target]
     }
-    set sums {}
+    # Combine the corner points; a log column with a value of zero or less
+    # anywhere is combined linearly
+    set points {}
     foreach corner $corners {
         lassign $corner key weight
-        if {$weight == 0.0} {
-            continue
-        }
-        set point [along_vgs $handle $key $by $target]
-        dict for {column value} $point {
-            if {$column in $log_columns && $value > 0} {
-                dict set sums $column [expr {[dict_value $sums $column] + $weight * log($value)}]
-            } else {
-                dict set sums $column [expr {[dict_value $sums $column] + $weight * $value}]
-            }
-        }
+        lappend points [list [along_vgs $handle $key $by $target] $weight]
     }
     set result {}
-    dict for {column sum} $sums {
-        dict set result $column [expr {$column in $log_columns ? exp($sum) : $sum}]
+    foreach column [field $handle columns] {
+        set geometric [expr {$column in $log_columns}]
+        foreach pair $points {
+            if {[dict get [lindex $pair 0] $column] <= 0} {
+                set geometric 0
+            }
+        }
+        set sum 0.0
+        foreach pair $points {
+            lassign $pair point weight
+            set value [dict get $point $column]
+            set sum [expr {$sum + $weight * ($geometric ? log($value) : $value)}]
+        }
+        dict set result $column [expr {$geometric ? exp($sum) : $sum}]
     }
     return $result
-}
-
-proc outlay::table::dict_value {dictionary key} {
-    if {[dict exists $dictionary $key]} {
-        return [dict get $dictionary $key]
-    }
-    return 0.0
 }
 
 # Scale a device-table point to a device of fingers x finger_w. A finger

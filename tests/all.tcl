@@ -224,6 +224,7 @@ test guard-ring-deleted "the rule fails on a copy built without the ring" -body 
 
 source tests/tables.tcl
 source tests/charts.tcl
+source tests/lookup_error.tcl
 
 # Report
 set passed $tcltest::numTests(Passed)

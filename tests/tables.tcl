@@ -190,6 +190,26 @@ test table-bracket-nearer "the third point is the nearer neighbour, on either si
     }
 } -result {{1 2 0} {1 2 3} {0 1 2} {2 3 1}}
 
+test table-bracket-length-bin "along L the three points stay inside the kit's L bin" -body {
+    set edges [outlay::table::field $pfet bin_l]
+    lmap value {0.3 0.45 0.6 0.17} {
+        lmap pair [outlay::table::bracket $pfet l $value log $edges] {
+            lindex [dict get [outlay::table::field $pfet axes] l] [lindex $pair 0]
+        }
+    }
+} -result {{0.25 0.35 0.5} {0.35 0.5 0.25} {0.5 0.7 1} {0.165 0.18 0.15}}
+
+test table-bracket-two-points "a bin with two grid points gives a straight line in log L" -body {
+    lmap pair [outlay::table::bracket $pfet l 0.3 log {0.25 0.35}] {
+        format %.6f [lindex $pair 1]
+    }
+} -result [list [format %.6f [expr {log(0.35 / 0.3) / log(0.35 / 0.25)}]] \
+    [format %.6f [expr {log(0.3 / 0.25) / log(0.35 / 0.25)}]]]
+
+test table-odd-options "an option without a value fails" -body {
+    expect_error {outlay::table::lookup $pfet -l 1 -vsb 0 -vds}
+} -match glob -result "table: options come in pairs*"
+
 test table-bracket-parabola "the weights reproduce a parabola and sum to one" -body {
     set pairs [outlay::table::bracket $pfet vsb 0.41]
     set sum 0.0
@@ -239,7 +259,8 @@ test table-past-id-w "an ID/W just past the strong end fails" -body {
 proc synthetic_table {name gm_values} {
     global table_scratch
     set lines [list "# outlay device table" "# kit sky130A" "# model sky130_fd_pr__nfet_01v8" \
-        "# corner tt" "# temp 27" "# finger_w 4" "# bin_w 3 5" "# polarity n" \
+        "# corner tt" "# temp 27" "# finger_w 4" "# bin_w 3 5" \
+        "# bin_l 0.15 0.18 0.25 0.5 1 2 4 8 20.2" "# polarity n" \
         "# axis l 1" "# axis vsb 0" "# axis vds 0.9" \
         "# axis vgs [lmap index [lsearch -all $gm_values *] {format %g [expr {0.1 * ($index + 1)}]}]" \
         "# columns vgs id_w gm_id gds_id gmb_id cgg_w cgs_w cgd_w vth" "block l=1 vsb=0 vds=0.9"]

@@ -1,0 +1,74 @@
+# Lookup error statistics and op reader
+
+source outlay/lookup_error.tcl
+
+# Read the small ngspice log of two devices
+proc lookup_op_case {} {
+    set channel [open tests/cases/lookup_op_output.txt r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Median
+test lookup-error-median-odd "the median of an odd count is the middle value" -body {
+    list [outlay::lookup_error::median {5 1 3}] [outlay::lookup_error::median {2.5 -1 7 4 0}]
+} -result {3 2.5}
+
+test lookup-error-median-even "the median of an even count is the mean of the middle two" -body {
+    list [outlay::lookup_error::median {4 1 3 2}] [outlay::lookup_error::median {1.5 -0.5}]
+} -result {2.5 0.5}
+
+test lookup-error-median-empty "the median of an empty list fails" -body {
+    expect_error {outlay::lookup_error::median {}}
+} -match glob -result "*median of an empty list*"
+
+# Worst
+test lookup-error-worst-negative "the worst keeps the sign of the largest magnitude in either order" -body {
+    list [outlay::lookup_error::worst {1 -3 2}] [outlay::lookup_error::worst {2 -3 1}]
+} -result {{-3 1} {-3 1}}
+
+test lookup-error-worst-pair "the worst of a pair is the larger magnitude in either order" -body {
+    list [outlay::lookup_error::worst {-1 3}] [outlay::lookup_error::worst {3 -1}]
+} -result {{3 1} {3 0}}
+
+test lookup-error-worst-empty "the worst of an empty list fails" -body {
+    expect_error {outlay::lookup_error::worst {}}
+} -match glob -result "*worst of an empty list*"
+
+# Op reader
+test lookup-error-parse-case "the op reader takes every value of a small ngspice log" -body {
+    set values [outlay::lookup_error::parse_op [lookup_op_case] 2]
+    list [dict size $values] [dict get $values 1 id] [dict get $values 1 cgg] [dict get $values 2]
+} -result {2 0.000189356 1.25901E-14 {id 0.000265989 gm 0.00158119 gds 4.6444E-05 gmbs 0.000282118 cgg 1.57588E-14}}
+
+test lookup-error-parse-missing "the op reader fails on a missing value" -body {
+    set text [string map {"op 2 gds 4.6444E-05\n" ""} [lookup_op_case]]
+    expect_error {outlay::lookup_error::parse_op $text 2}
+} -match glob -result "*printed no gds for device 2"
+
+test lookup-error-parse-device "the op reader fails when a device is not printed" -body {
+    expect_error {outlay::lookup_error::parse_op [lookup_op_case] 3}
+} -match glob -result "*printed no id for device 3"
+
+test lookup-error-parse-garbled "the op reader fails on a garbled value" -body {
+    set text [string map {"op 2 gds 4.6444E-05" "op 2 gds 4.64.44E-05"} [lookup_op_case]]
+    expect_error {outlay::lookup_error::parse_op $text 2}
+} -match glob -result "*gds of device 2 is garbled*"
+
+test lookup-error-parse-nan "the op reader fails on a value that is not a number" -body {
+    set text [string map {"op 1 gm 0.00136249" "op 1 gm nan"} [lookup_op_case]]
+    expect_error {outlay::lookup_error::parse_op $text 2}
+} -match glob -result "*gm of device 1 is garbled*"
+
+test lookup-error-parse-empty "the op reader fails on an op line without a value" -body {
+    set text [string map {"op 1 cgg 1.25901E-14" "op 1 cgg"} [lookup_op_case]]
+    expect_error {outlay::lookup_error::parse_op $text 2}
+} -match glob -result "*unparsed op line 'op 1 cgg'"
+
+# Command line
+test lookup-error-no-tables "the report fails when a table is missing" -body {
+    list [catch {exec env OUTLAY_TABLES=build/tests/no_such_tables \
+        tclsh outlay/lookup_error.tcl build/tests/lookup_error 2>@1} output] \
+        [string match "*no device table for*" $output]
+} -result {1 1}

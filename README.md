@@ -48,6 +48,7 @@ The project is judged by `signoff`, a tool that the project needs and does not c
 | `make layout` | builds build/gds/rfia_pair.gds and build/gds/rfia_res.gds |
 | `make tables` | builds every device and noise table (`JOBS` sets the parallel runs) |
 | `make charts L=1` | draws ID/W, gm/gds and fT against gm/ID at one L for every corner and temperature, under build/charts |
+| `make lookup-error` | compares table lookups between grid points with a direct .op at tt, ss and ff, -40 and 125 °C, and writes doc/runs/lookup_error.txt |
 | `make tables-bench` | rebuilds the tables from clean and writes their time and size to doc/runs/tables_bench.txt |
 | `make guard-ring` | runs the guard-ring rule on the drawn pair |
 | `make probe-pair` | runs the input pair probe over corners and temperature (outside CI) |
