@@ -33,14 +33,17 @@ Each run holds one device for every length and body bias, with the source at
 ground and the body reverse biased by VSB, and sweeps the gate inside the drain
 in a single DC analysis. The grid is:
 
-====== ============================================================ ======
-Axis   Values                                                       Points
-====== ============================================================ ======
-L      0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1, 1.4, 2, 2.8, 4, 5.6, 8 um  13
-VSB    0, 0.3, 0.6, 0.9 V                                           4
-VDS    0.1 to 1.8 V in 50 mV steps                                  35
-VGS    0 to 1.8 V in 10 mV steps                                    181
-====== ============================================================ ======
+====== ======================================================================== ======
+Axis   Values                                                                   Points
+====== ======================================================================== ======
+L      0.15, 0.165, 0.18, 0.21, 0.25, 0.35, 0.5, 0.7, 1, 1.4, 2, 2.8, 4, 5.6, 8 um 15
+VSB    0, 0.3, 0.6, 0.9 V                                                       4
+VDS    0.1 to 1.8 V in 50 mV steps                                              35
+VGS    0 to 1.8 V in 10 mV steps                                                181
+====== ======================================================================== ======
+
+The lengths hold every edge of the kit's L bins up to 8 um, so each bin has
+grid points at both ends.
 
 For pfet_01v8 every voltage is a magnitude measured from the source. The deck
 takes from the kit library's corner section only the parameter lines and the
@@ -52,8 +55,9 @@ Table format
 ------------
 
 A table is plain text. The header names the kit, the model, the corner, the
-temperature, the finger width, the kit's W bin that holds it, the polarity,
-the generator and the axes. A ``block l=L vsb=VSB vds=VDS`` line starts the
+temperature, the finger width, the kit's W bin that holds it and the edges of
+its L bins, the shortest length that may lie between grid points, the
+polarity, the generator and the axes. A ``block l=L vsb=VSB vds=VDS`` line starts the
 181 rows of one gate sweep. The last line gives the row count and the CRC-32
 of everything above it, so a truncated or edited table is refused.
 
@@ -111,13 +115,20 @@ Along each gate sweep the lookup searches down from the strong-inversion end
 and takes the first crossing. gm/ID of pfet_01v8 turns back in moderate
 inversion (see ``doc/traps.rst``), so a gm/ID that is met twice is taken at the
 higher current. The lookup interpolates linearly in vgs, and geometrically for
-ID/W and the noise densities. Across L (in log L), VSB and VDS it takes the parabola through the
-three nearest grid points, because the body effect bends ID/W between VSB
-points far more than a straight line allows (a straight line missed by 3.7 %
-at VSB = 0.2 V with three VSB points). A query outside any axis, a gm/ID above
-the peak or below the strong-inversion end, a missing corner or temperature,
-and a truncated or garbled table are refused with a message. Nothing is
-extrapolated.
+ID/W, gds/ID and the noise densities.
+
+Across L (in log L), VSB and VDS it takes the parabola through the three
+nearest grid points, because the body effect bends ID/W between VSB points far
+more than a straight line allows. A straight line missed ID/W by 3.7 % at
+VSB = 0.2 V with three VSB points, and the parabola through four points misses
+it by 0.2 %. The kit's L bins meet in value but not in slope, so the three
+points along L stay inside the query's own bin. Below 0.25 um the kit's
+current is not smooth in L at all, and only grid lengths are taken there (see
+``doc/traps.rst``).
+
+A query outside any axis, a gm/ID above every row or below the
+strong-inversion end, a missing corner or temperature, and a truncated or
+garbled table are refused with a message. Nothing is extrapolated.
 
 Charts
 ------
@@ -126,12 +137,56 @@ Charts
 for every corner and temperature, one sheet for each table set, under
 ``build/charts``.
 
-Checks and figures
-------------------
+Accuracy
+--------
+
+``make lookup-error`` looks up 24 points of each table at tt, ss and ff and at
+-40 and 125 degC by gm/ID, each between grid points on every axis, and
+simulates the same device at the looked-up gate voltage with a direct .op on
+the whole kit library. The run of 2026-12-20 (``doc/runs/lookup_error.txt``)
+gave these errors over all 144 points of a set:
+
+=============== ================== ================== ==================
+Quantity        pfet_01v8_w12.5    nfet_01v8_w4       Worst point
+                median / worst     median / worst
+=============== ================== ================== ==================
+ID/W            0.24 / 14.5 %      0.20 / -5.2 %      pfet, ss, -40 degC, gm/ID 20.8
+gm/ID           0.10 / -2.2 %      0.09 / 2.2 %
+gds/ID          4.0 / -20.7 %      0.50 / 11.5 %      pfet, ss, 125 degC, L 0.59 um
+gmb/ID          0.28 / 2.3 %       0.08 / 1.9 %
+cgg/W           0.20 / 4.4 %       0.23 / -0.4 %
+=============== ================== ================== ==================
+
+The worst ID/W lies at a gm/ID where the pfet_01v8 curve turns back, and the
+worst gds/ID at a length where the pfet's gds/ID is not smooth inside its L
+bin (both in ``doc/traps.rst``). At a grid length both errors fall below
+0.5 %.
 
 The own tests (``make test``) compare a lookup on a grid point with its stored
 row, an interpolated point of each device with a direct .op on the whole kit
 library within 1 %, and the white noise of one row with the card's
-thermal-noise model by hand. They also refuse a query just past each axis end,
-a missing, truncated and garbled table, a corner named nokit and a finger
-width in another W bin.
+thermal-noise model by hand. For pfet_01v8 at L = 4 um, VSG 0.9 V and
+VSD 0.9 V the card's tnoiMod = 1 form gives gamma = 0.449 and the table holds
+the same density within 0.1 %. The densities at 1 Hz and 1 kHz agree with a
+direct .noise of that device within 0.1 %. The tests also refuse a query just
+past each axis end, a missing, truncated and garbled table, a corner named
+nokit and a finger width in another W bin.
+
+Build time
+----------
+
+``make tables-bench`` rebuilds every table from a clean folder and records
+the time and size. The runs of 2026-12-20 on this machine
+(``doc/runs/tables_bench.txt`` and ``doc/runs/tables_bench_2core.txt``, an
+Intel Xeon at 2.0 GHz) gave:
+
+======= ========= ========= ================= ===========================
+Jobs    Wall      CPU       Points            Size
+======= ========= ========= ================= ===========================
+8       45 s      334 s     11 403 000        1248 MB, noise tables 3.5 MB
+2       152 s     299 s     11 403 000        1248 MB, noise tables 3.5 MB
+======= ========= ========= ================= ===========================
+
+Each of the 30 tables holds 15 L x 4 VSB x 35 VDS x 181 VGS points and its
+noise table 15 L x 4 VSB x 35 VGS points. The CPU time at 8 jobs is higher
+because the 8 processors that the machine reports share their cores.

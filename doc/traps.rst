@@ -51,6 +51,16 @@ currents (``make charts L=1``). The table lookup searches down from strong
 inversion and takes the higher current, and a target in the kink should be
 read off the chart before it is trusted.
 
+The kit's FET models are binned in L and meet in value at a bin edge, but not
+in slope, and inside a bin they need not be smooth. nfet_01v8 at ff, 125 degC,
+VGS 0.8 V and VDS 1.5 V carries 112 uA at L = 0.18 um, 99 uA at 0.185 um and
+108 uA again at 0.21 um. The gds/ID of pfet_01v8 at ss, 125 degC, VSG 0.80 V,
+VSD 0.51 V and VSB 0.815 V is 0.139 at L = 0.5 um, 0.235 at 0.59 um and 0.079
+at 1 um. The table lookup keeps its L stencil inside one bin and refuses a
+length between grid points below 0.25 um, and gds/ID between grid lengths
+stays a few percent off (``doc/runs/lookup_error.txt``), so size at a grid
+length where the output conductance matters.
+
 A start of ngspice with the whole combined library (``.lib ... tt``) spends 8 s
 reading every device family. The transistors need only the section's
 parameter lines and the continuous parameter, global and FET files, which load

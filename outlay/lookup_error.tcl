@@ -134,9 +134,15 @@ proc outlay::lookup_error::query_points {handle} {
     set vds_axis [dict get $axes vds]
     expr {srand($seed)}
 
+    # Lengths between grid points start where the table takes them
+    set first 0
+    while {[lindex $l_axis $first] < [outlay::table::field $handle l_off_grid_from]} {
+        incr first
+    }
+
     set points {}
     for {set index 0} {$index < $count} {incr index} {
-        set step [expr {$index % ([llength $l_axis] - 1)}]
+        set step [expr {$first + $index % ([llength $l_axis] - 1 - $first)}]
         set low [lindex $l_axis $step]
         set high [lindex $l_axis [expr {$step + 1}]]
         set l [format %.4g [expr {$low * pow($high / $low, 0.2 + 0.6 * rand())}]]

@@ -8,6 +8,10 @@ namespace eval outlay::sweep {
     variable corners {tt ss ff sf fs}
     variable temps {-40 27 125}
     variable l_axis {0.15 0.165 0.18 0.21 0.25 0.35 0.5 0.7 1 1.4 2 2.8 4 5.6 8}
+
+    # Below 0.25 um the kit's drain current is not smooth in L (it dips by
+    # 12 % between 0.18 and 0.185 um), so a lookup there takes grid lengths only
+    variable l_off_grid_from 0.25
     variable vsb_axis {0 0.3 0.6 0.9}
     variable noise_vds 0.9
     variable frequencies {1 10 100 1000}
@@ -291,6 +295,7 @@ proc outlay::sweep::header_lines {kind device width corner temp bin} {
         "# finger_w $width" \
         "# bin_w [lindex $bin 0] [lindex $bin 1]" \
         "# bin_l [length_edges $device $bin]" \
+        "# l_off_grid_from $::outlay::sweep::l_off_grid_from" \
         "# polarity [expr {$device eq "pfet_01v8" ? "p" : "n"}]" \
         "# generator outlay/sweep.tcl, written by make tables; do not edit"]
 }

@@ -68,7 +68,8 @@ proc outlay::table::load_file {path} {
             dict set info kind $kind
         } elseif {[regexp {^# axis (\w+) (.+)$} $line -> axis values]} {
             dict set axes $axis $values
-        } elseif {[regexp {^# (kit|model|corner|temp|finger_w|polarity|vds) (\S+)$} $line -> key value]} {
+        } elseif {[regexp {^# (kit|model|corner|temp|finger_w|polarity|vds|l_off_grid_from) (\S+)$} \
+                $line -> key value]} {
             dict set info $key $value
         } elseif {[regexp {^# bin_w (\S+) (\S+)$} $line -> low high]} {
             dict set info bin_w [list $low $high]
@@ -78,7 +79,7 @@ proc outlay::table::load_file {path} {
             dict set info columns $columns
         }
     }
-    foreach key {kind kit model corner temp finger_w bin_w bin_l polarity columns} {
+    foreach key {kind kit model corner temp finger_w bin_w bin_l l_off_grid_from polarity columns} {
         if {![dict exists $info $key]} {
             error "table: $path has no $key in its header"
         }
@@ -378,6 +379,14 @@ proc outlay::table::lookup {handle args} {
         }
         if {$axis eq "l"} {
             set pairs [bracket $handle l $query(l) log [field $handle bin_l]]
+            set lowest [field $handle l_off_grid_from]
+            if {[llength $pairs] > 1 && $query(l) < $lowest} {
+                set grid [lmap value [dict get [field $handle axes] l] {
+                    expr {$value <= $lowest ? $value : [continue]}
+                }]
+                error "table: l $query(l) lies between grid points below $lowest um, where the\
+                    kit's model is not smooth in L; take one of [join $grid {, }] um"
+            }
         } else {
             set pairs [bracket $handle $axis $query($axis)]
         }

@@ -9,7 +9,7 @@ report=${2:-doc/runs/tables_bench.txt}
 rm -rf build/tables build/runs/tables
 timing=$(mktemp)
 /usr/bin/time -f "%e %U %S" -o "$timing" make --no-print-directory tables JOBS="$jobs"
-read -r wall user system < "$timing"
+read -r wall user kernel < "$timing"
 rm -f "$timing"
 
 # Count the tables, points and bytes
@@ -19,7 +19,7 @@ points=$(tail -q -n 1 build/tables/*/*.tbl | awk '{sum += $2} END {print sum}')
 noise_points=$(tail -q -n 1 build/tables/*/*.noise | awk '{sum += $2} END {print sum}')
 bytes=$(du -cb build/tables/*/*.tbl | tail -n 1 | cut -f 1)
 noise_bytes=$(du -cb build/tables/*/*.noise | tail -n 1 | cut -f 1)
-cpu=$(awk -v user="$user" -v system="$system" 'BEGIN {printf "%.1f", user + system}')
+cpu=$(awk -v user="$user" -v kernel="$kernel" 'BEGIN {printf "%.1f", user + kernel}')
 
 mkdir -p "$(dirname "$report")"
 {
@@ -29,5 +29,5 @@ mkdir -p "$(dirname "$report")"
     echo "points         $points device points, $noise_points noise points"
     echo "size           $(awk -v b="$bytes" 'BEGIN {printf "%.0f MB", b / 1e6}') device tables, $(awk -v b="$noise_bytes" 'BEGIN {printf "%.1f MB", b / 1e6}') noise tables"
     echo "wall           $wall s"
-    echo "cpu            $cpu s (user $user s, system $system s)"
+    echo "cpu            $cpu s (user $user s, system $kernel s)"
 } | tee "$report"

@@ -206,6 +206,12 @@ test table-bracket-two-points "a bin with two grid points gives a straight line 
 } -result [list [format %.6f [expr {log(0.35 / 0.3) / log(0.35 / 0.25)}]] \
     [format %.6f [expr {log(0.3 / 0.25) / log(0.35 / 0.25)}]]]
 
+test table-short-length "an L between grid points below 0.25 um fails, a grid L there is taken" -body {
+    list [expect_error {outlay::table::lookup $nfet -l 0.19 -vsb 0 -vds 0.9 -gm_id 10}] \
+        [dict exists [outlay::table::lookup $nfet -l 0.21 -vsb 0 -vds 0.9 -gm_id 10] id_w] \
+        [dict exists [outlay::table::lookup $nfet -l 0.26 -vsb 0 -vds 0.9 -gm_id 10] id_w]
+} -match glob -result "{table: l 0.19 lies between grid points below 0.25 um*take one of 0.15, 0.165, 0.18, 0.21, 0.25 um} 1 1"
+
 test table-odd-options "an option without a value fails" -body {
     expect_error {outlay::table::lookup $pfet -l 1 -vsb 0 -vds}
 } -match glob -result "table: options come in pairs*"
@@ -260,7 +266,7 @@ proc synthetic_table {name gm_values} {
     global table_scratch
     set lines [list "# outlay device table" "# kit sky130A" "# model sky130_fd_pr__nfet_01v8" \
         "# corner tt" "# temp 27" "# finger_w 4" "# bin_w 3 5" \
-        "# bin_l 0.15 0.18 0.25 0.5 1 2 4 8 20.2" "# polarity n" \
+        "# bin_l 0.15 0.18 0.25 0.5 1 2 4 8 20.2" "# l_off_grid_from 0.25" "# polarity n" \
         "# axis l 1" "# axis vsb 0" "# axis vds 0.9" \
         "# axis vgs [lmap index [lsearch -all $gm_values *] {format %g [expr {0.1 * ($index + 1)}]}]" \
         "# columns vgs id_w gm_id gds_id gmb_id cgg_w cgs_w cgd_w vth" "block l=1 vsb=0 vds=0.9"]
