@@ -16,7 +16,7 @@ TABLES := $(foreach set,$(TABLE_SETS),$(foreach corner,$(CORNERS),$(foreach temp
 TEST_TABLES := $(foreach set,$(TABLE_SETS),build/tables/$(set)/tt_27.tbl)
 TABLE_CODE := outlay/sweep.tcl outlay/raw.tcl
 
-.PHONY: all layout tables tables-bench charts lookup-error signoff test guard-ring probe-pair cell-figures clean
+.PHONY: all layout tables tables-bench charts lookup-error signoff test guard-ring probe-pair probe-length cell-figures clean
 
 all: layout signoff
 
@@ -59,6 +59,12 @@ guard-ring: build/gds/rfia_pair.gds
 
 probe-pair:
 	tclsh rfia/benches/pair_probe.tcl build/probe/pair
+
+probe-length:
+	@mkdir -p build/probe
+	tclsh rfia/benches/length_probe.tcl build/probe/length > build/probe/length.txt
+	cp build/probe/length.txt doc/runs/length_probe.txt
+	cat doc/runs/length_probe.txt
 
 cell-figures: layout
 	signoff extract signoff/rfia.toml $(CELLS)

@@ -119,9 +119,7 @@ ID/W, gds/ID and the noise densities.
 
 Across L (in log L), VSB and VDS it takes the parabola through the three
 nearest grid points, because the body effect bends ID/W between VSB points far
-more than a straight line allows. A straight line missed ID/W by 3.7 % at
-VSB = 0.2 V with three VSB points, and the parabola through four points misses
-it by 0.2 %. The kit's L bins meet in value but not in slope, so the three
+more than a straight line allows. The kit's L bins meet in value but not in slope, so the three
 points along L stay inside the query's own bin. Below 0.25 um the kit's
 current is not smooth in L at all, and only grid lengths are taken there (see
 ``doc/traps.rst``).

@@ -45,9 +45,10 @@ for both devices. The table sweep stores the magnitudes and the negated
 transcapacitances.
 
 The gm/ID of pfet_01v8 is not monotonic in moderate inversion. At L = 1 um,
-VDS 0.9 V and tt it turns back near gm/ID 17 at 27 degC and rises from 20.9
-to 21.6 between 0.99 and 1.09 V of VSG at -40 degC, so one gm/ID can mean two
-currents (``make charts L=1``). The table lookup searches down from strong
+VSD 0.9 V and tt it flattens near 17.4 at 27 degC, and at -40 degC it rises
+from 20.9 to 21.6 between 0.99 and 1.09 V of VSG, so one gm/ID can mean two
+currents (block ``l=1 vsb=0 vds=0.9`` of the tt tables from ``make tables``,
+drawn by ``make charts L=1``). The table lookup searches down from strong
 inversion and takes the higher current, and a target in the kink should be
 read off the chart before it is trusted.
 
@@ -56,7 +57,7 @@ in slope, and inside a bin they need not be smooth. nfet_01v8 at ff, 125 degC,
 VGS 0.8 V and VDS 1.5 V carries 112 uA at L = 0.18 um, 99 uA at 0.185 um and
 108 uA again at 0.21 um. The gds/ID of pfet_01v8 at ss, 125 degC, VSG 0.80 V,
 VSD 0.51 V and VSB 0.815 V is 0.139 at L = 0.5 um, 0.235 at 0.59 um and 0.079
-at 1 um. The table lookup keeps its L stencil inside one bin and refuses a
+at 1 um (``doc/runs/length_probe.txt``, ``make probe-length``). The table lookup keeps its L stencil inside one bin and refuses a
 length between grid points below 0.25 um, and gds/ID between grid lengths
 stays a few percent off (``doc/runs/lookup_error.txt``), so size at a grid
 length where the output conductance matters.
