@@ -362,6 +362,27 @@ test sweep-set-garbled "a garbled table set name is refused" -body {
         [expect_error {outlay::sweep::parse_set nokit_w4}]
 } -match glob -result "{sweep: pfet_01v8 is not a table set*} {sweep: nokit_w4 is not a table set*}"
 
+# Front end
+test front-end-lookup "the front end prints a lookup" -body {
+    set output [exec bin/outlay lookup pfet_01v8_w12.5 tt 27 l=1 vsb=0 vds=0.9 vgs=0.8]
+    set stored [outlay::table::row $pfet {1 0 0.9} 0.8]
+    regexp -line {^id_w\s+(\S+)$} $output -> printed
+    expr {abs([percent $printed [dict get $stored id_w]]) < 1e-3}
+} -result 1
+
+test front-end-lookup-refused "the front end fails on a query outside the table" -body {
+    list [catch {exec bin/outlay lookup pfet_01v8_w12.5 tt 27 l=9 vsb=0 vds=0.9 gm_id=10 2>@1} output] \
+        [string match "*l 9 is outside the table*" $output]
+} -result {1 1}
+
+test front-end-table-sets "the front end lists both table sets" -body {
+    exec bin/outlay table-sets
+} -result "pfet_01v8_w12.5 nfet_01v8_w4"
+
+test noise-past-l "a noise query past the L axis fails" -body {
+    expect_error {outlay::table::lookup $pfet_noise -l 8.001 -vsb 0 -gm_id 10}
+} -match glob -result "table: l 8.001 is outside the table*"
+
 # Raw reader
 proc write_raw {path header values} {
     set handle [open $path wb]

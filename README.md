@@ -51,6 +51,7 @@ The project is judged by `signoff`, a tool that the project needs and does not c
 | `make lookup-error` | compares table lookups between grid points with a direct .op at tt, ss and ff, -40 and 125 °C, and writes doc/runs/lookup_error.txt |
 | `make tables-bench` | rebuilds the tables from clean and writes their time and size to doc/runs/tables_bench.txt |
 | `make guard-ring` | runs the guard-ring rule on the drawn pair |
+| `make probe-length` | scans drain current and gds/ID against L where the kit's models are not smooth, into doc/runs/length_probe.txt (outside CI) |
 | `make probe-pair` | runs the input pair probe over corners and temperature (outside CI) |
 | `make signoff` | runs the sign-off |
 | `make test` | runs the own tests |
