@@ -181,8 +181,8 @@ Intel Xeon at 2.0 GHz) gave:
 ======= ========= ========= ================= ===========================
 Jobs    Wall      CPU       Points            Size
 ======= ========= ========= ================= ===========================
-8       45 s      334 s     11 403 000        1248 MB, noise tables 3.5 MB
-2       152 s     299 s     11 403 000        1248 MB, noise tables 3.5 MB
+8       57 s      402 s     11 403 000        1248 MB, noise tables 3.5 MB
+2       191 s     375 s     11 403 000        1248 MB, noise tables 3.5 MB
 ======= ========= ========= ================= ===========================
 
 Each of the 30 tables holds 15 L x 4 VSB x 35 VDS x 181 VGS points and its
