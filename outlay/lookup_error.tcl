@@ -203,28 +203,6 @@ proc outlay::lookup_error::write_deck {path handle points} {
     close $channel
 }
 
-# Run ngspice on a deck in its folder and return its log
-proc outlay::lookup_error::run_ngspice {folder deck} {
-    set saved [pwd]
-    cd $folder
-    set code [catch {exec ngspice -b $deck >& ngspice.log} message]
-    cd $saved
-    if {[catch {open [file join $folder ngspice.log] r} channel]} {
-        error "lookup error: ngspice left no log in $folder"
-    }
-    set log [read $channel]
-    close $channel
-    if {$code} {
-        error "lookup error: ngspice failed in $folder: $message"
-    }
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line]} {
-            error "lookup error: ngspice reported '$line' in $folder"
-        }
-    }
-    return $log
-}
-
 # Return the percent errors of the lookup against the direct values
 proc outlay::lookup_error::errors {point op width} {
     set id [expr {abs([dict get $op id])}]
@@ -269,7 +247,7 @@ proc outlay::lookup_error::check_table {set_name corner temp folder} {
     file delete -force $run
     file mkdir $run
     write_deck [file join $run op.sp] $handle $points
-    set values [parse_op [run_ngspice $run op.sp] [llength $points]]
+    set values [parse_op [outlay::bench::run_ngspice $run op.sp "lookup error"] [llength $points]]
 
     set checked {}
     set device 0

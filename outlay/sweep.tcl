@@ -1,6 +1,7 @@
 # Device table sweep
 
 source [file join [file dirname [info script]] raw.tcl]
+source [file join [file dirname [info script]] bench.tcl]
 
 namespace eval outlay::sweep {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -41,22 +42,13 @@ proc outlay::sweep::parse_set {name} {
     return [list $device $width]
 }
 
-# Return the kit's combined library
-proc outlay::sweep::kit_lib {} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        error "sweep: PDK_ROOT is not set"
-    }
-    return $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
-}
-
 # Return the deck lines that a corner's library section gives the
 # transistors. Only the parameter lines and the continuous parameter,
 # global and FET model files are kept. The whole section also loads the
 # diode, resistor, capacitor and discrete legacy models, which the
 # transistors never use and which take 8 s of every start.
 proc outlay::sweep::kit_lines {corner} {
-    set lib [kit_lib]
+    set lib [outlay::bench::kit_lib]
     if {![file readable $lib]} {
         error "sweep: cannot read the kit library $lib"
     }
@@ -101,7 +93,7 @@ proc outlay::sweep::kit_lines {corner} {
 
 # Return the kit's bins of a device as {wmin wmax lmin lmax} lists in um
 proc outlay::sweep::kit_bins {device} {
-    set file [file join [file dirname [kit_lib]] continuous models_fet.spice]
+    set file [file join [file dirname [outlay::bench::kit_lib]] continuous models_fet.spice]
     if {![file readable $file]} {
         error "sweep: cannot read $file"
     }
@@ -221,25 +213,6 @@ proc outlay::sweep::write_deck {path device width corner temp} {
     set handle [open $path w]
     puts $handle [join $lines \n]
     close $handle
-}
-
-# Run ngspice on a deck in its folder; fail on an error in its log
-proc outlay::sweep::run_ngspice {folder deck} {
-    set saved [pwd]
-    cd $folder
-    set code [catch {exec ngspice -b $deck >& ngspice.log} message]
-    cd $saved
-    set handle [open [file join $folder ngspice.log] r]
-    set log [read $handle]
-    close $handle
-    if {$code} {
-        error "sweep: ngspice failed in $folder: $message"
-    }
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line]} {
-            error "sweep: ngspice reported '$line' in $folder"
-        }
-    }
 }
 
 # Read the printed sweep of every device, checking its length and order
@@ -457,7 +430,7 @@ proc outlay::sweep::build {set_name corner temp tables runs} {
     file delete -force $folder
     file mkdir $folder [file join $tables $set_name]
     write_deck [file join $folder sweep.sp] $device $width $corner $temp
-    run_ngspice $folder sweep.sp
+    outlay::bench::run_ngspice $folder sweep.sp sweep
 
     set devices [read_devices $folder $device]
     set spectra {}
