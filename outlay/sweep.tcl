@@ -154,6 +154,7 @@ proc outlay::sweep::write_deck {path device width corner temp} {
     variable noise_vgs
     variable noise_vds
     variable quantities
+    variable frequencies
 
     set sign [expr {$device eq "pfet_01v8" ? -1 : 1}]
     set model sky130_fd_pr__$device
@@ -177,11 +178,12 @@ proc outlay::sweep::write_deck {path device width corner temp} {
             lappend lines "save @m.x$device_index.m$model\[$quantity\]"
         }
     }
-    set step [expr {$sign * 0.01}]
-    set vgs_last [expr {$sign * [lindex $vgs_axis end]}]
-    set vds_first [expr {$sign * [lindex $vds_axis 0]}]
-    set vds_last [expr {$sign * [lindex $vds_axis end]}]
-    lappend lines "dc vg 0 $vgs_last $step vd $vds_first $vds_last [expr {$sign * 0.05}]"
+    set sweep {}
+    foreach source {vg vd} axis [list $vgs_axis $vds_axis] {
+        lappend sweep $source [expr {$sign * [lindex $axis 0]}] [expr {$sign * [lindex $axis end]}] \
+            [format %g [expr {$sign * ([lindex $axis 1] - [lindex $axis 0])}]]
+    }
+    lappend lines "dc $sweep"
 
     # Ratios in ngspice, which also prints them far faster than Tcl could
     lappend lines "set wr_singlescale" "set numdgt=6"
@@ -204,7 +206,7 @@ proc outlay::sweep::write_deck {path device width corner temp} {
     set plot 1
     foreach vgs $noise_vgs {
         lappend lines "alter vg dc = [expr {$sign * $vgs}]" \
-            "noise v(out) vg dec 1 [lindex $::outlay::sweep::frequencies 0] [lindex $::outlay::sweep::frequencies end] 1" \
+            "noise v(out) vg dec 1 [lindex $frequencies 0] [lindex $frequencies end] 1" \
             "setplot noise$plot" "write noise.raw"
         incr plot 2
     }
@@ -324,6 +326,9 @@ proc outlay::sweep::write_noise_table {path devices spectra device width corner 
     }
     set count [expr {[llength $l_axis] * [llength $vsb_axis]}]
     set vds_index [lsearch -exact $vds_axis [format %g $noise_vds]]
+    if {$vds_index < 0} {
+        error "sweep: the noise drain voltage $noise_vds is not on the VDS axis"
+    }
     set model msky130_fd_pr__$device
 
     # Gather each device's white and flicker generators at every gate voltage

@@ -119,24 +119,23 @@ proc op_value {device model quantity} {
     return [dict get $op "@m.$device.msky130_fd_pr__$model\[$quantity\]"]
 }
 
-test table-interpolated-pfet "an interpolated pfet point is within 1 % of a direct .op" -body {
-    set id [expr {abs([op_value xp pfet_01v8 id])}]
+# Return the errors in % of ID/W, gm/ID and cgg/W of a point against the op
+proc point_errors {point device model width} {
+    set id [expr {abs([op_value $device $model id])}]
     set errors [list \
-        [percent [dict get $pfet_point id_w] [expr {$id / 12.5}]] \
-        [percent [dict get $pfet_point gm_id] [expr {[op_value xp pfet_01v8 gm] / $id}]] \
-        [percent [dict get $pfet_point cgg_w] [expr {[op_value xp pfet_01v8 cgg] / 12.5}]]]
+        [percent [dict get $point id_w] [expr {$id / $width}]] \
+        [percent [dict get $point gm_id] [expr {[op_value $device $model gm] / $id}]] \
+        [percent [dict get $point cgg_w] [expr {[op_value $device $model cgg] / $width}]]]
     puts "    errors [lmap error $errors {format %.3f%% $error}]"
-    lmap error $errors {expr {abs($error) < 1.0}}
+    return $errors
+}
+
+test table-interpolated-pfet "an interpolated pfet point is within 1 % of a direct .op" -body {
+    lmap error [point_errors $pfet_point xp pfet_01v8 12.5] {expr {abs($error) < 1.0}}
 } -result {1 1 1}
 
 test table-interpolated-nfet "an interpolated nfet point is within 1 % of a direct .op" -body {
-    set id [expr {abs([op_value xn nfet_01v8 id])}]
-    set errors [list \
-        [percent [dict get $nfet_point id_w] [expr {$id / 4.0}]] \
-        [percent [dict get $nfet_point gm_id] [expr {[op_value xn nfet_01v8 gm] / $id}]] \
-        [percent [dict get $nfet_point cgg_w] [expr {[op_value xn nfet_01v8 cgg] / 4.0}]]]
-    puts "    errors [lmap error $errors {format %.3f%% $error}]"
-    lmap error $errors {expr {abs($error) < 1.0}}
+    lmap error [point_errors $nfet_point xn nfet_01v8 4.0] {expr {abs($error) < 1.0}}
 } -result {1 1 1}
 
 # The card's tnoiMod = 1 channel noise is
