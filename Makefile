@@ -16,7 +16,7 @@ TABLES := $(foreach set,$(TABLE_SETS),$(foreach corner,$(CORNERS),$(foreach temp
 TEST_TABLES := $(foreach set,$(TABLE_SETS),build/tables/$(set)/tt_27.tbl)
 TABLE_CODE := outlay/sweep.tcl outlay/raw.tcl
 
-.PHONY: all layout tables tables-bench charts lookup-error signoff test guard-ring probe-pair probe-length cell-figures clean
+.PHONY: all layout tables tables-bench charts lookup-error size size-check netlist netlist-check proof signoff test guard-ring probe-pair probe-length probe-load-noise cell-figures clean
 
 all: layout signoff
 
@@ -54,6 +54,40 @@ lookup-error: tables
 build/tables/%.tbl build/tables/%.noise: $(TABLE_CODE)
 	@tclsh outlay/sweep.tcl $(patsubst %/,%,$(dir $*)) $(subst _, ,$(notdir $*))
 
+# Sizes from the tables, with the sizing report in doc/runs/size.txt
+SIZE_CODE := bin/outlay rfia/sizing.tcl outlay/sizer.tcl outlay/table.tcl outlay/limits.tcl \
+	outlay/resistor.tcl outlay/sizefile.tcl signoff/rfia.limits.toml
+
+size: tables
+	@mkdir -p build doc/runs
+	@(tclsh bin/outlay size; echo $$? > build/size.status) | tee build/size.txt
+	@test "$$(cat build/size.status)" = 0
+	@cp build/size.txt doc/runs/size.txt
+
+# Size into build/ and compare with the committed sizes
+size-check:
+	@mkdir -p build/size
+	tclsh bin/outlay size -out build/size/sizes.tcl > build/size/report.txt
+	diff rfia/sizes.tcl build/size/sizes.tcl
+	@echo "size-check: rfia/sizes.tcl is what the sizer writes"
+
+# Schematics of the cells from the sizes
+netlist:
+	tclsh rfia/schematic/netlist.tcl $(SIZES) rfia/schematic
+
+netlist-check:
+	tclsh rfia/schematic/netlist.tcl rfia/sizes.tcl build/netlist
+	diff rfia/schematic/rfia_pair.spice build/netlist/rfia_pair.spice
+	diff rfia/schematic/rfia_res.spice build/netlist/rfia_res.spice
+	@echo "netlist-check: the schematics are what rfia/sizes.tcl gives"
+
+# Direct .op of every sized device against its prediction. It reads the
+# tables that make tables builds and does not rebuild them.
+proof:
+	@mkdir -p build
+	@(tclsh bin/outlay proof -jobs $(JOBS); echo $$? > build/proof.status) | tee build/proof.txt
+	@test "$$(cat build/proof.status)" = 0
+
 guard-ring: build/gds/rfia_pair.gds
 	OUTLAY_GDS=$< OUTLAY_SCRIPT=rfia/layout/guard_ring_rule.tcl $(MAGIC) outlay/run_magic.tcl </dev/null
 
@@ -65,6 +99,12 @@ probe-length:
 	tclsh rfia/benches/length_probe.tcl build/probe/length > build/probe/length.txt
 	cp build/probe/length.txt doc/runs/length_probe.txt
 	cat doc/runs/length_probe.txt
+
+probe-load-noise:
+	@mkdir -p build/probe
+	tclsh rfia/benches/load_noise.tcl build/probe/load_noise > build/probe/load_noise.txt
+	cp build/probe/load_noise.txt doc/runs/load_noise.txt
+	cat doc/runs/load_noise.txt
 
 cell-figures: layout
 	signoff extract signoff/rfia.toml $(CELLS)

@@ -60,9 +60,12 @@ Findings of the first review
      - major
      - The typical total is held at 27 uA or below. The sizer applies the
        card's coefficient to the bias resistor.
-     - Release 2: the supply bench on a copy of the netlist with linear
-       resistors carrying the card's coefficients, at 125 degC and 1.98 V and
-       at -40 degC.
+     - Release 1: ``make size`` applies the card's coefficient to the bias
+       resistor and predicts 23.4 uA typical and 47.5 uA at ff_cold, 125 degC
+       and 1.98 V (``doc/runs/size.txt``); the test ``sizer-bias-hot`` checks
+       the resistor and the bias current at 125 degC by hand. Release 2: the
+       supply bench on a copy of the netlist with linear resistors carrying
+       the card's coefficients, at 125 degC and 1.98 V and at -40 degC.
    * - 5
      - The locked rows as first written needed about 545 ngspice runs, over 60
        minutes on 2 cores, and a transient-noise run over 1 Hz to 1 kHz needs
@@ -133,10 +136,12 @@ Cases of the second review
        tail headroom in the shipped amplifier.
      - major
      - The pair is sized on noise, headroom, capacitance and area only. The
-       hand sizes take 300 um a side (see below). The pair-width fault stays,
-       and a miss is listed if it still meets the noise row.
-     - This release: the pair probe below. Release 1: the sizer and its
-       report. Release 2: the pair-width fault.
+       hand sizes took 300 um a side (see below), and the sizer takes 400 um.
+       The pair-width fault stays, and a miss is listed if it still meets
+       the noise row.
+     - The pair probe below. Release 1: the sizer's width trade in
+       ``doc/runs/size.txt`` and doc/sizer.rst. Release 2: the pair-width
+       fault.
 
 The pair probe
 --------------

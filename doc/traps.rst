@@ -62,6 +62,15 @@ length between grid points below 0.25 um, and gds/ID between grid lengths
 stays a few percent off (``doc/runs/lookup_error.txt``), so size at a grid
 length where the output conductance matters.
 
+NMOS flicker noise is about twice that of PMOS for the same gate area in
+the noise tables, and a first-stage NMOS load in weak inversion has a gm close
+to the pair's. Its input-referred flicker noise then falls only with its gate
+area. A narrow load in strong inversion did worse: at tt, 27 degC, 3.16 uA and
+L = 8 um, a direct .noise gave 0.32 nA rms of drain current noise from 1 Hz to
+1 kHz for W = 1 um, 0.215 nA for W = 32 um and 0.089 nA for W = 496 um
+(``doc/runs/load_noise.txt``, ``make probe-load-noise``). The sizer sizes the
+loads by area against the noise row (doc/sizer.rst).
+
 A start of ngspice with the whole combined library (``.lib ... tt``) spends 8 s
 reading every device family. The transistors need only the section's
 parameter lines and the continuous parameter, global and FET files, which load
@@ -87,8 +96,10 @@ finger with nothing joining them. The ``rfia_pair`` generator joins them with
 a metal1 bar.
 
 The n-well of the pair is tied only by its perimeter ring. Magic's full rules
-then fail latch-up rule LU.3 for a wider array (16 units a side in 4 rows gave
-8 errors), so a larger pair needs taps inside the array.
+then fail latch-up rule LU.3 for a wider array (16 units a side in 4 rows, 8
+columns, gave 8 errors; the same units in 8 rows of 4 columns gave none). The
+sizer therefore gives the pair the fewest rows that keep it at most six
+columns wide.
 
 Magic draws res_xhigh_po only at the widths 0.35, 0.69, 1.41, 2.85 and
 5.73 um and clamps any other width with only a warning. The ``rfia_res``

@@ -7,7 +7,15 @@ namespace eval outlay::sizefile {
         pair.dummy_columns count
         res.device word res.w length res.l length res.r1_series count
         res.r1_parallel count res.r2_series count res.dummies_an_end count
+        bias.r_w length bias.r_l length
+        startup.r_w length startup.r_l length startup.r_series count
     }
+    foreach device {switch tail load1 stage2 load2 cmfb_in cmfb_tail cmfb_load
+            cmfb_mirror cmfb_out bias_n bias_nk bias_p startup_sense startup_pull} {
+        lappend kinds $device.device word $device.finger_w length \
+            $device.l length $device.fingers count
+    }
+    unset device
 }
 
 # Read a sizes file into a dict, refusing anything but size lines

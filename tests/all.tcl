@@ -87,13 +87,30 @@ test res-width-below "a width 10 nm below a kit width fails" -body {
     expect_error {outlay::layout::require_res_width 1.40}
 } -match glob -result "*1.40 um is not one of the kit's widths*"
 
+# Write the committed sizes with one size changed
+proc sizes_with {key value path} {
+    set channel [open rfia/sizes.tcl r]
+    set text [read $channel]
+    close $channel
+    set changed [regsub -line "^size $key +\\S+\$" $text "size $key $value" text]
+    if {$changed != 1} {
+        error "sizes_with: rfia/sizes.tcl has no single $key line"
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
 test res-width-generator "the array generator refuses a width off the kit set" -body {
-    lassign [build_cell rfia_res tests/cases/sizes_width_1p42.tcl $scratch/width] code output
+    lassign [build_cell rfia_res [sizes_with res.w 1.42 $scratch/sizes_width_1p42.tcl] \
+        $scratch/width] code output
     list $code [string match "*1.42 um is not one of the kit's widths*" $output]
 } -result {1 1}
 
 test res-width-generator-below "the array generator refuses a width just under a kit width" -body {
-    lassign [build_cell rfia_res tests/cases/sizes_width_1p40.tcl $scratch/width] code output
+    lassign [build_cell rfia_res [sizes_with res.w 1.40 $scratch/sizes_width_1p40.tcl] \
+        $scratch/width] code output
     list $code [string match "*1.40 um is not one of the kit's widths*" $output]
 } -result {1 1}
 
@@ -107,34 +124,38 @@ test pair-generator-garbled "the pair generator fails on garbled sizes" -body {
     list $code [string match "*is garbled*" $output]
 } -result {1 1}
 
-# Extracted resistor check
+# Extracted resistor check. The case netlists hold the 1.41/169.2 um unit
+# and the unit counts of the first sizes, so they are checked against those.
+set case_sizes [dict merge $sizes {res.w 1.41 res.l 169.2 res.r1_series 2 res.r1_parallel 2
+    res.r2_series 10 res.dummies_an_end 1}]
+
 test extracted-ok "a netlist with every unit as sized passes" -body {
-    outlay::extracted::check_res $sizes \
+    outlay::extracted::check_res $case_sizes \
         [outlay::extracted::res_units tests/cases/extracted_res_ok.spice]
 } -result {}
 
 test extracted-w-off "a unit 5 nm wider than sized fails" -body {
-    outlay::extracted::check_res $sizes \
+    outlay::extracted::check_res $case_sizes \
         [outlay::extracted::res_units tests/cases/extracted_res_w_off.spice]
 } -result {{XR3 is 1.415/169.2 um where the sizes give 1.41/169.2 um}}
 
 test extracted-l-off "a unit 5 nm longer than sized fails" -body {
-    outlay::extracted::check_res $sizes \
+    outlay::extracted::check_res $case_sizes \
         [outlay::extracted::res_units tests/cases/extracted_res_l_off.spice]
 } -result {{XR3 is 1.41/169.205 um where the sizes give 1.41/169.2 um}}
 
 test extracted-count "a netlist one unit short fails" -body {
-    outlay::extracted::check_res $sizes \
+    outlay::extracted::check_res $case_sizes \
         [outlay::extracted::res_units tests/cases/extracted_res_count_short.spice]
 } -result {{29 res_xhigh_po units where the sizes give 30}}
 
 test extracted-named-ok "a unit whose width is in its model name passes" -body {
-    outlay::extracted::check_res $sizes \
+    outlay::extracted::check_res $case_sizes \
         [outlay::extracted::res_units tests/cases/extracted_res_named_ok.spice]
 } -result {}
 
 test extracted-named-0p69 "a unit of the 0.69 um model fails" -body {
-    outlay::extracted::check_res $sizes \
+    outlay::extracted::check_res $case_sizes \
         [outlay::extracted::res_units tests/cases/extracted_res_named_0p69.spice]
 } -result {{X12 is 0.69/169.2 um where the sizes give 1.41/169.2 um}}
 
@@ -225,6 +246,10 @@ test guard-ring-deleted "the rule fails on a copy built without the ring" -body 
 source tests/tables.tcl
 source tests/charts.tcl
 source tests/lookup_error.tcl
+source tests/limits.tcl
+source tests/resistor.tcl
+source tests/proof.tcl
+source tests/sizer.tcl
 
 # Report
 set passed $tcltest::numTests(Passed)

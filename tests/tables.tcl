@@ -294,11 +294,14 @@ test table-crossing-twice "a gm/ID met twice is taken at the higher current" -bo
 } -result 0.4143
 
 # Damaged and missing tables
-test table-missing "a missing table fails" -body {
+test table-missing "a missing table fails" -setup {
+    set saved [array get ::env OUTLAY_TABLES]
     set ::env(OUTLAY_TABLES) $table_scratch
-    set message [expect_error {outlay::table::load pfet_01v8_w12.5 tt 27}]
+} -body {
+    expect_error {outlay::table::load pfet_01v8_w12.5 tt 27}
+} -cleanup {
     unset ::env(OUTLAY_TABLES)
-    set message
+    array set ::env $saved
 } -match glob -result "table: no device table for pfet_01v8_w12.5 at corner tt and 27 C*"
 
 test table-nokit "a corner named nokit fails in the lookup and in the sweep" -body {

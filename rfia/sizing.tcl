@@ -1,0 +1,903 @@
+# rfia sizing
+
+set rfia_root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $rfia_root outlay sizer.tcl]
+source [file join $rfia_root outlay limits.tcl]
+source [file join $rfia_root outlay resistor.tcl]
+source [file join $rfia_root outlay sizefile.tcl]
+
+namespace eval rfia::sizing {
+    variable root $::rfia_root
+
+    # Operating point of the block
+    variable vin_cm 0.30
+    variable vocm 0.90
+    variable f_chop 50e3
+    variable c_load 2e-12
+    variable band {1 1000}
+
+    variable pset pfet_01v8_w12.5
+    variable nset nfet_01v8_w4
+
+    # Bias current at tt, 27 degC and 1.8 V, and each branch in its units
+    variable bias_target 1e-6
+    variable tail_ratio 8
+    variable stage2_ratio 5
+    variable mirror_k 4
+
+    # Design rules
+    variable saturation_margin 0.05
+    variable typical_supply_max 27e-6
+    variable pair_widths {150 200 300 400}
+    variable pair_columns_max 6
+    variable noise_margin_db 3.0
+    variable switch_share 200
+    variable network_noise_share 0.225
+    variable gain_network_unit_w 1.41
+    variable bias_unit_w 1.41
+    variable startup_unit_w 0.35
+    variable startup_unit_l_max 100
+    variable startup_pull_leak_share 0.01
+
+    # Proof supply and resistor corner
+    variable proof_vdd 1.62
+    variable proof_res typ
+}
+
+# Return the spec's points: every corner at every temperature and supply
+# of the supply row
+proc rfia::sizing::points {limits} {
+    set row [dict get $limits specs supply_current]
+    if {![dict exists $row at temp] || ![dict exists $row at vdd]} {
+        error "sizer: the supply_current row names no temperatures and supplies"
+    }
+    set points {}
+    foreach corner [dict get $limits corners] {
+        foreach temp [dict get $row at temp] {
+            foreach vdd [dict get $row at vdd] {
+                lappend points [dict create name [dict get $corner name] \
+                    process [dict get $corner process] res [dict get $corner res] \
+                    temp $temp vdd $vdd]
+            }
+        }
+    }
+    return $points
+}
+
+proc rfia::sizing::describe {point} {
+    return [format "%s %s degC %s V" [dict get $point name] [dict get $point temp] [dict get $point vdd]]
+}
+
+# Return the device dicts of a sizes dict
+proc rfia::sizing::devices {sizes} {
+    variable pset
+    set devices {}
+    foreach name {tail load1 stage2 load2 cmfb_in cmfb_tail cmfb_load cmfb_mirror
+            cmfb_out bias_n bias_nk bias_p startup_sense startup_pull switch} {
+        set model [dict get $sizes $name.device]
+        dict set devices $name [dict create \
+            set ${model}_w[dict get $sizes $name.finger_w] \
+            l [dict get $sizes $name.l] fingers [dict get $sizes $name.fingers]]
+    }
+    dict set devices pair [dict create \
+        set [dict get $sizes pair.device]_w[dict get $sizes pair.finger_w] \
+        l [dict get $sizes pair.l] \
+        fingers [expr {[dict get $sizes pair.fingers_a_unit] * [dict get $sizes pair.units_a_side]}]]
+    return $devices
+}
+
+# Resistances at a point, with the card's temperature coefficient
+proc rfia::sizing::resistances {sizes point} {
+    set options [list -res [dict get $point res] -process [dict get $point process] \
+        -temp [dict get $point temp] -tc card]
+    set unit [outlay::resistor::unit [dict get $sizes res.w] [dict get $sizes res.l] {*}$options]
+    set bias [outlay::resistor::unit [dict get $sizes bias.r_w] [dict get $sizes bias.r_l] {*}$options]
+    set startup [outlay::resistor::unit [dict get $sizes startup.r_w] [dict get $sizes startup.r_l] {*}$options]
+    return [dict create \
+        r1 [expr {$unit * [dict get $sizes res.r1_series] / [dict get $sizes res.r1_parallel]}] \
+        r2 [expr {$unit * [dict get $sizes res.r2_series]}] \
+        bias $bias startup [expr {$startup * [dict get $sizes startup.r_series]}]]
+}
+
+# Solve the beta multiplier. Branch A holds the PMOS mirror and the NMOS
+# diode, branch B the PMOS diode, the wide NMOS and R in its source.
+proc rfia::sizing::bias_core {devices resistance point} {
+    set state [dict create devices $devices r $resistance point $point ia {}]
+    set ib [outlay::sizer::root [list rfia::sizing::core_mismatch $state] 1e-8 3e-5 log 1e-5]
+    return [core_state $devices $resistance $point $ib]
+}
+
+proc rfia::sizing::core_mismatch {state ib} {
+    set core [core_state [dict get $state devices] [dict get $state r] [dict get $state point] $ib]
+    return [expr {log([dict get $core bias_nk id] / $ib)}]
+}
+
+proc rfia::sizing::core_state {devices resistance point ib} {
+    set corner [dict get $point process]
+    set temp [dict get $point temp]
+    set vdd [dict get $point vdd]
+    set bias_p [dict get $devices bias_p]
+    set bias_n [dict get $devices bias_n]
+
+    # PMOS diode, then the NMOS diode fed by the PMOS mirror
+    set diode_p [outlay::sizer::diode $bias_p $corner $temp $ib 0]
+    set vsg [dict get $diode_p vgs]
+    set ia $ib
+    for {set step 0} {$step < 4} {incr step} {
+        set diode_n [outlay::sizer::diode $bias_n $corner $temp $ia 0]
+        set mirror_p [outlay::sizer::at_vgs $bias_p $corner $temp $vsg \
+            [outlay::sizer::clamp_vds [expr {$vdd - [dict get $diode_n vgs]}]] 0]
+        set ia [dict get $mirror_p id]
+    }
+    set diode_n [outlay::sizer::diode $bias_n $corner $temp $ia 0]
+    set vgs [dict get $diode_n vgs]
+
+    # Wide NMOS with R in its source
+    set drop [expr {$ib * $resistance}]
+    set vgs_k [expr {$vgs - $drop}]
+    set vds_k [expr {$vdd - $vsg - $drop}]
+    if {$vgs_k <= 0 || $drop > 0.9} {
+        set wide [dict create id 1e-30]
+    } else {
+        set wide [outlay::sizer::at_vgs [dict get $devices bias_nk] $corner $temp \
+            $vgs_k [outlay::sizer::clamp_vds $vds_k] $drop]
+    }
+    return [dict create ib $ib ia $ia vbp $vsg vbn $vgs drop $drop \
+        bias_p $diode_p bias_p_mirror $mirror_p bias_n $diode_n bias_nk $wide]
+}
+
+# Solve one point of the block: every device's bias and the figures
+proc rfia::sizing::solve_point {sizes devices point} {
+    variable vin_cm
+    variable vocm
+    variable band
+    set corner [dict get $point process]
+    set temp [dict get $point temp]
+    set vdd [dict get $point vdd]
+    set resist [resistances $sizes $point]
+    set core [bias_core $devices [dict get $resist bias] $point]
+    set vbp [dict get $core vbp]
+    set vbn [dict get $core vbn]
+    set ops [dict create bias_p [dict get $core bias_p] bias_p_mirror [dict get $core bias_p_mirror] \
+        bias_n [dict get $core bias_n] bias_nk [dict get $core bias_nk]]
+
+    # Second stage, which sets the first-stage output level
+    set load2 [outlay::sizer::at_vgs [dict get $devices load2] $corner $temp $vbp \
+        [expr {$vdd - $vocm}] 0]
+    set stage2 [outlay::sizer::at_id [dict get $devices stage2] $corner $temp \
+        [dict get $load2 id] $vocm 0]
+    set v1 [dict get $stage2 vgs]
+    dict set ops load2 $load2
+    dict set ops stage2 $stage2
+
+    # Tail and pair; the pair's well is tied to its source
+    set r1 [dict get $resist r1]
+    set r2 [dict get $resist r2]
+    set vcm [expr {($r2 * $vin_cm + $r1 * $vocm) / ($r1 + $r2)}]
+    set source [expr {$vcm + 1.0}]
+    for {set step 0} {$step < 6} {incr step} {
+        set tail [outlay::sizer::at_vgs [dict get $devices tail] $corner $temp $vbp \
+            [outlay::sizer::clamp_vds [expr {$vdd - $source}]] 0]
+        set pair [outlay::sizer::at_id [dict get $devices pair] $corner $temp \
+            [expr {[dict get $tail id] / 2}] [outlay::sizer::clamp_vds [expr {$source - $v1}]] 0]
+        set source [expr {$vcm + [dict get $pair vgs]}]
+    }
+    set headroom [expr {$vdd - $source}]
+    dict set ops tail $tail
+    dict set ops pair $pair
+
+    # First-stage loads
+    set load1 [outlay::sizer::at_id [dict get $devices load1] $corner $temp \
+        [expr {[dict get $tail id] / 2}] [outlay::sizer::clamp_vds $v1] 0]
+    dict set ops load1 $load1
+
+    # Common-mode amplifier: two pairs on tails mirrored from the core's
+    # NMOS diode, PMOS diode loads, and the mirror into the load reference
+    set node [expr {$vocm - 0.5}]
+    for {set step 0} {$step < 6} {incr step} {
+        set cmfb_tail [outlay::sizer::at_vgs [dict get $devices cmfb_tail] $corner $temp $vbn \
+            [outlay::sizer::clamp_vds $node] 0]
+        set half [expr {[dict get $cmfb_tail id] / 2}]
+        set cmfb_load [outlay::sizer::diode [dict get $devices cmfb_load] $corner $temp \
+            [dict get $cmfb_tail id] 0]
+        set cmfb_in [outlay::sizer::at_id [dict get $devices cmfb_in] $corner $temp $half \
+            [outlay::sizer::clamp_vds [expr {$vdd - [dict get $cmfb_load vgs] - $node}]] \
+            [expr {min(0.9, $node)}]]
+        set node [expr {$vocm - [dict get $cmfb_in vgs]}]
+    }
+    set cmfb_mirror [outlay::sizer::at_vgs [dict get $devices cmfb_mirror] $corner $temp \
+        [dict get $cmfb_load vgs] 0.9 0]
+    set cmfb_out [outlay::sizer::diode [dict get $devices cmfb_out] $corner $temp \
+        [dict get $cmfb_mirror id] 0]
+    foreach name {cmfb_tail cmfb_load cmfb_in cmfb_out} {
+        dict set ops $name [set $name]
+    }
+    for {set step 0} {$step < 3} {incr step} {
+        set cmfb_mirror [outlay::sizer::at_vgs [dict get $devices cmfb_mirror] $corner $temp \
+            [dict get $cmfb_load vgs] [outlay::sizer::clamp_vds [expr {$vdd - [dict get $cmfb_out vgs]}]] 0]
+        set cmfb_out [outlay::sizer::diode [dict get $devices cmfb_out] $corner $temp \
+            [dict get $cmfb_mirror id] 0]
+    }
+    dict set ops cmfb_mirror $cmfb_mirror
+    dict set ops cmfb_out $cmfb_out
+
+    # Start-up: the sense device holds the pull-up node low once the core runs
+    set leak [expr {$vdd / [dict get $resist startup]}]
+    set startup_sense [outlay::sizer::at_vgs [dict get $devices startup_sense] $corner $temp \
+        $vbn 0.1 0]
+    set startup_pull [outlay::sizer::at_vgs [dict get $devices startup_pull] $corner $temp \
+        0.1 [outlay::sizer::clamp_vds [expr {$vdd - $vbp}]] 0]
+    dict set ops startup_sense $startup_sense
+    dict set ops startup_pull $startup_pull
+
+    # Chopper switch, on, with its channel at the input common mode
+    set switch [outlay::sizer::at_vgs [dict get $devices switch] $corner $temp \
+        [expr {$vdd - $vin_cm}] 0.1 $vin_cm]
+    dict set ops switch $switch
+
+    # Supply current
+    set supply [expr {[dict get $core ib] + [dict get $core ia] + [dict get $tail id]
+        + 2 * [dict get $load2 id] + 2 * [dict get $cmfb_tail id] + [dict get $cmfb_out id]
+        + $leak}]
+
+    # Input-referred noise of the pair, the loads and the gain network
+    lassign $band f_low f_high
+    set pair_noise [expr {2 * [outlay::sizer::gate_noise [dict get $devices pair] $corner $temp \
+        $pair $f_low $f_high]}]
+    set ratio [expr {[dict get $load1 gm] / [dict get $pair gm]}]
+    set load_noise [expr {2 * $ratio * $ratio * [outlay::sizer::gate_noise \
+        [dict get $devices load1] $corner $temp $load1 $f_low $f_high]}]
+    set network_noise [network_noise $sizes $point]
+
+    return [dict create point $point ops $ops resist $resist core $core \
+        vcm $vcm v1 $v1 source $source headroom $headroom \
+        tail_margin [expr {$headroom - [dict get $tail vdsat] - 0.05}] \
+        load1_margin [expr {$v1 - [dict get $load1 vdsat] - 0.05}] \
+        pair_margin [expr {$source - $v1 - [dict get $pair vdsat] - 0.05}] \
+        load2_margin [expr {$vdd - $vocm - [dict get $load2 vdsat] - 0.05}] \
+        stage2_margin [expr {$vocm - [dict get $stage2 vdsat] - 0.05}] \
+        cmfb_tail_margin [expr {$node - [dict get $cmfb_tail vdsat] - 0.05}] \
+        leak $leak ron [expr {1.0 / [dict get $switch gds]}] supply $supply r1_value $r1 \
+        pair_noise $pair_noise load_noise $load_noise network_noise $network_noise \
+        pull_share [expr {[dict get $startup_pull id] / [dict get $core ib]}] \
+        sense_share [expr {$leak / [dict get $startup_sense id]}]]
+}
+
+# Solve every point; return the solutions in point order
+proc rfia::sizing::solve_all {sizes points} {
+    set devices [devices $sizes]
+    set solutions {}
+    foreach point $points {
+        if {[catch {solve_point $sizes $devices $point} solution]} {
+            outlay::sizer::infeasible "the operating point" [describe $point] $solution
+        }
+        lappend solutions $solution
+    }
+    return $solutions
+}
+
+# Return the worst solution of a figure, with the point it came from
+proc rfia::sizing::worst_of {solutions figure sense} {
+    set records {}
+    foreach solution $solutions {
+        lappend records [dict create value [dict get $solution $figure] \
+            where [describe [dict get $solution point]]]
+    }
+    return [outlay::sizer::worst $records value $sense]
+}
+
+# Give a device its model, finger width, length and fingers
+proc rfia::sizing::place {sizesVar name set_name l fingers} {
+    upvar 1 $sizesVar sizes
+    lassign [outlay::sizer::set_parts $set_name] model finger_w
+    dict set sizes $name.device $model
+    dict set sizes $name.finger_w $finger_w
+    dict set sizes $name.l $l
+    dict set sizes $name.fingers $fingers
+}
+
+# Return the fingers that carry a current at a gm/ID
+proc rfia::sizing::fingers_for {set_name corner temp l gm_id id vds vsb} {
+    set handle [outlay::table::load $set_name $corner $temp]
+    set point [outlay::table::lookup $handle -l $l -vsb $vsb -vds $vds -gm_id $gm_id]
+    lassign [outlay::sizer::set_parts $set_name] model finger_w
+    return [expr {max(1, round($id / [dict get $point id_w] / $finger_w))}]
+}
+
+# Noise power of the gain network of both halves over the band. R1 and R2
+# are taken with the card's temperature coefficient and with the body held
+# at its 25 degC value, as ngspice computes it, and the larger power is
+# kept, because the noise row is judged in ngspice.
+proc rfia::sizing::network_noise {sizes point} {
+    variable band
+    lassign $band f_low f_high
+    set worst 0.0
+    foreach model {card ngspice} {
+        set unit [outlay::resistor::unit [dict get $sizes res.w] [dict get $sizes res.l] \
+            -res [dict get $point res] -process [dict get $point process] \
+            -temp [dict get $point temp] -tc $model]
+        set r1 [expr {$unit * [dict get $sizes res.r1_series] / [dict get $sizes res.r1_parallel]}]
+        set r2 [expr {$unit * [dict get $sizes res.r2_series]}]
+        set power [expr {8 * $outlay::sizer::boltzmann * ([dict get $point temp] + 273.15)
+            * $r1 * (1 + $r1 / $r2) * ($f_high - $f_low)}]
+        set worst [expr {max($worst, $power)}]
+    }
+    return $worst
+}
+
+# Gain network: unit counts from the gain row's centre, unit length from
+# the network's share of the noise row at its worst point
+proc rfia::sizing::size_network {sizesVar limits points} {
+    upvar 1 $sizesVar sizes
+    variable gain_network_unit_w
+    variable network_noise_share
+    variable band
+    set gain_min [outlay::limits::bound $limits gain min]
+    set gain_max [outlay::limits::bound $limits gain max]
+    set noise_max [expr {[outlay::limits::bound $limits noise max] * 1e-6}]
+    set gain [expr {pow(10, ($gain_min + $gain_max) / 40.0)}]
+    dict set sizes res.device res_xhigh_po
+    dict set sizes res.w $gain_network_unit_w
+    dict set sizes res.r1_series 2
+    dict set sizes res.r1_parallel 2
+    dict set sizes res.r2_series [expr {round($gain)}]
+    dict set sizes res.dummies_an_end 1
+
+    # Noise power of the network for a unit length, worst over the points
+    set allowed [expr {$network_noise_share * $noise_max * $noise_max}]
+    dict set sizes res.l 100.0
+    set worst 0.0
+    foreach point $points {
+        set power [network_noise $sizes $point]
+        if {$power > $worst} {
+            set worst $power
+            set where $point
+        }
+    }
+
+    # Scale the unit to the allowed power; heads make it slightly short
+    set typical [outlay::resistor::unit $gain_network_unit_w 100.0]
+    set target [expr {$typical * $allowed / $worst}]
+    set length [expr {floor(10 * [outlay::resistor::length $gain_network_unit_w $target]) / 10.0}]
+    dict set sizes res.l $length
+    return [dict create allowed $allowed where [describe $where] \
+        unit [outlay::resistor::unit $gain_network_unit_w $length]]
+}
+
+# Bias core: devices at the plan's densities and the resistor that gives
+# the target current at tt, 27 degC and 1.8 V
+proc rfia::sizing::size_bias {sizesVar p_fingers} {
+    upvar 1 $sizesVar sizes
+    variable pset
+    variable nset
+    variable bias_target
+    variable mirror_k
+    variable bias_unit_w
+    set n_fingers [fingers_for $nset tt 27 2 22 $bias_target 0.5 0]
+    dict set sizes bias.r_l 50
+    place sizes bias_p $pset 2 $p_fingers
+    place sizes bias_n $nset 2 $n_fingers
+    place sizes bias_nk $nset 2 [expr {$mirror_k * $n_fingers}]
+    dict set sizes bias.r_w $bias_unit_w
+
+    set typical [dict create name tt process tt res typ temp 27 vdd 1.8]
+    set devices [devices $sizes]
+    set resistance [outlay::sizer::root [list rfia::sizing::core_error $devices $typical] \
+        1e4 1e6 log 1e-4]
+    dict set sizes bias.r_l [format %.2f [outlay::resistor::length $bias_unit_w $resistance]]
+}
+
+proc rfia::sizing::core_error {devices point resistance} {
+    variable bias_target
+    set core [bias_core $devices $resistance $point]
+    return [expr {log([dict get $core ib] / $bias_target)}]
+}
+
+# Evaluate the pair at one width over every point: its noise, the tail's
+# margin, the gate capacitance and the gate area
+proc rfia::sizing::pair_trade {sizes solutions width} {
+    variable band
+    set units [expr {round($width / ([dict get $sizes pair.finger_w] * [dict get $sizes pair.fingers_a_unit]))}]
+    dict set sizes pair.units_a_side $units
+    set devices [devices $sizes]
+    lassign $band f_low f_high
+    set noise {}
+    set margins {}
+    set pairs {}
+    foreach solution $solutions {
+        set point [dict get $solution point]
+        set corner [dict get $point process]
+        set temp [dict get $point temp]
+        set vdd [dict get $point vdd]
+        set vsg [dict get $solution core vbp]
+        set source [dict get $solution source]
+        for {set step 0} {$step < 6} {incr step} {
+            set tail [outlay::sizer::at_vgs [dict get $devices tail] $corner $temp $vsg \
+                [outlay::sizer::clamp_vds [expr {$vdd - $source}]] 0]
+            set pair [outlay::sizer::at_id [dict get $devices pair] $corner $temp \
+                [expr {[dict get $tail id] / 2}] \
+                [outlay::sizer::clamp_vds [expr {$source - [dict get $solution v1]}]] 0]
+            set source [expr {[dict get $solution vcm] + [dict get $pair vgs]}]
+        }
+        set power [expr {2 * [outlay::sizer::gate_noise [dict get $devices pair] $corner $temp \
+            $pair $f_low $f_high]}]
+        lappend pairs [dict create point $point pair $pair power $power v1 [dict get $solution v1] \
+            network [dict get $solution network_noise]]
+        lappend noise [dict create value [expr {sqrt($power) * 1e6}] where [describe $point]]
+        lappend margins [dict create value [expr {$vdd - $source - [dict get $tail vdsat] - 0.05}] \
+            headroom [expr {$vdd - $source}] where [describe $point]]
+        if {[dict get $point name] eq "tt" && $temp == 27} {
+            set cgg [dict get $pair cgg]
+        }
+    }
+    set worst_noise [outlay::sizer::worst $noise value max]
+    set worst_margin [outlay::sizer::worst $margins value min]
+    return [dict create width $width units $units pairs $pairs \
+        noise [dict get $worst_noise value] noise_where [dict get $worst_noise where] \
+        headroom [dict get $worst_margin headroom] margin [dict get $worst_margin value] \
+        margin_where [dict get $worst_margin where] \
+        cgg [expr {$cgg * 1e12}] area [expr {2 * $width * [dict get $sizes pair.l]}]]
+}
+
+# Return the worst ratio of the OTA's noise (pair and first-stage loads)
+# to its allowance over the points, for loads of some fingers
+proc rfia::sizing::load_noise {trade fingers allowance} {
+    variable nset
+    variable band
+    set load [dict create set $nset l 8 fingers $fingers]
+    set records {}
+    foreach entry [dict get $trade pairs] {
+        set point [dict get $entry point]
+        set corner [dict get $point process]
+        set temp [dict get $point temp]
+        set pair [dict get $entry pair]
+        set op [outlay::sizer::at_id $load $corner $temp [dict get $pair id] \
+            [outlay::sizer::clamp_vds [dict get $entry v1]] 0]
+        set ratio [expr {[dict get $op gm] / [dict get $pair gm]}]
+        set power [expr {2 * $ratio * $ratio * [outlay::sizer::gate_noise $load $corner $temp \
+            $op {*}$band]}]
+        set total [expr {$power + [dict get $entry power] + [dict get $entry network]}]
+        lappend records [dict create value [expr {$total / $allowance}] \
+            loads [expr {sqrt($power) * 1e6}] total [expr {sqrt($total) * 1e6}] where [describe $point]]
+    }
+    return [outlay::sizer::worst $records value max]
+}
+
+# Size the first-stage loads for one pair width: the fewest fingers, in
+# fours for the CMFB output device, that keep the total noise within its
+# allowance at every point. Loads in weak inversion lower their flicker
+# noise with area, so they are long and wide.
+proc rfia::sizing::size_loads {trade allowance} {
+    set most 1000
+    set worst [load_noise $trade $most $allowance]
+    if {[dict get $worst value] > 1} {
+        return [dict merge $worst [dict create fingers {}]]
+    }
+    set low 0
+    set high $most
+    while {$high - $low > 4} {
+        set middle [expr {4 * (($low + $high) / 8)}]
+        set probe [load_noise $trade $middle $allowance]
+        if {[dict get $probe value] <= 1} {
+            set high $middle
+            set worst $probe
+        } else {
+            set low $middle
+        }
+    }
+    return [dict merge $worst [dict create fingers $high]]
+}
+
+# Choose the pair width: the least gate area of pair and loads that meets
+# the noise allowance with the tail margin kept
+proc rfia::sizing::choose_pair {trade} {
+    set best {}
+    foreach row $trade {
+        if {[dict get $row load_fingers] eq "" || [dict get $row margin] < 0} {
+            continue
+        }
+        if {$best eq "" || [dict get $row total_area] < [dict get $best total_area]} {
+            set best $row
+        }
+    }
+    if {$best ne ""} {
+        dict set best reason "the least gate area of pair and loads that meets the noise allowance\
+            with the tail margin kept"
+    }
+    return $best
+}
+
+# Pair rows: the fewest that give an even count of rows and of columns
+# with at most six columns. The pair's n-well is tied only from its ring,
+# and an array eight columns wide fails Magic's LU.3 rule.
+proc rfia::sizing::pair_rows {units} {
+    variable pair_columns_max
+    for {set rows 2} {$rows <= 2 * $units} {incr rows 2} {
+        set columns [expr {2 * $units / $rows}]
+        if {(2 * $units) % $rows == 0 && $columns % 2 == 0 && $columns <= $pair_columns_max} {
+            return $rows
+        }
+    }
+    error "sizer: $units units a side fit no even count of rows and columns"
+}
+
+# Check the supply row at every point; the bias sets it, so it is checked
+# as soon as the bias is sized
+proc rfia::sizing::check_supply {limits solutions} {
+    set limit [outlay::limits::bound $limits supply_current max]
+    set worst [worst_of $solutions supply max]
+    if {[dict get $worst value] > $limit * 1e-6} {
+        outlay::sizer::infeasible "supply_current (max $limit uA)" [dict get $worst where] \
+            [format "the block draws %.1f uA" [expr {[dict get $worst value] * 1e6}]]
+    }
+}
+
+# Size the block; returns {sizes report}
+proc rfia::sizing::size {limits} {
+    variable pset
+    variable nset
+    variable bias_target
+    variable tail_ratio
+    variable stage2_ratio
+    variable vocm
+    variable pair_widths
+    variable switch_share
+    variable startup_unit_w
+    variable startup_unit_l_max
+    variable typical_supply_max
+    variable startup_pull_leak_share
+    set points [points $limits]
+    set report [dict create]
+
+    # Pair and network
+    set sizes [dict create pair.device pfet_01v8 pair.finger_w 12.5 pair.l 1 \
+        pair.fingers_a_unit 2 pair.units_a_side 12 pair.rows 4 pair.dummy_columns 1]
+    dict set report network [size_network sizes $limits $points]
+
+    # Provisional devices, replaced below
+    place sizes load1 $nset 8 8
+    place sizes cmfb_out $nset 8 2
+    place sizes startup_pull $nset 0.5 1
+    place sizes switch $nset 0.15 1
+    dict set sizes startup.r_w $startup_unit_w
+    dict set sizes startup.r_l $startup_unit_l_max
+    dict set sizes startup.r_series 40
+
+    # Noise allowance: the row less a margin
+    variable noise_margin_db
+    set noise_max [expr {[outlay::limits::bound $limits noise max] * 1e-6}]
+    set allowance [expr {$noise_max * $noise_max / pow(10, $noise_margin_db / 10.0)}]
+
+    for {set p_fingers 1} {$p_fingers <= 6} {incr p_fingers} {
+        puts "size: bias PMOS at $p_fingers finger(s)"
+        set n_fingers [fingers_for $nset tt 27 2 22 $bias_target 0.5 0]
+        place sizes tail $pset 2 [expr {$tail_ratio * $p_fingers}]
+        place sizes load2 $pset 2 [expr {$stage2_ratio * $p_fingers}]
+        place sizes cmfb_load $pset 2 $p_fingers
+        place sizes cmfb_mirror $pset 2 $p_fingers
+        place sizes cmfb_tail $nset 2 $n_fingers
+        place sizes startup_sense $nset 2 [expr {2 * $n_fingers}]
+        place sizes stage2 $nset 0.5 [fingers_for $nset tt 27 0.5 20 \
+            [expr {$stage2_ratio * $bias_target}] $vocm 0]
+        place sizes cmfb_in $nset 1 [fingers_for $nset tt 27 1 20 \
+            [expr {$bias_target / 2}] 0.5 0.4]
+        size_bias sizes $p_fingers
+
+        set solutions [solve_all $sizes $points]
+        check_supply $limits $solutions
+        set trade {}
+        foreach width $pair_widths {
+            set row [pair_trade $sizes $solutions $width]
+            set loads [size_loads $row $allowance]
+            dict set row load_fingers [dict get $loads fingers]
+            dict set row load_noise [dict get $loads loads]
+            dict set row total_noise [dict get $loads total]
+            dict set row total_where [dict get $loads where]
+            set load_area [expr {[dict get $loads fingers] eq "" ? Inf
+                : 2 * 4.0 * 8 * [dict get $loads fingers]}]
+            dict set row total_area [expr {[dict get $row area] + $load_area}]
+            lappend trade $row
+        }
+        set chosen [choose_pair $trade]
+        if {$chosen ne ""} {
+            break
+        }
+    }
+    dict set report trade $trade
+    if {$chosen eq ""} {
+        set widest [lindex $trade end]
+        if {[dict get $widest load_fingers] eq ""} {
+            outlay::sizer::infeasible "noise (max [outlay::limits::bound $limits noise max] uVrms less\
+                $noise_margin_db dB)" [dict get $widest total_where] [format \
+                "the widest pair with the widest loads gives %.2f uVrms" [dict get $widest total_noise]]
+        }
+        outlay::sizer::infeasible "the tail margin" [dict get $widest margin_where] \
+            "no pair width up to [dict get $widest width] um keeps the tail's Vdsat plus 50 mV"
+    }
+    dict set report pair $chosen
+    dict set sizes pair.units_a_side [dict get $chosen units]
+    dict set sizes pair.rows [pair_rows [dict get $chosen units]]
+
+    # First-stage loads from the chosen row of the trade
+    set fingers [dict get $chosen load_fingers]
+    place sizes load1 $nset 8 $fingers
+    place sizes cmfb_out $nset 8 [expr {$fingers / 4}]
+    set solutions [solve_all $sizes $points]
+
+    # Chopper switch: on-resistance under R1 / share at every point
+    set worst [worst_of $solutions ron max]
+    set r1_least [dict get [worst_of $solutions r1_value min] value]
+    place sizes switch $nset 0.15 [expr {int(ceil([dict get $worst value] / ($r1_least / $switch_share)))}]
+    dict set report switch $worst
+
+    # Start-up pull-up: its current at most half what the sense device sinks
+    set records {}
+    foreach solution $solutions {
+        set point [dict get $solution point]
+        set factor [expr {[outlay::resistor::unit $startup_unit_w $startup_unit_l_max \
+            -res [dict get $point res] -process [dict get $point process] -temp [dict get $point temp]]
+            / [outlay::resistor::unit $startup_unit_w $startup_unit_l_max]}]
+        lappend records [dict create value [expr {2 * [dict get $point vdd]
+            / [dict get $solution ops startup_sense id] / $factor}] where [describe $point]]
+    }
+    set needed [dict get [outlay::sizer::worst $records value max] value]
+    set series [expr {int(ceil($needed / [outlay::resistor::unit $startup_unit_w $startup_unit_l_max]))}]
+    dict set sizes startup.r_series $series
+    dict set sizes startup.r_l [format %.2f [expr {ceil(100 * [outlay::resistor::length \
+        $startup_unit_w [expr {$needed / $series}]]) / 100.0}]]
+
+    # Final solve and checks
+    set solutions [solve_all $sizes $points]
+    dict set report solutions $solutions
+    check_supply $limits $solutions
+    set typical [solve_point $sizes [devices $sizes] \
+        [dict create name tt process tt res typ temp 27 vdd 1.8]]
+    dict set report typical $typical
+    if {[dict get $typical supply] > $typical_supply_max} {
+        outlay::sizer::infeasible "the typical supply budget" "tt 27 degC 1.8 V" \
+            [format "the block draws %.1f uA, over %.0f uA" [expr {[dict get $typical supply] * 1e6}] \
+            [expr {$typical_supply_max * 1e6}]]
+    }
+    foreach margin {tail_margin load1_margin pair_margin load2_margin stage2_margin cmfb_tail_margin} {
+        set worst [worst_of $solutions $margin min]
+        if {[dict get $worst value] < 0} {
+            outlay::sizer::infeasible "the $margin" [dict get $worst where] \
+                [format "the margin is %.0f mV" [expr {[dict get $worst value] * 1e3}]]
+        }
+    }
+    set worst [worst_of $solutions pull_share max]
+    if {[dict get $worst value] > $startup_pull_leak_share} {
+        outlay::sizer::infeasible "the start-up switch-off" [dict get $worst where] \
+            [format "the pull device leaks %.2g of the bias current" [dict get $worst value]]
+    }
+    return [list $sizes $report]
+}
+
+# Sizes file text, with the device groups in the order of the block
+proc rfia::sizing::sizes_text {sizes command} {
+    set groups {
+        "Input pair, each side" {pair.device pair.finger_w pair.l pair.fingers_a_unit
+            pair.units_a_side pair.rows pair.dummy_columns}
+        "Gain network unit and counts, each half" {res.device res.w res.l res.r1_series
+            res.r1_parallel res.r2_series res.dummies_an_end}
+        "Chopper switches" switch
+        "Tail" tail
+        "First-stage loads, each side" load1
+        "Second stage, each side" {stage2 load2}
+        "Common-mode amplifier" {cmfb_in cmfb_tail cmfb_load cmfb_mirror cmfb_out}
+        "Bias core" {bias_n bias_nk bias_p bias.r_w bias.r_l}
+        "Start-up" {startup_sense startup_pull startup.r_w startup.r_l startup.r_series}
+    }
+    set lines [list "# rfia sizes" \
+        "# Generated by rfia/sizing.tcl with `$command`; do not edit." ""]
+    set written {}
+    foreach {title keys} $groups {
+        lappend lines "# $title"
+        foreach key $keys {
+            if {[string first . $key] < 0} {
+                set expanded [list $key.device $key.finger_w $key.l $key.fingers]
+            } else {
+                set expanded [list $key]
+            }
+            foreach name $expanded {
+                lappend lines [format "size %-22s %s" $name [dict get $sizes $name]]
+                lappend written $name
+            }
+        }
+        lappend lines ""
+    }
+    if {[llength $written] != [dict size $sizes]} {
+        error "sizer: the sizes file would leave out\
+            [lmap key [dict keys $sizes] {expr {$key in $written ? [continue] : $key}}]"
+    }
+    return [join [lrange $lines 0 end-1] \n]\n
+}
+
+# Print the sizing report: the pair's width trade, each device with its
+# worst point, and the block's figures at their worst points
+proc rfia::sizing::print_report {sizes report} {
+    set solutions [dict get $report solutions]
+    puts "Pair width trade, each side, L = [dict get $sizes pair.l] um; loads sized for each width"
+    puts [format "%6s %7s %7s %7s %7s %-26s %9s %8s %-26s %7s %7s %8s" width pair loads \
+        total "load" "noise worst at (uVrms)" headroom margin "margin at" "cgg pF" "pair" "with"]
+    puts [format "%6s %7s %7s %7s %7s %-26s %9s %8s %-26s %7s %7s %8s" um uVrms uVrms uVrms \
+        fingers "" V mV "" "" um2 "loads"]
+    foreach row [dict get $report trade] {
+        set fingers [dict get $row load_fingers]
+        puts [format "%6g %7.2f %7s %7s %7s %-26s %9.3f %8.0f %-26s %7.2f %7.0f %8s" \
+            [dict get $row width] [dict get $row noise] [format %.2f [dict get $row load_noise]] \
+            [format %.2f [dict get $row total_noise]] [expr {$fingers eq "" ? "none" : $fingers}] \
+            [dict get $row total_where] [dict get $row headroom] [expr {1e3 * [dict get $row margin]}] \
+            [dict get $row margin_where] [dict get $row cgg] [dict get $row area] \
+            [format %.0f [dict get $row total_area]]]
+    }
+    set pair [dict get $report pair]
+    puts "chosen: [dict get $pair width] um a side, [dict get $pair reason]"
+    puts ""
+
+    # Devices
+    puts "Devices: size, and gm/ID and drain current at their extremes over the points"
+    puts [format "%-14s %-10s %6s %6s %8s %7s %7s %-24s %8s %8s %-24s" device model \
+        finger l fingers "gm/ID" "" "least at" "ID uA" "" "most at"]
+    foreach name {pair tail load1 stage2 load2 cmfb_in cmfb_tail cmfb_load cmfb_mirror
+            cmfb_out bias_n bias_nk bias_p startup_sense startup_pull switch} {
+        set records {}
+        foreach solution $solutions {
+            set op [dict get $solution ops $name]
+            lappend records [dict create gm_id [dict get $op gm_id] id [dict get $op id] \
+                where [describe [dict get $solution point]]]
+        }
+        set low [outlay::sizer::worst $records gm_id min]
+        set high [outlay::sizer::worst $records id max]
+        set least [outlay::sizer::worst $records id min]
+        if {$name eq "pair"} {
+            set size [list [dict get $sizes pair.device] [dict get $sizes pair.finger_w] \
+                [dict get $sizes pair.l] [expr {[dict get $sizes pair.fingers_a_unit]
+                * [dict get $sizes pair.units_a_side]}]]
+        } else {
+            set size [list [dict get $sizes $name.device] [dict get $sizes $name.finger_w] \
+                [dict get $sizes $name.l] [dict get $sizes $name.fingers]]
+        }
+        puts [format "%-14s %-10s %6s %6s %8s %7.1f %7s %-24s %8.3f %8.3f %-24s" $name {*}$size \
+            [dict get $low gm_id] "" [dict get $low where] [expr {1e6 * [dict get $least id]}] \
+            [expr {1e6 * [dict get $high id]}] [dict get $high where]]
+    }
+    puts ""
+
+    # Rules
+    puts "Rules and the point where each binds"
+    set trade_row [dict get $report pair]
+    foreach {device rule figure sense scale unit} {
+        pair "least gate area of pair and loads within the noise allowance" {} {} {} {}
+        tail "mirror of the bias PMOS, tail margin kept" tail_margin min 1e3 mV
+        load1 "fewest fingers within the noise allowance" load1_margin min 1e3 mV
+        stage2 "gm/ID 20 at tt 27 degC, margin checked" stage2_margin min 1e3 mV
+        load2 "mirror of the bias PMOS, margin checked" load2_margin min 1e3 mV
+        cmfb_in "gm/ID 20 at tt 27 degC" cmfb_tail_margin min 1e3 mV
+        cmfb_tail "copy of the bias NMOS diode, margin checked" cmfb_tail_margin min 1e3 mV
+        switch "on-resistance under R1 / 200" ron max 1e-3 kOhm
+        startup_pull "leak under 1 % of the bias current" pull_share max 1e2 %
+    } {
+        if {$figure eq ""} {
+            puts [format "%-13s %-60s %8.2f %-6s %s" $device $rule [dict get $trade_row total_noise] \
+                uVrms [dict get $trade_row total_where]]
+            continue
+        }
+        set worst [worst_of $solutions $figure $sense]
+        puts [format "%-13s %-60s %8.3g %-6s %s (%s)" $device $rule \
+            [expr {[dict get $worst value] * $scale}] $unit [dict get $worst where] $figure]
+    }
+    puts ""
+
+    # Figures
+    puts "Figures at their worst points"
+    foreach {figure sense scale unit label} {
+        supply max 1e6 uA "supply current"
+        pair_noise max 1e6 uVrms "pair noise, both devices"
+        load_noise max 1e6 uVrms "first-stage load noise"
+        network_noise max 1e6 uVrms "gain network noise, worse of card and ngspice"
+        tail_margin min 1e3 mV "tail margin over Vdsat + 50 mV"
+        pair_margin min 1e3 mV "pair margin"
+        load1_margin min 1e3 mV "first-stage load margin"
+        stage2_margin min 1e3 mV "second-stage margin"
+        load2_margin min 1e3 mV "second-stage load margin"
+        cmfb_tail_margin min 1e3 mV "CMFB tail margin"
+        ron max 1e-3 kOhm "switch on-resistance"
+        leak max 1e6 uA "start-up pull-up current"
+        pull_share max 1 "" "start-up pull device leak over bias current"
+    } {
+        set worst [worst_of $solutions $figure $sense]
+        set value [dict get $worst value]
+        if {[string match *noise $figure]} {
+            set value [expr {sqrt($value)}]
+        }
+        puts [format "%-46s %10.3g %-6s %s" $label [expr {$value * $scale}] $unit [dict get $worst where]]
+    }
+    set typical [dict get $report typical]
+    puts [format "%-46s %10.3g %-6s %s" "supply current, typical" \
+        [expr {1e6 * [dict get $typical supply]}] uA "tt 27 degC 1.8 V"]
+    puts [format "%-46s %10.3g %-6s %s" "bias current, typical" \
+        [expr {1e6 * [dict get $typical core ib]}] uA "tt 27 degC 1.8 V"]
+}
+
+# Command line: size ?-limits FILE? ?-out FILE?
+proc rfia::sizing::main {arguments} {
+    variable root
+    set options [dict create -limits [file join $root signoff rfia.limits.toml] \
+        -out [file join $root rfia sizes.tcl]]
+    if {[llength $arguments] % 2} {
+        error "usage: outlay size ?-limits FILE? ?-out FILE?"
+    }
+    foreach {option value} $arguments {
+        if {![dict exists $options $option]} {
+            error "usage: outlay size ?-limits FILE? ?-out FILE?"
+        }
+        dict set options $option $value
+    }
+    set limits [outlay::limits::read [dict get $options -limits]]
+    lassign [size $limits] sizes report
+    print_report $sizes $report
+    set text [sizes_text $sizes "make size"]
+    outlay::sizer::write_file [dict get $options -out] $text
+    outlay::sizefile::read [dict get $options -out]
+    puts "size: wrote [dict get $options -out]"
+}
+
+# Return the proof's points: every table corner and temperature, each with
+# every device at the bias that the sizer predicts there
+proc rfia::sizing::proof_points {sizes} {
+    variable proof_vdd
+    variable proof_res
+    set devices [devices $sizes]
+    set entries [dict merge $devices [dict create bias_p_mirror [dict get $devices bias_p]]]
+    set points {}
+    foreach corner {tt ss ff sf fs} {
+        foreach temp {-40 27 125} {
+            set point [dict create name $corner process $corner res $proof_res temp $temp vdd $proof_vdd]
+            set failure ""
+            if {[catch {solve_point $sizes $devices $point} solution]} {
+                set failure $solution
+            }
+            set list {}
+            dict for {name device} $entries {
+                lassign [outlay::sizer::set_parts [dict get $device set]] model finger_w
+                set entry [dict create name $name model sky130_fd_pr__$model \
+                    polarity [string index $model 0] finger_w $finger_w \
+                    fingers [dict get $device fingers] l [dict get $device l]]
+                if {$failure ne ""} {
+                    dict set entry failed $failure
+                } else {
+                    set op [dict get $solution ops $name]
+                    foreach key {vgs vds vsb id gm} {
+                        dict set entry $key [dict get $op $key]
+                    }
+                }
+                lappend list $entry
+            }
+            lappend points [dict create corner $corner temp $temp devices $list]
+        }
+    }
+    return $points
+}
+
+# Command line: proof ?-sizes FILE? ?-jobs N?; returns the exit code
+proc rfia::sizing::proof {arguments} {
+    variable root
+    set options [dict create -sizes [file join $root rfia sizes.tcl] -jobs 2 \
+        -folder [file join $root build runs proof]]
+    if {[llength $arguments] % 2} {
+        error "usage: outlay proof ?-sizes FILE? ?-jobs N? ?-folder DIR?"
+    }
+    foreach {option value} $arguments {
+        if {![dict exists $options $option]} {
+            error "usage: outlay proof ?-sizes FILE? ?-jobs N? ?-folder DIR?"
+        }
+        dict set options $option $value
+    }
+    set sizes [outlay::sizefile::read [dict get $options -sizes]]
+    puts "proof: predicting every device at 15 corners and temperatures"
+    flush stdout
+    set points [proof_points $sizes]
+    file mkdir [dict get $options -folder]
+    return [outlay::proof::main $points [dict get $options -folder] [dict get $options -jobs]]
+}

@@ -1,0 +1,20 @@
+# A second spec of the same name
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[spec]]
+name = "gain"
+figure = "ac.gain_db"
+min = 19.5
+max = 20.5
+
+[[spec]]
+name = "gain"
+figure = "ac.gain_db"
+max = 21

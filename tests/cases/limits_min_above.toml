@@ -1,0 +1,15 @@
+# A min just above the max
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[spec]]
+name = "gain"
+figure = "ac.gain_db"
+min = 20.01
+max = 20.00

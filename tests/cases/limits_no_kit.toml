@@ -1,0 +1,14 @@
+# A file without a kit
+kind = "analog"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[spec]]
+name = "gain"
+figure = "ac.gain_db"
+min = 19.5
+max = 20.5

@@ -1,0 +1,15 @@
+# Two array elements without a comma
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[spec]]
+name = "gain"
+figure = "ac.gain_db"
+min = 19.5
+at = {temp = [-40 27]}

@@ -1,0 +1,16 @@
+# A top-level key that the format lacks
+kind = "analog"
+kit = "sky130"
+version = 1
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[spec]]
+name = "gain"
+figure = "ac.gain_db"
+min = 19.5
+max = 20.5

@@ -1,0 +1,267 @@
+# Sizing proof runner
+
+source outlay/proof.tcl
+
+set proof_scratch [file join $scratch proof]
+file mkdir $proof_scratch
+
+# Two devices at the test bias, without predictions
+set proof_pfet {name mp model sky130_fd_pr__pfet_01v8 polarity p finger_w 12.5 fingers 2
+    l 1 vgs 0.8 vds 0.9 vsb 0}
+set proof_nfet {name mn model sky130_fd_pr__nfet_01v8 polarity n finger_w 4 fingers 3
+    l 0.5 vgs 0.6 vds 0.5 vsb 0.3}
+
+# Read a canned ngspice log
+proc proof_case {name} {
+    set channel [open tests/cases/proof_$name.txt r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Return a device with its predictions set to the simulated values times a factor
+proc proof_predicted {device simulated factor} {
+    foreach quantity {id gm} {
+        dict set device $quantity [expr {$factor * abs([dict get $simulated $quantity])}]
+    }
+    return $device
+}
+
+# Return errors and verdicts of a device predicted at a factor of canned values
+proc proof_scaled {factor} {
+    set simulated {id 2.0e-5 gm 4.0e-4}
+    set errors [outlay::proof::compare \
+        [proof_predicted {name m1} $simulated $factor] $simulated]
+    set result {}
+    dict for {quantity error} $errors {
+        lappend result $quantity [format %.3f $error] [outlay::proof::verdict $error]
+    }
+    return $result
+}
+
+# Errors and the limit
+test proof-under-high "an error just under 5 % passes" -body {
+    proof_scaled 1.049
+} -result {id 4.900 PASS gm 4.900 PASS}
+
+test proof-under-low "an error just under -5 % passes" -body {
+    proof_scaled 0.951
+} -result {id -4.900 PASS gm -4.900 PASS}
+
+test proof-over-high "an error just over 5 % fails" -body {
+    proof_scaled 1.051
+} -result {id 5.100 FAIL gm 5.100 FAIL}
+
+test proof-over-low "an error just over -5 % fails" -body {
+    proof_scaled 0.949
+} -result {id -5.100 FAIL gm -5.100 FAIL}
+
+test proof-pfet-sign "a negative simulated drain current is taken as a magnitude" -body {
+    dict map {quantity error} [outlay::proof::compare {name mp id 1.0e-5 gm 2.0e-4} \
+        {id -1.0e-5 gm 2.0e-4}] {format %.3f $error}
+} -result {id 0.000 gm 0.000}
+
+test proof-compare-zero "a zero simulated value fails" -body {
+    expect_error {outlay::proof::compare {name mp id 1.0e-5 gm 2.0e-4} {id 1.0e-5 gm 0}}
+} -result "proof: the simulated gm of mp is zero"
+
+test proof-compare-garbled "a simulated value that is not a number fails" -body {
+    expect_error {outlay::proof::compare {name mp id 1.0e-5 gm 2.0e-4} {id nan gm 2.0e-4}}
+} -result "proof: the simulated id of mp is not a number ('nan')"
+
+test proof-compare-missing "a missing predicted value fails" -body {
+    expect_error {outlay::proof::compare {name mp id 1.0e-5} {id 1.0e-5 gm 2.0e-4}}
+} -result "proof: mp has no predicted gm"
+
+test proof-verdict-garbled "an error that is not a number fails" -body {
+    list [outlay::proof::verdict nan] [outlay::proof::verdict {}]
+} -result {FAIL FAIL}
+
+# Worst pick
+test proof-worst-order "the worst is the largest magnitude in either order" -body {
+    set rows [list {device a error 2.5} {device b error -4.0} {device c error 3.0}]
+    list [dict get [outlay::proof::worst $rows] device] \
+        [dict get [outlay::proof::worst [lreverse $rows]] device]
+} -result {b b}
+
+test proof-worst-pair "the worst of a pair is the larger magnitude in either order" -body {
+    list [dict get [outlay::proof::worst {{device a error -1.0} {device b error 6.0}}] device] \
+        [dict get [outlay::proof::worst {{device b error 6.0} {device a error -1.0}}] device]
+} -result {b b}
+
+test proof-worst-tie "the first row wins a tie" -body {
+    list [dict get [outlay::proof::worst {{device a error -3.0} {device b error 3.0}}] device] \
+        [dict get [outlay::proof::worst {{device b error 3.0} {device a error -3.0}}] device]
+} -result {a b}
+
+test proof-worst-none "rows without an error give no worst" -body {
+    list [outlay::proof::worst {}] [outlay::proof::worst {{device a result FAIL}}]
+} -result {{} {}}
+
+# Op reader
+test proof-parse-good "the reader takes both values of every device" -body {
+    outlay::proof::parse [proof_case good] [list $proof_pfet $proof_nfet]
+} -result {mp {id 6.21581E-08 gm 1.25443E-06} mn {id 9.9656E-07 gm 2.37307E-05}}
+
+test proof-parse-no-gm "a missing gm fails" -body {
+    expect_error {outlay::proof::parse [proof_case no_gm] [list $proof_pfet $proof_nfet]}
+} -result "proof: ngspice printed no gm for mn"
+
+test proof-parse-twice "a value printed twice fails" -body {
+    expect_error {outlay::proof::parse [proof_case twice] [list $proof_pfet $proof_nfet]}
+} -result "proof: the id of mp is printed twice"
+
+test proof-parse-garbled "a garbled number fails" -body {
+    expect_error {outlay::proof::parse [proof_case garbled] [list $proof_pfet $proof_nfet]}
+} -result "proof: the id of mn is garbled ('9.96.56E-07')"
+
+test proof-parse-device "a device that is not printed fails" -body {
+    set extra [dict replace $proof_nfet name mx]
+    expect_error {outlay::proof::parse [proof_case good] [list $proof_pfet $proof_nfet $extra]}
+} -result "proof: ngspice printed no id for mx"
+
+test proof-parse-empty "an op line without a value fails" -body {
+    set text [string map {"op mp gm 1.25443E-06" "op mp gm "} [proof_case good]]
+    expect_error {outlay::proof::parse $text [list $proof_pfet $proof_nfet]}
+} -result "proof: unparsed op line 'op mp gm'"
+
+# Deck
+test proof-deck-signs "the deck biases a pfet negative and leaves out a failed device" -body {
+    set point [list corner tt temp 27 devices [list \
+        [proof_predicted $proof_pfet {id 6e-8 gm 1e-6} 1.0] \
+        [proof_predicted $proof_nfet {id 1e-6 gm 2e-5} 1.0] {name mf failed "table: refused"}]]
+    set path [file join $proof_scratch deck.sp]
+    set written [outlay::proof::write_deck $path $point]
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    list [llength $written] [lindex $lines 1] [lindex $lines 2] \
+        [lsearch -all -inline -regexp $lines {^[vx]}] [llength [lsearch -all $lines *mf*]]
+} -match glob -result {2 {.lib */sky130A/libs.tech/combined/sky130.lib.spice tt} {.temp 27}\
+    {{vg_mp g_mp 0 dc -0.8} {vd_mp d_mp 0 dc -0.9} {vb_mp b_mp 0 dc 0}\
+    {xmp d_mp g_mp 0 b_mp sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2}\
+    {vg_mn g_mn 0 dc 0.6} {vd_mn d_mn 0 dc 0.5} {vb_mn b_mn 0 dc -0.3}\
+    {xmn d_mn g_mn 0 b_mn sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=3}} 0}
+
+# Run log
+test proof-log-empty "an empty run log fails" -body {
+    expect_error {outlay::proof::read_run $proof_scratch "" 0 "" [list $proof_pfet]}
+} -match glob -result "proof: ngspice left an empty log in *"
+
+test proof-log-exit "a non-zero exit fails though every value is printed" -body {
+    expect_error {outlay::proof::read_run $proof_scratch [proof_case good] 1 \
+        "child process exited abnormally" [list $proof_pfet $proof_nfet]}
+} -match glob -result "proof: ngspice failed in * (child process exited abnormally)"
+
+test proof-log-error-line "an error line fails though ngspice exits cleanly" -body {
+    set text "Error: no such vector\n[proof_case good]"
+    expect_error {outlay::proof::read_run $proof_scratch $text 0 "" [list $proof_pfet $proof_nfet]}
+} -match glob -result "proof: ngspice reported 'Error: no such vector' in *"
+
+# Points refused before any run
+test proof-run-no-points "a proof without points fails" -body {
+    expect_error {outlay::proof::run {} $proof_scratch}
+} -result "proof: no points"
+
+test proof-run-twice "a corner and temperature given twice fails" -body {
+    set point {corner tt temp 27 devices {{name mf failed refused}}}
+    expect_error {outlay::proof::run [list $point $point] $proof_scratch}
+} -result "proof: tt 27 is given twice"
+
+test proof-run-jobs "a job count of zero fails" -body {
+    expect_error {outlay::proof::run {{corner tt temp 27 devices {{name mf failed refused}}}} \
+        $proof_scratch 0}
+} -result "proof: the job count '0' is not a positive integer"
+
+test proof-deck-empty "a deck without a device to simulate fails" -body {
+    expect_error {outlay::proof::write_deck [file join $proof_scratch deck.sp] \
+        [list corner tt temp 27 devices [list $proof_pfet {name mf failed "table: refused"}]]}
+} -result "proof: tt 27 has no device to simulate"
+
+test proof-main-refused "a proof refused before any run fails with its reason" -body {
+    outlay::proof::main {} $proof_scratch
+} -result 1 -output "proof: FAIL, no points\n"
+
+# Failed predictions, without ngspice
+test proof-run-failed "failed predictions and a device without a bias fail unsimulated" -body {
+    set broken [dict remove [proof_predicted $proof_nfet {id 1e-6 gm 2e-5} 1.0] vgs]
+    set points [list [list corner tt temp 27 devices [list {name mf failed "table: refused"} $broken]] \
+        {corner ss temp -40 devices {{name mg failed "table: refused"}}}]
+    outlay::proof::run $points [file join $proof_scratch failed] 1
+} -result {rows 6 failures 6 unsimulated 6 worst {}}
+
+test proof-main-failed "the closing line fails a proof with a failed prediction" -body {
+    outlay::proof::main {{corner tt temp 27 devices {{name mf failed "table: refused"}}}} \
+        [file join $proof_scratch failed]
+} -match glob -result 1 -output "*mf *FAIL  prediction failed: table: refused\n*proof:\
+    FAIL, 0 of 2 rows over 5 %, 2 without a value, no error computed\n"
+
+# Closing line
+test proof-summary-pass "the closing line of a passing proof names the worst row" -body {
+    outlay::proof::summary {rows 4 failures 0 unsimulated 0
+        worst {error -3.25 device mp corner ss temp -40 quantity gm}}
+} -result "proof: PASS, 4 rows, worst error -3.250 % (mp ss -40 gm)"
+
+test proof-summary-fail "the closing line of a failing proof counts the rows over the limit" -body {
+    outlay::proof::summary {rows 30 failures 3 unsimulated 0
+        worst {error 5.1 device mn corner ff temp 125 quantity id}}
+} -result "proof: FAIL, 3 of 30 rows over 5 %, worst error 5.100 % (mn ff 125 id)"
+
+# Direct op at tt 27, the reference for the predictions below
+set proof_truth {}
+test proof-direct "a direct op of both devices gives id and gm" -body {
+    set folder [file join $proof_scratch direct]
+    file delete -force $folder
+    file mkdir $folder
+    set devices [list [proof_predicted $proof_pfet {id 1 gm 1} 1.0] \
+        [proof_predicted $proof_nfet {id 1 gm 1} 1.0]]
+    outlay::proof::write_deck [file join $folder op.sp] \
+        [list corner tt temp 27 devices $devices]
+    set proof_truth [outlay::proof::parse \
+        [outlay::bench::run_ngspice $folder op.sp proof] $devices]
+    dict keys $proof_truth
+} -result {mp mn}
+
+# Return both devices predicted at a factor of the direct op
+proc proof_devices {factor} {
+    global proof_pfet proof_nfet proof_truth
+    return [list [proof_predicted $proof_pfet [dict get $proof_truth mp] $factor] \
+        [proof_predicted $proof_nfet [dict get $proof_truth mn] $factor]]
+}
+
+# Return the errors and verdicts of both devices at a factor of the direct op
+proc proof_compared {factor} {
+    global proof_truth
+    set result {}
+    foreach device [proof_devices $factor] {
+        set name [dict get $device name]
+        dict for {quantity error} [outlay::proof::compare $device [dict get $proof_truth $name]] {
+            lappend result "$name $quantity [format %.3f $error] [outlay::proof::verdict $error]"
+        }
+    }
+    return $result
+}
+
+test proof-direct-3 "predictions 3 % above the direct op pass" -body {
+    proof_compared 1.03
+} -result {{mp id 3.000 PASS} {mp gm 3.000 PASS} {mn id 3.000 PASS} {mn gm 3.000 PASS}}
+
+test proof-direct-6 "predictions 6 % above the direct op fail" -body {
+    proof_compared 1.06
+} -result {{mp id 6.000 FAIL} {mp gm 6.000 FAIL} {mn id 6.000 FAIL} {mn gm 6.000 FAIL}}
+
+# Full runs with ngspice
+test proof-run-pass "a run of predictions 3 % above the direct op passes" -body {
+    set result [outlay::proof::run [list [list corner tt temp 27 devices [proof_devices 1.03]]] \
+        [file join $proof_scratch pass]]
+    list [dict get $result rows] [dict get $result failures] [dict get $result unsimulated] \
+        [format %.3f [dict get $result worst error]] [dict get $result worst corner] \
+        [dict get $result worst temp]
+} -result {4 0 0 3.000 tt 27}
+
+test proof-run-nokit "an ngspice failure fails every device of its point" -body {
+    lassign [proof_devices 1.03] good
+    set bad [dict replace $good name mk model nokit_fet]
+    outlay::proof::run [list [list corner tt temp 27 devices [list $good $bad]]] \
+        [file join $proof_scratch nokit]
+} -result {rows 4 failures 4 unsimulated 4 worst {}}

@@ -1,0 +1,203 @@
+# Sizer tests
+
+source rfia/sizing.tcl
+
+set sizer_scratch [file join $scratch sizer]
+file mkdir $sizer_scratch
+set committed [outlay::sizefile::read rfia/sizes.tcl]
+set typical [dict create name tt process tt res typ temp 27 vdd 1.8]
+
+# Copy the table folder into a scratch folder as links, leaving out or
+# replacing some files
+proc table_copy {name skip} {
+    global sizer_scratch
+    set folder [file join $sizer_scratch $name]
+    file delete -force $folder
+    foreach set_folder [glob -directory [outlay::table::folder] -type d *] {
+        set target [file join $folder [file tail $set_folder]]
+        file mkdir $target
+        foreach path [glob -directory $set_folder *] {
+            if {[file join [file tail $set_folder] [file tail $path]] ni $skip} {
+                file link -symbolic [file join $target [file tail $path]] [file normalize $path]
+            }
+        }
+    }
+    return $folder
+}
+
+# Run a script with the tables taken from another folder
+proc with_tables {folder script} {
+    set saved [array get ::env OUTLAY_TABLES]
+    set ::env(OUTLAY_TABLES) $folder
+    set code [catch {uplevel 1 $script} result]
+    unset ::env(OUTLAY_TABLES)
+    array set ::env $saved
+    return -code $code $result
+}
+
+# Common-source stage
+test sizer-cs-stage "a common-source stage's width from gm/ID matches the table rows by hand" -body {
+    # nfet at a grid length, drain voltage and body voltage, so only the
+    # gate axis is interpolated: find the two stored rows around gm/ID 15
+    # and interpolate ID/W geometrically between them
+    set handle [outlay::table::load nfet_01v8_w4 tt 27]
+    set vgs_axis [dict get [outlay::table::field $handle axes] vgs]
+    set rows {}
+    foreach vgs $vgs_axis {
+        lappend rows [outlay::table::row $handle {1 0 0.9} $vgs]
+    }
+    for {set index [expr {[llength $rows] - 2}]} {$index >= 0} {incr index -1} {
+        set high [lindex $rows $index]
+        set low [lindex $rows [expr {$index + 1}]]
+        if {[dict get $high gm_id] >= 15 && [dict get $low gm_id] <= 15} {
+            break
+        }
+    }
+    set fraction [expr {([dict get $high gm_id] - 15.0) / ([dict get $high gm_id] - [dict get $low gm_id])}]
+    set id_w [expr {exp(log([dict get $high id_w]) + $fraction
+        * (log([dict get $low id_w]) - log([dict get $high id_w])))}]
+    set hand_width [expr {10e-6 / $id_w}]
+    set fingers [rfia::sizing::fingers_for nfet_01v8_w4 tt 27 1 15 10e-6 0.9 0]
+    set point [outlay::table::lookup $handle -l 1 -vsb 0 -vds 0.9 -gm_id 15]
+    list [format %.4f [expr {[dict get $point id_w] / $id_w}]] \
+        [expr {$fingers == round($hand_width / 4)}] [expr {$fingers > 1}]
+} -result {1.0000 1 1}
+
+# Worst pick
+test sizer-worst-orders "the worst record is found in either order, and a tie keeps the first" -body {
+    set a [dict create value 1.5 where a]
+    set b [dict create value 2.5 where b]
+    set c [dict create value 2.5 where c]
+    list [dict get [outlay::sizer::worst [list $a $b] value max] where] \
+        [dict get [outlay::sizer::worst [list $b $a] value max] where] \
+        [dict get [outlay::sizer::worst [list $a $b] value min] where] \
+        [dict get [outlay::sizer::worst [list $b $a] value min] where] \
+        [dict get [outlay::sizer::worst [list $b $c] value max] where]
+} -result {b b a a b}
+
+test sizer-worst-garbled "a worst pick over a garbled, missing or empty value fails" -body {
+    list [expect_error {outlay::sizer::worst {{value x where a}} value max}] \
+        [expect_error {outlay::sizer::worst {{where a}} value max}] \
+        [expect_error {outlay::sizer::worst {} value max}] \
+        [expect_error {outlay::sizer::worst {{value 1}} value most}]
+} -result {{sizer: value 'x' is not a number} {sizer: a record has no value}\
+    {sizer: no records to pick the worst value from} {sizer: worst takes max or min, not most}}
+
+test sizer-root "the root search finds a root on both scales and refuses a bracket without one" -body {
+    list [format %.6f [outlay::sizer::root {apply {x {expr {$x * $x - 2}}}} 0 3]] \
+        [format %.6f [outlay::sizer::root {apply {x {expr {log($x) - 1}}}} 1 100 log 1e-9]] \
+        [string match "sizer: no root between*" \
+            [expect_error {outlay::sizer::root {apply {x {expr {$x * $x + 1}}}} 0 3}]]
+} -result {1.414214 2.718282 1}
+
+# Bias core at 125 degC with the card's coefficient
+test sizer-bias-hot "the bias current at tt, 125 degC takes the card's resistor coefficient" -body {
+    set point [dict create name tt process tt res typ temp 125 vdd 1.8]
+    set sizes $committed
+    set w [dict get $sizes bias.r_w]
+    set l [dict get $sizes bias.r_l]
+
+    # Resistor by hand: 2000 ohm/sq body over the effective width, the
+    # heads, and the card's tc1 = -1.47e-3 - 5e-7 * 2000 and tc2 = 2.7e-6
+    # of the body and -4.3e-4, -1.3e-5 of the heads, from 25 degC
+    set weff [expr {$w - 0.056}]
+    set body [expr {2000.0 * ($l - 0.0592) / $weff * (1 - 2.47e-3 * 100 + 2.7e-6 * 1e4)}]
+    set heads [expr {2 * 188.2 / ($weff + 1.41) * (1 - 4.3e-4 * 100 - 1.3e-5 * 1e4)}]
+    set hand [expr {$body + $heads}]
+    set resistance [dict get [rfia::sizing::resistances $sizes $point] bias]
+
+    # The core: the NMOS diode's VGS less the wide device's VGS equals I R
+    set devices [rfia::sizing::devices $sizes]
+    set core [rfia::sizing::bias_core $devices $resistance $point]
+    set ib [dict get $core ib]
+    set wide [dict get $core bias_nk]
+    set difference [expr {[dict get $core vbn] - [dict get $wide vgs] - $ib * $resistance}]
+
+    # Weak inversion: I = n Ut ln(4) / R with n near 1.3
+    set estimate [expr {1.3 * [outlay::sizer::thermal_voltage 125] * log(4) / $resistance}]
+    list [expr {abs($resistance / $hand - 1) < 1e-3}] [expr {abs($difference) < 1e-3}] \
+        [expr {abs($ib / $estimate - 1) < 0.25}] [expr {abs([dict get $wide id] / $ib - 1) < 1e-3}]
+} -result {1 1 1 1}
+
+# Damaged tables
+test sizer-missing-table "a missing corner and temperature fails" -body {
+    set folder [table_copy missing {nfet_01v8_w4/ss_125.tbl}]
+    with_tables $folder {
+        expect_error {rfia::sizing::solve_point $committed [rfia::sizing::devices $committed] \
+            [dict create name ss_hot process ss res high temp 125 vdd 1.62]}
+    }
+} -match glob -result "table: no device table for nfet_01v8_w4 at corner ss and 125 C*"
+
+test sizer-garbled-table "a garbled table fails" -body {
+    set folder [table_copy garbled {nfet_01v8_w4/tt_27.tbl}]
+    set source [file join [outlay::table::folder] nfet_01v8_w4 tt_27.tbl]
+    set channel [open $source rb]
+    set bytes [read $channel]
+    close $channel
+    set channel [open [file join $folder nfet_01v8_w4 tt_27.tbl] wb]
+    puts -nonewline $channel [string map {"block l=1 vsb=0 vds=0.9\n0 " "block l=1 vsb=0 vds=0.9\n0.0 "} $bytes]
+    close $channel
+    with_tables $folder {
+        expect_error {rfia::sizing::solve_point $committed [rfia::sizing::devices $committed] $typical}
+    }
+} -match glob -result "table: * is garbled*"
+
+# Infeasible target
+test sizer-infeasible-supply "a supply row of 5 uA fails with its corner and leaves the sizes alone" -body {
+    set out [file join $sizer_scratch sizes_kept.tcl]
+    file copy -force rfia/sizes.tcl $out
+    set before [file mtime $out]
+    puts "sizer-infeasible-supply: sizing against a 5 uA supply row"
+    set code [catch {exec [info nameofexecutable] bin/outlay size \
+        -limits tests/cases/limits_supply_5ua.toml -out $out 2>@1} output]
+    list $code [regexp {supply_current \(max 5 uA\) cannot be met at \S+ -?\d+ degC [\d.]+ V} $output] \
+        [exec cmp rfia/sizes.tcl $out] [expr {[file mtime $out] == $before}] \
+        [file exists $out.new]
+} -result {1 1 {} 1 0}
+
+# Sizes file
+test sizer-sizes-text "the committed sizes file is exactly what the writer gives" -body {
+    set channel [open rfia/sizes.tcl r]
+    set text [read $channel]
+    close $channel
+    expr {[rfia::sizing::sizes_text $committed "make size"] eq $text}
+} -result 1
+
+test sizer-sizes-extra "a size the writer does not place fails" -body {
+    expect_error {rfia::sizing::sizes_text [dict merge $committed {spare.l 1}] "make size"}
+} -result {sizer: the sizes file would leave out spare.l}
+
+test sizer-devices "every sized device reads from the committed sizes" -body {
+    set devices [rfia::sizing::devices $committed]
+    list [dict size $devices] [dict get $devices pair fingers] [dict get $devices load1 set]
+} -result [list 16 [expr {[dict get $committed pair.fingers_a_unit] * [dict get $committed pair.units_a_side]}] \
+    nfet_01v8_w4]
+
+test sizer-pair-rows "the pair takes the fewest rows with at most six even columns" -body {
+    list [rfia::sizing::pair_rows 6] [rfia::sizing::pair_rows 12] [rfia::sizing::pair_rows 16] \
+        [expect_error {rfia::sizing::pair_rows 3}]
+} -result {2 4 8 {sizer: 3 units a side fit no even count of rows and columns}}
+
+# Figures against a hand calculation or a second simulation
+test sizer-network-noise "the gain network's noise matches 4kTR by hand" -body {
+    # One 250 kOhm unit a half in R1 and a very long R2: both halves give
+    # sqrt(2 * 4 k T R * 999 Hz) = sqrt(2) * 2.03 uVrms at 27 degC
+    set sizes $committed
+    dict set sizes res.l [outlay::resistor::length [dict get $sizes res.w] 250e3 -tc ngspice]
+    dict set sizes res.r1_series 1
+    dict set sizes res.r1_parallel 1
+    dict set sizes res.r2_series 1000000
+    set noise [expr {sqrt([rfia::sizing::network_noise $sizes $typical]) * 1e6}]
+    format %.2f [expr {$noise / sqrt(2)}]
+} -result 2.03
+
+test sizer-switch-ron "the switch on-resistance matches 1/gds of a direct .op" -body {
+    set solution [rfia::sizing::solve_point $committed [rfia::sizing::devices $committed] $typical]
+    set fingers [dict get $committed switch.fingers]
+    # Gate at 1.8 V, channel at the 0.3 V input common mode, 0.1 V across
+    set gds {@m.x1.msky130_fd_pr__nfet_01v8[gds]}
+    set op [direct_op switch tt 27 [list "vg g 0 1.8" "vd d 0 0.4" "vs s 0 0.3" "vb b 0 0" \
+        "x1 d g s b sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=$fingers"] [list $gds]]
+    set direct [expr {1.0 / [dict get $op $gds]}]
+    format %.1f [expr {100 * ([dict get $solution ron] / $direct - 1)}]
+} -match regexp -result {^-?[0-4]\.\d$}
