@@ -10,9 +10,9 @@ bounding box of its GDS.
 rfia_pair
 ---------
 
-The pair is a common-centroid array of 24 units, each a pfet_01v8 of two
+The pair is a common-centroid array of 32 units, each a pfet_01v8 of two
 12.5/1 um fingers, placed as a checkerboard of device A (gate ``gp``, drain
-``dp``) and device B (gate ``gn``, drain ``dn``) in 4 rows of 6. A column of
+``dp``) and device B (gate ``gn``, drain ``dn``) in 8 rows of 4. A column of
 dummy units tied to ``tail`` ends every row. Every unit sits in one n-well tied
 to ``tail`` by an n+ tap ring, and a closed p+ substrate ring on ``vss``
 surrounds the well. Each row carries metal2 buses, and metal3 straps join the
@@ -41,7 +41,7 @@ rfia_res
 --------
 
 The array holds R1 and R2 of both halves as 28 res_xhigh_po units of
-1.41/169.2 um in one row, with a dummy unit at each end. R1 of each half is
+1.41/175.4 um in one row, with a dummy unit at each end. R1 of each half is
 two strings of two units in parallel, and R2 is ten units in series. The order
 is mirror-symmetric about the centre, so the centroid of each of the four
 resistors falls on it, and the two halves alternate everywhere but beside the
@@ -74,23 +74,23 @@ Figures
      - Value
      - Check
    * - ``rfia_pair`` area
-     - 2515.4 um2 (39.09 x 64.35 um)
+     - 4031.4 um2
      - sign-off run
    * - ``rfia_res`` area
-     - 11060 um2
+     - 11428 um2
      - sign-off run
    * - gate capacitance a side, extracted
-     - 1.086 pF (``gp`` and ``gn`` alike)
-     - 0.996 pF from the schematic, so the wiring adds 90 fF a side
+     - 1.415 pF (``gp`` and ``gn`` alike)
+     - 1.282 pF from the schematic, so the wiring adds 133 fF a side
    * - resistor unit at tt, extracted
-     - 249.97 kOhm
-     - 249.97 kOhm from the model card by hand
+     - 259.13 kOhm
+     - 259.13 kOhm from the model card by hand
    * - resistor unit at high resistance
-     - 287.46 kOhm
-     - 287.45 kOhm by hand
+     - 297.99 kOhm
+     - 297.98 kOhm by hand
    * - resistor unit at low resistance
-     - 212.48 kOhm
-     - 212.50 kOhm by hand
+     - 220.26 kOhm
+     - 220.28 kOhm by hand
    * - R2/R1, each half
      - 10.000
      - unit counts

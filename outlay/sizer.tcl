@@ -142,12 +142,17 @@ proc outlay::sizer::infeasible {target where message} {
         "sizer: $target cannot be met at $where: $message"
 }
 
-# Write a file through a temporary copy, so a failed run leaves it untouched
-proc outlay::sizer::write_file {path text} {
+# Write a file through a temporary copy, so a failed run leaves it
+# untouched; a check command, given the copy's path, may refuse it first
+proc outlay::sizer::write_file {path text {check {}}} {
     set temporary $path.new
     set channel [open $temporary w]
     puts -nonewline $channel $text
     close $channel
+    if {$check ne "" && [catch {{*}$check $temporary} message]} {
+        file delete $temporary
+        error $message
+    }
     file rename -force $temporary $path
 }
 

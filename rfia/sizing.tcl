@@ -820,26 +820,30 @@ proc rfia::sizing::print_report {sizes report} {
         [expr {1e6 * [dict get $typical core ib]}] uA "tt 27 degC 1.8 V"]
 }
 
+# Read command-line options over their defaults, failing with the usage
+proc rfia::sizing::options {defaults arguments usage} {
+    if {[llength $arguments] % 2} {
+        error "usage: $usage"
+    }
+    foreach {option value} $arguments {
+        if {![dict exists $defaults $option]} {
+            error "usage: $usage"
+        }
+        dict set defaults $option $value
+    }
+    return $defaults
+}
+
 # Command line: size ?-limits FILE? ?-out FILE?
 proc rfia::sizing::main {arguments} {
     variable root
-    set options [dict create -limits [file join $root signoff rfia.limits.toml] \
-        -out [file join $root rfia sizes.tcl]]
-    if {[llength $arguments] % 2} {
-        error "usage: outlay size ?-limits FILE? ?-out FILE?"
-    }
-    foreach {option value} $arguments {
-        if {![dict exists $options $option]} {
-            error "usage: outlay size ?-limits FILE? ?-out FILE?"
-        }
-        dict set options $option $value
-    }
+    set options [options [dict create -limits [file join $root signoff rfia.limits.toml] \
+        -out [file join $root rfia sizes.tcl]] $arguments "outlay size ?-limits FILE? ?-out FILE?"]
     set limits [outlay::limits::read [dict get $options -limits]]
     lassign [size $limits] sizes report
     print_report $sizes $report
-    set text [sizes_text $sizes "make size"]
-    outlay::sizer::write_file [dict get $options -out] $text
-    outlay::sizefile::read [dict get $options -out]
+    outlay::sizer::write_file [dict get $options -out] [sizes_text $sizes "make size"] \
+        outlay::sizefile::read
     puts "size: wrote [dict get $options -out]"
 }
 
@@ -880,20 +884,12 @@ proc rfia::sizing::proof_points {sizes} {
     return $points
 }
 
-# Command line: proof ?-sizes FILE? ?-jobs N?; returns the exit code
+# Command line: proof ?-sizes FILE? ?-jobs N? ?-folder DIR?; returns the exit code
 proc rfia::sizing::proof {arguments} {
     variable root
-    set options [dict create -sizes [file join $root rfia sizes.tcl] -jobs 2 \
-        -folder [file join $root build runs proof]]
-    if {[llength $arguments] % 2} {
-        error "usage: outlay proof ?-sizes FILE? ?-jobs N? ?-folder DIR?"
-    }
-    foreach {option value} $arguments {
-        if {![dict exists $options $option]} {
-            error "usage: outlay proof ?-sizes FILE? ?-jobs N? ?-folder DIR?"
-        }
-        dict set options $option $value
-    }
+    set options [options [dict create -sizes [file join $root rfia sizes.tcl] -jobs 2 \
+        -folder [file join $root build runs proof]] $arguments \
+        "outlay proof ?-sizes FILE? ?-jobs N? ?-folder DIR?"]
     set sizes [outlay::sizefile::read [dict get $options -sizes]]
     puts "proof: predicting every device at 15 corners and temperatures"
     flush stdout

@@ -201,3 +201,22 @@ test sizer-switch-ron "the switch on-resistance matches 1/gds of a direct .op" -
     set direct [expr {1.0 / [dict get $op $gds]}]
     format %.1f [expr {100 * ([dict get $solution ron] / $direct - 1)}]
 } -match regexp -result {^-?[0-4]\.\d$}
+
+test sizer-write-refused "a written file that its check refuses leaves the old file" -body {
+    set path [file join $sizer_scratch written.tcl]
+    set channel [open $path w]
+    puts $channel "old"
+    close $channel
+    set message [expect_error {outlay::sizer::write_file $path "size pair.l\n" outlay::sizefile::read}]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    list [string match "sizes: *written.tcl.new:1 is garbled*" $message] $text [file exists $path.new]
+} -result {1 {old
+} 0}
+
+test sizer-options "odd or unknown options fail with the usage" -body {
+    list [rfia::sizing::options {-a 1 -b 2} {-b 3} "x ?-a A? ?-b B?"] \
+        [expect_error {rfia::sizing::options {-a 1} {-a} "x ?-a A?"}] \
+        [expect_error {rfia::sizing::options {-a 1} {-c 2} "x ?-a A?"}]
+} -result {{-a 1 -b 3} {usage: x ?-a A?} {usage: x ?-a A?}}
