@@ -844,7 +844,11 @@ proc rfia::sizing::main {arguments} {
     print_report $sizes $report
     outlay::sizer::write_file [dict get $options -out] [sizes_text $sizes "make size"] \
         outlay::sizefile::read
-    puts "size: wrote [dict get $options -out]"
+    set written [file normalize [dict get $options -out]]
+    if {[string first $root/ $written] == 0} {
+        set written [string range $written [string length $root/] end]
+    }
+    puts "size: wrote $written"
 }
 
 # Return the proof's points: every table corner and temperature, each with
