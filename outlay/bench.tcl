@@ -51,3 +51,71 @@ proc outlay::bench::netlist_arguments {name default_folder} {
     set folder [expr {$argc > 1 ? [lindex $argv 1] : $default_folder}]
     return [list $netlist $folder]
 }
+
+# Return 1 for a finite number in plain decimal or exponent form
+proc outlay::bench::is_number {value} {
+    return [expr {[regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value]
+        && abs($value) < 1e30}]
+}
+
+# Return the lines that place one transistor with its own gate, drain and
+# body sources and its source at 0. The voltages are magnitudes, as the
+# tables give them, and a pfet takes them negative.
+proc outlay::bench::biased_device {label model polarity vgs vds vsb size} {
+    set sign [expr {$polarity eq "p" ? -1 : 1}]
+    return [list \
+        "vg_$label g_$label 0 dc [expr {$sign * $vgs}]" \
+        "vd_$label d_$label 0 dc [expr {$sign * $vds}]" \
+        "vb_$label b_$label 0 dc [expr {-$sign * $vsb}]" \
+        "x$label d_$label g_$label 0 b_$label $model $size"]
+}
+
+# Return the control lines that echo op values of placed transistors, one
+# "op LABEL QUANTITY VALUE" line each; devices is a list of {label model}
+proc outlay::bench::echo_op {devices quantities} {
+    set lines {}
+    foreach device $devices {
+        lassign $device label model
+        foreach quantity $quantities {
+            lappend lines "let ${quantity}_$label = @m.x$label.m$model\[$quantity\]" \
+                "echo \"op $label $quantity \$&${quantity}_$label\""
+        }
+    }
+    return $lines
+}
+
+# Read the echoed op values into a dict of label to quantity to value.
+# Every label must have every quantity exactly once, as a finite number;
+# describe turns a label into the words of a message.
+proc outlay::bench::parse_op {text labels quantities who {describe {}}} {
+    set values {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {![regexp {^op\M} $line]} {
+            continue
+        }
+        if {![regexp {^op (\w+) (\w+) (\S+)$} $line -> label quantity value]
+                || $quantity ni $quantities} {
+            error "$who: unparsed op line '$line'"
+        }
+        set words [string trim "$describe $label"]
+        if {$label ni $labels} {
+            error "$who: op line for $words, which is not in the deck"
+        }
+        if {![is_number $value]} {
+            error "$who: the $quantity of $words is garbled ('$value')"
+        }
+        if {[dict exists $values $label $quantity]} {
+            error "$who: the $quantity of $words is printed twice"
+        }
+        dict set values $label $quantity $value
+    }
+    foreach label $labels {
+        foreach quantity $quantities {
+            if {![dict exists $values $label $quantity]} {
+                error "$who: ngspice printed no $quantity for [string trim "$describe $label"]"
+            }
+        }
+    }
+    return $values
+}

@@ -296,19 +296,13 @@ proc outlay::limits::parse_array {text index} {
         lappend items $item
 
         # comma, a trailing one allowed, or the end
-        set index [skip $text $next]
-        set char [string index $text $index]
-        if {$char eq ","} {
-            set index [skip $text [expr {$index + 1}]]
-            if {[string index $text $index] eq "\]"} {
-                return [list array $items [expr {$index + 1}]]
-            }
-        } elseif {$char eq "\]"} {
-            return [list array $items [expr {$index + 1}]]
-        } elseif {[ended $text $index]} {
-            syntax "has an unterminated array"
-        } else {
-            syntax "has '$char' where a comma or \] belongs in an array"
+        lassign [separator $text $next "\]" array] done index
+        if {!$done && [string index $text $index] eq "\]"} {
+            set done 1
+            incr index
+        }
+        if {$done} {
+            return [list array $items $index]
         }
     }
 }
@@ -344,18 +338,28 @@ proc outlay::limits::parse_table {text index} {
         dict set entries $key $item
 
         # comma or the end
-        set index [skip $text $next]
-        set char [string index $text $index]
-        if {$char eq ","} {
-            set index [skip $text [expr {$index + 1}]]
-        } elseif {$char eq "\}"} {
-            return [list table $entries [expr {$index + 1}]]
-        } elseif {[ended $text $index]} {
-            syntax "has an unterminated inline table"
-        } else {
-            syntax "has '$char' where a comma or \} belongs in an inline table"
+        lassign [separator $text $next "\}" "inline table"] done index
+        if {$done} {
+            return [list table $entries $index]
         }
     }
+}
+
+# Step past the separator after an item of an array or inline table.
+# Returns {1 index} after the closing bracket, or {0 index} at the next item.
+proc outlay::limits::separator {text index closer what} {
+    set index [skip $text $index]
+    set char [string index $text $index]
+    if {$char eq ","} {
+        return [list 0 [skip $text [expr {$index + 1}]]]
+    }
+    if {$char eq $closer} {
+        return [list 1 [expr {$index + 1}]]
+    }
+    if {[ended $text $index]} {
+        syntax "has an unterminated $what"
+    }
+    syntax "has '$char' where a comma or $closer belongs in an $what"
 }
 
 proc outlay::limits::skip {text index} {

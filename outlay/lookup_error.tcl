@@ -47,41 +47,15 @@ proc outlay::lookup_error::worst {values} {
     return [list [lindex $values $best] $best]
 }
 
-# Read the op values that the deck echoes, one "op DEVICE NAME VALUE" line
-# each, into a dict of device index to a dict of values. Every device from
-# 1 to count must have every printed value exactly once.
+# Read the op values that the deck echoes into a dict of device index to
+# a dict of values
 proc outlay::lookup_error::parse_op {text count} {
     variable printed
-    set number {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
-    set values {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {![regexp {^op\M} $line]} {
-            continue
-        }
-        if {![regexp {^op (\d+) (\w+) (\S+)$} $line -> device name value]
-                || $name ni $printed} {
-            error "lookup error: unparsed op line '$line'"
-        }
-        if {![regexp $number $value] || abs($value) > 1e30} {
-            error "lookup error: the $name of device $device is garbled ('$value')"
-        }
-        if {$device < 1 || $device > $count} {
-            error "lookup error: op line for device $device of $count"
-        }
-        if {[dict exists $values $device $name]} {
-            error "lookup error: the $name of device $device is printed twice"
-        }
-        dict set values $device $name $value
-    }
+    set labels {}
     for {set device 1} {$device <= $count} {incr device} {
-        foreach name $printed {
-            if {![dict exists $values $device $name]} {
-                error "lookup error: ngspice printed no $name for device $device"
-            }
-        }
+        lappend labels $device
     }
-    return $values
+    return [outlay::bench::parse_op $text $labels $printed "lookup error" device]
 }
 
 # Return the keys of the blocks that the lookup blends for a query
@@ -172,31 +146,25 @@ proc outlay::lookup_error::write_deck {path handle points} {
     set model [outlay::table::field $handle model]
     set width [outlay::table::field $handle finger_w]
     set corner [outlay::table::field $handle corner]
-    set sign [expr {[outlay::table::field $handle polarity] eq "p" ? -1 : 1}]
+    set polarity [outlay::table::field $handle polarity]
     set lines [list "* lookup error $model w=$width $corner [outlay::table::field $handle temp]" \
         ".lib [outlay::bench::kit_lib] $corner" \
         ".temp [outlay::table::field $handle temp]" ".option nomod"]
 
     # Place one device a point, source at 0 and body reverse biased
     set device 0
+    set placed {}
     foreach point $points {
         incr device
-        lappend lines \
-            "vg$device g$device 0 dc [format %.6f [expr {$sign * [dict get $point table vgs]}]]" \
-            "vd$device d$device 0 dc [expr {$sign * [dict get $point vds]}]" \
-            "vb$device b$device 0 dc [expr {-$sign * [dict get $point vsb]}]" \
-            "x$device d$device g$device 0 b$device $model w=$width l=[dict get $point l]"
+        lappend lines {*}[outlay::bench::biased_device $device $model $polarity \
+            [format %.6f [dict get $point table vgs]] [dict get $point vds] \
+            [dict get $point vsb] "w=$width l=[dict get $point l]"]
+        lappend placed [list $device $model]
     }
 
     # Print the op values
-    lappend lines ".control" "set num_threads=1" "op"
-    for {set device 1} {$device <= [llength $points]} {incr device} {
-        foreach name $printed {
-            lappend lines "let $name$device = @m.x$device.m$model\[$name\]" \
-                "echo \"op $device $name \$&$name$device\""
-        }
-    }
-    lappend lines "quit" ".endc" ".end"
+    lappend lines ".control" "set num_threads=1" "op" \
+        {*}[outlay::bench::echo_op $placed $printed] "quit" ".endc" ".end"
 
     set channel [open $path w]
     puts $channel [join $lines \n]

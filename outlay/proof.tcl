@@ -6,17 +6,10 @@ namespace eval outlay::proof {
     variable limit 5.0
     variable quantities {id gm}
     variable keys {name model polarity finger_w fingers l vgs vds vsb id gm}
-    variable number {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
     variable output
     variable finished {}
     variable wake 0
     array set output {}
-}
-
-# Return 1 for a finite number in plain decimal or exponent form
-proc outlay::proof::is_number {value} {
-    variable number
-    return [expr {[regexp $number $value] && abs($value) < 1e30}]
 }
 
 # Return the name of a device for messages and rows
@@ -52,7 +45,7 @@ proc outlay::proof::problem {device} {
     }
     foreach key {finger_w l} {
         set value [dict get $device $key]
-        if {![is_number $value] || $value <= 0} {
+        if {![outlay::bench::is_number $value] || $value <= 0} {
             return "$key '$value' is not a positive length"
         }
     }
@@ -62,12 +55,12 @@ proc outlay::proof::problem {device} {
     }
     foreach key {vgs vds vsb} {
         set value [dict get $device $key]
-        if {![is_number $value] || $value < 0} {
+        if {![outlay::bench::is_number $value] || $value < 0} {
             return "$key '$value' is not a voltage magnitude"
         }
     }
     foreach key {id gm} {
-        if {![is_number [dict get $device $key]]} {
+        if {![outlay::bench::is_number [dict get $device $key]]} {
             return "the predicted $key '[dict get $device $key]' is not a number"
         }
     }
@@ -125,30 +118,19 @@ proc outlay::proof::write_deck {path point} {
         ".temp $temp" ".option nomod" ".option seed=130"]
 
     # Place each device with its own sources, source at 0
+    set placed {}
     foreach device $devices {
         set name [dict get $device name]
-        set sign [expr {[dict get $device polarity] eq "p" ? -1 : 1}]
-        lappend lines \
-            "vg_$name g_$name 0 dc [expr {$sign * [dict get $device vgs]}]" \
-            "vd_$name d_$name 0 dc [expr {$sign * [dict get $device vds]}]" \
-            "vb_$name b_$name 0 dc [expr {-$sign * [dict get $device vsb]}]" \
-            "x$name d_$name g_$name 0 b_$name [dict get $device model]\
-                w=[dict get $device finger_w] l=[dict get $device l] m=[dict get $device fingers]"
+        lappend lines {*}[outlay::bench::biased_device $name [dict get $device model] \
+            [dict get $device polarity] [dict get $device vgs] [dict get $device vds] \
+            [dict get $device vsb] "w=[dict get $device finger_w] l=[dict get $device l]\
+            m=[dict get $device fingers]"]
+        lappend placed [list $name [dict get $device model]]
     }
 
     # Print the op values
-    lappend lines ".control" "set num_threads=1" "op"
-    set index 0
-    foreach device $devices {
-        incr index
-        set name [dict get $device name]
-        set model [dict get $device model]
-        foreach quantity $quantities {
-            lappend lines "let $quantity$index = @m.x$name.m$model\[$quantity\]" \
-                "echo \"op $name $quantity \$&$quantity$index\""
-        }
-    }
-    lappend lines "quit" ".endc" ".end"
+    lappend lines ".control" "set num_threads=1" "op" \
+        {*}[outlay::bench::echo_op $placed $quantities] "quit" ".endc" ".end"
 
     set channel [open $path w]
     puts $channel [join $lines \n]
@@ -156,40 +138,11 @@ proc outlay::proof::write_deck {path point} {
     return $devices
 }
 
-# Read the echoed op values into a dict of device name to {id gm}. Every
-# device must have each quantity exactly once.
+# Read the echoed op values into a dict of device name to {id gm}
 proc outlay::proof::parse {log devices} {
     variable quantities
-    set names [lmap device $devices {dict get $device name}]
-    set values {}
-    foreach line [split $log \n] {
-        set line [string trim $line]
-        if {![regexp {^op\M} $line]} {
-            continue
-        }
-        if {![regexp {^op (\w+) (\w+) (\S+)$} $line -> name quantity value]
-                || $quantity ni $quantities} {
-            error "proof: unparsed op line '$line'"
-        }
-        if {$name ni $names} {
-            error "proof: op line for $name, which is not in the point"
-        }
-        if {![is_number $value]} {
-            error "proof: the $quantity of $name is garbled ('$value')"
-        }
-        if {[dict exists $values $name $quantity]} {
-            error "proof: the $quantity of $name is printed twice"
-        }
-        dict set values $name $quantity $value
-    }
-    foreach name $names {
-        foreach quantity $quantities {
-            if {![dict exists $values $name $quantity]} {
-                error "proof: ngspice printed no $quantity for $name"
-            }
-        }
-    }
-    return $values
+    return [outlay::bench::parse_op $log [lmap device $devices {dict get $device name}] \
+        $quantities proof]
 }
 
 # Return the errors 100 * (predicted / simulated - 1) in % of id and gm
@@ -206,10 +159,10 @@ proc outlay::proof::compare {device simulated} {
         }
         set predicted [dict get $device $quantity]
         set value [dict get $simulated $quantity]
-        if {![is_number $predicted]} {
+        if {![outlay::bench::is_number $predicted]} {
             error "proof: the predicted $quantity of $name is not a number ('$predicted')"
         }
-        if {![is_number $value]} {
+        if {![outlay::bench::is_number $value]} {
             error "proof: the simulated $quantity of $name is not a number ('$value')"
         }
 
@@ -228,7 +181,7 @@ proc outlay::proof::compare {device simulated} {
 # Return PASS or FAIL for an error in %
 proc outlay::proof::verdict {error} {
     variable limit
-    if {![is_number $error]} {
+    if {![outlay::bench::is_number $error]} {
         return FAIL
     }
     return [expr {abs($error) <= $limit ? "PASS" : "FAIL"}]
@@ -253,7 +206,7 @@ proc outlay::proof::worst {rows} {
 proc outlay::proof::format_row {row width} {
     set cells {}
     foreach key {predicted simulated} {
-        if {[dict exists $row $key] && [is_number [dict get $row $key]]} {
+        if {[dict exists $row $key] && [outlay::bench::is_number [dict get $row $key]]} {
             lappend cells [format %.4e [dict get $row $key]]
         } else {
             lappend cells -
@@ -402,7 +355,7 @@ proc outlay::proof::check_points {points} {
         if {![regexp {^\w+$} $corner]} {
             error "proof: the corner '$corner' is not a word"
         }
-        if {![is_number $temp]} {
+        if {![outlay::bench::is_number $temp]} {
             error "proof: the temperature '$temp' at $corner is not a number"
         }
         if {[llength [dict get $point devices]] == 0} {
