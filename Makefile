@@ -54,9 +54,11 @@ lookup-error: tables
 build/tables/%.tbl build/tables/%.noise: $(TABLE_CODE)
 	@tclsh outlay/sweep.tcl $(patsubst %/,%,$(dir $*)) $(subst _, ,$(notdir $*))
 
-# Sizes from the tables, with the sizing report in doc/runs/size.txt
-SIZE_CODE := bin/outlay rfia/sizing.tcl outlay/sizer.tcl outlay/table.tcl outlay/limits.tcl \
-	outlay/resistor.tcl outlay/sizefile.tcl signoff/rfia.limits.toml
+# Sizes from the tables, with the sizer's log in doc/runs/size.txt and the
+# sizing report in doc/sizing.rst
+SIZE_CODE := bin/outlay rfia/sizing.tcl rfia/network.tcl outlay/sizer.tcl outlay/table.tcl \
+	outlay/limits.tcl outlay/resistor.tcl outlay/capacitor.tcl outlay/network.tcl \
+	outlay/sizefile.tcl signoff/rfia.limits.toml
 
 size: tables
 	@mkdir -p build doc/runs
@@ -64,12 +66,13 @@ size: tables
 	@test "$$(cat build/size.status)" = 0
 	@cp build/size.txt doc/runs/size.txt
 
-# Size into build/ and compare with the committed sizes
+# Size into build/ and compare with the committed sizes and sizing report
 size-check:
 	@mkdir -p build/size
-	tclsh bin/outlay size -out build/size/sizes.tcl > build/size/report.txt
+	tclsh bin/outlay size -out build/size/sizes.tcl -report build/size/sizing.rst > build/size/report.txt
 	diff rfia/sizes.tcl build/size/sizes.tcl
-	@echo "size-check: rfia/sizes.tcl is what the sizer writes"
+	diff doc/sizing.rst build/size/sizing.rst
+	@echo "size-check: rfia/sizes.tcl and doc/sizing.rst are what the sizer writes"
 
 # Schematics of the cells from the sizes
 netlist:

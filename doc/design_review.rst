@@ -40,9 +40,14 @@ Findings of the first review
        gates, the common-mode loop at the common-mode amplifier output, both
        labelled. The gate pins move on every RC piece of a net. C2 is sized
        with the body capacitance.
-     - Release 2: the loop bench at every corner, a case without C2 that must
-       read below 60 degrees, and Tian's arithmetic against a hand-computed
-       two-pole loop.
+     - Release 1: the closed-loop model breaks both loops there and sizes C2
+       with the body capacitance (doc/sizing.rst). Its tests
+       ``network-pm-two-pole`` (margin of a hand-computed two-pole loop),
+       ``network-block-no-c2`` (C2 at its least side reads under 60 degrees)
+       and ``network-block-second-simulation`` (both broken loops against
+       ngspice on the same network). Release 2: the loop bench at every
+       corner, a case without C2 that must read below 60 degrees, and Tian's
+       arithmetic against a hand-computed two-pole loop.
    * - 3
      - A 400/1 um pair halved in width still meets the noise row, so the
        halved-width fault cannot be caught.
@@ -50,8 +55,9 @@ Findings of the first review
      - Superseded by case S2 below. The pair is sized on noise, headroom,
        capacitance and area. A halved-width fault that still meets the noise
        row is listed as a miss, and the design is not made weaker to catch it.
-     - Release 1: the sizing report with the total at half width. Release 2:
-       the pair-width fault against ``spec:noise``.
+     - Release 1: doc/sizing.rst gives the total with the pair at half width
+       at every point, 6.90 uVrms at worst. Release 2: the pair-width fault
+       against ``spec:noise``.
    * - 4
      - ngspice drops the temperature coefficient of res_xhigh_po (257.25 kOhm
        for a 2/250 um unit at -40, 27 and 125 degC). With the card's tc1 of
@@ -85,8 +91,11 @@ Findings of the first review
      - major
      - Zin is predicted from the loop gain at each even harmonic, between
        R1 + Ron and (pi^2/8) R1 a side, plus the chopped-node term.
-     - Release 2: the predicted Zin and conversion gain against the zin and
-       demod benches, within a few percent.
+     - Release 1: the closed-loop model recombines the switch current at 40
+       even harmonics (doc/sizing.rst), and ``network-zin-bounds`` and
+       ``network-block-zin`` check both bounds. Release 2: the predicted Zin
+       and conversion gain against the zin and demod benches, within a few
+       percent.
    * - 7
      - Detuning one R2 by 10 % gives 20.41 dB, inside the gain row, and a
        fault planted only in a schematic changes nothing once the rows are

@@ -7,7 +7,7 @@ generators read. It takes its targets from the locked limits
 (``signoff/rfia.limits.toml``) and sizes each device at its own worst point,
 with the current that the bias gives there. ``make proof`` then simulates
 every sized device at the bias that the sizer predicts and compares the drain
-current and gm.
+current, gm, gds and gate capacitance, which the closed-loop model uses.
 
 Operating point
 ---------------
@@ -20,8 +20,8 @@ Quantity            Value   Use
 =================== ======= ================================================
 input common mode   0.30 V  switch channel, OTA input common mode
 ``vocm``            0.90 V  output level, second-stage and CMFB bias
-chopper frequency   50 kHz  later releases
-load                2 pF    later releases
+chopper frequency   50 kHz  CMRR, Zin
+load                2 pF    loop margins
 noise band          1 Hz to 1 kHz
 =================== ======= ================================================
 
@@ -66,6 +66,17 @@ CMFB           input pairs at gm/ID 20, tails copied from the bias NMOS, PMOS
 start-up       a res_xhigh_po pull-up whose current stays under half of what the
                sense device sinks; the pull device leaks under 1 % of the bias
 chopper switch L = 0.15 um, the fewest fingers with an on-resistance under R1/200
+R2 units       the count whose closed-loop gains lie nearest the gain row's
+               centre at every point
+Rz             1/gm2 of the second stage at tt, 27 degC and 1.8 V, so the
+               Miller zero goes far out
+C2             R1 C_sum / R2 times the factor from 0.75 to 1.5 that gives the
+               best worst differential margin; C_sum holds the pair's gate, the
+               wiring and the body capacitance at the summing node
+Cc             the least from 1 to 6 pF for which both loops keep 5 degrees
+               over their rows with at most 8 degeneration units
+CMFB           the fewest 0.35/100 um res_xhigh_po units between the split tails
+degeneration   of each CMFB pair that keep the common-mode margin
 ============== ===============================================================
 
 Vdsat is taken as 2/(gm/ID). A device whose finger width lies in another W bin
@@ -98,6 +109,91 @@ The first-stage loads are NMOS in weak inversion, whose flicker noise falls
 only with gate area, so they set much of the block's area. The tail margin is
 at its least at sf_cold, -40 degC and 1.62 V in every row.
 
+Closed-loop model
+-----------------
+
+Once the transistors are sized, ``rfia/network.tcl`` builds the small-signal
+network of the whole block at every point from the table operating points:
+the chopper switch (its gds and gate capacitance on the chopped node), R1 and
+R2 as strings of res_xhigh_po units with 0.106 fF/um2 of body capacitance
+split between the ends of each unit, C2 across R2, the pair with its gate
+capacitance on the summing node, the first-stage loads, the second stage and
+its loads, the Miller capacitors with their nulling resistors, the tail, the
+CMFB pairs, their diode and mirror, and 2 pF on each output. The MIM
+capacitors take the card's area and edge terms at the point's cap corner
+(``outlay/capacitor.tcl``), and the body capacitance takes the card's factor
+at that corner. ``outlay/network.tcl`` solves such a network at one frequency
+by nodal analysis with complex arithmetic.
+
+From that network the model predicts:
+
+=================== ==========================================================
+Figure              How
+=================== ==========================================================
+gain                closed loop at 100 Hz, both switch resistance and loop
+                    gain included
+differential margin loop broken between each summing node and its pair gate,
+                    the summing node keeping the gate capacitance
+common-mode margin  loop broken at the CMFB output, which keeps the load gates'
+                    capacitance
+CMRR                at 50 kHz, with R1 of one half raised by the 3 sigma
+                    mismatch of the half-circuit gains (4.64 %/sqrt(W L) a
+                    unit over the series-parallel R1 and the series R2), in
+                    either sense
+Zin                 the switch current of the closed loop at DC and at 40 even
+                    harmonics of 50 kHz, recombined for a sine in phase with
+                    the chopper, with the review's 1/(Cin fchop) in parallel
+conversion gain     (2/pi) times the gain
+noise               4kTR of R1, R2 and the switch, and the pair, loads, second
+                    stage and its loads from the noise tables, through the
+                    noise gain (1 + R1/R2)^2
+=================== ==========================================================
+
+The common-mode loop sets the CMFB degeneration. The first-stage loads are
+large for their flicker noise, so their gates put 14.7 pF on the CMFB output,
+which the CMFB's output diode drives at about 1 uA (21 uS). That pole sits
+near 230 kHz at tt and 27 degC, while the undegenerated CMFB with Cc of
+3.0 pF crosses over near 720 kHz with a margin of 9 degrees. Each CMFB pair
+therefore has split tails with res_xhigh_po units between the sources. Each
+unit lowers the pair's transconductance, but it also turns the mismatch of
+the split tails into an offset of the output common mode, so the units are
+held to eight and Cc is raised instead.
+
+A phase margin is read where the loop gain first falls through 1, from a
+sweep at four points a decade refined by bisection. The phase is followed
+from 10 Hz, starting between -270 and 90 degrees, because the common-mode
+return is inverted at low frequency (doc/traps.rst).
+
+``make size`` then writes ``doc/sizing.rst``: the passive sizes, the trials
+that chose them, and every predicted row at every point on which signoff
+judges it, with its margin and worst point. The last ``make size`` predicted
+every row inside its limits (doc/sizing.rst):
+
+=============== ================= ======== ===========================
+Row             Limit             Worst    Point
+=============== ================= ======== ===========================
+gain            19.5 to 20.5 dB   19.967   ss_cold 125 degC 1.62 V
+supply_current  max 60 uA         47.5     ff_cold 125 degC 1.98 V
+noise           max 8 uVrms       5.95     ss_hot 125 degC 1.62 V
+phase_margin    min 60 deg        86.5     ss_cold -40 degC 1.62 V
+cm_phase_margin min 60 deg        65.8     ss_cold -40 degC 1.62 V
+cmrr            min 60 dB         62.9     fs_cold -40 degC 1.62 V
+conversion_gain 15.58 to 16.58 dB 16.051   ss_hot 125 degC 1.62 V
+zin             min 200 kOhm      466      ff_hot 125 degC 1.62 V
+=============== ================= ======== ===========================
+
+Note that the width trade's allowance of 8 uVrms less 3 dB applies to the
+sum of the pair, loads and network before the noise gain. Through the noise
+gain of 1.21 the closed-loop total is 5.95 uVrms, 2.6 dB under the row. With
+the pair at half width it is 6.90 uVrms at the same point, still inside the
+row, so the pair-width fault is expected to stand as a listed miss.
+
+The rows thd, startup, offset and area are not predicted. The model is
+linear, the start-up is sized for its DC conditions only, threshold mismatch
+is not modelled, and the block layout is not drawn yet. The drain junction
+capacitance of every device is also left out, because the tables do not hold
+it.
+
 Proof
 -----
 
@@ -105,9 +201,9 @@ Proof
 fs at -40, 27 and 125 degC, typical resistors, 1.62 V) and runs one ngspice
 .op for each point with every device at its predicted gate, drain and body
 voltages, loading the kit's whole library. It prints one row for each device,
-point and quantity as the runs finish, and fails when an error is over 5 % or
-a prediction fails. The last ``make proof`` gave 510 rows with a worst error
-of 0.303 % (``cmfb_in``, fs, -40 degC, drain current).
+point and quantity (id, gm, gds and cgg) as the runs finish, and fails when an
+error is over 5 % or a prediction fails. The last ``make proof`` gave 1020 rows
+with a worst error of -1.053 % (``cmfb_in``, sf, -40 degC, gds).
 
 The fault ``table_axes`` (``tests/faults/table_axes.patch``) exchanges the
 gm/ID and ID/W axes of the lookup. Every prediction then fails, and the proof
@@ -125,11 +221,16 @@ File                           Contents
                                worst picks, root search
 ``outlay/limits.tcl``          reader of the limits file
 ``outlay/resistor.tcl``        res_xhigh_po values with the card's coefficients
+``outlay/capacitor.tcl``       cap_mim_m3_1 values at each cap corner
+``outlay/network.tcl``         nodal solve, phase margin, chopped-input
+                               impedance and hand formulas
+``rfia/network.tcl``           the block's network, its figures, the passive
+                               rules and ``doc/sizing.rst``
 ``outlay/proof.tcl``           the proof's decks, runs and comparison
 ``rfia/schematic/netlist.tcl`` writes the cell schematics from the sizes
                                (``make netlist``)
 ============================== ===============================================
 
 CI runs ``make size-check`` and ``make netlist-check``, which size into
-``build/`` and compare the result with the committed ``rfia/sizes.tcl`` and
-schematics, and then ``make proof``.
+``build/`` and compare the result with the committed ``rfia/sizes.tcl``,
+``doc/sizing.rst`` and schematics, and then ``make proof``.

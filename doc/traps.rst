@@ -77,6 +77,21 @@ parameter lines and the continuous parameter, global and FET files, which load
 in 0.2 s. The table sweep takes only those files, and the own tests compare its
 tables with a direct .op on the whole library.
 
+Loop gain readings
+------------------
+
+The common-mode return at the CMFB output of ``rfia`` is inverted below a few
+hundred Hz. The output common mode reaches the summing nodes through R2, the
+pair's sources follow, and the tail's output conductance turns that into a
+drain current that raises the output again. From the table values at tt,
+27 degC and 1.62 V this inner loop has a DC gain near 5, so with the CMFB
+broken the return at 10 Hz reads 185 with a phase of -179 degrees. Only above
+3 kHz does it look like an ordinary loop, with a phase near -95 degrees at
+10 kHz. A margin read from a phase that starts at +180 degrees comes out
+360 degrees high. Follow the phase from the low end starting between -270 and
+90 degrees, as ``outlay::network::phase_margin`` does, and read the margin at
+the first crossing of 1.
+
 Magic
 -----
 

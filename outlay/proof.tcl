@@ -4,8 +4,8 @@ source [file join [file dirname [info script]] bench.tcl]
 
 namespace eval outlay::proof {
     variable limit 5.0
-    variable quantities {id gm}
-    variable keys {name model polarity finger_w fingers l vgs vds vsb id gm}
+    variable quantities {id gm gds cgg}
+    variable keys {name model polarity finger_w fingers l vgs vds vsb id gm gds cgg}
     variable output
     variable finished {}
     variable wake 0
@@ -23,6 +23,7 @@ proc outlay::proof::label {device} {
 # Return why a device cannot be simulated, or nothing when it can
 proc outlay::proof::problem {device} {
     variable keys
+    variable quantities
     if {[catch {dict size $device}]} {
         return "the device is not a dict"
     }
@@ -59,7 +60,7 @@ proc outlay::proof::problem {device} {
             return "$key '$value' is not a voltage magnitude"
         }
     }
-    foreach key {id gm} {
+    foreach key $quantities {
         if {![outlay::bench::is_number [dict get $device $key]]} {
             return "the predicted $key '[dict get $device $key]' is not a number"
         }
@@ -138,14 +139,15 @@ proc outlay::proof::write_deck {path point} {
     return $devices
 }
 
-# Read the echoed op values into a dict of device name to {id gm}
+# Read the echoed op values into a dict of device name to {id gm gds cgg}
 proc outlay::proof::parse {log devices} {
     variable quantities
     return [outlay::bench::parse_op $log [lmap device $devices {dict get $device name}] \
         $quantities proof]
 }
 
-# Return the errors 100 * (predicted / simulated - 1) in % of id and gm
+# Return the errors 100 * (predicted / simulated - 1) in % of id, gm, gds
+# and cgg
 proc outlay::proof::compare {device simulated} {
     variable quantities
     set name [label $device]

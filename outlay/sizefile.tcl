@@ -9,6 +9,8 @@ namespace eval outlay::sizefile {
         res.r1_parallel count res.r2_series count res.dummies_an_end count
         bias.r_w length bias.r_l length
         startup.r_w length startup.r_l length startup.r_series count
+        cc.w length cc.l length c2.w length c2.l length rz.w length rz.l length
+        cmfb.r_w length cmfb.r_l length cmfb.r_series count
     }
     foreach device {switch tail load1 stage2 load2 cmfb_in cmfb_tail cmfb_load
             cmfb_mirror cmfb_out bias_n bias_nk bias_p startup_sense startup_pull} {

@@ -97,3 +97,16 @@ size startup_pull.fingers   1
 size startup.r_w            0.35
 size startup.r_l            95.29
 size startup.r_series       4
+
+# Compensation, each side
+size cc.w                   38.58
+size cc.l                   38.58
+size c2.w                   10.15
+size c2.l                   10.15
+size rz.w                   1.41
+size rz.l                   6.71
+
+# CMFB degeneration, each pair
+size cmfb.r_w               0.35
+size cmfb.r_l               100.0
+size cmfb.r_series          7

@@ -250,6 +250,7 @@ source tests/limits.tcl
 source tests/resistor.tcl
 source tests/proof.tcl
 source tests/sizer.tcl
+source tests/network.tcl
 
 # Report
 set passed $tcltest::numTests(Passed)

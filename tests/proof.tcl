@@ -21,7 +21,7 @@ proc proof_case {name} {
 
 # Return a device with its predictions set to the simulated values times a factor
 proc proof_predicted {device simulated factor} {
-    foreach quantity {id gm} {
+    foreach quantity {id gm gds cgg} {
         dict set device $quantity [expr {$factor * abs([dict get $simulated $quantity])}]
     }
     return $device
@@ -29,7 +29,7 @@ proc proof_predicted {device simulated factor} {
 
 # Return errors and verdicts of a device predicted at a factor of canned values
 proc proof_scaled {factor} {
-    set simulated {id 2.0e-5 gm 4.0e-4}
+    set simulated {id 2.0e-5 gm 4.0e-4 gds 1.0e-6 cgg 5.0e-14}
     set errors [outlay::proof::compare \
         [proof_predicted {name m1} $simulated $factor] $simulated]
     set result {}
@@ -42,36 +42,66 @@ proc proof_scaled {factor} {
 # Errors and the limit
 test proof-under-high "an error just under 5 % passes" -body {
     proof_scaled 1.049
-} -result {id 4.900 PASS gm 4.900 PASS}
+} -result {id 4.900 PASS gm 4.900 PASS gds 4.900 PASS cgg 4.900 PASS}
 
 test proof-under-low "an error just under -5 % passes" -body {
     proof_scaled 0.951
-} -result {id -4.900 PASS gm -4.900 PASS}
+} -result {id -4.900 PASS gm -4.900 PASS gds -4.900 PASS cgg -4.900 PASS}
 
 test proof-over-high "an error just over 5 % fails" -body {
     proof_scaled 1.051
-} -result {id 5.100 FAIL gm 5.100 FAIL}
+} -result {id 5.100 FAIL gm 5.100 FAIL gds 5.100 FAIL cgg 5.100 FAIL}
 
 test proof-over-low "an error just over -5 % fails" -body {
     proof_scaled 0.949
-} -result {id -5.100 FAIL gm -5.100 FAIL}
+} -result {id -5.100 FAIL gm -5.100 FAIL gds -5.100 FAIL cgg -5.100 FAIL}
 
 test proof-pfet-sign "a negative simulated drain current is taken as a magnitude" -body {
-    dict map {quantity error} [outlay::proof::compare {name mp id 1.0e-5 gm 2.0e-4} \
-        {id -1.0e-5 gm 2.0e-4}] {format %.3f $error}
-} -result {id 0.000 gm 0.000}
+    dict map {quantity error} [outlay::proof::compare \
+        {name mp id 1.0e-5 gm 2.0e-4 gds 2.0e-9 cgg 6.0e-14} \
+        {id -1.0e-5 gm 2.0e-4 gds 2.0e-9 cgg 6.0e-14}] {format %.3f $error}
+} -result {id 0.000 gm 0.000 gds 0.000 cgg 0.000}
 
 test proof-compare-zero "a zero simulated value fails" -body {
-    expect_error {outlay::proof::compare {name mp id 1.0e-5 gm 2.0e-4} {id 1.0e-5 gm 0}}
+    expect_error {outlay::proof::compare {name mp id 1.0e-5 gm 2.0e-4 gds 2.0e-9 cgg 6.0e-14} \
+        {id 1.0e-5 gm 0 gds 2.0e-9 cgg 6.0e-14}}
 } -result "proof: the simulated gm of mp is zero"
 
+test proof-compare-zero-gds "a zero simulated gds fails" -body {
+    expect_error {outlay::proof::compare {name mp id 1.0e-5 gm 2.0e-4 gds 2.0e-9 cgg 6.0e-14} \
+        {id 1.0e-5 gm 2.0e-4 gds 0.0 cgg 6.0e-14}}
+} -result "proof: the simulated gds of mp is zero"
+
 test proof-compare-garbled "a simulated value that is not a number fails" -body {
-    expect_error {outlay::proof::compare {name mp id 1.0e-5 gm 2.0e-4} {id nan gm 2.0e-4}}
+    expect_error {outlay::proof::compare {name mp id 1.0e-5 gm 2.0e-4 gds 2.0e-9 cgg 6.0e-14} \
+        {id nan gm 2.0e-4 gds 2.0e-9 cgg 6.0e-14}}
 } -result "proof: the simulated id of mp is not a number ('nan')"
 
 test proof-compare-missing "a missing predicted value fails" -body {
-    expect_error {outlay::proof::compare {name mp id 1.0e-5} {id 1.0e-5 gm 2.0e-4}}
+    expect_error {outlay::proof::compare {name mp id 1.0e-5} \
+        {id 1.0e-5 gm 2.0e-4 gds 2.0e-9 cgg 6.0e-14}}
 } -result "proof: mp has no predicted gm"
+
+test proof-compare-missing-cgg "a missing predicted cgg fails" -body {
+    expect_error {outlay::proof::compare {name mp id 1.0e-5 gm 2.0e-4 gds 2.0e-9} \
+        {id 1.0e-5 gm 2.0e-4 gds 2.0e-9 cgg 6.0e-14}}
+} -result "proof: mp has no predicted cgg"
+
+test proof-compare-missing-simulated "a missing simulated gds fails" -body {
+    expect_error {outlay::proof::compare {name mp id 1.0e-5 gm 2.0e-4 gds 2.0e-9 cgg 6.0e-14} \
+        {id 1.0e-5 gm 2.0e-4 cgg 6.0e-14}}
+} -result "proof: mp has no simulated gds"
+
+# Devices refused before the deck
+test proof-problem-no-cgg "a device without a predicted cgg is refused" -body {
+    outlay::proof::problem [dict remove \
+        [proof_predicted $proof_pfet {id 6e-8 gm 1e-6 gds 3e-9 cgg 6e-14} 1.0] cgg]
+} -result "no cgg"
+
+test proof-problem-garbled-gds "a predicted gds that is not a number is refused" -body {
+    outlay::proof::problem [dict replace \
+        [proof_predicted $proof_pfet {id 6e-8 gm 1e-6 gds 3e-9 cgg 6e-14} 1.0] gds nan]
+} -result "the predicted gds 'nan' is not a number"
 
 test proof-verdict-garbled "an error that is not a number fails" -body {
     list [outlay::proof::verdict nan] [outlay::proof::verdict {}]
@@ -99,13 +129,22 @@ test proof-worst-none "rows without an error give no worst" -body {
 } -result {{} {}}
 
 # Op reader
-test proof-parse-good "the reader takes both values of every device" -body {
+test proof-parse-good "the reader takes all four values of every device" -body {
     outlay::proof::parse [proof_case good] [list $proof_pfet $proof_nfet]
-} -result {mp {id 6.21581E-08 gm 1.25443E-06} mn {id 9.9656E-07 gm 2.37307E-05}}
+} -result {mp {id 6.21581E-08 gm 1.25443E-06 gds 2.59278E-09 cgg 6.49389E-14}\
+    mn {id 9.9656E-07 gm 2.37307E-05 gds 2.09387E-07 cgg 2.26912E-14}}
 
 test proof-parse-no-gm "a missing gm fails" -body {
     expect_error {outlay::proof::parse [proof_case no_gm] [list $proof_pfet $proof_nfet]}
 } -result "proof: ngspice printed no gm for mn"
+
+test proof-parse-no-gds "a missing gds fails" -body {
+    expect_error {outlay::proof::parse [proof_case no_gds] [list $proof_pfet $proof_nfet]}
+} -result "proof: ngspice printed no gds for mp"
+
+test proof-parse-no-cgg "a missing cgg fails" -body {
+    expect_error {outlay::proof::parse [proof_case no_cgg] [list $proof_pfet $proof_nfet]}
+} -result "proof: ngspice printed no cgg for mn"
 
 test proof-parse-twice "a value printed twice fails" -body {
     expect_error {outlay::proof::parse [proof_case twice] [list $proof_pfet $proof_nfet]}
@@ -128,8 +167,9 @@ test proof-parse-empty "an op line without a value fails" -body {
 # Deck
 test proof-deck-signs "the deck biases a pfet negative and leaves out a failed device" -body {
     set point [list corner tt temp 27 devices [list \
-        [proof_predicted $proof_pfet {id 6e-8 gm 1e-6} 1.0] \
-        [proof_predicted $proof_nfet {id 1e-6 gm 2e-5} 1.0] {name mf failed "table: refused"}]]
+        [proof_predicted $proof_pfet {id 6e-8 gm 1e-6 gds 3e-9 cgg 6e-14} 1.0] \
+        [proof_predicted $proof_nfet {id 1e-6 gm 2e-5 gds 2e-7 cgg 2e-14} 1.0] \
+        {name mf failed "table: refused"}]]
     set path [file join $proof_scratch deck.sp]
     set written [outlay::proof::write_deck $path $point]
     set channel [open $path r]
@@ -142,6 +182,15 @@ test proof-deck-signs "the deck biases a pfet negative and leaves out a failed d
     {xmp d_mp g_mp 0 b_mp sky130_fd_pr__pfet_01v8 w=12.5 l=1 m=2}\
     {vg_mn g_mn 0 dc 0.6} {vd_mn d_mn 0 dc 0.5} {vb_mn b_mn 0 dc -0.3}\
     {xmn d_mn g_mn 0 b_mn sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=3}} 0}
+
+test proof-deck-echo "the deck prints all four values of every device" -body {
+    set channel [open [file join $proof_scratch deck.sp] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    lsearch -all -inline -glob $lines {echo *}
+} -result {{echo "op mp id $&id_mp"} {echo "op mp gm $&gm_mp"} {echo "op mp gds $&gds_mp"}\
+    {echo "op mp cgg $&cgg_mp"} {echo "op mn id $&id_mn"} {echo "op mn gm $&gm_mn"}\
+    {echo "op mn gds $&gds_mn"} {echo "op mn cgg $&cgg_mn"}}
 
 # Run log
 test proof-log-empty "an empty run log fails" -body {
@@ -184,17 +233,18 @@ test proof-main-refused "a proof refused before any run fails with its reason" -
 
 # Failed predictions, without ngspice
 test proof-run-failed "failed predictions and a device without a bias fail unsimulated" -body {
-    set broken [dict remove [proof_predicted $proof_nfet {id 1e-6 gm 2e-5} 1.0] vgs]
+    set broken [dict remove \
+        [proof_predicted $proof_nfet {id 1e-6 gm 2e-5 gds 2e-7 cgg 2e-14} 1.0] vgs]
     set points [list [list corner tt temp 27 devices [list {name mf failed "table: refused"} $broken]] \
         {corner ss temp -40 devices {{name mg failed "table: refused"}}}]
     outlay::proof::run $points [file join $proof_scratch failed] 1
-} -result {rows 6 failures 6 unsimulated 6 worst {}}
+} -result {rows 12 failures 12 unsimulated 12 worst {}}
 
 test proof-main-failed "the closing line fails a proof with a failed prediction" -body {
     outlay::proof::main {{corner tt temp 27 devices {{name mf failed "table: refused"}}}} \
         [file join $proof_scratch failed]
 } -match glob -result 1 -output "*mf *FAIL  prediction failed: table: refused\n*proof:\
-    FAIL, 0 of 2 rows over 5 %, 2 without a value, no error computed\n"
+    FAIL, 0 of 4 rows over 5 %, 4 without a value, no error computed\n"
 
 # Closing line
 test proof-summary-pass "the closing line of a passing proof names the worst row" -body {
@@ -209,18 +259,19 @@ test proof-summary-fail "the closing line of a failing proof counts the rows ove
 
 # Direct op at tt 27, the reference for the predictions below
 set proof_truth {}
-test proof-direct "a direct op of both devices gives id and gm" -body {
+test proof-direct "a direct op of both devices gives id, gm, gds and cgg" -body {
     set folder [file join $proof_scratch direct]
     file delete -force $folder
     file mkdir $folder
-    set devices [list [proof_predicted $proof_pfet {id 1 gm 1} 1.0] \
-        [proof_predicted $proof_nfet {id 1 gm 1} 1.0]]
+    set devices [list [proof_predicted $proof_pfet {id 1 gm 1 gds 1 cgg 1} 1.0] \
+        [proof_predicted $proof_nfet {id 1 gm 1 gds 1 cgg 1} 1.0]]
     outlay::proof::write_deck [file join $folder op.sp] \
         [list corner tt temp 27 devices $devices]
     set proof_truth [outlay::proof::parse \
         [outlay::bench::run_ngspice $folder op.sp proof] $devices]
-    dict keys $proof_truth
-} -result {mp mn}
+    list [dict keys $proof_truth] [dict keys [dict get $proof_truth mp]] \
+        [dict keys [dict get $proof_truth mn]]
+} -result {{mp mn} {id gm gds cgg} {id gm gds cgg}}
 
 # Return both devices predicted at a factor of the direct op
 proc proof_devices {factor} {
@@ -244,11 +295,13 @@ proc proof_compared {factor} {
 
 test proof-direct-3 "predictions 3 % above the direct op pass" -body {
     proof_compared 1.03
-} -result {{mp id 3.000 PASS} {mp gm 3.000 PASS} {mn id 3.000 PASS} {mn gm 3.000 PASS}}
+} -result {{mp id 3.000 PASS} {mp gm 3.000 PASS} {mp gds 3.000 PASS} {mp cgg 3.000 PASS}\
+    {mn id 3.000 PASS} {mn gm 3.000 PASS} {mn gds 3.000 PASS} {mn cgg 3.000 PASS}}
 
 test proof-direct-6 "predictions 6 % above the direct op fail" -body {
     proof_compared 1.06
-} -result {{mp id 6.000 FAIL} {mp gm 6.000 FAIL} {mn id 6.000 FAIL} {mn gm 6.000 FAIL}}
+} -result {{mp id 6.000 FAIL} {mp gm 6.000 FAIL} {mp gds 6.000 FAIL} {mp cgg 6.000 FAIL}\
+    {mn id 6.000 FAIL} {mn gm 6.000 FAIL} {mn gds 6.000 FAIL} {mn cgg 6.000 FAIL}}
 
 # Full runs with ngspice
 test proof-run-pass "a run of predictions 3 % above the direct op passes" -body {
@@ -257,11 +310,11 @@ test proof-run-pass "a run of predictions 3 % above the direct op passes" -body 
     list [dict get $result rows] [dict get $result failures] [dict get $result unsimulated] \
         [format %.3f [dict get $result worst error]] [dict get $result worst corner] \
         [dict get $result worst temp]
-} -result {4 0 0 3.000 tt 27}
+} -result {8 0 0 3.000 tt 27}
 
 test proof-run-nokit "an ngspice failure fails every device of its point" -body {
     lassign [proof_devices 1.03] good
     set bad [dict replace $good name mk model nokit_fet]
     outlay::proof::run [list [list corner tt temp 27 devices [list $good $bad]]] \
         [file join $proof_scratch nokit]
-} -result {rows 4 failures 4 unsimulated 4 worst {}}
+} -result {rows 8 failures 8 unsimulated 8 worst {}}

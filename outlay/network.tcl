@@ -1,0 +1,400 @@
+# Small-signal network model
+
+namespace eval outlay::network {
+    variable pi [expr {acos(-1)}]
+    variable boltzmann 1.380649e-23
+}
+
+# Complex helpers, on lists {re im}
+proc outlay::network::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc outlay::network::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set den [expr {$br * $br + $bi * $bi}]
+    if {$den == 0} {
+        error "network: division by zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $den}] [expr {($ai * $br - $ar * $bi) / $den}]]
+}
+
+proc outlay::network::cadd {a b} {
+    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
+}
+
+proc outlay::network::csub {a b} {
+    return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
+}
+
+proc outlay::network::cabs {a} {
+    return [expr {hypot([lindex $a 0], [lindex $a 1])}]
+}
+
+# Return the phase in degrees
+proc outlay::network::cangle {a} {
+    variable pi
+    return [expr {atan2([lindex $a 1], [lindex $a 0]) * 180.0 / $pi}]
+}
+
+# Return the Y parameters {y11 y12 y21 y22} of a resistor string at an
+# angular frequency: count units of ohm in series, each with farad of body
+# capacitance split between its two ends, and parallel such strings
+proc outlay::network::ladder_y {ohm farad count parallel omega} {
+    set h [expr {$omega * $farad / 2.0}]
+
+    # One unit is shunt h, series ohm, shunt h: [[a, ohm], [c, a]] with
+    # a = 1 + j ohm h and c = j h (2 + j ohm h)
+    set a_re 1.0
+    set a_im [expr {$ohm * $h}]
+    set c_re [expr {-$ohm * $h * $h}]
+    set c_im [expr {2.0 * $h}]
+
+    # Chain the units; p, q, u, v are the chain's ABCD entries
+    lassign {1.0 0.0 0.0 0.0 0.0 0.0 1.0 0.0} p_re p_im q_re q_im u_re u_im v_re v_im
+    for {set step 0} {$step < $count} {incr step} {
+        set np_re [expr {$p_re * $a_re - $p_im * $a_im + $q_re * $c_re - $q_im * $c_im}]
+        set np_im [expr {$p_re * $a_im + $p_im * $a_re + $q_re * $c_im + $q_im * $c_re}]
+        set nq_re [expr {$p_re * $ohm + $q_re * $a_re - $q_im * $a_im}]
+        set nq_im [expr {$p_im * $ohm + $q_re * $a_im + $q_im * $a_re}]
+        set nu_re [expr {$u_re * $a_re - $u_im * $a_im + $v_re * $c_re - $v_im * $c_im}]
+        set nu_im [expr {$u_re * $a_im + $u_im * $a_re + $v_re * $c_im + $v_im * $c_re}]
+        set nv_re [expr {$u_re * $ohm + $v_re * $a_re - $v_im * $a_im}]
+        set nv_im [expr {$u_im * $ohm + $v_re * $a_im + $v_im * $a_re}]
+        lassign [list $np_re $np_im $nq_re $nq_im $nu_re $nu_im $nv_re $nv_im] \
+            p_re p_im q_re q_im u_re u_im v_re v_im
+    }
+    set scale [list [expr {double($parallel)}] 0.0]
+    set b [list $q_re $q_im]
+    set y12 [cmul $scale [cdiv {-1.0 0.0} $b]]
+    return [list [cmul $scale [cdiv [list $v_re $v_im] $b]] $y12 $y12 \
+        [cmul $scale [cdiv [list $p_re $p_im] $b]]]
+}
+
+# Solve a network at a frequency in Hz. Elements:
+#   g A B S                  conductance
+#   c A B F                  capacitance
+#   G P N CP CN S            S * v(CP, CN) flows from P through the source to N
+#   ladder A B OHM F COUNT PARALLEL
+# Node 0 is ground. Driven is a dict of node voltages, each complex; the
+# result is a dict of every node's voltage.
+proc outlay::network::solve {elements frequency driven} {
+    variable pi
+    set omega [expr {2 * $pi * $frequency}]
+
+    # Number the unknown nodes
+    set index [dict create]
+    foreach element $elements {
+        set kind [lindex $element 0]
+        switch -- $kind {
+            g - c - ladder {
+                set nodes [lrange $element 1 2]
+            }
+            G {
+                set nodes [lrange $element 1 4]
+            }
+            default {
+                error "network: unknown element '$element'"
+            }
+        }
+        foreach node $nodes {
+            if {$node ne "0" && ![dict exists $driven $node] && ![dict exists $index $node]} {
+                dict set index $node [dict size $index]
+            }
+        }
+    }
+    set size [dict size $index]
+    if {$size == 0} {
+        error "network: no unknown node"
+    }
+    for {set row 0} {$row < $size} {incr row} {
+        set rhs_re($row) 0.0
+        set rhs_im($row) 0.0
+        for {set column 0} {$column < $size} {incr column} {
+            set m_re($row,$column) 0.0
+            set m_im($row,$column) 0.0
+        }
+    }
+
+    # Stamp every element
+    foreach element $elements {
+        set stamps {}
+        switch -- [lindex $element 0] {
+            g {
+                lassign $element kind a b value
+                set y [list $value 0.0]
+                set stamps [list $a $a $y $b $b $y $a $b [list [expr {-$value}] 0.0] \
+                    $b $a [list [expr {-$value}] 0.0]]
+            }
+            c {
+                lassign $element kind a b value
+                set susceptance [expr {$omega * $value}]
+                set y [list 0.0 $susceptance]
+                set stamps [list $a $a $y $b $b $y $a $b [list 0.0 [expr {-$susceptance}]] \
+                    $b $a [list 0.0 [expr {-$susceptance}]]]
+            }
+            G {
+                lassign $element kind p n cp cn value
+                set plus [list $value 0.0]
+                set minus [list [expr {-$value}] 0.0]
+                set stamps [list $p $cp $plus $p $cn $minus $n $cp $minus $n $cn $plus]
+            }
+            ladder {
+                lassign $element kind a b ohm farad count parallel
+                lassign [ladder_y $ohm $farad $count $parallel $omega] y11 y12 y21 y22
+                set stamps [list $a $a $y11 $a $b $y12 $b $a $y21 $b $b $y22]
+            }
+        }
+        foreach {row_node column_node y} $stamps {
+            if {![dict exists $index $row_node] || $column_node eq "0"} {
+                continue
+            }
+            set row [dict get $index $row_node]
+            lassign $y y_re y_im
+            if {[dict exists $driven $column_node]} {
+                lassign [dict get $driven $column_node] v_re v_im
+                set rhs_re($row) [expr {$rhs_re($row) - ($y_re * $v_re - $y_im * $v_im)}]
+                set rhs_im($row) [expr {$rhs_im($row) - ($y_re * $v_im + $y_im * $v_re)}]
+            } else {
+                set column [dict get $index $column_node]
+                set m_re($row,$column) [expr {$m_re($row,$column) + $y_re}]
+                set m_im($row,$column) [expr {$m_im($row,$column) + $y_im}]
+            }
+        }
+    }
+
+    # Eliminate with partial pivoting
+    for {set k 0} {$k < $size} {incr k} {
+        set pivot $k
+        set best [expr {hypot($m_re($k,$k), $m_im($k,$k))}]
+        for {set row [expr {$k + 1}]} {$row < $size} {incr row} {
+            set magnitude [expr {hypot($m_re($row,$k), $m_im($row,$k))}]
+            if {$magnitude > $best} {
+                set best $magnitude
+                set pivot $row
+            }
+        }
+        if {$best == 0} {
+            error "network: the network is singular at [format %.4g $frequency] Hz"
+        }
+        if {$pivot != $k} {
+            for {set column $k} {$column < $size} {incr column} {
+                set swap $m_re($k,$column)
+                set m_re($k,$column) $m_re($pivot,$column)
+                set m_re($pivot,$column) $swap
+                set swap $m_im($k,$column)
+                set m_im($k,$column) $m_im($pivot,$column)
+                set m_im($pivot,$column) $swap
+            }
+            set swap $rhs_re($k)
+            set rhs_re($k) $rhs_re($pivot)
+            set rhs_re($pivot) $swap
+            set swap $rhs_im($k)
+            set rhs_im($k) $rhs_im($pivot)
+            set rhs_im($pivot) $swap
+        }
+        set p_re $m_re($k,$k)
+        set p_im $m_im($k,$k)
+        set den [expr {$p_re * $p_re + $p_im * $p_im}]
+        for {set row [expr {$k + 1}]} {$row < $size} {incr row} {
+            set a_re $m_re($row,$k)
+            set a_im $m_im($row,$k)
+            if {$a_re == 0 && $a_im == 0} {
+                continue
+            }
+            set f_re [expr {($a_re * $p_re + $a_im * $p_im) / $den}]
+            set f_im [expr {($a_im * $p_re - $a_re * $p_im) / $den}]
+            for {set column $k} {$column < $size} {incr column} {
+                set b_re $m_re($k,$column)
+                set b_im $m_im($k,$column)
+                set m_re($row,$column) [expr {$m_re($row,$column) - ($f_re * $b_re - $f_im * $b_im)}]
+                set m_im($row,$column) [expr {$m_im($row,$column) - ($f_re * $b_im + $f_im * $b_re)}]
+            }
+            set rhs_re($row) [expr {$rhs_re($row) - ($f_re * $rhs_re($k) - $f_im * $rhs_im($k))}]
+            set rhs_im($row) [expr {$rhs_im($row) - ($f_re * $rhs_im($k) + $f_im * $rhs_re($k))}]
+        }
+    }
+
+    # Substitute back
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set s_re $rhs_re($row)
+        set s_im $rhs_im($row)
+        for {set column [expr {$row + 1}]} {$column < $size} {incr column} {
+            set s_re [expr {$s_re - ($m_re($row,$column) * $x_re($column) - $m_im($row,$column) * $x_im($column))}]
+            set s_im [expr {$s_im - ($m_re($row,$column) * $x_im($column) + $m_im($row,$column) * $x_re($column))}]
+        }
+        set p_re $m_re($row,$row)
+        set p_im $m_im($row,$row)
+        set den [expr {$p_re * $p_re + $p_im * $p_im}]
+        set x_re($row) [expr {($s_re * $p_re + $s_im * $p_im) / $den}]
+        set x_im($row) [expr {($s_im * $p_re - $s_re * $p_im) / $den}]
+    }
+
+    set result $driven
+    dict set result 0 {0.0 0.0}
+    dict for {node row} $index {
+        dict set result $node [list $x_re($row) $x_im($row)]
+    }
+    return $result
+}
+
+# Return the phase margin of a loop gain: the command is called with a
+# frequency and returns the complex loop gain, whose phase is near 0 at low
+# frequency for negative feedback. The result holds pm (degrees), fc (Hz),
+# the low-frequency magnitude dc and its phase dc_phase.
+proc outlay::network::phase_margin {command f_low f_high {per_decade 10} {refine 30}} {
+    set first [{*}$command $f_low]
+    set dc [cabs $first]
+    if {$dc <= 1} {
+        error "network: the loop gain at [format %.3g $f_low] Hz is [format %.3g $dc], under 1"
+    }
+    set steps [expr {int(ceil($per_decade * log10($f_high / $f_low)))}]
+    # Start the phase between -270 and 90 degrees, so a loop whose return
+    # is inverted at low frequency by an inner positive loop starts at -180
+    set previous_f $f_low
+    set previous_phase [cangle $first]
+    if {$previous_phase > 90} {
+        set previous_phase [expr {$previous_phase - 360.0}]
+    }
+    for {set step 1} {$step <= $steps} {incr step} {
+        set f [expr {$f_low * pow($f_high / $f_low, double($step) / $steps)}]
+        set value [{*}$command $f]
+        set phase [unwrap [cangle $value] $previous_phase]
+        if {[cabs $value] <= 1} {
+            lassign [crossing $command $previous_f $previous_phase $f $refine] fc phase
+            return [dict create pm [expr {180.0 + $phase}] fc $fc dc $dc \
+                dc_phase [cangle $first]]
+        }
+        set previous_f $f
+        set previous_phase $phase
+    }
+    error "network: the loop gain stays over 1 up to [format %.3g $f_high] Hz"
+}
+
+# Bisect the unity crossing between two frequencies on a log scale
+proc outlay::network::crossing {command f_low phase_low f_high refine} {
+    set phase $phase_low
+    for {set step 0} {$step < $refine} {incr step} {
+        set f [expr {sqrt($f_low * $f_high)}]
+        set value [{*}$command $f]
+        set phase [unwrap [cangle $value] $phase_low]
+        if {[cabs $value] > 1} {
+            set f_low $f
+            set phase_low $phase
+        } else {
+            set f_high $f
+        }
+    }
+    set f [expr {sqrt($f_low * $f_high)}]
+    return [list $f [unwrap [cangle [{*}$command $f]] $phase_low]]
+}
+
+# Bring a phase within 180 degrees of a reference
+proc outlay::network::unwrap {phase reference} {
+    while {$phase - $reference > 180} {
+        set phase [expr {$phase - 360.0}]
+    }
+    while {$phase - $reference < -180} {
+        set phase [expr {$phase + 360.0}]
+    }
+    return $phase
+}
+
+# Return the closed-loop gain of an inverting stage with a finite loop gain
+proc outlay::network::closed_gain {r1 r2 ron loop_gain} {
+    return [expr {$r2 / ($r1 + $ron) / (1.0 + 1.0 / $loop_gain)}]
+}
+
+# Return the rms thermal noise in volts of a resistor over a band
+proc outlay::network::resistor_noise {ohm temp f_low f_high} {
+    variable boltzmann
+    if {$ohm < 0 || $f_high < $f_low} {
+        error "network: a resistor of $ohm ohm over $f_low to $f_high Hz has no noise figure"
+    }
+    return [expr {sqrt(4 * $boltzmann * ($temp + 273.15) * $ohm * ($f_high - $f_low))}]
+}
+
+# Return the CMRR (1 + G)/e in dB of a resistive stage of gain G with a
+# relative mismatch e between its two half-circuit gains
+proc outlay::network::cmrr_db {gain mismatch} {
+    if {$mismatch <= 0} {
+        error "network: a mismatch of $mismatch gives no CMRR figure"
+    }
+    return [expr {20 * log10((1.0 + $gain) / $mismatch)}]
+}
+
+# Return the carrier-to-baseband gain in dB of a chopped stage of gain G
+proc outlay::network::conversion_gain_db {gain} {
+    variable pi
+    return [expr {20 * log10(2.0 / $pi * $gain)}]
+}
+
+# Return the input impedance of one side of a chopper ahead of a resistive
+# stage, for a sine in phase with the chopper. The chopped node then carries
+# the rectified sine. Its DC part sees the admittance y0, and harmonics holds
+# the admittances at 2, 4, ... times the chopper frequency.
+proc outlay::network::chopped_zin {y0 harmonics} {
+    variable pi
+    set y0 [expr {[lindex $y0 0]}]
+    set in_phase [expr {8.0 / ($pi * $pi) * $y0}]
+    set quadrature 0.0
+    set k 0
+    foreach y $harmonics {
+        incr k
+        set c [expr {-4.0 / ($pi * (4.0 * $k * $k - 1))}]
+        set b [expr {8.0 * $k / ($pi * (4.0 * $k * $k - 1))}]
+        set in_phase [expr {$in_phase + $c * $c * [lindex $y 0]}]
+        set quadrature [expr {$quadrature - $c * $b * [lindex $y 1]}]
+    }
+    set current [expr {hypot($in_phase, $quadrature)}]
+    if {$current <= 0} {
+        error "network: the chopped node draws no current"
+    }
+    return [expr {1.0 / $current}]
+}
+
+# Return a SPICE netlist of the elements, for a second simulation. Ladders
+# are written unit by unit with their body capacitance.
+proc outlay::network::spice {elements} {
+    set lines {}
+    set count 0
+    foreach element $elements {
+        incr count
+        switch -- [lindex $element 0] {
+            g {
+                lassign $element kind a b value
+                lappend lines "R$count $a $b [expr {1.0 / $value}]"
+            }
+            c {
+                lassign $element kind a b value
+                lappend lines "C$count $a $b $value"
+            }
+            G {
+                lassign $element kind p n cp cn value
+                lappend lines "G$count $p $n $cp $cn $value"
+            }
+            ladder {
+                lassign $element kind a b ohm farad units parallel
+                for {set string 0} {$string < $parallel} {incr string} {
+                    set from $a
+                    for {set unit 0} {$unit < $units} {incr unit} {
+                        set to [expr {$unit == $units - 1 ? $b : "l${count}_${string}_$unit"}]
+                        lappend lines "R${count}_${string}_$unit $from $to $ohm"
+                        if {$farad > 0} {
+                            lappend lines "C${count}_${string}_${unit}a $from 0 [expr {$farad / 2.0}]"
+                            lappend lines "C${count}_${string}_${unit}b $to 0 [expr {$farad / 2.0}]"
+                        }
+                        set from $to
+                    }
+                }
+            }
+            default {
+                error "network: unknown element '$element'"
+            }
+        }
+    }
+    return [join $lines \n]\n
+}

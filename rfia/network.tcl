@@ -1,0 +1,742 @@
+# rfia closed-loop model
+
+source [file join [file dirname [info script]] .. outlay network.tcl]
+source [file join [file dirname [info script]] .. outlay capacitor.tcl]
+
+namespace eval rfia::network {
+    variable f_gain 100.0
+    variable harmonics 40
+
+    # Wiring at each summing node: the pair cell's extracted gate
+    # capacitance less its schematic value (1.415 - 1.282 pF), rounded up
+    variable summing_wire 0.15e-12
+
+    # Frequency range of the loop sweeps
+    variable f_low 10.0
+    variable f_high 1e9
+}
+
+# Return the passive values of a point: R1 and R2 units, the MIM
+# capacitors at the point's cap corner and the resistor bodies
+proc rfia::network::passives {sizes solution} {
+    set point [dict get $solution point]
+    set cap [expr {[dict exists $point cap] ? [dict get $point cap] : "typ"}]
+    set options [list -res [dict get $point res] -process [dict get $point process] \
+        -temp [dict get $point temp] -tc card]
+    set unit [outlay::resistor::unit [dict get $sizes res.w] [dict get $sizes res.l] {*}$options]
+    set factor [outlay::capacitor::poly_factor $cap]
+    return [dict create unit $unit \
+        unit_cap [expr {$factor * [outlay::resistor::body_area_cap [dict get $sizes res.w] [dict get $sizes res.l]]}] \
+        cc [outlay::capacitor::mim [dict get $sizes cc.w] [dict get $sizes cc.l] $cap] \
+        c2 [outlay::capacitor::mim [dict get $sizes c2.w] [dict get $sizes c2.l] $cap] \
+        rz [outlay::resistor::unit [dict get $sizes rz.w] [dict get $sizes rz.l] {*}$options] \
+        cmfb_r [expr {[dict get $sizes cmfb.r_series] * [outlay::resistor::unit \
+            [dict get $sizes cmfb.r_w] [dict get $sizes cmfb.r_l] {*}$options]}]]
+}
+
+# Return the elements of the whole block at one point. The break is none
+# (closed loop), dm (the pair gates ga and gb are driven and the summing
+# nodes carry their capacitance) or cm (the first-stage load gates lg are
+# driven and the CMFB output cg carries their capacitance). Mismatch
+# raises the R1 units of half a by that fraction.
+proc rfia::network::elements {sizes solution args} {
+    variable ::rfia::sizing::c_load
+    variable summing_wire
+    set options [dict merge {-break none -mismatch 0.0} $args]
+    set ops [dict get $solution ops]
+    set values [passives $sizes $solution]
+    set unit [dict get $values unit]
+    set unit_cap [dict get $values unit_cap]
+    set s1 [dict get $sizes res.r1_series]
+    set p1 [dict get $sizes res.r1_parallel]
+    set n2 [dict get $sizes res.r2_series]
+
+    # Nodes that the pair gates and the load gates hang on
+    switch -- [dict get $options -break] {
+        none {
+            lassign {sa sb cg} gate(a) gate(b) load_gate
+        }
+        dm {
+            lassign {ga gb cg} gate(a) gate(b) load_gate
+        }
+        cm {
+            lassign {sa sb lg} gate(a) gate(b) load_gate
+        }
+        default {
+            error "network: unknown break '[dict get $options -break]'"
+        }
+    }
+
+    set pair [dict get $ops pair]
+    set load1 [dict get $ops load1]
+    set stage2 [dict get $ops stage2]
+    set load2 [dict get $ops load2]
+    set switch [dict get $ops switch]
+    set list {}
+
+    # Both halves; the feedback of half a returns from output b
+    foreach half {a b} other {b a} {
+        set mismatch [expr {$half eq "a" ? [dict get $options -mismatch] : 0.0}]
+
+        # Chopper switch and chopped node
+        lappend list [list g in$half c$half [dict get $switch gds]]
+        lappend list [list c c$half 0 [expr {2 * [dict get $switch cgg]}]]
+
+        # Gain network, C2 and the wiring at the summing node
+        lappend list [list ladder c$half s$half [expr {$unit * (1 + $mismatch)}] $unit_cap $s1 $p1]
+        lappend list [list ladder s$half o$other $unit $unit_cap $n2 1]
+        lappend list [list c s$half o$other [dict get $values c2]]
+        lappend list [list c s$half 0 $summing_wire]
+
+        # Pair device, its gate capacitance on the summing node
+        lappend list [list G n1$half t $gate($half) t [dict get $pair gm]]
+        lappend list [list g n1$half t [dict get $pair gds]]
+        lappend list [list c s$half t [expr {[dict get $pair cgg] - [dict get $pair cgd]}]]
+        lappend list [list c s$half n1$half [dict get $pair cgd]]
+
+        # First-stage load, its gate capacitance on the CMFB output
+        lappend list [list G n1$half 0 $load_gate 0 [dict get $load1 gm]]
+        lappend list [list g n1$half 0 [dict get $load1 gds]]
+        lappend list [list c cg 0 [expr {[dict get $load1 cgg] - [dict get $load1 cgd]}]]
+        lappend list [list c cg n1$half [dict get $load1 cgd]]
+
+        # Second stage and its load
+        lappend list [list G o$half 0 n1$half 0 [dict get $stage2 gm]]
+        lappend list [list g o$half 0 [expr {[dict get $stage2 gds] + [dict get $load2 gds]}]]
+        lappend list [list c n1$half 0 [expr {[dict get $stage2 cgg] - max(0, [dict get $stage2 cgd])}]]
+        lappend list [list c n1$half o$half [expr {max(0, [dict get $stage2 cgd])}]]
+        lappend list [list c o$half 0 [expr {$c_load + [dict get $load2 cgd]}]]
+
+        # Miller capacitor and nulling resistor
+        lappend list [list g n1$half x$half [expr {1.0 / [dict get $values rz]}]]
+        lappend list [list c x$half o$half [dict get $values cc]]
+    }
+
+    # Tail current source
+    lappend list [list g t 0 [dict get $ops tail gds]]
+
+    # CMFB: each pair senses one output against vocm; the devices at vocm
+    # draw from the diode d, and the split tails' resistor degenerates them
+    set cmfb_in [dict get $ops cmfb_in]
+    set gm [dict get $cmfb_in gm]
+    set effective [expr {$gm / (1 + $gm * [dict get $values cmfb_r] / 2)}]
+    foreach output {oa ob} {
+        lappend list [list G d 0 $output 0 [expr {-$effective / 2}]]
+        lappend list [list c $output 0 [dict get $cmfb_in cgg]]
+    }
+    set cmfb_load [dict get $ops cmfb_load]
+    set cmfb_mirror [dict get $ops cmfb_mirror]
+    set cmfb_out [dict get $ops cmfb_out]
+    lappend list [list g d 0 [expr {[dict get $cmfb_load gm] + [dict get $cmfb_load gds] + [dict get $cmfb_in gds]}]]
+    lappend list [list c d 0 [expr {[dict get $cmfb_load cgg] + [dict get $cmfb_mirror cgg]}]]
+    lappend list [list G cg 0 d 0 [dict get $cmfb_mirror gm]]
+    lappend list [list g cg 0 [expr {[dict get $cmfb_mirror gds] + [dict get $cmfb_out gm] + [dict get $cmfb_out gds]}]]
+    lappend list [list c cg 0 [dict get $cmfb_out cgg]]
+    return $list
+}
+
+# Return the differential loop gain at a frequency
+proc rfia::network::dm_loop {elements frequency} {
+    set nodes [outlay::network::solve $elements $frequency \
+        {ina {0.0 0.0} inb {0.0 0.0} ga {0.5 0.0} gb {-0.5 0.0}}]
+    return [outlay::network::csub [dict get $nodes sb] [dict get $nodes sa]]
+}
+
+# Return the common-mode loop gain at a frequency
+proc rfia::network::cm_loop {elements frequency} {
+    set nodes [outlay::network::solve $elements $frequency \
+        {ina {0.0 0.0} inb {0.0 0.0} lg {1.0 0.0}}]
+    set value [dict get $nodes cg]
+    return [list [expr {-[lindex $value 0]}] [expr {-[lindex $value 1]}]]
+}
+
+# Return the differential output of the closed loop for input voltages
+proc rfia::network::closed {elements frequency va vb} {
+    set nodes [outlay::network::solve $elements $frequency \
+        [dict create ina [list $va 0.0] inb [list $vb 0.0]]]
+    return [list $nodes [outlay::network::csub [dict get $nodes oa] [dict get $nodes ob]]]
+}
+
+# Return the loop figures of a point: the differential and common-mode
+# phase margins with their crossovers and low-frequency loop gains
+proc rfia::network::loops {sizes solution {which {dm cm}}} {
+    variable f_low
+    variable f_high
+    set result [dict create]
+    foreach loop $which {
+        set elements [elements $sizes $solution -break $loop]
+        set margin [outlay::network::phase_margin [list rfia::network::${loop}_loop $elements] \
+            $f_low $f_high 4 16]
+        dict set result ${loop}_pm [dict get $margin pm]
+        dict set result ${loop}_fc [dict get $margin fc]
+        dict set result ${loop}_dc [dict get $margin dc]
+        dict set result ${loop}_dc_phase [dict get $margin dc_phase]
+    }
+    return $result
+}
+
+# Return the input-referred noise powers (V^2) of a point over the band:
+# every resistor's 4kTR, which ngspice drops from res_xhigh_po bodies, and
+# the differential devices of the OTA from the noise tables, referred
+# through the noise gain. Pair fingers other than the sized count give the
+# half-width figure.
+proc rfia::network::noise {sizes solution {pair_fingers {}}} {
+    variable ::rfia::sizing::band
+    lassign $band f_low f_high
+    set point [dict get $solution point]
+    set corner [dict get $point process]
+    set temp [dict get $point temp]
+    set devices [rfia::sizing::devices $sizes]
+    set ops [dict get $solution ops]
+    set pair_op [dict get $ops pair]
+    if {$pair_fingers ne ""} {
+        dict set devices pair fingers $pair_fingers
+        set pair_op [outlay::sizer::at_id [dict get $devices pair] $corner $temp \
+            [dict get $pair_op id] [dict get $pair_op vds] 0]
+    }
+
+    # Gain network and switch, both halves, and the noise gain over the gain
+    set ron [expr {1.0 / [dict get $ops switch gds]}]
+    set network [rfia::sizing::network_noise $sizes $point $ron]
+    set r1 [expr {[dict get $solution resist r1] + $ron}]
+    set gain_factor [expr {pow(1 + $r1 / [dict get $solution resist r2], 2)}]
+
+    # OTA devices, both sides, referred to the pair's gates
+    set gm1 [dict get $pair_op gm]
+    set g1 [expr {[dict get $pair_op gds] + [dict get $ops load1 gds]}]
+    set gm2 [dict get $ops stage2 gm]
+    set parts [dict create network $network]
+    foreach {name op scale} [list \
+            pair $pair_op 1.0 \
+            load1 [dict get $ops load1] [expr {pow([dict get $ops load1 gm] / $gm1, 2)}] \
+            stage2 [dict get $ops stage2] [expr {pow($g1 / $gm1, 2)}] \
+            load2 [dict get $ops load2] [expr {pow([dict get $ops load2 gm] / $gm2 * $g1 / $gm1, 2)}]] {
+        dict set parts $name [expr {2 * $scale * $gain_factor * [outlay::sizer::gate_noise \
+            [dict get $devices $name] $corner $temp $op $f_low $f_high]}]
+    }
+    set total 0.0
+    dict for {name power} $parts {
+        set total [expr {$total + $power}]
+    }
+    dict set parts total $total
+    dict set parts gain_factor $gain_factor
+    return $parts
+}
+
+# Return the 3 sigma relative mismatch between the two half-circuit gains
+proc rfia::network::gain_mismatch {sizes} {
+    set w [dict get $sizes res.w]
+    set l [dict get $sizes res.l]
+    set r1 [outlay::resistor::sigma $w $l [expr {[dict get $sizes res.r1_series] * [dict get $sizes res.r1_parallel]}]]
+    set r2 [outlay::resistor::sigma $w $l [dict get $sizes res.r2_series]]
+    return [expr {3 * sqrt(2 * ($r1 * $r1 + $r2 * $r2))}]
+}
+
+# Return the closed-loop figures of a point: gain at 100 Hz, conversion
+# gain, CMRR at the chopper frequency with the 3 sigma mismatch, and Zin
+proc rfia::network::closed_figures {sizes solution} {
+    variable ::rfia::sizing::f_chop
+    variable f_gain
+    variable harmonics
+    set ops [dict get $solution ops]
+
+    # Gain and conversion gain
+    set elements [elements $sizes $solution]
+    lassign [closed $elements $f_gain 0.5 -0.5] nodes output
+    set gain [outlay::network::cabs $output]
+    set result [dict create gain_db [expr {20 * log10($gain)}] \
+        conversion_gain_db [outlay::network::conversion_gain_db $gain]]
+
+    # Zin from the switch current at DC and each even harmonic
+    set admittances {}
+    for {set k 0} {$k <= $harmonics} {incr k} {
+        lassign [closed $elements [expr {2 * $k * $f_chop}] 0.5 -0.5] nodes
+        set drop [outlay::network::csub {0.5 0.0} [dict get $nodes ca]]
+        lappend admittances [outlay::network::cmul [list [expr {2 * [dict get $ops switch gds]}] 0.0] $drop]
+    }
+    set side [outlay::network::chopped_zin [lindex $admittances 0] [lrange $admittances 1 end]]
+    set chopped [expr {2 * [dict get $ops switch cgg] + [dict get $sizes res.r1_parallel]
+        * [dict get [passives $sizes $solution] unit_cap] / 2}]
+    dict set result zin_network [expr {2 * $side}]
+    dict set result zin [expr {2 / (1 / $side + $chopped * $f_chop)}]
+    dict set result chopped_cap $chopped
+
+    # CMRR with the mismatch in either sense
+    set mismatch [gain_mismatch $sizes]
+    set worst Inf
+    foreach sense {1 -1} {
+        set elements [elements $sizes $solution -mismatch [expr {$sense * $mismatch}]]
+        lassign [closed $elements $f_chop 0.5 -0.5] nodes differential
+        lassign [closed $elements $f_chop 1.0 1.0] nodes common
+        set ratio [expr {[outlay::network::cabs $differential] / [outlay::network::cabs $common]}]
+        set worst [expr {min($worst, 20 * log10($ratio))}]
+    }
+    dict set result cmrr_db $worst
+    dict set result mismatch $mismatch
+    return $result
+}
+
+namespace eval rfia::network {
+    # Design values of the compensation
+    variable pm_margin 5.0
+    variable c2_factors {0.75 1.0 1.25 1.5}
+    variable cc_values {1.0e-12 1.5e-12 2.0e-12 2.5e-12 3.0e-12 3.5e-12 4.0e-12 5.0e-12 6.0e-12}
+    variable rz_w 1.41
+    variable cmfb_r_w 0.35
+    variable cmfb_r_l 100.0
+    variable cmfb_units_max 8
+    variable cc_start 3.0e-12
+}
+
+# Return the worst phase margin of a loop over the solutions
+proc rfia::network::worst_margin {sizes solutions loop} {
+    set records {}
+    foreach solution $solutions {
+        lappend records [dict create value [dict get [loops $sizes $solution $loop] ${loop}_pm] \
+            where [rfia::sizing::describe [dict get $solution point]]]
+    }
+    return [outlay::sizer::worst $records value min]
+}
+
+# Give a MIM capacitor its square side
+proc rfia::network::place_cap {sizesVar name farad} {
+    upvar 1 $sizesVar sizes
+    set side [outlay::capacitor::square $farad]
+    dict set sizes $name.w $side
+    dict set sizes $name.l $side
+}
+
+# Size the passives: the R2 unit count that centres the gain row, the
+# nulling resistor, C2, Cc and the CMFB degeneration. Returns {sizes report}.
+proc rfia::network::size_passives {sizes limits solutions typical} {
+    variable pm_margin
+    variable c2_factors
+    variable cc_values
+    variable rz_w
+    variable cmfb_r_w
+    variable cmfb_r_l
+    variable cmfb_units_max
+    variable summing_wire
+    variable f_gain
+    variable cc_start
+    set report [dict create]
+
+    # Provisional compensation, replaced below
+    place_cap sizes cc $cc_start
+    place_cap sizes c2 0.2e-12
+    dict set sizes rz.w $rz_w
+    dict set sizes rz.l 10.0
+    dict set sizes cmfb.r_w $cmfb_r_w
+    dict set sizes cmfb.r_l $cmfb_r_l
+    dict set sizes cmfb.r_series $cmfb_units_max
+
+    # Nulling resistor at 1/gm2 of the typical point, so the Miller zero
+    # goes far out
+    set gm2 [dict get $typical ops stage2 gm]
+    dict set sizes rz.l [format %.2f [outlay::resistor::length $rz_w [expr {1.0 / $gm2}]]]
+
+    # R2 units: the count whose gains sit closest to the row's centre
+    set gain_min [outlay::limits::bound $limits gain min]
+    set gain_max [outlay::limits::bound $limits gain max]
+    set centre [expr {($gain_min + $gain_max) / 2.0}]
+    set nominal [dict get $sizes res.r2_series]
+    set best {}
+    foreach count [list [expr {$nominal - 1}] $nominal [expr {$nominal + 1}]] {
+        dict set sizes res.r2_series $count
+        set records {}
+        foreach solution $solutions {
+            lassign [closed [elements $sizes $solution] $f_gain 0.5 -0.5] nodes output
+            lappend records [dict create value [expr {abs(20 * log10([outlay::network::cabs $output]) - $centre)}]]
+        }
+        set spread [dict get [outlay::sizer::worst $records value max] value]
+        lappend trials [list $count $spread]
+        if {$best eq "" || $spread < [lindex $best 1]} {
+            set best [list $count $spread]
+        }
+    }
+    dict set sizes res.r2_series [lindex $best 0]
+    dict set report centring $trials
+
+    # C2 from the summing node's capacitance, R1 C_sum = R2 C2, then the
+    # factor that gives the best worst differential margin
+    set values [passives $sizes $typical]
+    set pair [dict get $typical ops pair]
+    set summing [expr {[dict get $pair cgg] + $summing_wire + [dict get $values unit_cap] / 2
+        * ([dict get $sizes res.r1_parallel] + 1)}]
+    set ratio [expr {double([dict get $sizes res.r1_series]) / [dict get $sizes res.r1_parallel]
+        / [dict get $sizes res.r2_series]}]
+    set c2_formula [expr {$summing * $ratio}]
+    set best {}
+    foreach factor $c2_factors {
+        place_cap sizes c2 [expr {$factor * $c2_formula}]
+        set worst [worst_margin $sizes $solutions dm]
+        lappend c2_trials [list $factor [dict get $worst value] [dict get $worst where]]
+        if {$best eq "" || [dict get $worst value] > [lindex $best 1]} {
+            set best [list $factor [dict get $worst value]]
+        }
+    }
+    place_cap sizes c2 [expr {[lindex $best 0] * $c2_formula}]
+    dict set report c2 [dict create summing $summing formula $c2_formula factor [lindex $best 0] \
+        trials $c2_trials cc $cc_start units $cmfb_units_max]
+
+    # Cc: the least that holds the differential margin, then the fewest
+    # degeneration units that hold the common-mode margin
+    set dm_target [expr {[outlay::limits::bound $limits phase_margin min] + $pm_margin}]
+    set cm_target [expr {[outlay::limits::bound $limits cm_phase_margin min] + $pm_margin}]
+    foreach cc $cc_values {
+        place_cap sizes cc $cc
+        set dm [worst_margin $sizes $solutions dm]
+        lappend cc_trials [list $cc dm [dict get $dm value] [dict get $dm where]]
+        if {[dict get $dm value] < $dm_target} {
+            continue
+        }
+        dict set sizes cmfb.r_series $cmfb_units_max
+        set cm [worst_margin $sizes $solutions cm]
+        lappend cc_trials [list $cc cm [dict get $cm value] [dict get $cm where] $cmfb_units_max]
+        if {[dict get $cm value] < $cm_target} {
+            continue
+        }
+
+        # Bisect the fewest units; the margin rises with the degeneration
+        set low 0
+        set high $cmfb_units_max
+        while {$high - $low > 1} {
+            set middle [expr {($low + $high) / 2}]
+            dict set sizes cmfb.r_series $middle
+            set probe [worst_margin $sizes $solutions cm]
+            lappend cc_trials [list $cc cm [dict get $probe value] [dict get $probe where] $middle]
+            if {[dict get $probe value] >= $cm_target} {
+                set high $middle
+            } else {
+                set low $middle
+            }
+        }
+        dict set sizes cmfb.r_series $high
+        dict set report cc $cc_trials
+        dict set report targets [list $dm_target $cm_target]
+        dict set report units_max $cmfb_units_max
+        return [list $sizes $report]
+    }
+    outlay::sizer::infeasible "the phase margins (differential $dm_target, common mode\
+        $cm_target deg)" [dict get $cm where] "no Cc up to [expr {[lindex $cc_values end] * 1e12}] pF\
+        with up to $cmfb_units_max degeneration units holds both"
+}
+
+namespace eval rfia::network {
+    # Rows that the model predicts: the solution figure, its scale and format
+    variable predicted {
+        gain            gain_db            1.0   %.3f
+        supply_current  supply             1e6   %.1f
+        noise           noise              1e6   %.2f
+        phase_margin    dm_pm              1.0   %.1f
+        cm_phase_margin cm_pm              1.0   %.1f
+        cmrr            cmrr_db            1.0   %.1f
+        conversion_gain conversion_gain_db 1.0   %.3f
+        zin             zin                1e-3  %.0f
+    }
+
+    # Rows that it leaves to their benches, with the reason
+    variable unpredicted {
+        thd      "the model is linear, so distortion waits for the thd bench"
+        startup  "only the start-up's DC on and off conditions are sized; the transient waits for the startup bench"
+        offset   "the pair's and loads' threshold mismatch is not modelled yet"
+        area     "the block layout is not drawn yet"
+    }
+}
+
+# Return the points of a row: every corner at each temperature and supply
+# of its at table, or each corner at its own temperature and supply
+proc rfia::network::row_points {limits row} {
+    set spec [dict get $limits specs $row]
+    set points {}
+    foreach corner [dict get $limits corners] {
+        if {[dict exists $spec at]} {
+            set temps [dict get $spec at temp]
+            set vdds [dict get $spec at vdd]
+        } else {
+            set temps [list [dict get $corner temp]]
+            set vdds [list [dict get $corner vdd]]
+        }
+        foreach temp $temps {
+            foreach vdd $vdds {
+                lappend points [dict create name [dict get $corner name] \
+                    process [dict get $corner process] res [dict get $corner res] \
+                    cap [dict get $corner cap] temp $temp vdd $vdd]
+            }
+        }
+    }
+    return $points
+}
+
+# Return the margin of a value to a row's limits; negative is under
+proc rfia::network::margin {limits row value} {
+    set spec [dict get $limits specs $row]
+    set margin Inf
+    if {[dict exists $spec min]} {
+        set margin [expr {min($margin, $value - [dict get $spec min])}]
+    }
+    if {[dict exists $spec max]} {
+        set margin [expr {min($margin, [dict get $spec max] - $value)}]
+    }
+    if {$margin == Inf} {
+        error "network: row $row has neither min nor max"
+    }
+    return $margin
+}
+
+# Evaluate every predicted row at its points. Returns a dict of rows, each
+# a list of {where value margin} in point order, and the figures of each
+# point by its description.
+proc rfia::network::evaluate {sizes limits} {
+    variable predicted
+    variable ::rfia::sizing::f_chop
+    set devices [rfia::sizing::devices $sizes]
+    set half [expr {[dict get $sizes pair.fingers_a_unit] * [dict get $sizes pair.units_a_side] / 2}]
+    set figures [dict create]
+    set rows [dict create]
+    foreach {row figure scale form} $predicted {
+        if {![dict exists $limits specs $row]} {
+            error "network: the limits have no row $row"
+        }
+        set entries {}
+        foreach point [row_points $limits $row] {
+            set where [rfia::sizing::describe $point]
+            if {![dict exists $figures $where]} {
+                set solution [rfia::sizing::solve_point $sizes $devices $point]
+                set noise [noise $sizes $solution]
+                set record [dict merge [loops $sizes $solution] [closed_figures $sizes $solution]]
+                set elements [elements $sizes $solution -break dm]
+                dict set record dm_harmonic [outlay::network::cabs [dm_loop $elements [expr {2 * $f_chop}]]]
+                dict set record r1_bound [expr {2 * ([dict get $solution r1_value] + [dict get $solution ron])}]
+                dict set record supply [dict get $solution supply]
+                dict set record noise [expr {sqrt([dict get $noise total])}]
+                dict set record noise_half [expr {sqrt([dict get [noise $sizes $solution $half] total])}]
+                dict set record noise_parts $noise
+                dict set figures $where $record
+            }
+            set value [expr {$scale * [dict get $figures $where $figure]}]
+            lappend entries [list $where $value [margin $limits $row $value]]
+        }
+        dict set rows $row $entries
+    }
+    return [dict create rows $rows figures $figures]
+}
+
+# Return the entry of a row with the least margin
+proc rfia::network::worst_entry {entries} {
+    set records {}
+    foreach entry $entries {
+        lassign $entry where value margin
+        lappend records [dict create where $where value $value margin $margin]
+    }
+    return [outlay::sizer::worst $records margin min]
+}
+
+# Return a reStructuredText simple table
+proc rfia::network::table {header rows} {
+    set widths {}
+    foreach cell $header {
+        lappend widths [string length $cell]
+    }
+    foreach row $rows {
+        set index 0
+        foreach cell $row {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] "  "]
+    set lines [list $rule]
+    foreach row [linsert $rows 0 $header] {
+        set cells {}
+        foreach cell $row width $widths {
+            lappend cells [format %-${width}s $cell]
+        }
+        lappend lines [string trimright [join $cells "  "]]
+        if {[llength $lines] == 2} {
+            lappend lines $rule
+        }
+    }
+    lappend lines $rule
+    return [join $lines \n]
+}
+
+proc rfia::network::limit_text {limits row} {
+    set spec [dict get $limits specs $row]
+    set parts {}
+    if {[dict exists $spec min]} {
+        lappend parts "min [dict get $spec min]"
+    }
+    if {[dict exists $spec max]} {
+        lappend parts "max [dict get $spec max]"
+    }
+    return "[join $parts {, }] [dict get $spec unit]"
+}
+
+# Return the sizing report, doc/sizing.rst
+proc rfia::network::report_text {sizes limits evaluation passive_report} {
+    variable predicted
+    variable ::outlay::network::pi
+    variable unpredicted
+    variable summing_wire
+    variable harmonics
+    set rows [dict get $evaluation rows]
+    set figures [dict get $evaluation figures]
+    set lines {}
+    lappend lines "Sizing report" "=============" "" \
+        ".. Generated by rfia/network.tcl and rfia/sizing.tcl with \`make size\` from" \
+        "   the device tables and signoff/rfia.limits.toml; do not edit." ""
+    lappend lines \
+        "This report gives the figures that the closed-loop model predicts for \`\`rfia\`\` with the sizes in" \
+        "rfia/sizes.tcl. Every device sits at the operating point that the sizer solves from the tables at" \
+        "each corner, temperature and supply. The model is the small-signal network of the whole block:" \
+        "chopper switch, R1 and R2 as strings of res_xhigh_po units with their body capacitance, C2, the" \
+        "pair, loads, second stage, Miller capacitors with nulling resistors, tail and CMFB. The benches of" \
+        "Release 2 will measure what is predicted here." ""
+
+    # Passives
+    set values [dict create]
+    lappend lines "Passive sizes" "-------------" ""
+    set c2 [dict get $passive_report c2]
+    lappend lines [table {Part Size Value Rule} [list \
+        [list "R1, each half" "[dict get $sizes res.r1_series] x [dict get $sizes res.r1_parallel] units of [dict get $sizes res.w] x [dict get $sizes res.l] um" \
+            "[format %.1f [expr {[outlay::resistor::unit [dict get $sizes res.w] [dict get $sizes res.l]] * [dict get $sizes res.r1_series] / [dict get $sizes res.r1_parallel] / 1e3}]] kOhm" \
+            "series-parallel, from the noise share"] \
+        [list "R2, each half" "[dict get $sizes res.r2_series] units in series" \
+            "[format %.1f [expr {[outlay::resistor::unit [dict get $sizes res.w] [dict get $sizes res.l]] * [dict get $sizes res.r2_series] / 1e3}]] kOhm" \
+            "the count that centres the gain row"] \
+        [list "C2, each half" "[dict get $sizes c2.w] x [dict get $sizes c2.l] um MIM" \
+            "[format %.3f [expr {[outlay::capacitor::mim [dict get $sizes c2.w] [dict get $sizes c2.l]] * 1e12}]] pF" \
+            "[dict get $c2 factor] x R1 C_sum / R2 (C_sum [format %.3f [expr {[dict get $c2 summing] * 1e12}]] pF)"] \
+        [list "Cc, each side" "[dict get $sizes cc.w] x [dict get $sizes cc.l] um MIM" \
+            "[format %.3f [expr {[outlay::capacitor::mim [dict get $sizes cc.w] [dict get $sizes cc.l]] * 1e12}]] pF" \
+            "the least that holds both margins with at most [dict get $passive_report units_max] degeneration units"] \
+        [list "Rz, each side" "[dict get $sizes rz.w] x [dict get $sizes rz.l] um" \
+            "[format %.2f [expr {[outlay::resistor::unit [dict get $sizes rz.w] [dict get $sizes rz.l]] / 1e3}]] kOhm" \
+            "1/gm2 at tt, 27 degC, 1.8 V"] \
+        [list "CMFB degeneration, each pair" "[dict get $sizes cmfb.r_series] x [dict get $sizes cmfb.r_w] x [dict get $sizes cmfb.r_l] um" \
+            "[format %.2f [expr {[dict get $sizes cmfb.r_series] * [outlay::resistor::unit [dict get $sizes cmfb.r_w] [dict get $sizes cmfb.r_l]] / 1e6}]] MOhm" \
+            "the fewest units that hold the common-mode margin"]]]
+    lappend lines "" \
+        "Values are at tt and 27 degC. Both phase margins are held [format %.0f [expr {[lindex [dict get $passive_report targets] 0] - [outlay::limits::bound $limits phase_margin min]}]] degrees over their rows. Each summing node" \
+        "carries [format %.2f [expr {$summing_wire * 1e12}]] pF of wiring, the pair cell's extracted gate capacitance less its schematic value." ""
+
+    lappend lines "The compensation was chosen from these trials (worst margin over the points of the row):" ""
+    set trial_rows {}
+    foreach trial [dict get $c2 trials] {
+        lassign $trial factor value where
+        lappend trial_rows [list "C2 = $factor x formula" [format "Cc %.2f pF, %d units" \
+            [expr {[dict get $c2 cc] * 1e12}] [dict get $c2 units]] differential [format %.1f $value] $where]
+    }
+    foreach trial [dict get $passive_report cc] {
+        lassign $trial cc loop value where units
+        set label [expr {$loop eq "dm" ? "differential" : "common mode"}]
+        lappend trial_rows [list "Cc [format %.2f [expr {$cc * 1e12}]] pF" \
+            [expr {$units eq "" ? "" : "$units units"}] $label [format %.1f $value] $where]
+    }
+    lappend lines [table {Trial Setting Loop "Margin deg" Where} $trial_rows] ""
+    set centring {}
+    foreach trial [dict get $passive_report centring] {
+        lassign $trial count spread
+        lappend centring [list $count [format %.3f $spread]]
+    }
+    lappend lines "R2 unit counts tried, with the largest distance of the gain from the row's centre:" ""
+    lappend lines [table {"R2 units" "Largest distance dB"} $centring] ""
+
+    # Summary
+    lappend lines "Predicted rows" "--------------" ""
+    lappend lines "Each row is predicted at the points on which signoff judges it: every corner at each" \
+        "temperature and supply of its \`\`at\`\` table, or each corner at its own temperature and supply." \
+        "The CMRR is taken with the 3 sigma mismatch of the gain network, [format %.2f [expr {100 * [gain_mismatch $sizes]}]] % between the half-circuit gains." ""
+    set summary {}
+    foreach {row figure scale form} $predicted {
+        set worst [worst_entry [dict get $rows $row]]
+        set status [expr {[dict get $worst margin] >= 0 ? "met" : "under"}]
+        set kind [expr {[dict exists $limits specs $row stretch] ? "stretch" : "binding"}]
+        lappend summary [list $row $kind [limit_text $limits $row] [format $form [dict get $worst value]] \
+            [format $form [dict get $worst margin]] [dict get $worst where] $status]
+    }
+    lappend lines [table {Row Kind Limit Worst Margin "Worst point" Predicted} $summary] ""
+    lappend lines "Rows that the model does not predict:" ""
+    set missing {}
+    foreach {row reason} $unpredicted {
+        lappend missing [list $row [limit_text $limits $row] $reason]
+    }
+    lappend lines [table {Row Limit Reason} $missing] ""
+
+    # Noise
+    set noise_rows {}
+    foreach entry [dict get $rows noise] {
+        lassign $entry where value margin
+        set parts [dict get $figures $where noise_parts]
+        lappend noise_rows [list $where \
+            {*}[lmap name {network pair load1 stage2 load2} {format %.2f [expr {sqrt([dict get $parts $name]) * 1e6}]}] \
+            [format %.2f $value] [format %.2f [expr {[dict get $figures $where noise_half] * 1e6}]]]
+    }
+    lappend lines "Noise" "-----" "" \
+        "Noise is referred to the input over 1 Hz to 1 kHz, both halves. The gain network and the switch" \
+        "give 4kTR each, with R1 and R2 at the worse of the card's temperature coefficient and ngspice's" \
+        "(which holds the body at its 25 degC value). The pair, loads, second stage and its loads come from" \
+        "the noise tables at VDS 0.9 V, referred to the pair's gates and then through the noise gain" \
+        "(1 + R1/R2)^2. The tail, bias and CMFB are common mode and left out. The last column halves the" \
+        "pair at the same current (the pair-width fault)." ""
+    lappend lines [table {Point "Network" "Pair" "Loads" "Stage 2" "Stage 2 loads" "Total" "Half pair"} $noise_rows] ""
+
+    # Loops
+    set loop_rows {}
+    foreach entry [dict get $rows phase_margin] {
+        set where [lindex $entry 0]
+        set record [dict get $figures $where]
+        lappend loop_rows [list $where \
+            [format %.1f [expr {20 * log10([dict get $record dm_dc])}]] \
+            [format %.0f [expr {[dict get $record dm_fc] / 1e3}]] [format %.1f [dict get $record dm_pm]] \
+            [format %.2f [dict get $record dm_harmonic]] \
+            [format %.1f [expr {20 * log10([dict get $record cm_dc])}]] \
+            [format %.0f [expr {[dict get $record cm_fc] / 1e3}]] [format %.1f [dict get $record cm_pm]]]
+    }
+    lappend lines "Loops" "-----" "" \
+        "The differential loop is broken between each summing node and its pair gate, and the" \
+        "common-mode loop at the CMFB output, each with the far side's capacitance kept. The loop gain" \
+        "is given at 10 Hz, and the differential loop's magnitude also at 100 kHz, the chopper's second" \
+        "harmonic, where it decides how well the summing node holds for Zin. The common-mode return is" \
+        "inverted at 10 Hz by the inner loop through the tail (doc/traps.rst)." ""
+    lappend lines [table {Point "DM gain dB" "DM fc kHz" "DM margin" "DM at 100 kHz" "CM gain dB" \
+        "CM fc kHz" "CM margin"} $loop_rows] ""
+
+    # Input impedance
+    set zin_rows {}
+    foreach entry [dict get $rows zin] {
+        set where [lindex $entry 0]
+        set record [dict get $figures $where]
+        set bound [dict get $record r1_bound]
+        lappend zin_rows [list $where [format %.0f [expr {$bound / 1e3}]] \
+            [format %.0f [expr {$bound * $pi * $pi / 8e3}]] \
+            [format %.1f [expr {[dict get $record zin_network] / 1e3}]] \
+            [format %.1f [expr {[dict get $record chopped_cap] * 1e15}]] \
+            [format %.1f [expr {[dict get $record zin] / 1e3}]]]
+    }
+    lappend lines "Input impedance" "---------------" "" \
+        "Zin is differential, for a 50 kHz sine in phase with the chopper. The network's value lies" \
+        "between 2(R1 + Ron), where the summing node holds at every harmonic, and 2(pi^2/8)(R1 + Ron)," \
+        "where it holds only at baseband. The review's term 1/(Cin fchop) of the chopped node is then" \
+        "added in parallel (EIT circuits and systems review, Section IV.B, Eq. 18)." ""
+    lappend lines [table {Point "2(R1 + Ron) kOhm" "Upper bound kOhm" "Network kOhm" "Cin fF" \
+        "Zin kOhm"} $zin_rows] ""
+
+    # Each row at every point
+    lappend lines "Rows at every point" "-------------------" ""
+    foreach {row figure scale form} $predicted {
+        set spec [dict get $limits specs $row]
+        lappend lines $row [string repeat ~ [string length $row]] ""
+        lappend lines "[dict get $spec about]; [limit_text $limits $row]." ""
+        set table_rows {}
+        foreach entry [dict get $rows $row] {
+            lassign $entry where value margin
+            lappend table_rows [list $where [format $form $value] [format $form $margin]]
+        }
+        lappend lines [table [list Point "Predicted [dict get $spec unit]" Margin] $table_rows] ""
+    }
+    lappend lines "Note that the network's chopped node already carries Cin, so the added term counts it twice" \
+        "and the Zin figure errs low by that term. Zin sums $harmonics even harmonics."
+    return [join $lines \n]\n
+}
