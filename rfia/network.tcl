@@ -728,7 +728,7 @@ proc rfia::network::report_text {sizes limits evaluation passive_report} {
     foreach {row figure scale form} $predicted {
         set spec [dict get $limits specs $row]
         lappend lines $row [string repeat ~ [string length $row]] ""
-        lappend lines "[dict get $spec about]; [limit_text $limits $row]." ""
+        lappend lines "Row: [dict get $spec about]. Limit: [limit_text $limits $row]." ""
         set table_rows {}
         foreach entry [dict get $rows $row] {
             lassign $entry where value margin
