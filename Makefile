@@ -16,7 +16,7 @@ TABLES := $(foreach set,$(TABLE_SETS),$(foreach corner,$(CORNERS),$(foreach temp
 TEST_TABLES := $(foreach set,$(TABLE_SETS),build/tables/$(set)/tt_27.tbl)
 TABLE_CODE := outlay/sweep.tcl outlay/raw.tcl
 
-.PHONY: all layout tables tables-bench charts lookup-error size size-check netlist netlist-check proof signoff test guard-ring probe-pair probe-length probe-load-noise cell-figures clean
+.PHONY: all layout tables tables-bench charts lookup-error size size-check netlist netlist-check proof signoff test guard-ring probe-pair probe-length probe-load-noise probe-mismatch cell-figures clean
 
 all: layout signoff
 
@@ -108,6 +108,12 @@ probe-load-noise:
 	tclsh rfia/benches/load_noise.tcl build/probe/load_noise > build/probe/load_noise.txt
 	cp build/probe/load_noise.txt doc/runs/load_noise.txt
 	cat doc/runs/load_noise.txt
+
+probe-mismatch:
+	@mkdir -p build/probe
+	tclsh rfia/benches/mismatch_probe.tcl build/probe/mismatch > build/probe/mismatch.txt
+	cp build/probe/mismatch.txt doc/runs/mismatch_probe.txt
+	cat doc/runs/mismatch_probe.txt
 
 cell-figures: layout
 	signoff extract signoff/rfia.toml $(CELLS)

@@ -144,6 +144,10 @@ Zin                 the switch current of the closed loop at DC and at 40 even
                     harmonics of 50 kHz, recombined for a sine in phase with
                     the chopper, with the review's 1/(Cin fchop) in parallel
 conversion gain     (2/pi) times the gain
+offset              3 sigma, from the kit's threshold mismatch of the pair,
+                    loads and second stage referred to the pair's gates, and
+                    the gain network's mismatch on the DC drop from the input
+                    common mode to the summing node
 noise               4kTR of R1, R2 and the switch, and the pair, loads, second
                     stage and its loads from the noise tables, through the
                     noise gain (1 + R1/R2)^2
@@ -167,7 +171,8 @@ return is inverted at low frequency (doc/traps.rst).
 ``make size`` then writes ``doc/sizing.rst``: the passive sizes, the trials
 that chose them, and every predicted row at every point on which signoff
 judges it, with its margin and worst point. The last ``make size`` predicted
-every row inside its limits (doc/sizing.rst):
+every binding row that the model covers inside its limits, and the offset
+stretch row over its limit (doc/sizing.rst):
 
 =============== ================= ======== ===========================
 Row             Limit             Worst    Point
@@ -180,6 +185,7 @@ cm_phase_margin min 60 deg        65.8     ss_cold -40 degC 1.62 V
 cmrr            min 60 dB         62.9     fs_cold -40 degC 1.62 V
 conversion_gain 15.58 to 16.58 dB 16.051   ss_hot 125 degC 1.62 V
 zin             min 200 kOhm      466      ff_hot 125 degC 1.62 V
+offset          max 1.0 mV        1.40     sf_cold -40 degC 1.62 V
 =============== ================= ======== ===========================
 
 Note that the width trade's allowance of 8 uVrms less 3 dB applies to the
@@ -188,9 +194,16 @@ gain of 1.21 the closed-loop total is 5.95 uVrms, 2.6 dB under the row. With
 the pair at half width it is 6.90 uVrms at the same point, still inside the
 row, so the pair-width fault is expected to stand as a listed miss.
 
-The rows thd, startup, offset and area are not predicted. The model is
-linear, the start-up is sized for its DC conditions only, threshold mismatch
-is not modelled, and the block layout is not drawn yet. The drain junction
+The offset is set mostly by the pair. Its threshold mismatch alone gives
+1.24 mV at 3 sigma with 400 um2 of gate a side, and the loads (0.50 mV) and
+the gain network's mismatch on the DC drop from 0.30 V to the summing node
+(0.40 mV) add to it. A pair of 1.0 mV alone needs about 620 um2 a side, and
+the row then still needs the other parts lowered. The offset row is a stretch
+row, so it gates nothing, and it stays on ``signoff/pending``.
+
+The rows thd, startup and area are not predicted. The model is linear, the
+start-up is sized for its DC conditions only, and the block layout is not
+drawn yet. The drain junction
 capacitance of every device is also left out, because the tables do not hold
 it.
 
@@ -222,6 +235,8 @@ File                           Contents
 ``outlay/limits.tcl``          reader of the limits file
 ``outlay/resistor.tcl``        res_xhigh_po values with the card's coefficients
 ``outlay/capacitor.tcl``       cap_mim_m3_1 values at each cap corner
+``outlay/mismatch.tcl``        the kit's threshold mismatch and its spread in
+                               ngspice
 ``outlay/network.tcl``         nodal solve, phase margin, chopped-input
                                impedance and hand formulas
 ``rfia/network.tcl``           the block's network, its figures, the passive

@@ -23,6 +23,15 @@ devices in parallel. In ``doc/runs/mult_probe.txt`` (``rfia/benches/mult_probe.t
 40 pfet_01v8 fingers of 5/1 um read 1.049 V of Vsg at tt, -40 degC and 5 uA
 with ``m=40``, and 1.249 V with ``mult=40``, which simulated a single finger.
 
+The kit draws one threshold shift for each subcircuit instance, with a sigma
+of sw_mm_vth0 / sqrt(w l mult). With ``m`` alone, every finger of an instance
+shares that draw at a single finger's sigma, so a mismatch run overstates the
+spread of a multi-finger device by sqrt(m). Pass ``mult`` equal to ``m`` in any
+netlist that a mismatch run reads. In ``doc/runs/mismatch_probe.txt``
+(``make probe-mismatch``, tt_mm, seed 7, 200 samples) four fingers of
+pfet_01v8 12.5/1 um read 0.833 mV with ``m=4 mult=4`` and 1.665 mV with
+``m=4``, the same as one finger. The cell schematics still write ``m`` alone.
+
 pfet_01v8 has a high threshold at long channel. A 200/1 um device at 5 uA
 needs 1.07 V of Vsg at -40 degC (Outlay architecture, Headroom at the worst
 corner), and a 150/1 um side of the pair at 4 uA needs

@@ -2,6 +2,7 @@
 
 source [file join [file dirname [info script]] .. outlay network.tcl]
 source [file join [file dirname [info script]] .. outlay capacitor.tcl]
+source [file join [file dirname [info script]] .. outlay mismatch.tcl]
 
 namespace eval rfia::network {
     variable f_gain 100.0
@@ -276,6 +277,46 @@ proc rfia::network::closed_figures {sizes solution} {
     return $result
 }
 
+# Return the 3 sigma input-referred offset of a point and its parts, in
+# volts: the threshold mismatch of the differential devices referred to the
+# pair's gates, and the gain network's mismatch on the DC current that flows
+# from vocm to the input common mode
+proc rfia::network::offset {sizes solution} {
+    variable ::rfia::sizing::vin_cm
+    variable ::rfia::sizing::vocm
+    set ops [dict get $solution ops]
+    set gm1 [dict get $ops pair gm]
+    set g1 [expr {[dict get $ops pair gds] + [dict get $ops load1 gds]}]
+    set gm2 [dict get $ops stage2 gm]
+    set parts [dict create]
+    foreach {name scale} [list \
+            pair 1.0 \
+            load1 [expr {[dict get $ops load1 gm] / $gm1}] \
+            stage2 [expr {$g1 / $gm1}] \
+            load2 [expr {[dict get $ops load2 gm] / $gm2 * $g1 / $gm1}]] {
+        if {$name eq "pair"} {
+            set fingers [expr {[dict get $sizes pair.fingers_a_unit] * [dict get $sizes pair.units_a_side]}]
+        } else {
+            set fingers [dict get $sizes $name.fingers]
+        }
+        set sigma [outlay::mismatch::sigma_vth [dict get $sizes $name.device] \
+            [dict get $sizes $name.finger_w] [dict get $sizes $name.l] $fingers]
+        dict set parts $name [expr {3 * sqrt(2) * $sigma * $scale}]
+    }
+
+    # The summing node sits R1/(R1 + R2) of the way from the input common
+    # mode to vocm, so a gain mismatch e moves the output by that drop times e
+    set r1 [expr {[dict get $solution resist r1] + [dict get $solution ron]}]
+    set drop [expr {($vocm - $vin_cm) * $r1 / ($r1 + [dict get $solution resist r2])}]
+    dict set parts network [expr {$drop * [gain_mismatch $sizes]}]
+    set total 0.0
+    dict for {name value} $parts {
+        set total [expr {$total + $value * $value}]
+    }
+    dict set parts total [expr {sqrt($total)}]
+    return $parts
+}
+
 namespace eval rfia::network {
     # Design values of the compensation
     variable pm_margin 5.0
@@ -433,13 +474,13 @@ namespace eval rfia::network {
         cmrr            cmrr_db            1.0   %.1f
         conversion_gain conversion_gain_db 1.0   %.3f
         zin             zin                1e-3  %.0f
+        offset          offset             1e3   %.2f
     }
 
     # Rows that it leaves to their benches, with the reason
     variable unpredicted {
         thd      "the model is linear, so distortion waits for the thd bench"
         startup  "only the start-up's DC on and off conditions are sized; the transient waits for the startup bench"
-        offset   "the pair's and loads' threshold mismatch is not modelled yet"
         area     "the block layout is not drawn yet"
     }
 }
@@ -512,6 +553,9 @@ proc rfia::network::evaluate {sizes limits} {
                 dict set record noise [expr {sqrt([dict get $noise total])}]
                 dict set record noise_half [expr {sqrt([dict get [noise $sizes $solution $half] total])}]
                 dict set record noise_parts $noise
+                set offset [offset $sizes $solution]
+                dict set record offset [dict get $offset total]
+                dict set record offset_parts $offset
                 dict set figures $where $record
             }
             set value [expr {$scale * [dict get $figures $where $figure]}]
@@ -722,6 +766,22 @@ proc rfia::network::report_text {sizes limits evaluation passive_report} {
         "added in parallel (EIT circuits and systems review, Section IV.B, Eq. 18)." ""
     lappend lines [table {Point "2(R1 + Ron) kOhm" "Upper bound kOhm" "Network kOhm" "Cin fF" \
         "Zin kOhm"} $zin_rows] ""
+
+    # Offset
+    set offset_rows {}
+    foreach entry [dict get $rows offset] {
+        set where [lindex $entry 0]
+        set parts [dict get $figures $where offset_parts]
+        lappend offset_rows [list $where \
+            {*}[lmap name {pair load1 stage2 load2 network total} {format %.3f [expr {[dict get $parts $name] * 1e3}]}]]
+    }
+    lappend lines "Offset" "------" "" \
+        "The offset is the 3 sigma input-referred offset in mV. Each differential device takes the kit's" \
+        "threshold mismatch (sw_mm_vth0 over the square root of its gate area, 3.356 mV um for nfet_01v8" \
+        "and 5.856 mV um for pfet_01v8), referred to the pair's gates. The gain network's 3 sigma" \
+        "mismatch acts on the DC drop from the input common mode to the summing node. The parts add as" \
+        "squares. Systematic offset is not modelled, because every point is solved symmetric." ""
+    lappend lines [table {Point "Pair" "Loads" "Stage 2" "Stage 2 loads" "Network" "Total"} $offset_rows] ""
 
     # Each row at every point
     lappend lines "Rows at every point" "-------------------" ""

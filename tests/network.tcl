@@ -220,11 +220,11 @@ test network-margins-past "a figure just past each limit has a negative margin" 
     set signs {}
     foreach {row value} {gain 19.49 gain 20.51 gain 20.0 noise 8.01 supply_current 60.1
             phase_margin 59.9 cm_phase_margin 59.9 cmrr 59.9 zin 199.9 conversion_gain 15.57
-            conversion_gain 16.59} {
+            conversion_gain 16.59 offset 1.01} {
         lappend signs [expr {[rfia::network::margin $limits $row $value] < 0 ? "under" : "met"}]
     }
     set signs
-} -result {under under met under under under under under under under under}
+} -result {under under met under under under under under under under under under}
 
 # Capacitors
 test network-mim-corners "the MIM capacitance matches the kit's card at each cap corner" -body {
@@ -347,6 +347,34 @@ test network-block-noise-half "the noise with the pair at half width is higher, 
     list [expr {[dict get $half pair] > 1.5 * [dict get $full pair]}] \
         [expr {[dict get $half network] == [dict get $full network]}]
 } -result {1 1}
+
+test network-offset-hand "the offset's pair and network parts match the hand values at tt" -body {
+    # Pair: 3 sqrt(2) 5.856 mV / sqrt(32 x 12.5 x 1) = 1.242 mV. Network: the
+    # drop 0.6 V (R1 + Ron)/(R1 + Ron + R2) times the 3 sigma gain mismatch
+    set parts [rfia::network::offset $committed $tt_solution]
+    set r1 [expr {[dict get $tt_solution r1_value] + [dict get $tt_solution ron]}]
+    set r2 [expr {10 * [dict get $tt_solution r1_value]}]
+    set hand [expr {0.6 * $r1 / ($r1 + $r2) * [rfia::network::gain_mismatch $committed]}]
+    list [format %.3f [expr {[dict get $parts pair] * 1e3}]] \
+        [expr {abs([dict get $parts network] / $hand - 1) < 1e-3}]
+} -result {1.242 1}
+
+test network-mismatch-kit "the threshold sigma matches the spread of 200 samples in ngspice within 15 %" -body {
+    # 200 samples estimate a sigma within about 5 % (one sigma)
+    set results {}
+    foreach {model w l current} {pfet_01v8 12.5 1 0.125u nfet_01v8 4 8 0.09u} {
+        set spread [outlay::mismatch::spread [file join $network_scratch mismatch_$model] \
+            $model $w $l $current 200 7]
+        lappend results [expr {abs($spread / [outlay::mismatch::sigma_vth $model $w $l 1] - 1) < 0.15}]
+    }
+    set results
+} -result {1 1}
+
+test network-mismatch-garbled "an unknown model, a garbled size or a finger count of zero fails" -body {
+    list [expr_error {outlay::mismatch::sigma_vth nokit 4 1 1}] \
+        [expr_error {outlay::mismatch::sigma_vth nfet_01v8 x 1 1}] \
+        [expr_error {outlay::mismatch::sigma_vth nfet_01v8 4 1 0}]
+} -result {1 1 1}
 
 test network-missing-table "the noise of a point without its noise table fails" -body {
     set folder [table_copy network_no_noise {pfet_01v8_w12.5/tt_27.noise}]

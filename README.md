@@ -66,6 +66,7 @@ A generator refuses a missing or garbled sizes file, and the `rfia_res` generato
 | `make probe-length` | scans drain current and gds/ID against L where the kit's models are not smooth, into doc/runs/length_probe.txt (outside CI) |
 | `make probe-pair` | runs the input pair probe over corners and temperature (outside CI) |
 | `make probe-load-noise` | compares the drain noise of narrow and wide first-stage loads, into doc/runs/load_noise.txt (outside CI) |
+| `make probe-mismatch` | measures the threshold spread of 200 mismatch samples of single and multi-finger devices, into doc/runs/mismatch_probe.txt (outside CI) |
 | `make signoff` | runs the sign-off |
 | `make test` | runs the own tests |
 
@@ -73,7 +74,7 @@ A generator refuses a missing or garbled sizes file, and the `rfia_res` generato
 
 | Path | Contents |
 |---|---|
-| `outlay/` | the Tcl package: sizes and limits readers, table sweep and lookup, sizer helpers, resistor and capacitor models, network solver, proof, Magic helpers, netlist readers |
+| `outlay/` | the Tcl package: sizes and limits readers, table sweep and lookup, sizer helpers, resistor, capacitor and threshold-mismatch models, network solver, proof, Magic helpers, netlist readers |
 | `bin/outlay` | the front end (`sizes`, `table-sets`, `lookup`, `size`, `proof`) |
 | `rfia/sizing.tcl` | the operating point, sizing rules, bias solve and report of rfia |
 | `rfia/network.tcl` | the closed-loop model of rfia, the rules for its passives and the writer of doc/sizing.rst |
