@@ -426,15 +426,15 @@ proc rfia::network::size_passives {sizes limits solutions typical} {
     set cm_target [expr {[outlay::limits::bound $limits cm_phase_margin min] + $pm_margin}]
     foreach cc $cc_values {
         place_cap sizes cc $cc
-        set dm [worst_margin $sizes $solutions dm]
-        lappend cc_trials [list $cc dm [dict get $dm value] [dict get $dm where]]
-        if {[dict get $dm value] < $dm_target} {
+        set failed [worst_margin $sizes $solutions dm]
+        lappend cc_trials [list $cc dm [dict get $failed value] [dict get $failed where]]
+        if {[dict get $failed value] < $dm_target} {
             continue
         }
         dict set sizes cmfb.r_series $cmfb_units_max
-        set cm [worst_margin $sizes $solutions cm]
-        lappend cc_trials [list $cc cm [dict get $cm value] [dict get $cm where] $cmfb_units_max]
-        if {[dict get $cm value] < $cm_target} {
+        set failed [worst_margin $sizes $solutions cm]
+        lappend cc_trials [list $cc cm [dict get $failed value] [dict get $failed where] $cmfb_units_max]
+        if {[dict get $failed value] < $cm_target} {
             continue
         }
 
@@ -459,8 +459,9 @@ proc rfia::network::size_passives {sizes limits solutions typical} {
         return [list $sizes $report]
     }
     outlay::sizer::infeasible "the phase margins (differential $dm_target, common mode\
-        $cm_target deg)" [dict get $cm where] "no Cc up to [expr {[lindex $cc_values end] * 1e12}] pF\
-        with up to $cmfb_units_max degeneration units holds both"
+        $cm_target deg)" [dict get $failed where] [format "no Cc up to %.1f pF with up to %d\
+        degeneration units holds both, the last trial gave %.1f deg" [expr {[lindex $cc_values end] * 1e12}] \
+        $cmfb_units_max [dict get $failed value]]
 }
 
 namespace eval rfia::network {

@@ -376,6 +376,19 @@ test network-mismatch-garbled "an unknown model, a garbled size or a finger coun
         [expr_error {outlay::mismatch::sigma_vth nfet_01v8 4 1 0}]
 } -result {1 1 1}
 
+test network-passives-rz "the nulling resistor is 1/gm2 of the typical point" -body {
+    set limits [outlay::limits::read signoff/rfia.limits.toml]
+    lassign [rfia::network::size_passives $committed $limits [list $tt_solution] $tt_solution] sizes
+    set rz [outlay::resistor::unit [dict get $sizes rz.w] [dict get $sizes rz.l]]
+    expr {abs($rz * [dict get $tt_solution ops stage2 gm] - 1) < 0.005}
+} -result 1
+
+test network-passives-infeasible "a phase margin row that no Cc holds fails with its point" -body {
+    set limits [outlay::limits::read signoff/rfia.limits.toml]
+    dict set limits specs phase_margin min 95
+    expect_error {rfia::network::size_passives $committed $limits [list $tt_solution] $tt_solution}
+} -match glob -result "sizer: the phase margins (differential 100.0, common mode 65.0 deg) cannot be met at tt 27 degC 1.8 V: no Cc up to 6.0 pF*"
+
 test network-missing-table "the noise of a point without its noise table fails" -body {
     set folder [table_copy network_no_noise {pfet_01v8_w12.5/tt_27.noise}]
     with_tables $folder {
