@@ -176,6 +176,18 @@ proc rfia::network::loops {sizes solution {which {dm cm}}} {
     return $result
 }
 
+# Return the voltage gain from each differential device's gate to the
+# pair's gates: the loads through their gm, the second stage and its loads
+# through the first stage's gain
+proc rfia::network::gate_scales {ops pair_op} {
+    set gm1 [dict get $pair_op gm]
+    set g1 [expr {[dict get $pair_op gds] + [dict get $ops load1 gds]}]
+    return [dict create pair 1.0 \
+        load1 [expr {[dict get $ops load1 gm] / $gm1}] \
+        stage2 [expr {$g1 / $gm1}] \
+        load2 [expr {[dict get $ops load2 gm] / [dict get $ops stage2 gm] * $g1 / $gm1}]]
+}
+
 # Return the input-referred noise powers (V^2) of a point over the band:
 # every resistor's 4kTR, which ngspice drops from res_xhigh_po bodies, and
 # the differential devices of the OTA from the noise tables, referred
@@ -203,16 +215,10 @@ proc rfia::network::noise {sizes solution {pair_fingers {}}} {
     set gain_factor [expr {pow(1 + $r1 / [dict get $solution resist r2], 2)}]
 
     # OTA devices, both sides, referred to the pair's gates
-    set gm1 [dict get $pair_op gm]
-    set g1 [expr {[dict get $pair_op gds] + [dict get $ops load1 gds]}]
-    set gm2 [dict get $ops stage2 gm]
     set parts [dict create network $network]
-    foreach {name op scale} [list \
-            pair $pair_op 1.0 \
-            load1 [dict get $ops load1] [expr {pow([dict get $ops load1 gm] / $gm1, 2)}] \
-            stage2 [dict get $ops stage2] [expr {pow($g1 / $gm1, 2)}] \
-            load2 [dict get $ops load2] [expr {pow([dict get $ops load2 gm] / $gm2 * $g1 / $gm1, 2)}]] {
-        dict set parts $name [expr {2 * $scale * $gain_factor * [outlay::sizer::gate_noise \
+    dict for {name scale} [gate_scales $ops $pair_op] {
+        set op [expr {$name eq "pair" ? $pair_op : [dict get $ops $name]}]
+        dict set parts $name [expr {2 * $scale * $scale * $gain_factor * [outlay::sizer::gate_noise \
             [dict get $devices $name] $corner $temp $op $f_low $f_high]}]
     }
     set total 0.0
@@ -285,22 +291,13 @@ proc rfia::network::offset {sizes solution} {
     variable ::rfia::sizing::vin_cm
     variable ::rfia::sizing::vocm
     set ops [dict get $solution ops]
-    set gm1 [dict get $ops pair gm]
-    set g1 [expr {[dict get $ops pair gds] + [dict get $ops load1 gds]}]
-    set gm2 [dict get $ops stage2 gm]
+    set devices [rfia::sizing::devices $sizes]
     set parts [dict create]
-    foreach {name scale} [list \
-            pair 1.0 \
-            load1 [expr {[dict get $ops load1 gm] / $gm1}] \
-            stage2 [expr {$g1 / $gm1}] \
-            load2 [expr {[dict get $ops load2 gm] / $gm2 * $g1 / $gm1}]] {
-        if {$name eq "pair"} {
-            set fingers [expr {[dict get $sizes pair.fingers_a_unit] * [dict get $sizes pair.units_a_side]}]
-        } else {
-            set fingers [dict get $sizes $name.fingers]
-        }
-        set sigma [outlay::mismatch::sigma_vth [dict get $sizes $name.device] \
-            [dict get $sizes $name.finger_w] [dict get $sizes $name.l] $fingers]
+    dict for {name scale} [gate_scales $ops [dict get $ops pair]] {
+        set device [dict get $devices $name]
+        lassign [outlay::sizer::set_parts [dict get $device set]] model finger_w
+        set sigma [outlay::mismatch::sigma_vth $model $finger_w [dict get $device l] \
+            [dict get $device fingers]]
         dict set parts $name [expr {3 * sqrt(2) * $sigma * $scale}]
     }
 
@@ -533,7 +530,7 @@ proc rfia::network::evaluate {sizes limits} {
     variable predicted
     variable ::rfia::sizing::f_chop
     set devices [rfia::sizing::devices $sizes]
-    set half [expr {[dict get $sizes pair.fingers_a_unit] * [dict get $sizes pair.units_a_side] / 2}]
+    set half [expr {[dict get $devices pair fingers] / 2}]
     set figures [dict create]
     set rows [dict create]
     foreach {row figure scale form} $predicted {
