@@ -10,7 +10,7 @@ namespace eval outlay::limits {
         spec {
             name string figure string min number max number unit string
             about string at table samples integer statistic string
-            stretch boolean
+            stretch boolean corners array
         }
     }
     variable corner_keys {name process vdd temp res cap}
@@ -65,6 +65,19 @@ proc outlay::limits::read {path} {
     }
     if {[dict size $specs] == 0} {
         error "limits: $path has no \[\[spec\]\]"
+    }
+
+    # corners that a row names
+    set names [lmap corner $corners {dict get $corner name}]
+    dict for {name spec} $specs {
+        if {[dict exists $spec corners]} {
+            foreach corner [dict get $spec corners] {
+                if {$corner ni $names} {
+                    error "limits: $path names an unknown corner $corner in\
+                        \[\[spec\]\] $name"
+                }
+            }
+        }
     }
     dict set limits corners $corners
     dict set limits specs $specs
@@ -257,6 +270,9 @@ proc outlay::limits::value {text index} {
     set next [expr {$index + [string length $number]}]
     if {![delimited $text $next]} {
         return {}
+    }
+    if {$type eq "float" && !(abs(double($item)) < Inf)} {
+        syntax "gives $number, which is beyond a double"
     }
     return [list $type $item $next]
 }

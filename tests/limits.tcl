@@ -26,7 +26,7 @@ test limits-rfia-bounds "the specification gives its bounds" -body {
         [outlay::limits::bound $limits gain min] \
         [outlay::limits::bound $limits gain max] \
         [dict size [dict get $limits specs]]
-} -result {analog sky130 8 60 19.5 20.5 12}
+} -result {analog sky130 8 60 19.5 20.5 13}
 
 test limits-rfia-corners "the specification gives seven corners in file order" -body {
     set limits [rfia_limits]
@@ -128,3 +128,21 @@ test limits-min-below-max "a min 0.01 below its max reads" -body {
     set limits [outlay::limits::read tests/cases/limits_min_below.toml]
     list [outlay::limits::bound $limits gain min] [outlay::limits::bound $limits gain max]
 } -result {19.99 20.00}
+
+# Number forms
+test limits-number-forms "a bound of Inf, 0x10, 0b11, 1e400 or 010 fails" -body {
+    limits_failures {number_inf number_0x10 number_0b11 number_1e400 number_010}
+} -result [list \
+    "limits: limits_number_inf.toml:15 gives max = 'Inf', which is not a number, string, boolean, array or inline table" \
+    "limits: limits_number_0x10.toml:15 gives max = '0x10', which is not a number, string, boolean, array or inline table" \
+    "limits: limits_number_0b11.toml:15 gives max = '0b11', which is not a number, string, boolean, array or inline table" \
+    "limits: limits_number_1e400.toml:15 gives 1e400, which is beyond a double" \
+    "limits: limits_number_010.toml:15 gives max = '010', which is not a number, string, boolean, array or inline table"]
+
+test limits-row-corner "a row that names a corner the file does not give fails" -body {
+    limits_failures row_corner
+} -result {{limits: limits_row_corner.toml names an unknown corner ss_warm in [[spec]] gain}}
+
+test limits-rfia-cmrr-corners "the CMRR row names every corner of the specification" -body {
+    dict get [rfia_limits] specs cmrr corners
+} -result {tt ss_hot ss_cold ff_cold ff_hot sf_cold fs_cold}

@@ -1,0 +1,16 @@
+# A row that names a corner the file does not give
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[spec]]
+name = "gain"
+figure = "ac.gain_db"
+min = 19.5
+max = 20.5
+corners = ["tt", "ss_warm"]
