@@ -1,11 +1,10 @@
 # Outlay make targets
 
 PDK_ROOT ?= /opt/pdk
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+export PDK_ROOT
 SIZES ?= rfia/sizes.tcl
 CELLS := rfia_pair rfia_res
-HELPERS := outlay/sizefile.tcl outlay/layout.tcl outlay/run_magic.tcl
+HELPERS := outlay/sizefile.tcl outlay/number.tcl outlay/layout.tcl outlay/run_magic.tcl outlay/magic.sh
 JOBS ?= $(shell nproc)
 
 # Device tables, one for each set, corner and temperature
@@ -13,20 +12,22 @@ TABLE_SETS := $(shell tclsh bin/outlay table-sets)
 CORNERS := tt ss ff sf fs
 TEMPS := -40 27 125
 TABLES := $(foreach set,$(TABLE_SETS),$(foreach corner,$(CORNERS),$(foreach temp,$(TEMPS),build/tables/$(set)/$(corner)_$(temp).tbl)))
-TEST_TABLES := $(foreach set,$(TABLE_SETS),build/tables/$(set)/tt_27.tbl)
 TABLE_CODE := outlay/sweep.tcl outlay/raw.tcl
 
 .PHONY: all layout tables tables-bench charts lookup-error size size-check netlist netlist-check proof signoff test guard-ring probe-pair probe-length probe-load-noise probe-mismatch cell-figures clean
 
-all: layout signoff
+# Everything that the sign-off reads is built and checked first
+all: layout tables size-check netlist-check proof signoff
 
 layout: $(CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: rfia/layout/%.tcl $(SIZES) $(HELPERS)
 	@mkdir -p build/gds build/mag
-	OUTLAY_SIZES=$(SIZES) OUTLAY_SCRIPT=$< $(MAGIC) outlay/run_magic.tcl </dev/null
+	@echo "layout: drawing $* from $(SIZES)"
+	@bash outlay/magic.sh build/runs/layout_$* $< OUTLAY_SIZES=$(SIZES)
 
 tables:
+	@echo "== tables"
 	@test -n "$(TABLE_SETS)" || { echo "tables: bin/outlay table-sets gave no table set"; exit 1; }
 	@echo "tables: $(words $(TABLES)) tables of $(TABLE_SETS) on $(JOBS) jobs"
 	@$(MAKE) --no-print-directory -j$(JOBS) $(TABLES)
@@ -67,7 +68,8 @@ size: tables
 	@cp build/size.txt doc/runs/size.txt
 
 # Size into build/ and compare with the committed sizes and sizing report
-size-check:
+size-check: tables
+	@echo "== size-check"
 	@mkdir -p build/size
 	tclsh bin/outlay size -out build/size/sizes.tcl -report build/size/sizing.rst > build/size/report.txt
 	diff rfia/sizes.tcl build/size/sizes.tcl
@@ -79,6 +81,7 @@ netlist:
 	tclsh rfia/schematic/netlist.tcl $(SIZES) rfia/schematic
 
 netlist-check:
+	@echo "== netlist-check"
 	tclsh rfia/schematic/netlist.tcl rfia/sizes.tcl build/netlist
 	diff rfia/schematic/rfia_pair.spice build/netlist/rfia_pair.spice
 	diff rfia/schematic/rfia_res.spice build/netlist/rfia_res.spice
@@ -87,12 +90,13 @@ netlist-check:
 # Direct .op of every sized device against its prediction. It reads the
 # tables that make tables builds and does not rebuild them.
 proof:
+	@echo "== proof"
 	@mkdir -p build
 	@(tclsh bin/outlay proof -jobs $(JOBS); echo $$? > build/proof.status) | tee build/proof.txt
 	@test "$$(cat build/proof.status)" = 0
 
 guard-ring: build/gds/rfia_pair.gds
-	OUTLAY_GDS=$< OUTLAY_SCRIPT=rfia/layout/guard_ring_rule.tcl $(MAGIC) outlay/run_magic.tcl </dev/null
+	@bash outlay/magic.sh build/runs/guard_ring rfia/layout/guard_ring_rule.tcl OUTLAY_GDS=$<
 
 probe-pair:
 	tclsh rfia/benches/pair_probe.tcl build/probe/pair
@@ -121,10 +125,14 @@ cell-figures: layout
 	tclsh rfia/benches/pair_cin.tcl rfia/schematic/rfia_pair.spice build/probe/cin
 	tclsh rfia/benches/res_values.tcl build/extracted/rfia_res.spice build/probe/res
 
-signoff: layout
+signoff: layout tables
+	@echo "== signoff"
+	@echo "signoff: prints each check as it ends; the faults check runs the proof twice and takes minutes"
 	signoff run signoff/rfia.toml
 
-test: layout $(TEST_TABLES)
+# The sizer and network tests read every corner and temperature
+test: layout tables
+	@echo "== own tests"
 	tclsh tests/all.tcl
 
 clean:

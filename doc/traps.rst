@@ -135,3 +135,17 @@ then exits with code 0 when its input ends. Run a generator through
 
 The global ``port`` command fails with an empty message when it is called from
 inside a namespace. Call ``magic::port`` there.
+
+Tcl
+---
+
+Tcl 8.6 takes more than decimal numbers as numbers. ``string is double``
+accepts ``Inf``, ``NaN``, ``0x10`` and ``0b11``, ``expr`` reads ``010`` as octal
+8 and ``1e400`` as ``Inf``. A sizes file with ``res.l Inf`` made Magic print
+``Value is not numeric!`` and still exit 0 with a malformed ``rfia_res``, and
+``0x10`` drew a 16 um unit. The sizes reader, the limits reader and the lookup
+match the decimal form first (``outlay/number.tcl``) and check the value after.
+
+A Tcl script that writes to a closed pipe (``bin/outlay sizes | head -1``) gets
+an error on ``puts`` and prints a stack trace. The front end ends quietly
+instead.

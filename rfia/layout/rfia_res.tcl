@@ -385,10 +385,11 @@ proc rfia::res::build {sizes} {
 rfia::res::build [outlay::sizefile::read $env(OUTLAY_SIZES)]
 
 # Write the views before the DRC check, because a gds write that follows
-# a check in drc(full) loses part of the urpm layer. The unit cells are
+# a check in drc(full) loses part of the urpm layer. The GDS goes to a new
+# file that replaces the old one only once DRC is clean. The unit cells are
 # saved before the cell that uses them, to avoid a stale timestamp.
 file mkdir build/gds build/mag
-gds write build/gds/rfia_res.gds
+gds write build/gds/rfia_res_new.gds
 set units [cellname list children rfia_res]
 set here [pwd]
 cd build/mag
@@ -400,11 +401,13 @@ load rfia_res
 save rfia_res
 cd $here
 
-# Check the full rules, and remove a failed GDS so that make never keeps it
+# Check the full rules and keep the GDS only when they pass
 drc style drc(full)
 set errors [outlay::layout::drc_count]
 puts "rfia_res: $errors Magic DRC errors"
 if {$errors != 0} {
-    file delete build/gds/rfia_res.gds
+    file delete build/gds/rfia_res_new.gds
     error "Magic DRC found $errors errors"
 }
+file rename -force build/gds/rfia_res_new.gds build/gds/rfia_res.gds
+puts "rfia_res: wrote build/gds/rfia_res.gds and build/mag/rfia_res.mag"

@@ -13,14 +13,16 @@ This release holds the device tables, the sizer with its proof, the closed-loop 
 
 You need a machine with the SKY130 kit under `$PDK_ROOT` (`sky130A`), Magic, netgen, ngspice, KLayout and the `signoff` command on the PATH, and Tcl, GNU make, patch and gnuplot (`gnuplot-nox`) from Debian. `.ci/run` installs the Debian packages that are missing.
 
-Two commands do all the work on a fresh clone:
+Two commands do all the work on a fresh clone, and each builds what it reads:
 
 ```
-make        # build every layout from source and run the sign-off
-make test   # build the layouts and run the own tests
+make        # build the layouts and tables, check the sizes, prove the devices, run the sign-off
+make test   # build the layouts and tables and run the own tests
 ```
 
-`make test` builds the tt, 27 °C tables that the tests read and runs `tclsh tests/all.tcl`, which reports each test as it runs and closes with an `N passed, N failed` line.
+`make` draws both cells with Magic, builds all 60 device and noise tables, compares the committed sizes, sizing report and schematics with what the sizer and the netlist writer give, runs the proof and then `signoff run signoff/rfia.toml`. `make test` builds the same layouts and tables and runs `tclsh tests/all.tcl`, which reports each test as it runs and closes with an `N passed, N failed` line. `tclsh tests/all.tcl -match 'sizes-*'` runs only the tests whose names match. Each long step prints a line as each part of it ends. Magic's own output goes to `magic.log` in the run folder of each drawing (`build/runs/layout_CELL/`), and only the generator's lines, the DRC count and any warning or error are printed.
+
+`.ci/run` runs these two commands, each from an empty build folder, prints the time of each step and the pending list, and fails when either command fails.
 
 ## Device tables
 
@@ -47,12 +49,24 @@ The project is judged by `signoff`, a tool that the project needs and does not c
 | Rz, each side | res_xhigh_po, 1.41/6.71 um (9.9 kOhm) | 1/gm2 at tt, 27 degC and 1.8 V |
 | CMFB degeneration | 7 res_xhigh_po units of 0.35/100 um between the split tails of each CMFB pair | the fewest that keep the common-mode margin |
 
-A generator refuses a missing or garbled sizes file, and the `rfia_res` generator refuses a resistor width outside the kit's fixed set (0.35, 0.69, 1.41, 2.85 and 5.73 um), because Magic would clamp it with only a warning.
+Every size is a finite decimal number inside the range of its kind, in um or as a count:
+
+| Kind | Range |
+|---|---|
+| finger width | 0.42 to 100 um |
+| channel length | 0.15 to 100 um |
+| resistor width | 0.35 to 5.73 um |
+| resistor length | 0.5 to 1000 um |
+| capacitor side | 2 to 100 um |
+| count | 1 to 1000 |
+
+The lower ends are the kit's least drawn sizes. The reader refuses any other value (`Inf`, `0x10`, `010` or `1e400`, for example) with the file, line, key and value, and a generator that refuses its sizes exits 1 and leaves the old GDS in place. A generator refuses a missing or garbled sizes file, and the `rfia_res` generator refuses a resistor width outside the kit's fixed set (0.35, 0.69, 1.41, 2.85 and 5.73 um), because Magic would clamp it with only a warning.
 
 ## Make targets
 
 | Target | What it does |
 |---|---|
+| `make` | builds the layouts and tables, runs the size and netlist checks and the proof, then the sign-off |
 | `make layout` | builds build/gds/rfia_pair.gds and build/gds/rfia_res.gds |
 | `make tables` | builds every device and noise table (`JOBS` sets the parallel runs) |
 | `make charts L=1` | draws ID/W, gm/gds and fT against gm/ID at one L for every corner and temperature, under build/charts |
@@ -67,8 +81,8 @@ A generator refuses a missing or garbled sizes file, and the `rfia_res` generato
 | `make probe-pair` | runs the input pair probe over corners and temperature (outside CI) |
 | `make probe-load-noise` | compares the drain noise of narrow and wide first-stage loads, into doc/runs/load_noise.txt (outside CI) |
 | `make probe-mismatch` | measures the threshold spread of 200 mismatch samples of single and multi-finger devices, into doc/runs/mismatch_probe.txt (outside CI) |
-| `make signoff` | runs the sign-off |
-| `make test` | runs the own tests |
+| `make signoff` | builds the layouts and tables and runs the sign-off |
+| `make test` | builds the layouts and every table and runs the own tests |
 
 ## Layout of the repository
 
