@@ -477,34 +477,36 @@ namespace eval rfia::network {
 
     # Rows that it leaves to their benches, with the reason
     variable unpredicted {
-        thd      "the model is linear, so distortion waits for the thd bench"
-        startup  "only the start-up's DC on and off conditions are sized; the transient waits for the startup bench"
-        area     "the block layout is not drawn yet"
+        thd         "the model is linear, so distortion waits for the thd bench"
+        thd_corners "the model is linear, so distortion waits for the thd bench"
+        startup     "only the start-up's DC on and off conditions are sized; the transient waits for the startup bench"
+        area        "the block layout is not drawn yet"
     }
 }
 
-# Return the points of a row: every corner at each temperature and supply
-# of its at table, or each corner at its own temperature and supply
+# Return the points of a row, as signoff judges it
 proc rfia::network::row_points {limits row} {
-    set spec [dict get $limits specs $row]
-    set points {}
-    foreach corner [dict get $limits corners] {
-        if {[dict exists $spec at]} {
-            set temps [dict get $spec at temp]
-            set vdds [dict get $spec at vdd]
-        } else {
-            set temps [list [dict get $corner temp]]
-            set vdds [list [dict get $corner vdd]]
+    return [rfia::sizing::row_points $limits $row]
+}
+
+# Return the rows of the limits that the model does not predict, each as
+# {row limit reason}; a row that it neither predicts nor gives a reason
+# for fails
+proc rfia::network::unpredicted_rows {limits} {
+    variable predicted
+    variable unpredicted
+    set predicted_rows [lmap {row figure scale form} $predicted {set row}]
+    set rows {}
+    foreach row [dict keys [dict get $limits specs]] {
+        if {$row in $predicted_rows} {
+            continue
         }
-        foreach temp $temps {
-            foreach vdd $vdds {
-                lappend points [dict create name [dict get $corner name] \
-                    process [dict get $corner process] res [dict get $corner res] \
-                    cap [dict get $corner cap] temp $temp vdd $vdd]
-            }
+        if {![dict exists $unpredicted $row]} {
+            error "network: the model neither predicts the row $row nor gives a reason"
         }
+        lappend rows [list $row [limit_text $limits $row] [dict get $unpredicted $row]]
     }
-    return $points
+    return $rows
 }
 
 # Return the margin of a value to a row's limits; negative is under
@@ -619,7 +621,6 @@ proc rfia::network::limit_text {limits row} {
 proc rfia::network::report_text {sizes limits evaluation passive_report} {
     variable predicted
     variable ::outlay::network::pi
-    variable unpredicted
     variable summing_wire
     variable harmonics
     set rows [dict get $evaluation rows]
@@ -687,8 +688,10 @@ proc rfia::network::report_text {sizes limits evaluation passive_report} {
 
     # Summary
     lappend lines "Predicted rows" "--------------" ""
-    lappend lines "Each row is predicted at the points on which signoff judges it: every corner at each" \
-        "temperature and supply of its \`\`at\`\` table, or each corner at its own temperature and supply." \
+    lappend lines "Each row is predicted at the points on which signoff judges it: the corners that the row" \
+        "names, the typical corner for a row of mismatch samples, or else every corner, each at every" \
+        "temperature and supply of the row's \`\`at\`\` table or at the corner's own. A point is named by its" \
+        "process, resistor and capacitor corner, temperature and supply." \
         "The CMRR is taken with the 3 sigma mismatch of the gain network, [format %.2f [expr {100 * [gain_mismatch $sizes]}]] % between the half-circuit gains." ""
     set summary {}
     foreach {row figure scale form} $predicted {
@@ -700,11 +703,7 @@ proc rfia::network::report_text {sizes limits evaluation passive_report} {
     }
     lappend lines [table {Row Kind Limit Worst Margin "Worst point" Predicted} $summary] ""
     lappend lines "Rows that the model does not predict:" ""
-    set missing {}
-    foreach {row reason} $unpredicted {
-        lappend missing [list $row [limit_text $limits $row] $reason]
-    }
-    lappend lines [table {Row Limit Reason} $missing] ""
+    lappend lines [table {Row Limit Reason} [unpredicted_rows $limits]] ""
 
     # Noise
     set noise_rows {}

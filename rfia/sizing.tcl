@@ -20,7 +20,10 @@ namespace eval rfia::sizing {
     variable pset pfet_01v8_w12.5
     variable nset nfet_01v8_w4
 
-    # Bias current at tt, 27 degC and 1.8 V, and each branch in its units
+    # Typical point, where the bias is set and the supply budgeted
+    variable typical_point {process tt res typ cap typ temp 27 vdd 1.8}
+
+    # Bias current at the typical point, and each branch in its units
     variable bias_target 1e-6
     variable tail_ratio 8
     variable stage2_ratio 5
@@ -40,33 +43,93 @@ namespace eval rfia::sizing {
     variable startup_unit_l_max 100
     variable startup_pull_leak_share 0.01
 
-    # Proof supply and resistor corner
+    # Proof corners, temperatures, supply and passive corners
+    variable proof_corners {tt ss ff sf fs}
+    variable proof_temps {-40 27 125}
     variable proof_vdd 1.62
     variable proof_res typ
+    variable proof_cap typ
 }
 
-# Return the spec's points: every corner at every temperature and supply
-# of the supply row
-proc rfia::sizing::points {limits} {
-    set row [dict get $limits specs supply_current]
-    if {![dict exists $row at temp] || ![dict exists $row at vdd]} {
-        error "sizer: the supply_current row names no temperatures and supplies"
+# Return a point of a corner at a temperature and supply
+proc rfia::sizing::point {corner temp vdd} {
+    return [dict create process [dict get $corner process] res [dict get $corner res] \
+        cap [dict get $corner cap] temp $temp vdd $vdd]
+}
+
+# Return the points of a row, as signoff judges it: the corners it names,
+# or the typical corner for a row of samples, or every corner; each at
+# every temperature and supply of its at table, or at the corner's own.
+# Corners that give the same point give it once.
+proc rfia::sizing::row_points {limits row} {
+    if {![dict exists $limits specs $row]} {
+        error "sizer: the limits have no row $row"
+    }
+    set spec [dict get $limits specs $row]
+    set corners [dict get $limits corners]
+    if {[dict exists $spec corners]} {
+        set corners [lmap name [dict get $spec corners] {outlay::limits::corner $limits $name}]
+    } elseif {[dict exists $spec samples]} {
+        set corners [list [typical_corner $corners]]
     }
     set points {}
-    foreach corner [dict get $limits corners] {
-        foreach temp [dict get $row at temp] {
-            foreach vdd [dict get $row at vdd] {
-                lappend points [dict create name [dict get $corner name] \
-                    process [dict get $corner process] res [dict get $corner res] \
-                    cap [dict get $corner cap] temp $temp vdd $vdd]
+    set seen {}
+    foreach corner $corners {
+        set temps [list [dict get $corner temp]]
+        set vdds [list [dict get $corner vdd]]
+        if {[dict exists $spec at temp]} {
+            set temps [dict get $spec at temp]
+        }
+        if {[dict exists $spec at vdd]} {
+            set vdds [dict get $spec at vdd]
+        }
+        foreach temp $temps {
+            foreach vdd $vdds {
+                set point [point $corner $temp $vdd]
+                set where [describe $point]
+                if {$where ni $seen} {
+                    lappend seen $where
+                    lappend points $point
+                }
             }
         }
     }
     return $points
 }
 
+# Return the corner at tt with typical passives, or the first corner when
+# there is none, as signoff takes for a row of samples
+proc rfia::sizing::typical_corner {corners} {
+    foreach corner $corners {
+        if {[dict get $corner process] eq "tt" && [dict get $corner res] eq "typ"
+                && [dict get $corner cap] eq "typ"} {
+            return $corner
+        }
+    }
+    return [lindex $corners 0]
+}
+
+# Return the sizer's points: those of the supply row, which must name its
+# temperatures and supplies
+proc rfia::sizing::points {limits} {
+    set points [row_points $limits supply_current]
+    if {![dict exists $limits specs supply_current at temp]
+            || ![dict exists $limits specs supply_current at vdd]} {
+        error "sizer: the supply_current row names no temperatures and supplies"
+    }
+    return $points
+}
+
+# Name a point by every part of it: process, resistor and capacitor
+# corner, temperature and supply
 proc rfia::sizing::describe {point} {
-    return [format "%s %s degC %s V" [dict get $point name] [dict get $point temp] [dict get $point vdd]]
+    foreach key {process res cap temp vdd} {
+        if {![dict exists $point $key]} {
+            error "sizer: a point has no $key"
+        }
+    }
+    return [format "%s, res %s, cap %s, %s degC, %s V" [dict get $point process] \
+        [dict get $point res] [dict get $point cap] [dict get $point temp] [dict get $point vdd]]
 }
 
 # Return the device dicts of a sizes dict
@@ -277,6 +340,11 @@ proc rfia::sizing::solve_all {sizes points} {
     return $solutions
 }
 
+# Return the process and passive corners of a point
+proc rfia::sizing::corner_key {point} {
+    return [list [dict get $point process] [dict get $point res] [dict get $point cap]]
+}
+
 # Return the worst solution of a figure, with the point it came from
 proc rfia::sizing::worst_of {solutions figure sense} {
     set records {}
@@ -382,9 +450,9 @@ proc rfia::sizing::size_bias {sizesVar p_fingers} {
     place sizes bias_nk $nset 2 [expr {$mirror_k * $n_fingers}]
     dict set sizes bias.r_w $bias_unit_w
 
-    set typical [dict create name tt process tt res typ temp 27 vdd 1.8]
+    variable typical_point
     set devices [devices $sizes]
-    set resistance [outlay::sizer::root [list rfia::sizing::core_error $devices $typical] \
+    set resistance [outlay::sizer::root [list rfia::sizing::core_error $devices $typical_point] \
         1e4 1e6 log 1e-4]
     dict set sizes bias.r_l [format %.2f [outlay::resistor::length $bias_unit_w $resistance]]
 }
@@ -428,7 +496,7 @@ proc rfia::sizing::pair_trade {sizes solutions width} {
         lappend noise [dict create value [expr {sqrt($power) * 1e6}] where [describe $point]]
         lappend margins [dict create value [expr {$vdd - $source - [dict get $tail vdsat] - 0.05}] \
             headroom [expr {$vdd - $source}] where [describe $point]]
-        if {[dict get $point name] eq "tt" && $temp == 27} {
+        if {[corner_key $point] eq {tt typ typ} && $temp == 27} {
             set cgg [dict get $pair cgg]
         }
     }
@@ -652,11 +720,11 @@ proc rfia::sizing::size {limits} {
     set solutions [solve_all $sizes $points]
     dict set report solutions $solutions
     check_supply $limits $solutions
-    set typical [solve_point $sizes [devices $sizes] \
-        [dict create name tt process tt res typ cap typ temp 27 vdd 1.8]]
+    variable typical_point
+    set typical [solve_point $sizes [devices $sizes] $typical_point]
     dict set report typical $typical
     if {[dict get $typical supply] > $typical_supply_max} {
-        outlay::sizer::infeasible "the typical supply budget" "tt 27 degC 1.8 V" \
+        outlay::sizer::infeasible "the typical supply budget" [describe $typical_point] \
             [format "the block draws %.1f uA, over %.0f uA" [expr {[dict get $typical supply] * 1e6}] \
             [expr {$typical_supply_max * 1e6}]]
     }
@@ -727,13 +795,13 @@ proc rfia::sizing::sizes_text {sizes command} {
 proc rfia::sizing::print_report {sizes report} {
     set solutions [dict get $report solutions]
     puts "Pair width trade, each side, L = [dict get $sizes pair.l] um; loads sized for each width"
-    puts [format "%6s %7s %7s %7s %7s %-26s %9s %8s %-26s %7s %7s %8s" width pair loads \
+    puts [format "%6s %7s %7s %7s %7s %-40s %9s %8s %-40s %7s %7s %8s" width pair loads \
         total "load" "noise worst at (uVrms)" headroom margin "margin at" "cgg pF" "pair" "with"]
-    puts [format "%6s %7s %7s %7s %7s %-26s %9s %8s %-26s %7s %7s %8s" um uVrms uVrms uVrms \
+    puts [format "%6s %7s %7s %7s %7s %-40s %9s %8s %-40s %7s %7s %8s" um uVrms uVrms uVrms \
         fingers "" V mV "" "" um2 "loads"]
     foreach row [dict get $report trade] {
         set fingers [dict get $row load_fingers]
-        puts [format "%6g %7.2f %7s %7s %7s %-26s %9.3f %8.0f %-26s %7.2f %7.0f %8s" \
+        puts [format "%6g %7.2f %7s %7s %7s %-40s %9.3f %8.0f %-40s %7.2f %7.0f %8s" \
             [dict get $row width] [dict get $row noise] [format %.2f [dict get $row load_noise]] \
             [format %.2f [dict get $row total_noise]] [expr {$fingers eq "" ? "none" : $fingers}] \
             [dict get $row total_where] [dict get $row headroom] [expr {1e3 * [dict get $row margin]}] \
@@ -746,7 +814,7 @@ proc rfia::sizing::print_report {sizes report} {
 
     # Devices
     puts "Devices: size, and gm/ID and drain current at their extremes over the points"
-    puts [format "%-14s %-10s %6s %6s %8s %7s %7s %-24s %8s %8s %-24s" device model \
+    puts [format "%-14s %-10s %6s %6s %8s %7s %7s %-40s %8s %8s %s" device model \
         finger l fingers "gm/ID" "" "least at" "ID uA" "" "most at"]
     foreach name {pair tail load1 stage2 load2 cmfb_in cmfb_tail cmfb_load cmfb_mirror
             cmfb_out bias_n bias_nk bias_p startup_sense startup_pull switch} {
@@ -767,7 +835,7 @@ proc rfia::sizing::print_report {sizes report} {
             set size [list [dict get $sizes $name.device] [dict get $sizes $name.finger_w] \
                 [dict get $sizes $name.l] [dict get $sizes $name.fingers]]
         }
-        puts [format "%-14s %-10s %6s %6s %8s %7.1f %7s %-24s %8.3f %8.3f %-24s" $name {*}$size \
+        puts [format "%-14s %-10s %6s %6s %8s %7.1f %7s %-40s %8.3f %8.3f %s" $name {*}$size \
             [dict get $low gm_id] "" [dict get $low where] [expr {1e6 * [dict get $least id]}] \
             [expr {1e6 * [dict get $high id]}] [dict get $high where]]
     }
@@ -824,9 +892,9 @@ proc rfia::sizing::print_report {sizes report} {
     }
     set typical [dict get $report typical]
     puts [format "%-46s %10.3g %-6s %s" "supply current, typical" \
-        [expr {1e6 * [dict get $typical supply]}] uA "tt 27 degC 1.8 V"]
+        [expr {1e6 * [dict get $typical supply]}] uA [describe [dict get $typical point]]]
     puts [format "%-46s %10.3g %-6s %s" "bias current, typical" \
-        [expr {1e6 * [dict get $typical core ib]}] uA "tt 27 degC 1.8 V"]
+        [expr {1e6 * [dict get $typical core ib]}] uA [describe [dict get $typical point]]]
 }
 
 # Read command-line options over their defaults, failing with the usage
@@ -892,14 +960,17 @@ proc rfia::sizing::relative {path} {
 # Return the proof's points: every table corner and temperature, each with
 # every device at the bias that the sizer predicts there
 proc rfia::sizing::proof_points {sizes} {
+    variable proof_corners
+    variable proof_temps
     variable proof_vdd
     variable proof_res
+    variable proof_cap
     set devices [devices $sizes]
     set entries [dict merge $devices [dict create bias_p_mirror [dict get $devices bias_p]]]
     set points {}
-    foreach corner {tt ss ff sf fs} {
-        foreach temp {-40 27 125} {
-            set point [dict create name $corner process $corner res $proof_res temp $temp vdd $proof_vdd]
+    foreach corner $proof_corners {
+        foreach temp $proof_temps {
+            set point [dict create process $corner res $proof_res cap $proof_cap temp $temp vdd $proof_vdd]
             set failure ""
             if {[catch {solve_point $sizes $devices $point} solution]} {
                 set failure $solution
@@ -929,11 +1000,17 @@ proc rfia::sizing::proof_points {sizes} {
 # Command line: proof ?-sizes FILE? ?-jobs N? ?-folder DIR?; returns the exit code
 proc rfia::sizing::proof {arguments} {
     variable root
+    variable proof_corners
+    variable proof_temps
+    variable proof_vdd
+    variable proof_res
+    variable proof_cap
     set options [options [dict create -sizes [file join $root rfia sizes.tcl] -jobs 2 \
         -folder [file join $root build runs proof]] $arguments \
         "outlay proof ?-sizes FILE? ?-jobs N? ?-folder DIR?"]
     set sizes [outlay::sizefile::read [dict get $options -sizes]]
-    puts "proof: predicting every device at 15 corners and temperatures"
+    puts "proof: predicting every device at [llength $proof_corners] process corners and\
+        [llength $proof_temps] temperatures, with res $proof_res, cap $proof_cap and $proof_vdd V"
     flush stdout
     set points [proof_points $sizes]
     file mkdir [dict get $options -folder]

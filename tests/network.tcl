@@ -5,7 +5,7 @@ source outlay/bench.tcl
 set network_scratch [file join $scratch network]
 file mkdir $network_scratch
 set pi [expr {acos(-1)}]
-set tt_point [dict create name tt process tt res typ cap typ temp 27 vdd 1.8]
+set tt_point [dict create process tt res typ cap typ temp 27 vdd 1.8]
 
 # Return 1 when a script fails
 proc expr_error {script} {
@@ -209,11 +209,11 @@ test network-unknown-element "an unknown element fails" -body {
 
 # Worst point and margins
 test network-worst-orders "the least margin is found in either order" -body {
-    set low {"tt 27 degC 1.8 V" 19.6 0.1}
-    set high {"ss_hot 125 degC 1.62 V" 19.9 0.4}
+    set low {"tt, res typ, cap typ, 27 degC, 1.8 V" 19.6 0.1}
+    set high {"ss, res high, cap high, 125 degC, 1.62 V" 19.9 0.4}
     list [dict get [rfia::network::worst_entry [list $low $high]] where] \
         [dict get [rfia::network::worst_entry [list $high $low]] where]
-} -result {{tt 27 degC 1.8 V} {tt 27 degC 1.8 V}}
+} -result {{tt, res typ, cap typ, 27 degC, 1.8 V} {tt, res typ, cap typ, 27 degC, 1.8 V}}
 
 test network-margins-past "a figure just past each limit has a negative margin" -body {
     set limits [outlay::limits::read signoff/rfia.limits.toml]
@@ -335,7 +335,7 @@ test network-block-no-c2 "the differential margin with C2 removed reads under 60
     set sizes $committed
     dict set sizes c2.w 1
     dict set sizes c2.l 1
-    set point [dict create name ss_cold process ss res low cap low temp 125 vdd 1.98]
+    set point [dict create process ss res low cap low temp 125 vdd 1.98]
     set solution [rfia::sizing::solve_point $sizes [rfia::sizing::devices $sizes] $point]
     expr {[dict get [rfia::network::loops $sizes $solution dm] dm_pm] < 60}
 } -result 1
@@ -387,7 +387,7 @@ test network-passives-infeasible "a phase margin row that no Cc holds fails with
     set limits [outlay::limits::read signoff/rfia.limits.toml]
     dict set limits specs phase_margin min 95
     expect_error {rfia::network::size_passives $committed $limits [list $tt_solution] $tt_solution}
-} -match glob -result "sizer: the phase margins (differential 100.0, common mode 65.0 deg) cannot be met at tt 27 degC 1.8 V: no Cc up to 6.0 pF*"
+} -match glob -result "sizer: the phase margins (differential 100.0, common mode 65.0 deg) cannot be met at tt, res typ, cap typ, 27 degC, 1.8 V: no Cc up to 6.0 pF*"
 
 test network-missing-table "the noise of a point without its noise table fails" -body {
     set folder [table_copy network_no_noise {pfet_01v8_w12.5/tt_27.noise}]
@@ -412,3 +412,22 @@ test network-sizes-garbled "a garbled capacitor size fails" -body {
     set path [sizes_with cc.w 27,24 [file join $network_scratch sizes_cc_garbled.tcl]]
     expect_error {outlay::sizefile::read $path}
 } -match glob -result "sizes: *sizes_cc_garbled.tcl:* gives cc.w = '27,24', which is not a length"
+
+# Rows
+test network-unpredicted-rows "every row of the limits that the model does not predict is listed with its reason" -body {
+    set limits [outlay::limits::read signoff/rfia.limits.toml]
+    lmap entry [rfia::network::unpredicted_rows $limits] {lrange $entry 0 1}
+} -result {{thd {max 1.0 %}} {thd_corners {max 1.0 %}} {startup {max 100 us}} {area {max 40000 um2}}}
+
+test network-unpredicted-unknown "a row that the model neither predicts nor excuses fails" -body {
+    set limits [outlay::limits::read signoff/rfia.limits.toml]
+    dict set limits specs psrr {figure psrr.psrr_db min 60 unit dB}
+    expect_error {rfia::network::unpredicted_rows $limits}
+} -result {network: the model neither predicts the row psrr nor gives a reason}
+
+test network-report-unpredicted "the sizing report lists thd_corners as not predicted" -body {
+    set channel [open doc/sizing.rst r]
+    set text [read $channel]
+    close $channel
+    regexp -line {^thd_corners +max 1\.0 % +the model is linear} $text
+} -result 1

@@ -5,7 +5,8 @@ source rfia/sizing.tcl
 set sizer_scratch [file join $scratch sizer]
 file mkdir $sizer_scratch
 set committed [outlay::sizefile::read rfia/sizes.tcl]
-set typical [dict create name tt process tt res typ temp 27 vdd 1.8]
+set typical [dict create process tt res typ cap typ temp 27 vdd 1.8]
+set limits [outlay::limits::read signoff/rfia.limits.toml]
 
 # Copy the table folder into a scratch folder as links, leaving out or
 # replacing some files
@@ -124,7 +125,7 @@ test sizer-missing-table "a missing corner and temperature fails" -body {
     set folder [table_copy missing {nfet_01v8_w4/ss_125.tbl}]
     with_tables $folder {
         expect_error {rfia::sizing::solve_point $committed [rfia::sizing::devices $committed] \
-            [dict create name ss_hot process ss res high temp 125 vdd 1.62]}
+            [dict create process ss res high cap high temp 125 vdd 1.62]}
     }
 } -match glob -result "table: no device table for nfet_01v8_w4 at corner ss and 125 C*"
 
@@ -150,7 +151,8 @@ test sizer-infeasible-supply "a supply row of 5 uA fails with its corner and lea
     puts "sizer-infeasible-supply: sizing against a 5 uA supply row"
     set code [catch {exec [info nameofexecutable] bin/outlay size \
         -limits tests/cases/limits_supply_5ua.toml -out $out 2>@1} output]
-    list $code [regexp {supply_current \(max 5 uA\) cannot be met at \S+ -?\d+ degC [\d.]+ V} $output] \
+    list $code [regexp {supply_current \(max 5 uA\) cannot be met at \w+, res \w+, cap \w+, -?\d+ degC, [\d.]+ V:} \
+        $output] \
         [exec cmp rfia/sizes.tcl $out] [expr {[file mtime $out] == $before}] \
         [file exists $out.new]
 } -result {1 1 {} 1 0}
@@ -220,3 +222,102 @@ test sizer-options "odd or unknown options fail with the usage" -body {
         [expect_error {rfia::sizing::options {-a 1} {-a} "x ?-a A?"}] \
         [expect_error {rfia::sizing::options {-a 1} {-c 2} "x ?-a A?"}]
 } -result {{-a 1 -b 3} {usage: x ?-a A?} {usage: x ?-a A?}}
+
+# Point names
+test sizer-point-names "every point is named by its parts, names no corner it is not at, and no two share a name" -body {
+    # A corner name that is also the point's process names the process
+    set wrong {}
+    set names {}
+    foreach point [rfia::sizing::points $limits] {
+        set where [rfia::sizing::describe $point]
+        lappend names $where
+        if {![regexp {^(\w+), res (\w+), cap (\w+), (-?[\d.]+) degC, ([\d.]+) V$} $where -> \
+                process res cap temp vdd]
+                || [list $process $res $cap $temp $vdd] ne [lmap key {process res cap temp vdd} {
+                    dict get $point $key}]} {
+            lappend wrong "'$where' is not process, res, cap, temperature and supply"
+        }
+        set words [regexp -all -inline {\w+} $where]
+        foreach corner [dict get $limits corners] {
+            set name [dict get $corner name]
+            if {$name ni $words || ($name eq [dict get $point process] && [lindex $words 0] eq $name)} {
+                continue
+            }
+            if {[dict get $corner temp] != [dict get $point temp] || [dict get $corner vdd] != [dict get $point vdd]} {
+                lappend wrong "'$where' names $name"
+            }
+        }
+    }
+    list [llength $names] [llength [lsort -unique $names]] $wrong
+} -result {42 42 {}}
+
+test sizer-point-names-typical "the typical point is named like every other" -body {
+    rfia::sizing::describe $rfia::sizing::typical_point
+} -result {tt, res typ, cap typ, 27 degC, 1.8 V}
+
+test sizer-point-names-missing "a point without its capacitor corner has no name" -body {
+    expect_error {rfia::sizing::describe {process tt res typ temp 27 vdd 1.8}}
+} -result {sizer: a point has no cap}
+
+test sizer-point-names-reports "the sizing report and log name no corner of the limits but tt" -body {
+    # tt is also the process of the typical corner
+    set found {}
+    foreach path {doc/sizing.rst doc/runs/size.txt} {
+        set channel [open $path r]
+        set words [regexp -all -inline {\w+} [read $channel]]
+        close $channel
+        foreach corner [dict get $limits corners] {
+            set name [dict get $corner name]
+            if {$name ne [dict get $corner process] && $name in $words} {
+                lappend found "$path: $name"
+            }
+        }
+    }
+    set found
+} -result {}
+
+# Points of each row
+proc row_names {limits row} {
+    lmap point [rfia::sizing::row_points $limits $row] {rfia::sizing::describe $point}
+}
+
+test sizer-row-points-corners "a row that names every corner takes each at its own temperature and supply" -body {
+    row_names $limits cmrr
+} -result {{tt, res typ, cap typ, 27 degC, 1.8 V} {ss, res high, cap high, 125 degC, 1.62 V}\
+    {ss, res low, cap low, -40 degC, 1.62 V} {ff, res low, cap low, -40 degC, 1.98 V}\
+    {ff, res high, cap high, 125 degC, 1.62 V} {sf, res typ, cap typ, -40 degC, 1.62 V}\
+    {fs, res typ, cap typ, -40 degC, 1.62 V}}
+
+test sizer-row-points-samples "a row of samples without corners takes the typical corner alone" -body {
+    list [row_names $limits offset] [row_names $limits thd] [llength [row_names $limits thd_corners]]
+} -result {{{tt, res typ, cap typ, 27 degC, 1.8 V}} {{tt, res typ, cap typ, 27 degC, 1.8 V}} 42}
+
+test sizer-row-points-typical "the typical corner is found in any place, and the first corner stands in without one" -body {
+    set corners [dict get $limits corners]
+    set last [dict replace $limits corners [list {*}[lrange $corners 1 end] [lindex $corners 0]]]
+    set none [dict replace $limits corners [lrange $corners 1 end]]
+    list [row_names $last offset] [row_names $none offset]
+} -result {{{tt, res typ, cap typ, 27 degC, 1.8 V}} {{ss, res high, cap high, 125 degC, 1.62 V}}}
+
+test sizer-row-points-named "a row's corners in its own order, at its at table" -body {
+    set changed $limits
+    dict set changed specs gain corners {ff_cold tt}
+    dict set changed specs gain at {temp {27} vdd {1.62}}
+    row_names $changed gain
+} -result {{ff, res low, cap low, 27 degC, 1.62 V} {tt, res typ, cap typ, 27 degC, 1.62 V}}
+
+test sizer-row-points-once "two corners at the same point give it once" -body {
+    set changed $limits
+    dict lappend changed corners {name tt_again process tt res typ cap typ vdd 1.8 temp 27}
+    list [llength [rfia::sizing::points $changed]] [llength [row_names $changed cmrr]] \
+        [llength [row_names $changed zin]]
+} -result {42 7 7}
+
+test sizer-row-points-missing "a missing row, or a supply row without temperatures and supplies, fails" -body {
+    set changed $limits
+    dict unset changed specs supply_current at
+    list [expect_error {rfia::sizing::row_points $limits psrr}] \
+        [expect_error {rfia::sizing::points $changed}]
+} -result {{sizer: the limits have no row psrr}\
+    {sizer: the supply_current row names no temperatures and supplies}}
+
