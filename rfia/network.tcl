@@ -336,6 +336,12 @@ proc rfia::network::worst_margin {sizes solutions loop} {
     return [outlay::sizer::worst $records value min]
 }
 
+# Print the progress line of a compensation trial
+proc rfia::network::trial_progress {trial loop worst} {
+    rfia::sizing::progress [format "%s, %s margin %.1f deg at %s" $trial $loop \
+        [dict get $worst value] [dict get $worst where]]
+}
+
 # Give a MIM capacitor its square side
 proc rfia::network::place_cap {sizesVar name farad} {
     upvar 1 $sizesVar sizes
@@ -388,6 +394,7 @@ proc rfia::network::size_passives {sizes limits solutions typical} {
         }
         set spread [dict get [outlay::sizer::worst $records value max] value]
         lappend trials [list $count $spread]
+        rfia::sizing::progress [format "R2 of %d units, gain at most %.3f dB from the centre" $count $spread]
         if {$best eq "" || $spread < [lindex $best 1]} {
             set best [list $count $spread]
         }
@@ -409,6 +416,7 @@ proc rfia::network::size_passives {sizes limits solutions typical} {
         place_cap sizes c2 [expr {$factor * $c2_formula}]
         set worst [worst_margin $sizes $solutions dm]
         lappend c2_trials [list $factor [dict get $worst value] [dict get $worst where]]
+        trial_progress "C2 at $factor x formula" differential $worst
         if {$best eq "" || [dict get $worst value] > [lindex $best 1]} {
             set best [list $factor [dict get $worst value]]
         }
@@ -425,12 +433,15 @@ proc rfia::network::size_passives {sizes limits solutions typical} {
         place_cap sizes cc $cc
         set failed [worst_margin $sizes $solutions dm]
         lappend cc_trials [list $cc dm [dict get $failed value] [dict get $failed where]]
+        trial_progress [format "Cc %.2f pF" [expr {$cc * 1e12}]] differential $failed
         if {[dict get $failed value] < $dm_target} {
             continue
         }
         dict set sizes cmfb.r_series $cmfb_units_max
         set failed [worst_margin $sizes $solutions cm]
         lappend cc_trials [list $cc cm [dict get $failed value] [dict get $failed where] $cmfb_units_max]
+        trial_progress [format "Cc %.2f pF, %d degeneration units" [expr {$cc * 1e12}] \
+            $cmfb_units_max] "common-mode" $failed
         if {[dict get $failed value] < $cm_target} {
             continue
         }
@@ -443,6 +454,8 @@ proc rfia::network::size_passives {sizes limits solutions typical} {
             dict set sizes cmfb.r_series $middle
             set probe [worst_margin $sizes $solutions cm]
             lappend cc_trials [list $cc cm [dict get $probe value] [dict get $probe where] $middle]
+            trial_progress [format "Cc %.2f pF, %d degeneration units" [expr {$cc * 1e12}] \
+                $middle] "common-mode" $probe
             if {[dict get $probe value] >= $cm_target} {
                 set high $middle
             } else {
@@ -540,9 +553,12 @@ proc rfia::network::evaluate {sizes limits} {
             error "network: the limits have no row $row"
         }
         set entries {}
-        foreach point [row_points $limits $row] {
+        set points [row_points $limits $row]
+        set solved 0
+        foreach point $points next [lrange $points 1 end] {
             set where [rfia::sizing::describe $point]
             if {![dict exists $figures $where]} {
+                incr solved
                 set solution [rfia::sizing::solve_point $sizes $devices $point]
                 set noise [noise $sizes $solution]
                 set record [dict merge [loops $sizes $solution] [closed_figures $sizes $solution]]
@@ -560,6 +576,14 @@ proc rfia::network::evaluate {sizes limits} {
             }
             set value [expr {$scale * [dict get $figures $where $figure]}]
             lappend entries [list $where $value [margin $limits $row $value]]
+
+            # Report each corner that took new points, and the row's end
+            if {$next eq "" || ($solved
+                    && [rfia::sizing::corner_key $next] ne [rfia::sizing::corner_key $point])} {
+                rfia::sizing::progress "row $row [llength $entries]/[llength $points],\
+                    [dict size $figures] solved"
+                set solved 0
+            }
         }
         dict set rows $row $entries
     }

@@ -132,6 +132,13 @@ proc rfia::sizing::describe {point} {
         [dict get $point res] [dict get $point cap] [dict get $point temp] [dict get $point vdd]]
 }
 
+# Print a line of progress. It goes to stderr, so the log on stdout stays
+# the same from run to run.
+proc rfia::sizing::progress {text} {
+    puts stderr "size: $text"
+    flush stderr
+}
+
 # Return the device dicts of a sizes dict
 proc rfia::sizing::devices {sizes} {
     variable pset
@@ -327,15 +334,24 @@ proc rfia::sizing::solve_point {sizes devices point} {
         sense_share [expr {$leak / [dict get $startup_sense id]}]]
 }
 
-# Solve every point; return the solutions in point order
-proc rfia::sizing::solve_all {sizes points} {
+# Solve every point; return the solutions in point order. A line of
+# progress follows each corner's points.
+proc rfia::sizing::solve_all {sizes points {stage ""}} {
     set devices [devices $sizes]
     set solutions {}
-    foreach point $points {
+    set count [llength $points]
+    foreach point $points next [lrange $points 1 end] {
         if {[catch {solve_point $sizes $devices $point} solution]} {
             outlay::sizer::infeasible "the operating point" [describe $point] $solution
         }
         lappend solutions $solution
+        if {$next eq "" || [corner_key $next] ne [corner_key $point]} {
+            set text "bias [llength $solutions]/$count"
+            if {$stage ne ""} {
+                append text ", $stage"
+            }
+            progress $text
+        }
     }
     return $solutions
 }
@@ -640,6 +656,7 @@ proc rfia::sizing::size {limits} {
 
     for {set p_fingers 1} {$p_fingers <= 6} {incr p_fingers} {
         puts "size: bias PMOS at $p_fingers finger(s)"
+        set stage "bias PMOS at $p_fingers finger(s)"
         set n_fingers [fingers_for $nset tt 27 2 22 $bias_target 0.5 0]
         place sizes tail $pset 2 [expr {$tail_ratio * $p_fingers}]
         place sizes load2 $pset 2 [expr {$stage2_ratio * $p_fingers}]
@@ -653,7 +670,7 @@ proc rfia::sizing::size {limits} {
             [expr {$bias_target / 2}] 0.5 0.4]
         size_bias sizes $p_fingers
 
-        set solutions [solve_all $sizes $points]
+        set solutions [solve_all $sizes $points $stage]
         check_supply $limits $solutions
         set trade {}
         foreach width $pair_widths {
@@ -667,6 +684,11 @@ proc rfia::sizing::size {limits} {
                 : 2 * 4.0 * 8 * [dict get $loads fingers]}]
             dict set row total_area [expr {[dict get $row area] + $load_area}]
             lappend trade $row
+            if {[dict get $loads fingers] eq ""} {
+                progress "pair $width um, $stage: no loads within the noise allowance"
+            } else {
+                progress "pair $width um, $stage: loads of [dict get $loads fingers] fingers"
+            }
         }
         set chosen [choose_pair $trade]
         if {$chosen ne ""} {
@@ -692,13 +714,14 @@ proc rfia::sizing::size {limits} {
     set fingers [dict get $chosen load_fingers]
     place sizes load1 $nset 8 $fingers
     place sizes cmfb_out $nset 8 [expr {$fingers / 4}]
-    set solutions [solve_all $sizes $points]
+    set solutions [solve_all $sizes $points "loads of $fingers fingers"]
 
     # Chopper switch: on-resistance under R1 / share at every point
     set worst [worst_of $solutions ron max]
     set r1_least [dict get [worst_of $solutions r1_value min] value]
     place sizes switch $nset 0.15 [expr {int(ceil([dict get $worst value] / ($r1_least / $switch_share)))}]
     dict set report switch $worst
+    progress "switch of [dict get $sizes switch.fingers] finger(s)"
 
     # Start-up pull-up: its current at most half what the sense device sinks
     set records {}
@@ -715,9 +738,10 @@ proc rfia::sizing::size {limits} {
     dict set sizes startup.r_series $series
     dict set sizes startup.r_l [format %.2f [expr {ceil(100 * [outlay::resistor::length \
         $startup_unit_w [expr {$needed / $series}]]) / 100.0}]]
+    progress "start-up pull-up of $series unit(s)"
 
     # Final solve and checks
-    set solutions [solve_all $sizes $points]
+    set solutions [solve_all $sizes $points "final sizes"]
     dict set report solutions $solutions
     check_supply $limits $solutions
     variable typical_point
@@ -958,23 +982,35 @@ proc rfia::sizing::relative {path} {
 }
 
 # Return the proof's points: every table corner and temperature, each with
-# every device at the bias that the sizer predicts there
-proc rfia::sizing::proof_points {sizes} {
+# every device at the bias that the sizer predicts there. A line is printed
+# as each point is predicted.
+proc rfia::sizing::proof_points {sizes {corners {}} {temps {}}} {
     variable proof_corners
     variable proof_temps
     variable proof_vdd
     variable proof_res
     variable proof_cap
+    if {$corners eq ""} {
+        set corners $proof_corners
+    }
+    if {$temps eq ""} {
+        set temps $proof_temps
+    }
     set devices [devices $sizes]
     set entries [dict merge $devices [dict create bias_p_mirror [dict get $devices bias_p]]]
     set points {}
-    foreach corner $proof_corners {
-        foreach temp $proof_temps {
+    set count [expr {[llength $corners] * [llength $temps]}]
+    foreach corner $corners {
+        foreach temp $temps {
             set point [dict create process $corner res $proof_res cap $proof_cap temp $temp vdd $proof_vdd]
             set failure ""
+            set result predicted
             if {[catch {solve_point $sizes $devices $point} solution]} {
                 set failure $solution
+                set result "prediction failed"
             }
+            puts "proof: $result [expr {[llength $points] + 1}]/$count, [describe $point]"
+            flush stdout
             set list {}
             dict for {name device} $entries {
                 lassign [outlay::sizer::set_parts [dict get $device set]] model finger_w

@@ -383,6 +383,16 @@ test network-passives-rz "the nulling resistor is 1/gm2 of the typical point" -b
     expr {abs($rz * [dict get $tt_solution ops stage2 gm] - 1) < 0.005}
 } -result 1
 
+test network-progress-passives "each trial of the passives reports its setting and margin on stderr alone" -body {
+    set limits [outlay::limits::read signoff/rfia.limits.toml]
+    lassign [rfia::network::size_passives $committed $limits [list $tt_solution] $tt_solution] sizes
+    dict get $sizes res.r2_series
+} -match regexp -result {^\d+$} -output {^$} -errorOutput [join {
+    {^(size: R2 of \d+ units, gain at most [\d.]+ dB from the centre\n){3}}
+    {(size: C2 at [\d.]+ x formula, differential margin [\d.]+ deg at tt, res typ, cap typ, 27 degC, 1.8 V\n){4}}
+    {(size: Cc [\d.]+ pF, differential margin [\d.]+ deg at [^\n]+\n}
+    {|size: Cc [\d.]+ pF, \d+ degeneration units, common-mode margin [\d.]+ deg at [^\n]+\n)+$}} ""]
+
 test network-passives-infeasible "a phase margin row that no Cc holds fails with its point" -body {
     set limits [outlay::limits::read signoff/rfia.limits.toml]
     dict set limits specs phase_margin min 95
@@ -414,6 +424,19 @@ test network-sizes-garbled "a garbled capacitor size fails" -body {
 } -match glob -result "sizes: *sizes_cc_garbled.tcl:* gives cc.w = '27,24', which is not a length"
 
 # Rows
+# Take every predicted row at the typical corner alone
+set typical_limits [outlay::limits::read signoff/rfia.limits.toml]
+set row_progress {}
+foreach {row figure scale form} $rfia::network::predicted {
+    dict set typical_limits specs $row corners tt
+    dict set typical_limits specs $row at {temp 27 vdd 1.8}
+    append row_progress "size: row $row 1/1, 1 solved\n"
+}
+
+test network-progress-rows "the row predictions report each row on stderr alone" -body {
+    dict size [dict get [rfia::network::evaluate $committed $typical_limits] rows]
+} -result 9 -output {} -errorOutput $row_progress
+
 test network-unpredicted-rows "every row of the limits that the model does not predict is listed with its reason" -body {
     set limits [outlay::limits::read signoff/rfia.limits.toml]
     lmap entry [rfia::network::unpredicted_rows $limits] {lrange $entry 0 1}

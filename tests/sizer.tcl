@@ -321,3 +321,16 @@ test sizer-row-points-missing "a missing row, or a supply row without temperatur
 } -result {{sizer: the limits have no row psrr}\
     {sizer: the supply_current row names no temperatures and supplies}}
 
+# Progress
+test sizer-progress-bias "the bias solve reports each corner's points on stderr alone" -body {
+    set points [lsearch -all -inline -regexp [rfia::sizing::points $limits] {temp 27 }]
+    set points [lrange $points 0 3]
+    llength [rfia::sizing::solve_all $committed $points "test"]
+} -match regexp -result {^4$} -output {^$} \
+    -errorOutput {^size: bias 2/4, test\nsize: bias 4/4, test\n$}
+
+test sizer-progress-proof "the proof reports each point as it is predicted, or its prediction fails" -body {
+    set points [rfia::sizing::proof_points $committed {tt nokit} 27]
+    list [llength $points] [dict exists [lindex [dict get [lindex $points 1] devices] 0] failed]
+} -match regexp -result {^2 1$} \
+    -output {^proof: predicted 1/2, tt, res typ, cap typ, 27 degC, 1.62 V\nproof: prediction failed 2/2, nokit, res typ, cap typ, 27 degC, 1.62 V\n$}
