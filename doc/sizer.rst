@@ -26,13 +26,18 @@ noise band          1 Hz to 1 kHz
 =================== ======= ================================================
 
 The points are those of the supply row: every ``[[corner]]`` of the limits
-(process with its resistor corner) at -40, 27 and 125 degC and at 1.62 and
-1.98 V, 42 in all. At each point the sizer solves the whole bias chain from
-the tables: the beta multiplier (a PMOS mirror over an NMOS diode, and a PMOS
-diode over a four times wider NMOS with R in its source), the PMOS mirrors
-into the tail and the second-stage loads, the second stage, the pair with its
-well on its source, the first-stage loads, the common-mode amplifier and the
-start-up. Channel-length modulation is included, because every mirror output
+(process with its resistor and capacitor corners) at -40, 27 and 125 degC and
+at 1.62 and 1.98 V, 42 in all. A point is named by what it is, in the order
+process, resistor corner, capacitor corner, temperature and supply, for
+example ``ss, res low, cap low, 125 degC, 1.98 V``. The names of the limits'
+corners are not used for points, because each of them stands for one
+temperature and supply (``ss_cold`` is -40 degC and 1.62 V).
+
+At each point the sizer solves the whole bias chain from the tables: the beta
+multiplier (a PMOS mirror over an NMOS diode, and a PMOS diode over a four
+times wider NMOS with R in its source), the PMOS mirrors into the tail and the
+second-stage loads, the second stage, the pair with its well on its source,
+the first-stage loads, the common-mode amplifier and the start-up. Channel-length modulation is included, because every mirror output
 is looked up at its own drain voltage.
 
 The bias resistor and the gain network take the card's temperature
@@ -85,7 +90,37 @@ than its table set is refused (see doc/tables.rst).
 A target that no size meets stops the sizer. It names the target and the
 point, exits non-zero and leaves ``rfia/sizes.tcl`` untouched, for example::
 
-    outlay: sizer: supply_current (max 5 uA) cannot be met at ff_cold 125 degC 1.98 V: the block draws 46.6 uA
+    outlay: sizer: supply_current (max 5 uA) cannot be met at ff, res low, cap low, 125 degC, 1.98 V: the block draws 46.6 uA
+
+Log and progress
+----------------
+
+``make size`` writes its log on stdout, and the Makefile copies it to
+``doc/runs/size.txt``, so the log holds only what the sizes decide and is the
+same from one run to the next. A run takes about two minutes, and while it
+runs you see a progress line on stderr as each part ends:
+
+=============================================== ===========================================
+Line (example)                                  Printed when
+=============================================== ===========================================
+``size: bias 12/42, bias PMOS at 1 finger(s)``  the bias solve has finished a corner's
+                                                points
+``size: pair 400 um, ...: loads of 44 fingers`` a pair width of the trade has its loads
+``size: switch of 1 finger(s)``                 the switch is sized
+``size: start-up pull-up of 4 unit(s)``         the start-up resistor is sized
+``size: R2 of 10 units, ...``                   an R2 unit count has been tried
+``size: C2 at 1.5 x formula, ...``              a C2 factor has been tried, with the worst
+                                                differential margin and its point
+``size: Cc 3.00 pF, 7 degeneration units, ...`` a Cc, or a count of degeneration units, has
+                                                been tried, with the worst margin and its
+                                                point
+``size: row gain 12/42, 12 solved``             a row's prediction has finished a corner
+                                                that took new points, or the whole row
+=============================================== ===========================================
+
+The bias is solved for each width of the bias PMOS that is tried, again once
+the loads are chosen, and once more with the final sizes. Each solve reports
+the number of points done out of all.
 
 Width trade of the input pair
 -----------------------------
@@ -107,7 +142,7 @@ The allowance is 8 uVrms less 3 dB (5.66 uVrms). Below 300 um no load meets
 it, and 400 um needs half the load area of 300 um, so 400 um a side is chosen.
 The first-stage loads are NMOS in weak inversion, whose flicker noise falls
 only with gate area, so they set much of the block's area. The tail margin is
-at its least at sf_cold, -40 degC and 1.62 V in every row.
+at its least at ``sf, res typ, cap typ, -40 degC, 1.62 V`` in every row.
 
 Closed-loop model
 -----------------
@@ -170,23 +205,33 @@ return is inverted at low frequency (doc/traps.rst).
 
 ``make size`` then writes ``doc/sizing.rst``: the passive sizes, the trials
 that chose them, and every predicted row at every point on which signoff
-judges it, with its margin and worst point. The last ``make size`` predicted
-every binding row that the model covers inside its limits, and the offset
-stretch row over its limit (doc/sizing.rst):
+judges it, with its margin and worst point. These are the points that
+signoff takes for the row:
 
-=============== ================= ======== ===========================
+- the corners that the row names in ``corners`` (the cmrr row names all
+  seven), each at its own temperature and supply,
+- the typical corner alone for a row of mismatch samples that names no
+  corners (the offset row),
+- every corner otherwise,
+
+each at every temperature and supply of the row's ``at`` table where it has
+one. The last ``make size`` predicted every binding row that the model covers
+inside its limits, and the offset stretch row over its limit
+(doc/sizing.rst):
+
+=============== ================= ======== ========================================
 Row             Limit             Worst    Point
-=============== ================= ======== ===========================
-gain            19.5 to 20.5 dB   19.967   ss_cold 125 degC 1.62 V
-supply_current  max 60 uA         47.5     ff_cold 125 degC 1.98 V
-noise           max 8 uVrms       5.95     ss_hot 125 degC 1.62 V
-phase_margin    min 60 deg        86.5     ss_cold -40 degC 1.62 V
-cm_phase_margin min 60 deg        65.8     ss_cold -40 degC 1.62 V
-cmrr            min 60 dB         62.9     fs_cold -40 degC 1.62 V
-conversion_gain 15.58 to 16.58 dB 16.051   ss_hot 125 degC 1.62 V
-zin             min 200 kOhm      466      ff_hot 125 degC 1.62 V
-offset          max 1.0 mV        1.40     sf_cold -40 degC 1.62 V
-=============== ================= ======== ===========================
+=============== ================= ======== ========================================
+gain            19.5 to 20.5 dB   19.967   ss, res low, cap low, 125 degC, 1.62 V
+supply_current  max 60 uA         47.5     ff, res low, cap low, 125 degC, 1.98 V
+noise           max 8 uVrms       5.95     ss, res high, cap high, 125 degC, 1.62 V
+phase_margin    min 60 deg        86.5     ss, res low, cap low, -40 degC, 1.62 V
+cm_phase_margin min 60 deg        65.8     ss, res low, cap low, -40 degC, 1.62 V
+cmrr            min 60 dB         62.9     fs, res typ, cap typ, -40 degC, 1.62 V
+conversion_gain 15.58 to 16.58 dB 16.051   ss, res high, cap high, 125 degC, 1.62 V
+zin             min 200 kOhm      466      ff, res high, cap high, 125 degC, 1.62 V
+offset          max 1.0 mV        1.39     tt, res typ, cap typ, 27 degC, 1.8 V
+=============== ================= ======== ========================================
 
 Note that the width trade's allowance of 8 uVrms less 3 dB applies to the
 sum of the pair, loads and network before the noise gain. Through the noise
@@ -195,27 +240,31 @@ the pair at half width it is 6.90 uVrms at the same point, still inside the
 row, so the pair-width fault is expected to stand as a listed miss.
 
 The offset is set mostly by the pair. Its threshold mismatch alone gives
-1.24 mV at 3 sigma with 400 um2 of gate a side, and the loads (0.50 mV) and
+1.24 mV at 3 sigma with 400 um2 of gate a side, and the loads (0.47 mV) and
 the gain network's mismatch on the DC drop from 0.30 V to the summing node
 (0.40 mV) add to it. A pair of 1.0 mV alone needs about 620 um2 a side, and
 the row then still needs the other parts lowered. The offset row is a stretch
 row, so it gates nothing, and it stays on ``signoff/pending``.
 
-The rows thd, startup and area are not predicted. The model is linear, the
-start-up is sized for its DC conditions only, and the block layout is not
-drawn yet. The drain junction
-capacitance of every device is also left out, because the tables do not hold
-it.
+The rows thd, thd_corners, startup and area are not predicted. The model is
+linear, the start-up is sized for its DC conditions only, and the block
+layout is not drawn yet. The report lists each such row with its reason, and
+a row of the limits that the model neither predicts nor gives a reason for
+stops ``make size``. The drain junction capacitance of every device is also
+left out, because the tables do not hold it.
 
 Proof
 -----
 
 ``make proof`` predicts every device at the 15 table points (tt, ss, ff, sf,
-fs at -40, 27 and 125 degC, typical resistors, 1.62 V) and runs one ngspice
-.op for each point with every device at its predicted gate, drain and body
-voltages, loading the kit's whole library. It prints one row for each device,
-point and quantity (id, gm, gds and cgg) as the runs finish, and fails when an
-error is over 5 % or a prediction fails. The last ``make proof`` gave 1020 rows
+fs at -40, 27 and 125 degC, typical resistors and capacitors, 1.62 V) and
+runs one ngspice .op for each point with every device at its predicted gate,
+drain and body voltages, loading the kit's whole library. You see a line as
+each point is predicted, then one row for each device, point and quantity
+(id, gm, gds and cgg) and the run's time as each point's run finishes, and it
+fails when an error is over 5 % or a prediction fails. Its rows name a point
+by process and temperature alone, because the resistor and capacitor corners
+and the supply are the same at every point and are given in its first line. The last ``make proof`` gave 1020 rows
 with a worst error of -1.053 % (``cmfb_in``, sf, -40 degC, gds).
 
 The fault ``table_axes`` (``tests/faults/table_axes.patch``) exchanges the
