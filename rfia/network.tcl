@@ -336,6 +336,12 @@ proc rfia::network::worst_margin {sizes solutions loop} {
     return [outlay::sizer::worst $records value min]
 }
 
+# Print the progress line of a compensation trial
+proc rfia::network::trial_progress {trial loop worst} {
+    rfia::sizing::progress [format "%s, %s margin %.1f deg at %s" $trial $loop \
+        [dict get $worst value] [dict get $worst where]]
+}
+
 # Give a MIM capacitor its square side
 proc rfia::network::place_cap {sizesVar name farad} {
     upvar 1 $sizesVar sizes
@@ -388,6 +394,7 @@ proc rfia::network::size_passives {sizes limits solutions typical} {
         }
         set spread [dict get [outlay::sizer::worst $records value max] value]
         lappend trials [list $count $spread]
+        rfia::sizing::progress [format "R2 of %d units, gain at most %.3f dB from the centre" $count $spread]
         if {$best eq "" || $spread < [lindex $best 1]} {
             set best [list $count $spread]
         }
@@ -409,6 +416,7 @@ proc rfia::network::size_passives {sizes limits solutions typical} {
         place_cap sizes c2 [expr {$factor * $c2_formula}]
         set worst [worst_margin $sizes $solutions dm]
         lappend c2_trials [list $factor [dict get $worst value] [dict get $worst where]]
+        trial_progress "C2 at $factor x formula" differential $worst
         if {$best eq "" || [dict get $worst value] > [lindex $best 1]} {
             set best [list $factor [dict get $worst value]]
         }
@@ -425,12 +433,15 @@ proc rfia::network::size_passives {sizes limits solutions typical} {
         place_cap sizes cc $cc
         set failed [worst_margin $sizes $solutions dm]
         lappend cc_trials [list $cc dm [dict get $failed value] [dict get $failed where]]
+        trial_progress [format "Cc %.2f pF" [expr {$cc * 1e12}]] differential $failed
         if {[dict get $failed value] < $dm_target} {
             continue
         }
         dict set sizes cmfb.r_series $cmfb_units_max
         set failed [worst_margin $sizes $solutions cm]
         lappend cc_trials [list $cc cm [dict get $failed value] [dict get $failed where] $cmfb_units_max]
+        trial_progress [format "Cc %.2f pF, %d degeneration units" [expr {$cc * 1e12}] \
+            $cmfb_units_max] "common-mode" $failed
         if {[dict get $failed value] < $cm_target} {
             continue
         }
@@ -443,6 +454,8 @@ proc rfia::network::size_passives {sizes limits solutions typical} {
             dict set sizes cmfb.r_series $middle
             set probe [worst_margin $sizes $solutions cm]
             lappend cc_trials [list $cc cm [dict get $probe value] [dict get $probe where] $middle]
+            trial_progress [format "Cc %.2f pF, %d degeneration units" [expr {$cc * 1e12}] \
+                $middle] "common-mode" $probe
             if {[dict get $probe value] >= $cm_target} {
                 set high $middle
             } else {
@@ -477,34 +490,36 @@ namespace eval rfia::network {
 
     # Rows that it leaves to their benches, with the reason
     variable unpredicted {
-        thd      "the model is linear, so distortion waits for the thd bench"
-        startup  "only the start-up's DC on and off conditions are sized; the transient waits for the startup bench"
-        area     "the block layout is not drawn yet"
+        thd         "the model is linear, so distortion waits for the thd bench"
+        thd_corners "the model is linear, so distortion waits for the thd bench"
+        startup     "only the start-up's DC on and off conditions are sized; the transient waits for the startup bench"
+        area        "the block layout is not drawn yet"
     }
 }
 
-# Return the points of a row: every corner at each temperature and supply
-# of its at table, or each corner at its own temperature and supply
+# Return the points of a row, as signoff judges it
 proc rfia::network::row_points {limits row} {
-    set spec [dict get $limits specs $row]
-    set points {}
-    foreach corner [dict get $limits corners] {
-        if {[dict exists $spec at]} {
-            set temps [dict get $spec at temp]
-            set vdds [dict get $spec at vdd]
-        } else {
-            set temps [list [dict get $corner temp]]
-            set vdds [list [dict get $corner vdd]]
+    return [rfia::sizing::row_points $limits $row]
+}
+
+# Return the rows of the limits that the model does not predict, each as
+# {row limit reason}; a row that it neither predicts nor gives a reason
+# for fails
+proc rfia::network::unpredicted_rows {limits} {
+    variable predicted
+    variable unpredicted
+    set predicted_rows [lmap {row figure scale form} $predicted {set row}]
+    set rows {}
+    foreach row [dict keys [dict get $limits specs]] {
+        if {$row in $predicted_rows} {
+            continue
         }
-        foreach temp $temps {
-            foreach vdd $vdds {
-                lappend points [dict create name [dict get $corner name] \
-                    process [dict get $corner process] res [dict get $corner res] \
-                    cap [dict get $corner cap] temp $temp vdd $vdd]
-            }
+        if {![dict exists $unpredicted $row]} {
+            error "network: the model neither predicts the row $row nor gives a reason"
         }
+        lappend rows [list $row [limit_text $limits $row] [dict get $unpredicted $row]]
     }
-    return $points
+    return $rows
 }
 
 # Return the margin of a value to a row's limits; negative is under
@@ -538,9 +553,12 @@ proc rfia::network::evaluate {sizes limits} {
             error "network: the limits have no row $row"
         }
         set entries {}
-        foreach point [row_points $limits $row] {
+        set points [row_points $limits $row]
+        set solved 0
+        foreach point $points next [lrange $points 1 end] {
             set where [rfia::sizing::describe $point]
             if {![dict exists $figures $where]} {
+                incr solved
                 set solution [rfia::sizing::solve_point $sizes $devices $point]
                 set noise [noise $sizes $solution]
                 set record [dict merge [loops $sizes $solution] [closed_figures $sizes $solution]]
@@ -558,6 +576,14 @@ proc rfia::network::evaluate {sizes limits} {
             }
             set value [expr {$scale * [dict get $figures $where $figure]}]
             lappend entries [list $where $value [margin $limits $row $value]]
+
+            # Report each corner that took new points, and the row's end
+            if {$next eq "" || ($solved
+                    && [rfia::sizing::corner_key $next] ne [rfia::sizing::corner_key $point])} {
+                rfia::sizing::progress "row $row [llength $entries]/[llength $points],\
+                    [dict size $figures] solved"
+                set solved 0
+            }
         }
         dict set rows $row $entries
     }
@@ -619,7 +645,6 @@ proc rfia::network::limit_text {limits row} {
 proc rfia::network::report_text {sizes limits evaluation passive_report} {
     variable predicted
     variable ::outlay::network::pi
-    variable unpredicted
     variable summing_wire
     variable harmonics
     set rows [dict get $evaluation rows]
@@ -687,8 +712,10 @@ proc rfia::network::report_text {sizes limits evaluation passive_report} {
 
     # Summary
     lappend lines "Predicted rows" "--------------" ""
-    lappend lines "Each row is predicted at the points on which signoff judges it: every corner at each" \
-        "temperature and supply of its \`\`at\`\` table, or each corner at its own temperature and supply." \
+    lappend lines "Each row is predicted at the points on which signoff judges it: the corners that the row" \
+        "names, the typical corner for a row of mismatch samples, or else every corner, each at every" \
+        "temperature and supply of the row's \`\`at\`\` table or at the corner's own. A point is named by its" \
+        "process, resistor and capacitor corner, temperature and supply." \
         "The CMRR is taken with the 3 sigma mismatch of the gain network, [format %.2f [expr {100 * [gain_mismatch $sizes]}]] % between the half-circuit gains." ""
     set summary {}
     foreach {row figure scale form} $predicted {
@@ -700,11 +727,7 @@ proc rfia::network::report_text {sizes limits evaluation passive_report} {
     }
     lappend lines [table {Row Kind Limit Worst Margin "Worst point" Predicted} $summary] ""
     lappend lines "Rows that the model does not predict:" ""
-    set missing {}
-    foreach {row reason} $unpredicted {
-        lappend missing [list $row [limit_text $limits $row] $reason]
-    }
-    lappend lines [table {Row Limit Reason} $missing] ""
+    lappend lines [table {Row Limit Reason} [unpredicted_rows $limits]] ""
 
     # Noise
     set noise_rows {}
