@@ -67,8 +67,8 @@ Findings of the first review
      - The typical total is held at 27 uA or below. The sizer applies the
        card's coefficient to the bias resistor.
      - Release 1: ``make size`` applies the card's coefficient to the bias
-       resistor and predicts 23.4 uA typical and 47.5 uA at ff_cold, 125 degC
-       and 1.98 V (``doc/runs/size.txt``); the test ``sizer-bias-hot`` checks
+       resistor and predicts 23.4 uA typical and 47.5 uA at ff, res low,
+       cap low, 125 degC and 1.98 V (``doc/runs/size.txt``); the test ``sizer-bias-hot`` checks
        the resistor and the bias current at 125 degC by hand. Release 2: the
        supply bench on a copy of the netlist with linear resistors carrying
        the card's coefficients, at 125 degC and 1.98 V and at -40 degC.

@@ -421,7 +421,7 @@ test network-sizes-no-compensation "a sizes file without the compensation sizes 
 test network-sizes-garbled "a garbled capacitor size fails" -body {
     set path [sizes_with cc.w 27,24 [file join $network_scratch sizes_cc_garbled.tcl]]
     expect_error {outlay::sizefile::read $path}
-} -match glob -result "sizes: *sizes_cc_garbled.tcl:* gives cc.w = '27,24', which is not a length"
+} -match glob -result "sizes: *sizes_cc_garbled.tcl:* gives cc.w = '27,24', which is not a finite decimal number"
 
 # Rows
 # Take every predicted row at the typical corner alone
