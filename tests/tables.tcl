@@ -3,6 +3,13 @@
 source outlay/sweep.tcl
 source outlay/table.tcl
 
+# Scratch folder and sizes of tests/all.tcl, made here when run alone
+if {![info exists scratch]} {
+    set scratch [makeDirectory scratch]
+}
+if {![info exists sizes]} {
+    set sizes [outlay::sizefile::read rfia/sizes.tcl]
+}
 set table_scratch [file join $scratch tables]
 file mkdir $table_scratch
 set pfet [outlay::table::load pfet_01v8_w12.5 tt 27]
