@@ -14,12 +14,12 @@ set, corner and temperature under ``build/tables/SET/CORNER_TEMP.tbl`` and
 ``.noise``. The table sets are listed in ``rfia/tables.tcl``, one
 ``table_set DEVICE FINGER_W`` line each:
 
-============== =========== ========== ==========================================
-Set            Device      Finger W   Used for
-============== =========== ========== ==========================================
-pfet_01v8_w12.5 pfet_01v8  12.5 um    the input pair (``pair.finger_w``) and other PMOS
-nfet_01v8_w4   nfet_01v8   4 um       NMOS loads, the second stage and mirrors
-============== =========== ========== ==========================================
+=============== =========== ========== ==================================================
+Set             Device      Finger W   Used for
+=============== =========== ========== ==================================================
+pfet_01v8_w12.5 pfet_01v8   12.5 um    the input pair (``pair.finger_w``) and other PMOS
+nfet_01v8_w4    nfet_01v8   4 um       NMOS loads, the second stage and mirrors
+=============== =========== ========== ==================================================
 
 The kit's models are binned in W, so a set is swept at the finger width that
 the layout draws and a device is scaled by its finger count. A device whose
