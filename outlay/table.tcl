@@ -1,5 +1,7 @@
 # Device tables and lookup
 
+source [file join [file dirname [info script]] number.tcl]
+
 namespace eval outlay::table {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable tables
@@ -357,6 +359,9 @@ proc outlay::table::lookup {handle args} {
     }
     foreach {option value} $args {
         set name [string range $option 1 end]
+        if {($name in $axes || $name in {gm_id id_w vgs}) && ![outlay::number::decimal $value]} {
+            error "table: $option '$value' is not a decimal number"
+        }
         if {$name in $axes} {
             set query($name) $value
         } elseif {$name in {gm_id id_w vgs}} {

@@ -342,6 +342,28 @@ test table-garbled-row "a garbled row under a good checksum fails when read" -bo
     expect_error {outlay::table::lookup $table -l 1 -vsb 0 -vds 0.9 -gm_id 21}
 } -match glob -result "table: * is garbled in block*"
 
+# Number forms of the options
+test table-number-forms "an option in any form but a finite decimal is refused by name" -body {
+    set wrong {}
+    foreach option {l vsb vds vgs gm_id id_w} {
+        foreach form {Inf NaN 0x10 0b11 0o17 010 1e400} {
+            set query [dict create -l 1 -vsb 0 -vds 0.9]
+            dict set query [expr {$option in {vgs id_w} ? "-$option" : "-gm_id"}] 15
+            dict set query -$option $form
+            set message [expect_error {outlay::table::lookup $pfet {*}$query}]
+            if {$message ne "table: -$option '$form' is not a decimal number"} {
+                lappend wrong "$option $form: $message"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test table-number-accepted "an exponent form gives the plain decimal's lookup" -body {
+    expr {[outlay::table::lookup $pfet -l 1.0 -vsb 0.0 -vds 9e-1 -gm_id 1.5E1]
+        eq [outlay::table::lookup $pfet -l 1 -vsb 0 -vds 0.9 -gm_id 15]}
+} -result 1
+
 # Width bins
 test table-bin-same "a finger width in the swept bin scales by width" -body {
     set point [outlay::table::lookup $pfet -l 1 -vsb 0 -vds 0.9 -vgs 0.8]
