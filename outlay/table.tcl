@@ -1,6 +1,7 @@
 # Device tables and lookup
 
 source [file join [file dirname [info script]] number.tcl]
+source [file join [file dirname [info script]] sweep.tcl]
 
 namespace eval outlay::table {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -10,6 +11,7 @@ namespace eval outlay::table {
     array set blocks {}
     variable log_columns {id_w gds_id thermal_w flicker_w}
     variable block_axes [dict create device {l vsb vds} noise {l vsb}]
+    variable suffixes [dict create device tbl noise noise]
 }
 
 # Return the folder that holds the tables
@@ -24,12 +26,39 @@ proc outlay::table::folder {} {
 
 # Load the table of a set at a corner and temperature; kind is device or noise
 proc outlay::table::load {set_name corner temp {kind device}} {
-    set suffix [dict get {device tbl noise noise} $kind]
-    set path [file join [folder] $set_name ${corner}_$temp.$suffix]
+    variable suffixes
+    if {![dict exists $suffixes $kind]} {
+        error "table: kind $kind is not one of [join [dict keys $suffixes] {, }]"
+    }
+    set path [file join [folder] $set_name ${corner}_$temp.[dict get $suffixes $kind]]
     if {![file exists $path]} {
-        error "table: no $kind table for $set_name at corner $corner and $temp C ($path)"
+        missing $set_name $corner $temp $kind $path
     }
     return [load_file $path]
+}
+
+# Explain a table that is not there: a corner, temperature or set that
+# make tables never builds, or a table that it has not built yet
+proc outlay::table::missing {set_name corner temp kind path} {
+    global env
+    variable suffixes
+    if {$corner ni $outlay::sweep::corners} {
+        error "table: corner $corner is not one of [join $outlay::sweep::corners {, }]"
+    }
+    if {$temp ni $outlay::sweep::temps} {
+        error "table: temperature $temp is not one of [join $outlay::sweep::temps {, }]"
+    }
+    if {[catch {outlay::sweep::parse_set $set_name}]} {
+        error "table: $set_name is not a table set (DEVICE_wWIDTH, DEVICE one of\
+            [join $outlay::sweep::devices {, }])"
+    }
+    set target build/tables/$set_name/${corner}_$temp.[dict get $suffixes $kind]
+    set where ""
+    if {[info exists env(OUTLAY_TABLES)]} {
+        set where " under build/tables, while the tables are read from OUTLAY_TABLES"
+    }
+    error "table: no $kind table for $set_name at corner $corner and $temp C ($path);\
+        make $target builds it$where"
 }
 
 # Load a table file, check its trailer and header, and index its blocks

@@ -311,10 +311,29 @@ test table-missing "a missing table fails" -setup {
     array set ::env $saved
 } -match glob -result "table: no device table for pfet_01v8_w12.5 at corner tt and 27 C*"
 
+test table-not-built "a table not built names the make target of its kind" -setup {
+    set saved [array get ::env OUTLAY_TABLES]
+    set ::env(OUTLAY_TABLES) $table_scratch
+} -body {
+    lmap kind {device noise} {
+        regexp -inline {make \S+ builds it} \
+            [expect_error {outlay::table::load nfet_01v8_w4 sf -40 $kind}]
+    }
+} -cleanup {
+    unset ::env(OUTLAY_TABLES)
+    array set ::env $saved
+} -result {{{make build/tables/nfet_01v8_w4/sf_-40.tbl builds it}} {{make build/tables/nfet_01v8_w4/sf_-40.noise builds it}}}
+
 test table-nokit "a corner named nokit fails in the lookup and in the sweep" -body {
     list [expect_error {outlay::table::load pfet_01v8_w12.5 nokit 27}] \
         [expect_error {outlay::sweep::kit_lines nokit}]
-} -match glob -result "{table: no device table for pfet_01v8_w12.5 at corner nokit*} {sweep: corner nokit is not a section of*}"
+} -match glob -result "{table: corner nokit is not one of tt, ss, ff, sf, fs} {sweep: corner nokit is not a section of*}"
+
+test table-unknown "an unknown temperature, set or kind names the known ones" -body {
+    list [expect_error {outlay::table::load pfet_01v8_w12.5 tt 26}] \
+        [expect_error {outlay::table::load nokit_w4 tt 27}] \
+        [expect_error {outlay::table::load pfet_01v8_w12.5 tt 27 foo}]
+} -result {{table: temperature 26 is not one of -40, 27, 125} {table: nokit_w4 is not a table set (DEVICE_wWIDTH, DEVICE one of nfet_01v8, pfet_01v8)} {table: kind foo is not one of device, noise}}
 
 test table-truncated "a truncated table fails" -body {
     set path [damaged_table truncated {apply {{text} {string range $text 0 end-5000}}}]
