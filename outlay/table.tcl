@@ -108,6 +108,8 @@ proc outlay::table::load_file {path} {
             dict set info bin_l $edges
         } elseif {[regexp {^# columns (.+)$} $line -> columns]} {
             dict set info columns $columns
+        } elseif {[regexp {^# units (.+)$} $line -> units]} {
+            dict set info units $units
         }
     }
     foreach key {kind kit model corner temp finger_w bin_w bin_l l_off_grid_from polarity columns} {
@@ -130,6 +132,10 @@ proc outlay::table::load_file {path} {
     }
     if {[lindex [dict get $info columns] 0] ne "vgs"} {
         error "table: the first column of $path is not vgs"
+    }
+    if {[dict exists $info units] && [llength [dict get $info units]] != [llength [dict get $info columns]]} {
+        error "table: $path has [llength [dict get $info units]] units for\
+            [llength [dict get $info columns]] columns"
     }
     dict set info axes $axes
 
@@ -462,6 +468,45 @@ proc outlay::table::lookup {handle args} {
             set sum [expr {$sum + $weight * ($geometric ? log($value) : $value)}]
         }
         dict set result $column [expr {$geometric ? exp($sum) : $sum}]
+    }
+    return $result
+}
+
+# Return a lookup point as {name value unit} lists: every column with the
+# unit that the table's header gives it, then gm/W, gm/gds,
+# fT = gm/(2 pi cgg) and V* = 2 ID/gm wherever the table holds their columns
+proc outlay::table::quantities {handle point} {
+    set path [field $handle path]
+    if {[catch {field $handle units} units]} {
+        error "table: $path has no units in its header"
+    }
+    set columns [field $handle columns]
+    set result {}
+    foreach column $columns unit $units {
+        lappend result [list $column [dict get $point $column] $unit]
+    }
+    foreach {name unit needs formula} {
+        gm_w   S/um {gm_id id_w}       {$gm_id * $id_w}
+        gm_gds 1    {gm_id gds_id}     {$gm_id / $gds_id}
+        ft     Hz   {gm_id id_w cgg_w} {$gm_id * $id_w / (2 * acos(-1) * $cgg_w)}
+        vstar  V    {gm_id}            {2.0 / $gm_id}
+    } {
+        set held 1
+        foreach column $needs {
+            if {$column ni $columns} {
+                set held 0
+            }
+        }
+        if {!$held} {
+            continue
+        }
+        foreach column $needs {
+            set $column [dict get $point $column]
+            if {![string is double -strict [set $column]] || [set $column] <= 0} {
+                error "table: $name needs $column above zero, not '[set $column]', in $path"
+            }
+        }
+        lappend result [list $name [expr $formula] $unit]
     }
     return $result
 }

@@ -268,14 +268,18 @@ test table-past-id-w "an ID/W just past the strong end fails" -body {
 } -match glob -result "table: id_w * is outside the table*"
 
 # Crossing of gm/ID, given in both orders
-proc synthetic_table {name gm_values} {
+proc synthetic_table {name gm_values {units {}}} {
     global table_scratch
     set lines [list "# outlay device table" "# kit sky130A" "# model sky130_fd_pr__nfet_01v8" \
         "# corner tt" "# temp 27" "# finger_w 4" "# bin_w 3 5" \
         "# bin_l 0.15 0.18 0.25 0.5 1 2 4 8 20.2" "# l_off_grid_from 0.25" "# polarity n" \
         "# axis l 1" "# axis vsb 0" "# axis vds 0.9" \
         "# axis vgs [lmap index [lsearch -all $gm_values *] {format %g [expr {0.1 * ($index + 1)}]}]" \
-        "# columns vgs id_w gm_id gds_id gmb_id cgg_w cgs_w cgd_w vth" "block l=1 vsb=0 vds=0.9"]
+        "# columns vgs id_w gm_id gds_id gmb_id cgg_w cgs_w cgd_w vth"]
+    if {$units ne ""} {
+        lappend lines "# units $units"
+    }
+    lappend lines "block l=1 vsb=0 vds=0.9"
     set index 0
     foreach gm_id $gm_values {
         incr index
@@ -382,6 +386,34 @@ test table-number-accepted "an exponent form gives the plain decimal's lookup" -
     expr {[outlay::table::lookup $pfet -l 1.0 -vsb 0.0 -vds 9e-1 -gm_id 1.5E1]
         eq [outlay::table::lookup $pfet -l 1 -vsb 0 -vds 0.9 -gm_id 15]}
 } -result 1
+
+# Quantities and derived figures
+test table-quantities "the derived figures are the hand values of a point" -body {
+    set point [dict create vgs 0.8 id_w 2e-6 gm_id 10 gds_id 0.04 gmb_id 2 \
+        cgg_w 4e-15 cgs_w 3e-15 cgd_w 1e-16 vth 0.5]
+    set derived {}
+    foreach quantity [lrange [outlay::table::quantities $pfet $point] 9 end] {
+        lassign $quantity name value unit
+        lappend derived $name [format %.6g $value] $unit
+    }
+    set derived
+} -result [list gm_w 2e-05 S/um gm_gds 250 1 \
+    ft [format %.6g [expr {2e-5 / (2 * acos(-1) * 4e-15)}]] Hz vstar 0.2 V]
+
+test table-quantities-zero "a point with gds/ID or cgg/W of zero or less gives no figure" -body {
+    set point [outlay::table::row $pfet {1 0 0.9} 0.8]
+    list [expect_error {outlay::table::quantities $pfet [dict replace $point gds_id 0]}] \
+        [expect_error {outlay::table::quantities $pfet [dict replace $point cgg_w -1e-15]}]
+} -match glob -result "{table: gm_gds needs gds_id above zero, not '0', in *} {table: ft needs cgg_w above zero, not '-1e-15', in *}"
+
+test table-quantities-no-units "a table without units in its header gives no quantities" -body {
+    set table [synthetic_table no_units {12 22 25 20 18}]
+    expect_error {outlay::table::quantities $table [outlay::table::row $table {1 0 0.9} 0.3]}
+} -match glob -result "table: * has no units in its header"
+
+test table-units-short "a table with fewer units than columns is refused" -body {
+    expect_error {synthetic_table units_short {12 22 25 20 18} {V A/um 1/V}}
+} -match glob -result "table: * has 3 units for 9 columns"
 
 # Width bins
 test table-bin-same "a finger width in the swept bin scales by width" -body {
