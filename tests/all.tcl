@@ -357,6 +357,7 @@ source tests/resistor.tcl
 source tests/proof.tcl
 source tests/sizer.tcl
 source tests/network.tcl
+source tests/frontend.tcl
 
 # Report
 set passed $tcltest::numTests(Passed)
