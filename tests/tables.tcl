@@ -448,7 +448,7 @@ test sweep-set-garbled "a garbled table set name is refused" -body {
 test front-end-lookup "the front end prints a lookup" -body {
     set output [exec bin/outlay lookup pfet_01v8_w12.5 tt 27 l=1 vsb=0 vds=0.9 vgs=0.8]
     set stored [outlay::table::row $pfet {1 0 0.9} 0.8]
-    regexp -line {^id_w\s+(\S+)$} $output -> printed
+    regexp -line {^id_w\s+(\S+)\s+A/um$} $output -> printed
     expr {abs([percent $printed [dict get $stored id_w]]) < 1e-3}
 } -result 1
 
