@@ -104,12 +104,88 @@ Looking up a table
     bin/outlay lookup pfet_01v8_w12.5 ss 125 l=1 vsb=0 vds=0.9 gm_id=15
     bin/outlay lookup pfet_01v8_w12.5 ss 125 kind=noise l=1 vsb=0 gm_id=15
 
+You give the table set, the corner and the temperature, then ``l=`` in um,
+``vsb=`` in V and, for a device table, ``vds=`` in V, and exactly one of
+``gm_id=``, ``id_w=`` and ``vgs=`` for the point along the gate sweep.
+``kind=noise`` selects the noise table. Every value must be a finite decimal
+number such as ``0.9`` or ``2.5e-7``. Forms that Tcl would also take as numbers
+(``Inf``, ``NaN``, ``0x10``, ``0b11``, ``0o17``, ``010``, which Tcl reads as
+octal 8, and ``1e400``) are refused. ``bin/outlay help lookup`` lists the
+names, the table sets, the corners and the temperatures, and ``bin/outlay
+help`` lists every command. Help goes to standard output with exit code 0.
+
+The lookup prints one quantity a line as name, value and unit, so you can
+read it as it is or split each line at its blanks. The first example prints::
+
+    vgs       0.783532     V
+    id_w      3.97447e-08  A/um
+    gm_id     15           1/V
+    gds_id    0.0358349    1/V
+    gmb_id    4.35348      1/V
+    cgg_w     3.44193e-15  F/um
+    cgs_w     2.43924e-15  F/um
+    cgd_w     2.35979e-19  F/um
+    vth       0.890842     V
+    gm_w      5.9617e-07   S/um
+    gm_gds    418.586      1
+    ft        2.75669e+07  Hz
+    vstar     0.133333     V
+
+The first lines are the table's own columns with the units of its header (see
+Table format). The last four are derived from those columns at the looked-up
+point:
+
+======= ====== ==================================================
+Name    Unit   Derivation
+======= ====== ==================================================
+gm_w    S/um   gm/W = gm/ID x ID/W
+gm_gds  1      intrinsic gain gm/gds = (gm/ID) / (gds/ID)
+ft      Hz     transit frequency gm / (2 pi cgg) = gm/W / (2 pi cgg/W)
+vstar   V      V* = 2 ID/gm = 2 / (gm/ID)
+======= ====== ==================================================
+
+gm_w is per um of width, so multiply it by the total width (finger width
+times fingers) for the gm of a device. A noise lookup prints its six columns,
+gm_w and vstar.
+
+The tables hold no saturation voltage. V* is the overdrive that the square
+law gives for the same gm/ID, and it stands in for VDSAT when you budget the
+headroom of a device in strong inversion. For nfet_01v8 at L = 4 um,
+VGS 0.8 V, VDS 0.9 V, tt and 27 degC (gm/ID 7.5) V* is 0.268 V, 2.3 % above
+VGS - VTH (0.262 V) and 17 % above the vdsat that ngspice prints for the same
+device (0.228 V). In weak inversion VGS - VTH turns negative while V* stays
+positive, so there V* tells the inversion level and not a saturation voltage.
+
+A lookup that cannot be made is refused on standard error. A wrong command
+line is a missing SET, CORNER or TEMP, a word that is not NAME=VALUE, an
+unknown or repeated name, a missing name, or other than exactly one of
+``gm_id=``, ``id_w=`` and ``vgs=``.
+
+====================================== ==== ======================================================
+Case                                   Exit Message
+====================================== ==== ======================================================
+Wrong command line                     2    the fault (for example ``give vds=``) and the usage
+Value not a finite decimal number      1    ``lookup: l=0x10 is not a decimal number``
+Unknown set, corner, temperature, kind 1    the ones that exist, for example
+                                            ``lookup: corner xx is not one of tt, ss, ff, sf, fs``
+Table not built                        1    the make target that builds it, for example
+                                            ``make build/tables/pfet_01v8_w12.5/ss_125.tbl``
+Point outside the table                1    the axis and the table's range
+Truncated or garbled table             1    the fault and the table's path
+====================================== ==== ======================================================
+
+When the reader of the output goes away, as ``head -1`` does, the lookup, the
+``sizes`` and ``table-sets`` commands and help end without a message and with
+exit code 0.
+
 In Tcl, ``outlay::table::load SET CORNER TEMP ?device|noise?`` returns a
 handle and ``outlay::table::lookup HANDLE -l L -vsb VSB -vds VDS -gm_id X``
 returns every column at that bias. Give ``-id_w`` instead of ``-gm_id`` for the
-inverse, or ``-vgs`` for a plain gate voltage. ``outlay::table::device`` scales
-a point to a device of a number of fingers and refuses a finger width outside
-the table's W bin.
+inverse, or ``-vgs`` for a plain gate voltage. The options take the same
+decimal numbers as the command line. ``outlay::table::quantities HANDLE POINT``
+returns the printed lines as ``{name value unit}`` lists.
+``outlay::table::device`` scales a point to a device of a number of fingers and
+refuses a finger width outside the table's W bin.
 
 Along each gate sweep the lookup searches down from the strong-inversion end
 and takes the first crossing. gm/ID of pfet_01v8 turns back in moderate
@@ -125,8 +201,8 @@ current is not smooth in L at all, and only grid lengths are taken there (see
 ``doc/traps.rst``).
 
 A query outside any axis, a gm/ID above every row or below the
-strong-inversion end, a missing corner or temperature, and a truncated or
-garbled table are refused with a message. Nothing is extrapolated.
+strong-inversion end, and a truncated or garbled table are refused with a
+message. Nothing is extrapolated.
 
 Charts
 ------
@@ -169,6 +245,13 @@ the same density within 0.1 %. The densities at 1 Hz and 1 kHz agree with a
 direct .noise of that device within 0.1 %. The tests also refuse a query just
 past each axis end, a missing, truncated and garbled table, a corner named
 nokit and a finger width in another W bin.
+
+The front end's tests compare the four derived figures of one grid point
+(nfet_01v8_w4, tt, 27 degC, L = 4 um, VSB 0, VDS 0.9 V, VGS 0.8 V) with a
+direct .op of the same device on the whole kit library. gm/W, gm/gds, V*
+against 2 ID/gm, and fT against gm/(2 pi cgg) of the .op all agree within
+0.001 %, because the point lies on the grid. fT is also checked by hand against
+the printed gm_w and cgg_w.
 
 Build time
 ----------
