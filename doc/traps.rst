@@ -147,5 +147,7 @@ accepts ``Inf``, ``NaN``, ``0x10`` and ``0b11``, ``expr`` reads ``010`` as octal
 match the decimal form first (``outlay/number.tcl``) and check the value after.
 
 A Tcl script that writes to a closed pipe (``bin/outlay sizes | head -1``) gets
-an error on ``puts`` and prints a stack trace. The front end ends quietly
-instead.
+an error on ``puts`` and prints a stack trace. The front end ends quietly with
+exit 0 for ``sizes``, ``table-sets``, ``lookup`` and ``help``, which have done
+all their checks before they print. ``size`` and ``proof`` stop with one line
+and exit 1, because their work is cut off.

@@ -1,6 +1,7 @@
 # Sizing proof
 
 source [file join [file dirname [info script]] bench.tcl]
+source [file join [file dirname [info script]] number.tcl]
 
 namespace eval outlay::proof {
     variable limit 5.0
@@ -377,7 +378,7 @@ proc outlay::proof::run {points folder {jobs 2}} {
     variable finished
     variable wake
 
-    if {![string is integer -strict $jobs] || $jobs < 1} {
+    if {![outlay::number::whole $jobs] || $jobs < 1} {
         error "proof: the job count '$jobs' is not a positive integer"
     }
     check_points $points

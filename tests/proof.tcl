@@ -318,3 +318,10 @@ test proof-run-nokit "an ngspice failure fails every device of its point" -body 
     outlay::proof::run [list [list corner tt temp 27 devices [list $good $bad]]] \
         [file join $proof_scratch nokit]
 } -result {rows 8 failures 8 unsimulated 8 worst {}}
+
+test proof-run-jobs-forms "a job count written 010 or 0x2 fails" -body {
+    lmap jobs {010 0x2} {
+        expect_error {outlay::proof::run {{corner tt temp 27 devices {{name mf failed refused}}}} \
+            $proof_scratch $jobs}
+    }
+} -result {{proof: the job count '010' is not a positive integer} {proof: the job count '0x2' is not a positive integer}}
