@@ -316,6 +316,41 @@ test guard-ring-deleted "the rule fails on a copy built without the ring" -body 
     list $code [string match "*guard ring: FAIL*" $output]
 } -result {1 1}
 
+# Magic's log
+proc layout_copy {folder} {
+    global root
+    file delete -force $folder
+    file mkdir $folder
+    foreach part {Makefile bin outlay rfia} {
+        file copy $root/$part $folder/$part
+    }
+    return $folder
+}
+
+test layout-quiet "make layout prints the generators' lines and keeps Magic's log in the run folder" -body {
+    set folder [layout_copy $scratch/quiet]
+    set code [catch {exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
+        make -C $folder --no-print-directory layout 2>@1} output]
+    set lines [split $output \n]
+    set log [file join $folder build runs layout_rfia_res magic.log]
+    set channel [open $log r]
+    set logged [llength [split [read $channel] \n]]
+    close $channel
+    list $code [expr {[llength $lines] < 30}] [expr {$logged > 1000}] \
+        [llength [lsearch -all $lines "rfia_res: 0 Magic DRC errors"]] \
+        [llength [lsearch -all -glob $lines "rfia_pair: *, 0 DRC errors"]]
+} -result {0 1 1 1 1}
+
+test layout-error-printed "a refused size is printed with the log's place, and make fails" -body {
+    set folder [layout_copy $scratch/refused]
+    sizes_with res.l 0x10 $folder/rfia/sizes.tcl
+    set code [catch {exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
+        make -C $folder --no-print-directory build/gds/rfia_res.gds 2>@1} output]
+    list $code [string match "*rfia_res: sizes: *gives res.l = '0x10'*" $output] \
+        [string match "*build/runs/layout_rfia_res/magic.log*" $output] \
+        [file exists $folder/build/gds/rfia_res.gds]
+} -result {1 1 1 0}
+
 # Make targets on an empty build folder. make -n -B plans every recipe as
 # if nothing were built; lines that call $(MAKE) still run, with -n.
 proc make_plan {target} {

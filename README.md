@@ -26,7 +26,7 @@ make test   # build the layouts and tables and run the own tests
 
 ## Device tables
 
-`make tables` sweeps nfet_01v8 and pfet_01v8 at every corner (tt, ss, ff, sf, fs) and temperature (-40, 27, 125 °C) and writes 30 device tables and 30 noise tables under build/tables, one ngspice run each, in parallel. `bin/outlay lookup` looks a bias up by gm/ID or ID/W. doc/tables.rst describes the table sets, the format, the lookup and its accuracy.
+`make tables` sweeps nfet_01v8 and pfet_01v8 at every corner (tt, ss, ff, sf, fs) and temperature (-40, 27, 125 °C) and writes 30 device tables and 30 noise tables under build/tables, one ngspice run each, in parallel. `bin/outlay lookup` looks a bias up by gm/ID or ID/W and prints each quantity with its unit, with gm/W, gm/gds, fT and V* = 2/(gm/ID) derived from the table's columns. `bin/outlay help` lists the commands and `bin/outlay help COMMAND` gives the usage of one. doc/tables.rst describes the table sets, the format, the lookup and its accuracy.
 
 ## Sign-off
 
@@ -89,7 +89,7 @@ The lower ends are the kit's least drawn sizes. The reader refuses any other val
 | Path | Contents |
 |---|---|
 | `outlay/` | the Tcl package: sizes and limits readers, table sweep and lookup, sizer helpers, resistor, capacitor and threshold-mismatch models, network solver, proof, Magic helpers, netlist readers |
-| `bin/outlay` | the front end (`sizes`, `table-sets`, `lookup`, `size`, `proof`) |
+| `bin/outlay` | the front end (`sizes`, `table-sets`, `lookup`, `size`, `proof`, `help`) |
 | `rfia/sizing.tcl` | the operating point, sizing rules, bias solve and report of rfia |
 | `rfia/network.tcl` | the closed-loop model of rfia, the rules for its passives and the writer of doc/sizing.rst |
 | `rfia/tables.tcl` | the table sets, one device and finger width each |
