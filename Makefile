@@ -9,8 +9,8 @@ JOBS ?= $(shell nproc)
 
 # Device tables, one for each set, corner and temperature
 TABLE_SETS := $(shell tclsh bin/outlay table-sets)
-CORNERS := tt ss ff sf fs
-TEMPS := -40 27 125
+CORNERS := $(shell echo 'source outlay/sweep.tcl; puts $$outlay::sweep::corners' | tclsh)
+TEMPS := $(shell echo 'source outlay/sweep.tcl; puts $$outlay::sweep::temps' | tclsh)
 TABLES := $(foreach set,$(TABLE_SETS),$(foreach corner,$(CORNERS),$(foreach temp,$(TEMPS),build/tables/$(set)/$(corner)_$(temp).tbl)))
 TABLE_CODE := outlay/sweep.tcl outlay/raw.tcl
 
@@ -29,6 +29,7 @@ build/gds/%.gds: rfia/layout/%.tcl $(SIZES) $(HELPERS)
 tables:
 	@echo "== tables"
 	@test -n "$(TABLE_SETS)" || { echo "tables: bin/outlay table-sets gave no table set"; exit 1; }
+	@test -n "$(CORNERS)" -a -n "$(TEMPS)" || { echo "tables: outlay/sweep.tcl gave no corners or temperatures"; exit 1; }
 	@echo "tables: $(words $(TABLES)) tables of $(TABLE_SETS) on $(JOBS) jobs"
 	@$(MAKE) --no-print-directory -j$(JOBS) $(TABLES)
 

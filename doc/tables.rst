@@ -167,7 +167,7 @@ Case                                   Exit Message
 Wrong command line                     2    the fault (for example ``give vds=``) and the usage
 Value not a finite decimal number      1    ``lookup: l=0x10 is not a decimal number``
 Unknown set, corner, temperature, kind 1    the ones that exist, for example
-                                            ``lookup: corner xx is not one of tt, ss, ff, sf, fs``
+                                            ``table: corner xx is not one of tt, ss, ff, sf, fs``
 Table not built                        1    the make target that builds it, for example
                                             ``make build/tables/pfet_01v8_w12.5/ss_125.tbl``
 Point outside the table                1    the axis and the table's range

@@ -4,8 +4,8 @@ source [file join [file dirname [info script]] table.tcl]
 
 namespace eval outlay::charts {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable corners {tt ss ff sf fs}
-    variable temps {-40 27 125}
+    variable corners $outlay::sweep::corners
+    variable temps $outlay::sweep::temps
     variable colours {tt #000000 ss #1f5fbf ff #d62728 sf #2ca02c fs #9467bd}
     variable dashes {-40 2 27 1 125 3}
     variable pi [expr {acos(-1.0)}]

@@ -497,11 +497,6 @@ namespace eval rfia::network {
     }
 }
 
-# Return the points of a row, as signoff judges it
-proc rfia::network::row_points {limits row} {
-    return [rfia::sizing::row_points $limits $row]
-}
-
 # Return the rows of the limits that the model does not predict, each as
 # {row limit reason}; a row that it neither predicts nor gives a reason
 # for fails
@@ -553,7 +548,7 @@ proc rfia::network::evaluate {sizes limits} {
             error "network: the limits have no row $row"
         }
         set entries {}
-        set points [row_points $limits $row]
+        set points [rfia::sizing::row_points $limits $row]
         set solved 0
         foreach point $points next [lrange $points 1 end] {
             set where [rfia::sizing::describe $point]

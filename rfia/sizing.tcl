@@ -44,8 +44,8 @@ namespace eval rfia::sizing {
     variable startup_pull_leak_share 0.01
 
     # Proof corners, temperatures, supply and passive corners
-    variable proof_corners {tt ss ff sf fs}
-    variable proof_temps {-40 27 125}
+    variable proof_corners $outlay::sweep::corners
+    variable proof_temps $outlay::sweep::temps
     variable proof_vdd 1.62
     variable proof_res typ
     variable proof_cap typ

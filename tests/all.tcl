@@ -8,6 +8,7 @@ cd $root
 source outlay/sizefile.tcl
 source outlay/layout.tcl
 source outlay/extracted.tcl
+source outlay/sweep.tcl
 
 set magicrc $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 set sizes [outlay::sizefile::read rfia/sizes.tcl]
@@ -358,8 +359,8 @@ proc make_plan {target} {
         make -n -B --no-print-directory $target 2>@1] \n]
     set sweeps {}
     foreach set_name [exec tclsh bin/outlay table-sets] {
-        foreach corner {tt ss ff sf fs} {
-            foreach temp {-40 27 125} {
+        foreach corner $outlay::sweep::corners {
+            foreach temp $outlay::sweep::temps {
                 lappend sweeps [lsearch -exact $lines "tclsh outlay/sweep.tcl $set_name $corner $temp"]
             }
         }

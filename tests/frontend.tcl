@@ -135,12 +135,12 @@ test frontend-pipe-head "sizes, lookup and table-sets into head end quietly" -bo
 # Unknown corners, temperatures, sets and kinds, and tables not built
 test frontend-unknown-corner "an unknown corner lists the corners" -body {
     front_end {lookup pfet_01v8_w12.5 xx 27 l=1 vsb=0 vds=0.9 gm_id=15}
-} -result {1 {} {outlay: lookup: corner xx is not one of tt, ss, ff, sf, fs
+} -result {1 {} {outlay: table: corner xx is not one of tt, ss, ff, sf, fs
 }}
 
 test frontend-unknown-temp "an unknown temperature lists the temperatures" -body {
     front_end {lookup pfet_01v8_w12.5 tt 30 l=1 vsb=0 vds=0.9 gm_id=15}
-} -result {1 {} {outlay: lookup: temperature 30 is not one of -40, 27, 125
+} -result {1 {} {outlay: table: temperature 30 is not one of -40, 27, 125
 }}
 
 test frontend-unknown-set "an unknown set lists the sets of rfia/tables.tcl" -body {
