@@ -84,8 +84,7 @@ netlist:
 netlist-check:
 	@echo "== netlist-check"
 	tclsh rfia/schematic/netlist.tcl rfia/sizes.tcl build/netlist
-	diff rfia/schematic/rfia_pair.spice build/netlist/rfia_pair.spice
-	diff rfia/schematic/rfia_res.spice build/netlist/rfia_res.spice
+	diff -r -x templates rfia/schematic build/netlist -x netlist.tcl
 	@echo "netlist-check: the schematics are what rfia/sizes.tcl gives"
 
 # Direct .op of every sized device against its prediction. It reads the
