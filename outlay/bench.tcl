@@ -29,7 +29,7 @@ proc outlay::bench::run_ngspice {folder deck name} {
         error "$name: ngspice failed in $folder: $message"
     }
     foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)|timestep too small|simulation\(s\) aborted} $line]} {
             error "$name: ngspice reported '$line' in $folder"
         }
     }
@@ -118,4 +118,44 @@ proc outlay::bench::parse_op {text labels quantities who {describe {}}} {
         }
     }
     return $values
+}
+
+# Return what signoff gives a command bench: the header and netlist paths,
+# the run folder, the supply and the temperature. A missing one fails.
+proc outlay::bench::signoff_run {who} {
+    global env
+    set run [dict create]
+    foreach {key name} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST folder SIGNOFF_DIR
+            vdd SIGNOFF_VDD temp SIGNOFF_TEMP corner SIGNOFF_CORNER} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "$who: $name is not set; signoff runs this bench"
+        }
+        dict set run $key $env($name)
+    }
+    foreach key {header netlist} {
+        if {![file readable [dict get $run $key]]} {
+            error "$who: cannot read the $key [dict get $run $key]"
+        }
+    }
+    if {![is_number [dict get $run vdd]] || [dict get $run vdd] <= 0} {
+        error "$who: SIGNOFF_VDD is '[dict get $run vdd]', not a supply"
+    }
+    return $run
+}
+
+# Write the start-up file that signoff gives ngspice into a folder, for runs
+# made outside signoff, so both behave alike
+proc outlay::bench::spice_init {folder} {
+    file mkdir $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel [join {"set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"
+        "set ngbehavior=hsa"} \n]
+    close $channel
+    return [file normalize $folder]
+}
+
+# Return the header lines of a run outside signoff: the kit's combined
+# library at a process corner, a seed, the temperature and the supply
+proc outlay::bench::header_lines {process temp vdd} {
+    return [list ".lib [kit_lib] $process" ".option seed=1" ".temp $temp" ".param vdd=$vdd"]
 }

@@ -1,0 +1,86 @@
+#!/usr/bin/env tclsh
+# rfia start-up bench
+
+source [file join [file dirname [info script]] .. .. outlay waveform.tcl]
+
+namespace eval rfia::startup {
+    variable ramp 10e-6
+    variable stop 310e-6
+    variable step 200e-9
+    variable band 0.05
+
+    # The bias resistor carries about 50 mV at 1 uA; under 5 mV the bias
+    # counts as dead
+    variable floor 5e-3
+}
+
+# Write the deck: an operating point at full supply for the known current,
+# then the supply, vocm and inputs ramped from zero with no initial
+# solution, chopper held
+proc rfia::startup::deck {header netlist vdd} {
+    variable ramp
+    variable stop
+    variable step
+    set ramped [list vdd $vdd vocm 0.9 inp 0.3 inn 0.3 chop $vdd]
+    set lines [list "rfia start-up from a supply ramp" ".include \"$header\"" ".include \"$netlist\"" \
+        "xdut inp inn outp outn vocm chop chopb vdd 0 rfia"]
+    dict for {node value} $ramped {
+        lappend lines "v$node $node 0 dc $value pwl(0 0 $ramp $value)"
+    }
+    lappend lines "vchopb chopb 0 0" "cloadp outp 0 2p" "cloadn outn 0 2p" \
+        ".nodeset v(outp)=0.9 v(outn)=0.9" \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "op" "let vres = v(xdut.vres)" "echo \"startup_op $&vres\"" \
+        "tran 20n $stop 0 $step uic" "wrdata startup.dat v(xdut.vres)" \
+        "quit" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Read the operating point's bias voltage from the log
+proc rfia::startup::operating {log} {
+    set found [regexp -all -inline -line {^startup_op (\S+)$} $log]
+    if {[llength $found] != 2} {
+        error "startup: the log holds [expr {[llength $found] / 2}] operating-point lines, not one"
+    }
+    set value [lindex $found 1]
+    if {![outlay::bench::is_number $value]} {
+        error "startup: the operating point '$value' is not a number"
+    }
+    return $value
+}
+
+# Return the start-up time in s from the end of the ramp: the last time
+# the bias lies outside the band around its operating value
+proc rfia::startup::reading {times values target} {
+    variable ramp
+    variable band
+    variable floor
+    set last [outlay::waveform::last_exit $times $values $target $band $ramp $floor]
+    return [expr {$last - $ramp}]
+}
+
+# Run the deck in a folder and return the start-up time in s
+proc rfia::startup::measure {folder header netlist vdd} {
+    file mkdir $folder
+    set channel [open [file join $folder startup.sp] w]
+    puts -nonewline $channel [deck $header $netlist $vdd]
+    close $channel
+    file delete [file join $folder startup.dat]
+    set log [outlay::bench::run_ngspice $folder startup.sp startup]
+    set target [operating $log]
+    set wave [outlay::waveform::read [file join $folder startup.dat] {time vres}]
+    return [reading [dict get $wave time] [dict get $wave vres] $target]
+}
+
+# Print the figure for signoff
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {
+        set run [outlay::bench::signoff_run startup]
+        set time [rfia::startup::measure [dict get $run folder] [dict get $run header] \
+            [dict get $run netlist] [dict get $run vdd]]
+        puts [format "start_us = %.3f" [expr {$time * 1e6}]]
+    } message]} {
+        puts stderr "startup: $message"
+        exit 1
+    }
+}
