@@ -1,6 +1,105 @@
 Cells
 =====
 
+``rfia`` is drawn as hand-written SPICE first. The templates in
+``rfia/schematic/templates/`` hold the circuit of each cell with its sizes as
+fields (``{load1.fingers}``, or ``{cmfb_tail.fingers/2}`` for a whole half),
+and ``make netlist`` renders them from ``rfia/sizes.tcl`` into
+``rfia/schematic/``, beside the array cells that the writer builds unit by
+unit. A resistor line that ends in ``series=N`` is written as N units in series
+joined by nodes named after the instance. A field that names no size, or a
+division that leaves a remainder, stops the writer. ``make netlist-check``
+renders into ``build/netlist`` and compares every file.
+
+Every multi-finger transistor is one instance with ``m`` and ``mult`` equal to
+its finger count. ``m`` places the fingers in parallel, and ``mult`` gives the
+kit's threshold mismatch of that many fingers (see ``doc/traps.rst``). netgen
+drops ``mult`` in LVS, and the drawn cells stay clean with it.
+
+rfia
+----
+
+The top cell joins the chopper, the gain network, the input pair, the rest of
+the amplifier and the bias. R2 of each half returns from the opposite output,
+because the summing node of half p reaches ``outp`` without an inversion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - ``inp``, ``inn``
+     - electrode inputs, carrier band, common mode 0.30 V
+   * - ``outp``, ``outn``
+     - baseband differential output, 2 pF each to ``vss``
+   * - ``vocm``
+     - output common-mode reference, 0.90 V
+   * - ``chop``, ``chopb``
+     - complementary chopper clock, 50 kHz, full swing
+   * - ``vdd``, ``vss``
+     - supply, 1.62 V to 1.98 V
+
+These nets of the top cell are named so that benches can probe and cut them,
+and the layout of Release 3 must label them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Node
+   * - ``ca``, ``cb``
+     - chopped nodes, switches to R1
+   * - ``sp``, ``sn``
+     - summing nodes, R1, R2, C2 and the pair gates
+   * - ``dp``, ``dn``
+     - first-stage outputs
+   * - ``tail``
+     - pair sources and n-well
+   * - ``cmfb``
+     - CMFB output, the gates of the first-stage loads
+   * - ``vbp``, ``vbn``
+     - bias lines of the PMOS and NMOS mirrors
+   * - ``vres``
+     - top of the bias resistor, whose voltage follows the bias current
+
+rfia_chop
+---------
+
+Four nfet_01v8 switches of 4/0.15 um. With ``chop`` high, ``inp`` reaches
+``ap`` and ``inn`` reaches ``an``, and with ``chopb`` high the two are
+crossed. Each chopped node carries two switches.
+
+rfia_ota
+--------
+
+The PMOS tail (8 fingers of 12.5/2 um, gate ``vbp``) feeds the pair. The
+first-stage loads are nfet_01v8 of 44 fingers of 4/8 um with their gates on
+``cmfb``. Each second stage is an nfet_01v8 of 2 fingers of 4/0.5 um with a
+PMOS load of 5 fingers mirrored from ``vbp``. The Miller capacitor of each
+side (cap_mim_m3_1, 38.58 um square) has a res_xhigh_po nulling resistor
+toward the first-stage output, and C2 (10.15 um square) lies across each R2.
+
+The CMFB amplifier has two NMOS pairs, one for each output, each against
+``vocm``. Each pair has split tails copied from ``vbn`` with seven 0.35/100 um
+res_xhigh_po units between the sources. The ``vocm`` devices of both pairs
+feed one PMOS diode, whose mirror drives the NMOS diode on ``cmfb`` (a quarter
+of a first-stage load). The output devices feed a second PMOS diode of the
+same size, so that both sides of each pair see the same drain voltage.
+
+rfia_bias
+---------
+
+The beta multiplier holds a PMOS mirror over an NMOS diode (2 fingers of
+4/2 um) in one branch, and a PMOS diode over an NMOS four times wider with the
+bias resistor (res_xhigh_po, 1.41/33.98 um) in its source in the other. It
+gives 1 uA at tt, 27 degC and 1.8 V. In the start-up circuit four 0.35/95.29 um
+res_xhigh_po units pull the node ``su`` up while ``vbn`` is low, and ``su``
+turns on a device that pulls ``vbp`` down. Once the core runs, a device on
+``vbn`` holds ``su`` near ``vss``, and the pull device is off.
+
+Drawn cells
+-----------
+
 The two central cells of ``rfia`` are drawn by Magic Tcl generators from
 ``rfia/sizes.tcl`` and signed off in DRC, LVS and extraction on their own. The
 figures below come from ``make cell-figures`` (``doc/runs/cell_figures.txt``)

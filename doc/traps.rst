@@ -86,6 +86,25 @@ parameter lines and the continuous parameter, global and FET files, which load
 in 0.2 s. The table sweep takes only those files, and the own tests compare its
 tables with a direct .op on the whole library.
 
+The res_xhigh_po body grows with the voltage across it, so at hundreds of
+volts its current hardly changes. That gives the whole block a second,
+non-physical DC solution, and ngspice's gmin stepping can land on it: with the
+chopper held low at ff, res high, cap high, -40 degC and 1.98 V, the operating
+point put the summing nodes at -6877 V and the chopped nodes at 16 V, and the
+ac bench read -144 dB, with no error and a converged note. A node set on the
+outputs alone did not help. Every bench of the block therefore sets
+``.nodeset`` on the outputs (0.9 V), the summing nodes (0.35 V) and the
+chopped nodes (0.3 V), which are labelled in the top cell, and ngspice then
+converges on the first try.
+
+Under signoff's start-up file (``ngbehavior=hsa``) the supply transient of the
+block at ff, res high, cap high, -40 degC and 1.98 V stopped with "Timestep too
+small" at an inner node of an R2 unit on the first chopper edge, with 10 ns or
+50 ns edges, with ``method=gear`` and with ``reltol=1e-4``. It ran without
+``hsa`` and with ``.option gmin=1e-15``, which the supply bench sets. A partial
+record looked like a short run, so ``outlay::bench::run_ngspice`` now fails on
+"Timestep too small" and on an aborted simulation.
+
 Loop gain readings
 ------------------
 

@@ -28,7 +28,7 @@ proc rfia::startup::deck {header netlist vdd} {
         lappend lines "v$node $node 0 dc $value pwl(0 0 $ramp $value)"
     }
     lappend lines "vchopb chopb 0 0" "cloadp outp 0 2p" "cloadn outn 0 2p" \
-        ".nodeset v(outp)=0.9 v(outn)=0.9" \
+        ".nodeset v(outp)=0.9 v(outn)=0.9 v(xdut.sp)=0.35 v(xdut.sn)=0.35 v(xdut.ca)=0.3 v(xdut.cb)=0.3" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "op" "let vres = v(xdut.vres)" "echo \"startup_op $&vres\"" \
         "tran 20n $stop 0 $step uic" "wrdata startup.dat v(xdut.vres)" \

@@ -25,7 +25,7 @@ proc rfia::supply::deck {header netlist vdd} {
         "vchop chop 0 pulse(0 $vdd 0 10n 10n $high $period)" \
         "vchopb chopb 0 pulse($vdd 0 0 10n 10n $high $period)" \
         "cloadp outp 0 2p" "cloadn outn 0 2p" \
-        ".nodeset v(outp)=0.9 v(outn)=0.9" ".option gmin=1e-15" \
+        ".nodeset v(outp)=0.9 v(outn)=0.9 v(xdut.sp)=0.35 v(xdut.sn)=0.35 v(xdut.ca)=0.3 v(xdut.cb)=0.3" ".option gmin=1e-15" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "tran 10n $stop 0 $step" "let idd = -i(vdd)" "wrdata supply.dat idd" \
         "quit" ".endc" ".end"] \n]\n

@@ -1,0 +1,87 @@
+Benches
+=======
+
+Each bench of ``rfia`` is an ngspice deck or a Tcl command that writes its own
+deck, listed as a ``[[bench]]`` of ``signoff/rfia.toml``. signoff runs it at
+every corner of the limits, at -40, 27 and 125 degC and at 1.62 and 1.98 V,
+gives it the models and the netlist of the cells, and judges what it prints as
+``name = number`` in the unit of the row. Until the block is drawn, the rows
+are judged on the schematic (the item ``ROW/schematic``). While you work on a
+bench, ``signoff sim signoff/rfia.toml BENCH --schematic --corner tt`` prints
+what it prints at one corner.
+
+Every bench drives the block at its operating point: the inputs at 0.30 V,
+``vocm`` at 0.90 V, 2 pF from each output to ``vss`` and the chopper clock at
+full swing. A bench that holds the chopper runs once in each phase and prints
+the figure of each.
+
+============ ============================== ========= ==========================================
+Bench        Analysis                       Figure    Row
+============ ============================== ========= ==========================================
+``supply``   transient, chopper running     idd_ua    supply_current, max 60 uA
+``ac``       AC at 100 Hz, each phase held  gain_db   gain, 19.5 to 20.5 dB
+``startup``  transient from a supply ramp   start_us  startup, max 100 us
+``loop``     Tian's method, each phase held pm_deg,   phase_margin and cm_phase_margin,
+                                            cm_pm_deg min 60 deg
+============ ============================== ========= ==========================================
+
+Operating point
+---------------
+
+The res_xhigh_po body grows with the voltage across it, so the block has a
+second, non-physical DC solution with the summing nodes thousands of volts
+away, and ngspice can converge on it without an error (``doc/traps.rst``).
+Every bench therefore sets ``.nodeset`` on the outputs (0.9 V), the summing
+nodes ``sp`` and ``sn`` (0.35 V) and the chopped nodes ``ca`` and ``cb``
+(0.3 V). These nets are named in the top cell, so the same lines serve the
+extracted netlist.
+
+Supply
+------
+
+``rfia/benches/supply.tcl`` starts the block from its operating point with
+the chopper running at 50 kHz (10 ns edges) and records the supply current.
+It lets one chopper period settle and averages over the next three whole
+periods (20 us to 80 us) by the trapezoid rule on ngspice's own time points,
+with the window's ends interpolated. The maximum time step is 100 ns. The
+deck sets ``.option gmin=1e-15``, because at ff, res high, cap high, -40 degC
+and 1.98 V the run otherwise stops at the first chopper edge under signoff's
+``hsa`` mode.
+
+The bias resistor keeps its 25 degC value in ngspice, so this bench reads the
+current that a flat resistor gives. The design-review check of finding 4 runs
+the same bench on a copy of the netlist with the card's coefficient (see
+``doc/design_review.rst``).
+
+Gain
+----
+
+``rfia/benches/ac.sp`` drives the inputs differentially with 1 V of AC and
+prints the differential output at 100 Hz in dB, once with ``chop`` high and
+once, after an ``alter`` of both clock sources, with ``chopb`` high.
+
+Start-up
+--------
+
+``rfia/benches/startup.tcl`` first takes the operating point at full supply,
+where the voltage on the bias resistor (``vres``) gives the known bias
+current. It then ramps ``vdd``, ``vocm``, the inputs and ``chop`` from zero
+over 10 us with no initial solution (``uic``) and runs to 310 us, 300 us past
+the end of the ramp, with the chopper held. The figure is the last time after
+the ramp at which ``vres`` lies outside 5 % of its operating value, with the
+crossing into the band interpolated, or 0 when it never leaves the band after
+the ramp. The bench fails when the record ends outside the band, so a bias
+that dies once the start-up circuit lets go cannot pass. It also fails when
+the operating value is under 5 mV (about 0.1 uA, where the design gives about
+1 uA), because a dead bias has no band to settle into.
+
+Tests
+-----
+
+``tests/benches.tcl`` checks the readings on known waveforms in
+``tests/cases/``: a square current whose whole periods average 20 uA, an
+ngspice pulse current of 5.0005 uA on average, a bias that overshoots to twice
+its value and settles at 150 us after the ramp (it reads 149.5 us and fails
+the row), one that dies (it fails), and two records with a long and a short
+excursion in both orders (the last one counts). A missing, garbled or
+mismatched record fails, as does a log without the operating-point line.
