@@ -46,6 +46,15 @@ ngspice holds the body at its 25 degC value. The noise of the gain network
 is taken as the worse of the card's value and ngspice's, because the noise
 row is judged in ngspice.
 
+The supply row is also predicted a second time, with the whole bias chain
+solved again with the bias and start-up resistors flat as in ngspice. The
+sizes and rules never use this figure. It is what a supply testbench in
+ngspice reads: lower than the card's figure when hot and higher when cold,
+because the card's tc1 is negative. The sizing report gives both at every
+point of the supply row, and the last ``make size`` gave 37.4 uA at worst
+with the flat resistor against 47.5 uA with the card's coefficient, both at
+ff, res low, cap low, 125 degC, 1.98 V.
+
 Rules
 -----
 

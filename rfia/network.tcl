@@ -533,17 +533,25 @@ proc rfia::network::margin {limits row value} {
     return $margin
 }
 
-# Evaluate every predicted row at its points. Returns a dict of rows, each
-# a list of {where value margin} in point order, and the figures of each
-# point by its description.
-proc rfia::network::evaluate {sizes limits} {
+# Evaluate every predicted row, or those named, at its points. Returns a
+# dict of rows, each a list of {where value margin} in point order, and the
+# figures of each point by its description.
+proc rfia::network::evaluate {sizes limits {only {}}} {
     variable predicted
     variable ::rfia::sizing::f_chop
     set devices [rfia::sizing::devices $sizes]
     set half [expr {[dict get $devices pair fingers] / 2}]
     set figures [dict create]
     set rows [dict create]
+    foreach row $only {
+        if {$row ni [lmap {name figure scale form} $predicted {set name}]} {
+            error "network: the model does not predict the row $row"
+        }
+    }
     foreach {row figure scale form} $predicted {
+        if {$only ne "" && $row ni $only} {
+            continue
+        }
         if {![dict exists $limits specs $row]} {
             error "network: the limits have no row $row"
         }
@@ -561,6 +569,7 @@ proc rfia::network::evaluate {sizes limits} {
                 dict set record dm_harmonic [outlay::network::cabs [dm_loop $elements [expr {2 * $f_chop}]]]
                 dict set record r1_bound [expr {2 * ([dict get $solution r1_value] + [dict get $solution ron])}]
                 dict set record supply [dict get $solution supply]
+                dict set record supply_flat [rfia::sizing::flat_supply $sizes $devices $point]
                 dict set record noise [expr {sqrt([dict get $noise total])}]
                 dict set record noise_half [expr {sqrt([dict get [noise $sizes $solution $half] total])}]
                 dict set record noise_parts $noise
@@ -724,6 +733,35 @@ proc rfia::network::report_text {sizes limits evaluation passive_report} {
     lappend lines "Rows that the model does not predict:" ""
     lappend lines [table {Row Limit Reason} [unpredicted_rows $limits]] ""
 
+    # Supply with the flat resistor
+    set supply_entries [dict get $rows supply_current]
+    set flat_records {}
+    set shift_records {}
+    foreach entry $supply_entries {
+        lassign $entry where value margin
+        set flat [expr {1e6 * [dict get $figures $where supply_flat]}]
+        lappend flat_records [dict create where $where value $flat \
+            margin [margin $limits supply_current $flat]]
+        lappend shift_records [dict create where $where value [expr {100 * ($flat / $value - 1)}]]
+    }
+    set card [worst_entry $supply_entries]
+    set flat [outlay::sizer::worst $flat_records margin min]
+    set low [outlay::sizer::worst $shift_records value min]
+    set high [outlay::sizer::worst $shift_records value max]
+    lappend lines "Supply in ngspice" "-----------------" "" \
+        "The supply row is predicted with the card's temperature coefficient on the bias and start-up" \
+        "resistors, because the part has it, and the sizes and rules take only that figure. ngspice" \
+        "holds the body of a res_xhigh_po unit at its 25 degC value, so the whole bias chain is solved" \
+        "again with that flat resistor. The flat figure is the one that a supply testbench in ngspice" \
+        "is compared with." ""
+    lappend lines [table {Resistor "Worst uA" "Margin uA" "Worst point"} [list \
+        [list "card coefficient" [format %.1f [dict get $card value]] [format %.1f [dict get $card margin]] \
+            [dict get $card where]] \
+        [list "flat, as in ngspice" [format %.1f [dict get $flat value]] [format %.1f [dict get $flat margin]] \
+            [dict get $flat where]]]] ""
+    lappend lines [format "Against the card's figure, the flat figure is %+.1f %% at %s and %+.1f %% at %s." \
+        [dict get $low value] [dict get $low where] [dict get $high value] [dict get $high where]] ""
+
     # Noise
     set noise_rows {}
     foreach entry [dict get $rows noise] {
@@ -808,9 +846,17 @@ proc rfia::network::report_text {sizes limits evaluation passive_report} {
         set table_rows {}
         foreach entry [dict get $rows $row] {
             lassign $entry where value margin
-            lappend table_rows [list $where [format $form $value] [format $form $margin]]
+            set cells [list $where [format $form $value] [format $form $margin]]
+            if {$row eq "supply_current"} {
+                lappend cells [format $form [expr {$scale * [dict get $figures $where supply_flat]}]]
+            }
+            lappend table_rows $cells
         }
-        lappend lines [table [list Point "Predicted [dict get $spec unit]" Margin] $table_rows] ""
+        set header [list Point "Predicted [dict get $spec unit]" Margin]
+        if {$row eq "supply_current"} {
+            set header [list Point "Card coefficient uA" Margin "Flat resistor uA"]
+        }
+        lappend lines [table $header $table_rows] ""
     }
     lappend lines "Note that the network's chopped node already carries Cin, so the added term counts it twice" \
         "and the Zin figure errs low by that term. Zin sums $harmonics even harmonics."

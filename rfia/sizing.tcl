@@ -157,10 +157,11 @@ proc rfia::sizing::devices {sizes} {
     return $devices
 }
 
-# Resistances at a point, with the card's temperature coefficient
-proc rfia::sizing::resistances {sizes point} {
+# Resistances at a point, with the card's temperature coefficient, or
+# with the body held at 25 degC as ngspice computes it (tc ngspice)
+proc rfia::sizing::resistances {sizes point {tc card}} {
     set options [list -res [dict get $point res] -process [dict get $point process] \
-        -temp [dict get $point temp] -tc card]
+        -temp [dict get $point temp] -tc $tc]
     set unit [outlay::resistor::unit [dict get $sizes res.w] [dict get $sizes res.l] {*}$options]
     set bias [outlay::resistor::unit [dict get $sizes bias.r_w] [dict get $sizes bias.r_l] {*}$options]
     set startup [outlay::resistor::unit [dict get $sizes startup.r_w] [dict get $sizes startup.r_l] {*}$options]
@@ -217,15 +218,16 @@ proc rfia::sizing::core_state {devices resistance point ib} {
         bias_p $diode_p bias_p_mirror $mirror_p bias_n $diode_n bias_nk $wide]
 }
 
-# Solve one point of the block: every device's bias and the figures
-proc rfia::sizing::solve_point {sizes devices point} {
+# Solve the bias chain of a point with the bias and start-up resistors at
+# a temperature coefficient: the core, every branch that it feeds and the
+# supply current
+proc rfia::sizing::bias_chain {sizes devices point tc} {
     variable vin_cm
     variable vocm
-    variable band
     set corner [dict get $point process]
     set temp [dict get $point temp]
     set vdd [dict get $point vdd]
-    set resist [resistances $sizes $point]
+    set resist [resistances $sizes $point $tc]
     set core [bias_core $devices [dict get $resist bias] $point]
     set vbp [dict get $core vbp]
     set vbn [dict get $core vbn]
@@ -253,7 +255,6 @@ proc rfia::sizing::solve_point {sizes devices point} {
             [expr {[dict get $tail id] / 2}] [outlay::sizer::clamp_vds [expr {$source - $v1}]] 0]
         set source [expr {$vcm + [dict get $pair vgs]}]
     }
-    set headroom [expr {$vdd - $source}]
     dict set ops tail $tail
     dict set ops pair $pair
 
@@ -292,8 +293,45 @@ proc rfia::sizing::solve_point {sizes devices point} {
     dict set ops cmfb_mirror $cmfb_mirror
     dict set ops cmfb_out $cmfb_out
 
-    # Start-up: the sense device holds the pull-up node low once the core runs
+    # Start-up pull-up current
     set leak [expr {$vdd / [dict get $resist startup]}]
+
+    # Supply current
+    set supply [expr {[dict get $core ib] + [dict get $core ia] + [dict get $tail id]
+        + 2 * [dict get $load2 id] + 2 * [dict get $cmfb_tail id] + [dict get $cmfb_out id]
+        + $leak}]
+    return [dict create resist $resist core $core ops $ops vcm $vcm v1 $v1 source $source \
+        node $node leak $leak supply $supply]
+}
+
+# Return the supply current of a point with the bias and start-up resistors
+# as ngspice computes them. The sizer keeps the card's coefficient, because
+# the part has it; this figure is what a supply testbench in ngspice reads.
+proc rfia::sizing::flat_supply {sizes devices point} {
+    return [dict get [bias_chain $sizes $devices $point ngspice] supply]
+}
+
+# Solve one point of the block: every device's bias and the figures
+proc rfia::sizing::solve_point {sizes devices point} {
+    variable vin_cm
+    variable vocm
+    variable band
+    set corner [dict get $point process]
+    set temp [dict get $point temp]
+    set vdd [dict get $point vdd]
+    set chain [bias_chain $sizes $devices $point card]
+    foreach name {resist core ops vcm v1 source node leak supply} {
+        set $name [dict get $chain $name]
+    }
+    set vbp [dict get $core vbp]
+    set vbn [dict get $core vbn]
+    set r1 [dict get $resist r1]
+    set headroom [expr {$vdd - $source}]
+    foreach name {load2 stage2 tail pair load1 cmfb_tail} {
+        set $name [dict get $ops $name]
+    }
+
+    # Start-up: the sense device holds the pull-up node low once the core runs
     set startup_sense [outlay::sizer::at_vgs [dict get $devices startup_sense] $corner $temp \
         $vbn 0.1 0]
     set startup_pull [outlay::sizer::at_vgs [dict get $devices startup_pull] $corner $temp \
@@ -305,11 +343,6 @@ proc rfia::sizing::solve_point {sizes devices point} {
     set switch [outlay::sizer::at_vgs [dict get $devices switch] $corner $temp \
         [expr {$vdd - $vin_cm}] 0.1 $vin_cm]
     dict set ops switch $switch
-
-    # Supply current
-    set supply [expr {[dict get $core ib] + [dict get $core ia] + [dict get $tail id]
-        + 2 * [dict get $load2 id] + 2 * [dict get $cmfb_tail id] + [dict get $cmfb_out id]
-        + $leak}]
 
     # Input-referred noise of the pair, the loads and the gain network
     lassign $band f_low f_high
@@ -969,6 +1002,19 @@ proc rfia::sizing::print_rows {limits evaluation} {
             [format $form [dict get $worst value]] [format $form [dict get $worst margin]] \
             [dict get $worst where] [expr {[dict get $worst margin] < 0 ? "  UNDER" : ""}]]
     }
+
+    # Supply with the flat resistor, for the testbench in ngspice
+    set records {}
+    foreach entry [dict get $evaluation rows supply_current] {
+        set where [lindex $entry 0]
+        set value [expr {1e6 * [dict get $evaluation figures $where supply_flat]}]
+        lappend records [dict create where $where value $value \
+            margin [rfia::network::margin $limits supply_current $value]]
+    }
+    set worst [outlay::sizer::worst $records margin min]
+    puts [format "%-16s %-22s %10.1f %10.1f  %s%s" "supply, flat R" \
+        [rfia::network::limit_text $limits supply_current] [dict get $worst value] \
+        [dict get $worst margin] [dict get $worst where] [expr {[dict get $worst margin] < 0 ? "  UNDER" : ""}]]
 }
 
 # Return a path from the project root where it lies inside
