@@ -77,6 +77,19 @@ size-check: tables
 	diff doc/sizing.rst build/size/sizing.rst
 	@echo "size-check: rfia/sizes.tcl and doc/sizing.rst are what the sizer writes"
 
+# Measured rows against the model, doc/measured.rst, from the values that
+# signoff leaves in its run folder. LABEL names the run, for example
+# "signoff run of DATE at commit HASH". CARD and CARD_LABEL give the supply
+# measured on the netlist with the card's resistor coefficient.
+.PHONY: measured
+VALUES ?= build/signoff/rfia/spec/values.csv
+MEASURED_ROWS ?= gain supply_current phase_margin cm_phase_margin startup
+
+measured: tables
+	@test -n "$(LABEL)" || { echo "measured: give LABEL, the run that wrote $(VALUES)"; exit 1; }
+	tclsh rfia/measured.tcl -label "$(LABEL)" -rows "$(MEASURED_ROWS)" \
+		$(if $(CARD),-card $(CARD) -card-label "$(CARD_LABEL)") $(VALUES)
+
 # Schematics of the cells from the sizes
 netlist:
 	tclsh rfia/schematic/netlist.tcl $(SIZES) rfia/schematic

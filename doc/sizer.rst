@@ -262,6 +262,49 @@ a row of the limits that the model neither predicts nor gives a reason for
 stops ``make size``. The drain junction capacitance of every device is also
 left out, because the tables do not hold it.
 
+Measured against predicted
+--------------------------
+
+``make measured`` sets the rows that the Release 2 testbenches measure beside
+the closed-loop model at the same points and writes ``doc/measured.rst``. It
+reads the values file that signoff leaves in its run folder
+(``build/signoff/rfia/spec/values.csv`` for ``signoff run``, or
+``build/signoff/rfia.sim.BENCH/spec/values.csv`` for ``signoff sim``), and
+you name the run that wrote it:
+
+.. code-block:: sh
+
+   make measured LABEL="signoff run of DATE at commit HASH"
+   make measured MEASURED_ROWS=gain VALUES=build/signoff/rfia.sim.ac/spec/values.csv \
+       LABEL="signoff sim of the ac bench at commit HASH"
+
+================= ====================================================
+Variable          Meaning
+================= ====================================================
+``LABEL``         the run that wrote the values, printed on the page
+``VALUES``        one or more values files of signoff
+``MEASURED_ROWS`` the rows compared (gain, supply_current,
+                  phase_margin, cm_phase_margin and startup)
+``CARD``          the supply measured on the copy of the netlist whose
+                  res_xhigh_po bodies carry the card's coefficient
+``CARD_LABEL``    the run that wrote ``CARD``
+================= ====================================================
+
+The page gives each point with the predicted figure, the value of each
+chopper phase and the difference (measured less predicted), marks every
+difference over its tolerance and lists the marked points. The supply
+testbench is compared with the flat-resistor figure, and the copy with the
+card's coefficient with the card's figure. The model runs at every point
+of the rows, which takes about a minute.
+
+The generator stops with a message and writes no page when a row or point
+that the page needs has no value, when a value is not a finite decimal
+number, when a ``where`` names a corner that the limits do not have, or when
+a line or the header cannot be read. Note that signoff writes a value once
+at a point where both phases print the same number, so a point of a
+two-phase row with one value is shown with that value for both phases, and
+the page counts such points.
+
 Proof
 -----
 
@@ -299,6 +342,8 @@ File                           Contents
                                impedance and hand formulas
 ``rfia/network.tcl``           the block's network, its figures, the passive
                                rules and ``doc/sizing.rst``
+``rfia/measured.tcl``          the measured rows against the model
+                               (``make measured``, ``doc/measured.rst``)
 ``outlay/proof.tcl``           the proof's decks, runs and comparison
 ``rfia/schematic/netlist.tcl`` writes the cell schematics from the sizes
                                (``make netlist``)
