@@ -394,6 +394,7 @@ source tests/proof.tcl
 source tests/sizer.tcl
 source tests/network.tcl
 source tests/frontend.tcl
+source tests/measured.tcl
 
 # Report
 set passed $tcltest::numTests(Passed)

@@ -1,0 +1,250 @@
+# Measured page tests
+
+source outlay/bench.tcl
+source rfia/measured.tcl
+
+set measured_sizes [outlay::sizefile::read rfia/sizes.tcl]
+set measured_scratch [file join $scratch measured]
+file mkdir $measured_scratch
+
+# Run the generator on case files; return {exit-code output page-written}
+proc measured_run {arguments} {
+    global measured_scratch
+    set page [file join $measured_scratch page.rst]
+    file delete -force $page
+    set code [catch {exec tclsh rfia/measured.tcl -label "test case" -out $page {*}$arguments 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    return [list $code $output [file exists $page]]
+}
+
+# Return the last line of a run's output
+proc measured_message {result} {
+    lindex [split [lindex $result 1] \n] end
+}
+
+# Generate the page of the tt cases once; the model runs at the six tt points
+proc measured_case_page {} {
+    global measured_scratch
+    set page [file join $measured_scratch case_page.rst]
+    if {![file exists $page]} {
+        puts "measured: generating the page of the tt cases"
+        exec tclsh rfia/measured.tcl -label "test case" -rows "gain supply_current" -corners tt \
+            -card tests/cases/measured_card_tt.csv -card-label "test case, card copy" -out $page \
+            tests/cases/measured_gain_tt.csv tests/cases/measured_supply_tt.csv 2>@1
+    }
+    set channel [open $page r]
+    set text [read $channel]
+    close $channel
+    return [split $text \n]
+}
+
+# Return the page line of a point in the table under a heading
+proc measured_line {heading point} {
+    set lines [measured_case_page]
+    set start [lsearch -exact $lines $heading]
+    if {$start < 0} {
+        return "no heading $heading"
+    }
+    set found [lsearch -inline -glob [lrange $lines $start end] "$point *"]
+    return [regsub -all { +} $found " "]
+}
+
+# Refusals
+test measured-missing-figure "a supply point missing from the values fails and writes no page" -body {
+    set result [measured_run {-rows supply_current -corners tt tests/cases/measured_missing.csv}]
+    list [lindex $result 0] [lindex $result 2] [measured_message $result]
+} -result {1 0 {measured: no value of supply_current at tt, res typ, cap typ, 125 degC, 1.98 V; the page needs every point of the row}}
+
+test measured-missing-row "values of the gain row alone fail when the page needs the supply row" -body {
+    set result [measured_run {-rows "gain supply_current" -corners tt tests/cases/measured_gain_tt.csv}]
+    list [lindex $result 0] [lindex $result 2] [measured_message $result]
+} -result {1 0 {measured: the values hold no supply_current; give the run that measured it, or leave the row out of -rows}}
+
+test measured-garbled "a value of 31.4O or nan fails and writes no page" -body {
+    set results {}
+    foreach {name value} {garbled 31.4O nan nan} {
+        set result [measured_run [list -rows supply_current -corners tt tests/cases/measured_$name.csv]]
+        lappend results [lindex $result 0] [lindex $result 2] [expr {[measured_message $result] eq
+            "measured: tests/cases/measured_$name.csv:7 gives supply_current at 'tt temp=125 vdd=1.98' as '$value', which is not a finite decimal number"}]
+    }
+    set results
+} -result {1 0 1 1 0 1}
+
+test measured-unknown-corner "a where at an unknown corner fails and writes no page" -body {
+    set result [measured_run {-rows supply_current -corners tt tests/cases/measured_unknown_corner.csv}]
+    list [lindex $result 0] [lindex $result 2] [string match \
+        "measured: tests/cases/measured_unknown_corner.csv:5 names an unknown corner 'tt_warm' *" \
+        [measured_message $result]]
+} -result {1 0 1}
+
+test measured-no-header "a values file without its header fails and writes no page" -body {
+    set result [measured_run {-rows supply_current -corners tt tests/cases/measured_no_header.csv}]
+    list [lindex $result 0] [lindex $result 2] [measured_message $result]
+} -result {1 0 {measured: tests/cases/measured_no_header.csv:1 is not the header 'row,where,value,unit,netlist'}}
+
+test measured-unparsed "a line without its netlist field fails and writes no page" -body {
+    set result [measured_run {-rows supply_current -corners tt tests/cases/measured_unparsed.csv}]
+    list [lindex $result 0] [lindex $result 2] [string match \
+        "measured: tests/cases/measured_unparsed.csv:4 is not a line of *" [measured_message $result]]
+} -result {1 0 1}
+
+test measured-three-phases "three gain values at one point fail" -body {
+    set result [measured_run {-rows gain -corners tt tests/cases/measured_three_phases.csv}]
+    list [lindex $result 0] [lindex $result 2] [measured_message $result]
+} -result {1 0 {measured: 3 values of gain at tt, res typ, cap typ, -40 degC, 1.62 V, where the row has 2 a point}}
+
+test measured-card-in-main "supply of the card's netlist among the schematic values fails" -body {
+    set result [measured_run {-rows supply_current -corners tt tests/cases/measured_card_in_main.csv}]
+    list [lindex $result 0] [lindex $result 2] [string match "*card_tc netlist, which is given with -card" \
+        [measured_message $result]]
+} -result {1 0 1}
+
+test measured-card-no-cold "a card-coefficient copy without a -40 degC point fails" -body {
+    set result [measured_run {-rows supply_current -corners tt -card tests/cases/measured_card_no_cold.csv
+        -card-label "test case" tests/cases/measured_supply_tt.csv}]
+    list [lindex $result 0] [lindex $result 2] [measured_message $result]
+} -result {1 0 {measured: the card-coefficient supply has no value at -40 degC}}
+
+test measured-no-label "a run without its label fails with the usage" -body {
+    set page [file join $measured_scratch page.rst]
+    file delete -force $page
+    list [catch {exec tclsh rfia/measured.tcl -out $page tests/cases/measured_supply_tt.csv 2>@1} output] \
+        [string match "usage: *" $output] [file exists $page]
+} -result {1 1 0}
+
+# Differences and marks
+test measured-mark-gain-orders "a gain difference of 0.11 dB is marked and 0.09 dB is not, in either order" -body {
+    set tolerance [dict get $rfia::measured::rows gain tolerance]
+    set high {high 20.0 {20.11}}
+    set low {low 20.0 {20.09}}
+    set results {}
+    foreach entries [list [list $high $low] [list $low $high]] {
+        set compared [rfia::measured::compare $entries absolute $tolerance]
+        lappend results [lmap mark [rfia::measured::marked $compared] {lindex $mark 0}] \
+            [dict get [rfia::measured::largest $compared] where]
+    }
+    set results
+} -result {high high high high}
+
+test measured-mark-gain-below "a gain 0.11 dB under the model is marked and 0.09 dB under is not, in either order" -body {
+    set high {high 20.0 {19.89}}
+    set low {low 20.0 {19.91}}
+    set results {}
+    foreach entries [list [list $high $low] [list $low $high]] {
+        set compared [rfia::measured::compare $entries absolute 0.1]
+        lappend results [lmap mark [rfia::measured::marked $compared] {lindex $mark 0}] \
+            [format %.2f [dict get [rfia::measured::largest $compared] value]]
+    }
+    set results
+} -result {high -0.11 high -0.11}
+
+test measured-largest-phases "the larger of two unequal phases is found in either order" -body {
+    set results {}
+    foreach values {{20.05 20.12} {20.12 20.05}} {
+        set compared [rfia::measured::compare [list [list point 20.0 $values]] absolute 0.1]
+        set top [rfia::measured::largest $compared]
+        lappend results [dict get $top phase] [lmap mark [rfia::measured::marked $compared] {lindex $mark 1}]
+    }
+    set results
+} -result {2 2 1 1}
+
+test measured-difference-percent "the supply difference is measured less predicted, in percent of the prediction" -body {
+    # 24.00 uA against 22.64669 uA: 1.35331 / 22.64669 = +5.976 %
+    list [format %.3f [rfia::measured::difference 24.00 22.64669 percent]] \
+        [format %.3f [rfia::measured::difference 20.11 20.0 absolute]]
+} -result {5.976 0.110}
+
+# Page of the tt cases
+test measured-page-supply "the supply at tt, 27 degC, 1.62 V is compared with the flat figure by hand" -body {
+    # Model at this point (make size): flat 22.64669 uA, card 22.76362 uA.
+    # The case gives 24.00 uA: (24.00 - 22.64669) / 22.64669 = +5.98 %, over
+    # 5 %. Against the card figure it would be +5.43 %, twice the
+    # difference +11.95 % and the sign swapped -5.98 %.
+    measured_line supply_current "tt, res typ, cap typ, 27 degC, 1.62 V"
+} -result {tt, res typ, cap typ, 27 degC, 1.62 V 22.65 22.76 24.00 +5.98 over}
+
+test measured-page-card "the card copy at tt, -40 degC, 1.62 V is compared with the card figure by hand" -body {
+    # Card figure 15.06961 uA; the case gives 14.00 uA:
+    # (14.00 - 15.06961) / 15.06961 = -7.10 %, over 5 %
+    measured_line "Supply with the card's coefficient" "tt, res typ, cap typ, -40 degC, 1.62 V"
+} -result {tt, res typ, cap typ, -40 degC, 1.62 V 15.07 14.00 -7.10 over}
+
+test measured-page-phases "a gain point with two values keeps both, and one value stands for both phases" -body {
+    list [measured_line gain "tt, res typ, cap typ, -40 degC, 1.62 V"] \
+        [measured_line gain "tt, res typ, cap typ, 125 degC, 1.62 V"]
+} -result {{tt, res typ, cap typ, -40 degC, 1.62 V 19.982 19.981 19.870 -0.001 -0.112 over} {tt, res typ, cap typ, 125 degC, 1.62 V 19.974 19.978 as phase 1 +0.004 as phase 1}}
+
+test measured-page-marked "the marked section lists the three points over their tolerance" -body {
+    set lines [measured_case_page]
+    lsearch -all -inline -glob $lines "- *"
+} -result {{- gain at tt, res typ, cap typ, -40 degC, 1.62 V, phase 2: -0.112 dB} {- supply_current at tt, res typ, cap typ, 27 degC, 1.62 V: +5.98 %} {- supply_current, card copy, at tt, res typ, cap typ, -40 degC, 1.62 V: -7.10 %}}
+
+test measured-page-generated "the page names its generator, its runs and says do not edit" -body {
+    set lines [measured_case_page]
+    list [expr {[lsearch -glob $lines "*Generated by rfia/measured.tcl*"] >= 0}] \
+        [expr {[lsearch -glob $lines "*do not edit*"] >= 0}] \
+        [llength [lsearch -all -regexp $lines {^tests/cases/measured_\w+\.csv +test case}]]
+} -result {1 1 3}
+
+# Flat-resistor supply of the model
+test measured-flat-resistor-hand "the flat bias resistor holds its body at 25 degC and the card's is higher when cold, lower when hot" -body {
+    set w [dict get $measured_sizes bias.r_w]
+    set l [dict get $measured_sizes bias.r_l]
+    set devices [rfia::sizing::devices $measured_sizes]
+    set results {}
+    foreach temp {-40 125} {
+        set point [dict create process tt res typ cap typ temp $temp vdd 1.62]
+
+        # Body 2000 ohm/sq over the effective width, held at 25 degC, with
+        # the heads' -4.3e-4 and -1.3e-5; the card scales the body by
+        # 1 - 2.47e-3 dT + 2.7e-6 dT^2
+        set delta [expr {$temp - 25.0}]
+        set weff [expr {$w - 0.056}]
+        set body [expr {2000.0 * ($l - 0.0592) / $weff}]
+        set heads [expr {2 * 188.2 / ($weff + 1.41) * (1 - 4.3e-4 * $delta - 1.3e-5 * $delta ** 2)}]
+        set card [expr {$body * (1 - 2.47e-3 * $delta + 2.7e-6 * $delta ** 2) + $heads}]
+        set flat [dict get [rfia::sizing::resistances $measured_sizes $point ngspice] bias]
+        lappend results [expr {abs($flat / ($body + $heads) - 1) < 1e-6}] \
+            [expr {abs([dict get [rfia::sizing::resistances $measured_sizes $point] bias] / $card - 1) < 1e-6}]
+
+        # Lower resistance, more current
+        set solution [rfia::sizing::solve_point $measured_sizes $devices $point]
+        set supply_flat [rfia::sizing::flat_supply $measured_sizes $devices $point]
+        lappend results [expr {$supply_flat > [dict get $solution supply] ? "flat higher" : "card higher"}]
+    }
+    set results
+} -result {1 1 {flat higher} 1 1 {card higher}}
+
+test measured-flat-ngspice "the flat supply figure matches an ngspice .op of the block at tt, 1.62 V, 27 and -40 degC" -body {
+    set folder [file join $measured_scratch ngspice]
+    file mkdir $folder
+    set lines [list "* rfia supply at tt, 1.62 V, 27 and -40 degC" ".lib [outlay::bench::kit_lib] tt" ".temp 27"]
+    foreach cell {rfia_pair rfia_res rfia_chop rfia_ota rfia_bias rfia} {
+        lappend lines ".include [file normalize rfia/schematic/$cell.spice]"
+    }
+    lappend lines "xdut inp inn outp outn vocm chop chopb vdd 0 rfia" "vdd vdd 0 1.62" "vocm vocm 0 0.9" \
+        "vinp inp 0 0.3" "vinn inn 0 0.3" "vchop chop 0 1.62" "vchopb chopb 0 0" \
+        "cloadp outp 0 2p" "cloadn outn 0 2p" ".nodeset v(outp)=0.9 v(outn)=0.9" \
+        ".control" "set num_threads=1" \
+        "op" "let idd = -i(vdd)" {echo "idd 27 $&idd"} \
+        "option temp=-40" "op" "let idd = -i(vdd)" {echo "idd -40 $&idd"} ".endc" ".end"
+    set channel [open [file join $folder supply.sp] w]
+    puts $channel [join $lines \n]
+    close $channel
+    set log [outlay::bench::run_ngspice $folder supply.sp measured-flat-ngspice]
+
+    # Model and ngspice at each temperature
+    set devices [rfia::sizing::devices $measured_sizes]
+    set results {}
+    foreach temp {27 -40} {
+        if {![regexp -line "^idd $temp (\\S+)\$" $log -> measured] || ![outlay::bench::is_number $measured]} {
+            return "ngspice printed no supply at $temp degC"
+        }
+        set point [dict create process tt res typ cap typ temp $temp vdd 1.62]
+        set flat [rfia::sizing::flat_supply $measured_sizes $devices $point]
+        set card [dict get [rfia::sizing::solve_point $measured_sizes $devices $point] supply]
+        lappend results [expr {abs($measured / $flat - 1) < 0.01}] \
+            [expr {abs($measured / $card - 1) > 0.1 ? "card off" : "card near"}]
+    }
+    set results
+} -result {1 {card near} 1 {card off}}
