@@ -393,6 +393,7 @@ source tests/resistor.tcl
 source tests/proof.tcl
 source tests/sizer.tcl
 source tests/network.tcl
+source tests/loop.tcl
 source tests/frontend.tcl
 
 # Report
