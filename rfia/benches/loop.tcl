@@ -76,7 +76,8 @@ foreach net {ca cb} {
 
 # Hold the chopper in each phase with alter, because a reset between the
 # phases has also led to that operating point
-lappend lines $nodeset ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+lappend lines $nodeset ".control" "set num_threads=1" "set numdgt=10" "set wr_singlescale" \
+    "set wr_vecnames"
 foreach phase {high low} {
     if {$phase eq "low"} {
         lappend lines "alter vchop dc=0" "alter vchopb dc=$vdd"
