@@ -46,21 +46,38 @@ proc outlay::loop::cards {path} {
 }
 
 # Return the subcircuits of a netlist as a dict of name to {ports cards}
-# and the dot cards outside them under the key {}
+# and the dot cards outside them under the key {}. A subckt defined twice
+# keeps its first definition, as in ngspice, because signoff puts an
+# extracted cell ahead of the schematic ones.
 proc outlay::loop::parse {path} {
     set subckts [dict create {} {ports {} cards {}}]
     set current {}
+    set skipping 0
     foreach card [cards $path] {
         set words [regexp -all -inline {\S+} $card]
         set keyword [string tolower [lindex $words 0]]
+        if {$skipping} {
+            if {$keyword eq ".subckt"} {
+                error "loop: $path nests .subckt [lindex $words 1] inside $current"
+            }
+            if {$keyword eq ".ends"} {
+                set skipping 0
+                set current {}
+            }
+            continue
+        }
         switch -- $keyword {
             .subckt {
                 if {$current ne ""} {
                     error "loop: $path nests .subckt [lindex $words 1] inside $current"
                 }
                 set current [string tolower [lindex $words 1]]
-                if {$current eq "" || [dict exists $subckts $current]} {
-                    error "loop: $path defines subckt '$current' twice or without a name"
+                if {$current eq ""} {
+                    error "loop: $path has a .subckt without a name"
+                }
+                if {[dict exists $subckts $current]} {
+                    set skipping 1
+                    continue
                 }
                 set words [lmap word [lrange $words 2 end] {string tolower $word}]
                 set ports [lsearch -all -inline -not -regexp $words {=|^params:$}]

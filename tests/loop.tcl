@@ -231,6 +231,12 @@ test loop-cut-pieces "a flat netlist has the gates on every piece moved and the 
         "x6 x1_dn cmfb_gates vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=44" \
         "x7 cmfb__3 cmfb__2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=11"] 8]
 
+test loop-cut-first-definition "a subckt defined twice keeps its first definition, in either order" -body {
+    lmap name {small_first large_first} {
+        dict get [outlay::loop::copy tests/cases/loop_twice_$name.spice rfia {sp} rfia_loop] sides
+    }
+} -result {{sp {sp sp_gates 1}} {sp {sp sp_gates 2}}}
+
 test loop-cut-missing-net "a netlist without the labelled cmfb fails" -body {
     expect_error {outlay::loop::copy tests/cases/loop_flat_no_cmfb.spice rfia {sp sn cmfb} rfia_loop}
 } -result "loop: the netlist has no net cmfb to cut"
