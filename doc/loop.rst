@@ -67,7 +67,8 @@ The cutter (``outlay::loop::copy`` in ``outlay/loop.tcl``) takes the same
 netlists as signoff gives the bench. It flattens the netlist's own subckts
 (``rfia_chop``, ``rfia_res``, ``rfia_pair``, ``rfia_ota`` and ``rfia_bias``
 under ``rfia``) and keeps every ``sky130_fd_pr__`` device as a leaf, so a flat
-extracted ``rfia`` passes through unchanged. An inner net is named after its
+extracted ``rfia`` passes through unchanged. A subckt defined twice keeps its
+first definition, as in ngspice. An inner net is named after its
 instance (``xota_zp``), as in Magic's flat netlists. After RC extraction a cut
 net comes in pieces (``sp``, ``sp__1``, ``sp__2``), and the gates on every
 piece are moved. Any device whose drain is on the same net keeps its gate. The
