@@ -95,7 +95,7 @@ The lower ends are the kit's least drawn sizes. The reader refuses any other val
 
 | Path | Contents |
 |---|---|
-| `outlay/` | the Tcl package: sizes and limits readers, table sweep and lookup, sizer helpers, resistor, capacitor and threshold-mismatch models, network solver, proof, Magic helpers, netlist readers |
+| `outlay/` | the Tcl package: sizes and limits readers, table sweep and lookup, sizer helpers, resistor, capacitor and threshold-mismatch models, network solver, proof, Magic helpers, netlist readers, the loop cutter and Tian's loop gain |
 | `bin/outlay` | the front end (`sizes`, `table-sets`, `lookup`, `size`, `proof`, `help`) |
 | `rfia/sizing.tcl` | the operating point, sizing rules, bias solve and report of rfia |
 | `rfia/network.tcl` | the closed-loop model of rfia, the rules for its passives and the writer of doc/sizing.rst |
