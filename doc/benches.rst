@@ -75,6 +75,12 @@ that dies once the start-up circuit lets go cannot pass. It also fails when
 the operating value is under 5 mV (about 0.1 uA, where the design gives about
 1 uA), because a dead bias has no band to settle into.
 
+The start-up circuit is needed. On copies of the schematic without the pull
+device (``XN4``), run through the same bench with the headers of the sign-off
+run, the bias stayed dead at tt, 27 degC, 1.62 V (``vres`` ended at 0.78 uV)
+and at ss_hot, -40 degC, 1.62 V (4.9 nV), and at ff_cold, 125 degC, 1.98 V it
+crept up from leakage in 78 us.
+
 Tests
 -----
 
@@ -84,4 +90,6 @@ ngspice pulse current of 5.0005 uA on average, a bias that overshoots to twice
 its value and settles at 150 us after the ramp (it reads 149.5 us and fails
 the row), one that dies (it fails), and two records with a long and a short
 excursion in both orders (the last one counts). A missing, garbled or
-mismatched record fails, as does a log without the operating-point line.
+mismatched record fails, as does a log without the operating-point line. One
+test runs the bench on the block without its start-up pull device at tt,
+27 degC, 1.62 V, and the bench must fail there.

@@ -93,3 +93,31 @@ test startup-op-line "a log without its operating-point line fails" -body {
 test startup-op-garbled "a garbled operating-point line fails" -body {
     expect_error {rfia::startup::operating "startup_op 0.O5"}
 } -match glob -result "*is not a number"
+
+# Write the schematic of the block as one netlist, less the lines that a
+# pattern matches, with a header for a corner, into a folder
+proc block_copy {folder drop process temp vdd} {
+    file mkdir $folder
+    set text ""
+    foreach cell {rfia_chop rfia_res rfia_pair rfia_ota rfia_bias rfia} {
+        set channel [open rfia/schematic/$cell.spice r]
+        append text [read $channel] \n
+        close $channel
+    }
+    set lines [lmap line [split $text \n] {expr {[regexp $drop $line] ? [continue] : $line}}]
+    set channel [open $folder/cells.spice w]
+    puts $channel [join $lines \n]
+    close $channel
+    set channel [open $folder/header.spice w]
+    puts $channel [join [outlay::bench::header_lines $process $temp $vdd] \n]
+    close $channel
+    return $folder
+}
+
+test startup-without-pull "the block without its start-up pull device stays dead and fails the bench" -body {
+    set folder [block_copy [file join $scratch startup_no_pull] {^XN4 } tt 27 1.62]
+    set env(SPICE_USERINIT_DIR) [outlay::bench::spice_init $folder/init]
+    set message [expect_error {rfia::startup::measure $folder $folder/header.spice $folder/cells.spice 1.62}]
+    unset env(SPICE_USERINIT_DIR)
+    string match "*the record ends at *, outside *" $message
+} -result 1
