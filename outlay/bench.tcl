@@ -159,3 +159,17 @@ proc outlay::bench::spice_init {folder} {
 proc outlay::bench::header_lines {process temp vdd} {
     return [list ".lib [kit_lib] $process" ".option seed=1" ".temp $temp" ".param vdd=$vdd"]
 }
+
+# Run a command bench's body when its script is the one started, and exit 1
+# with the bench's name on any error
+proc outlay::bench::main {who body} {
+    global argv0
+    set script [info script]
+    if {![info exists argv0] || [file normalize $argv0] ne [file normalize $script]} {
+        return
+    }
+    if {[catch {uplevel 1 $body} message]} {
+        puts stderr "$who: $message"
+        exit 1
+    }
+}

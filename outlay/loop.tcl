@@ -343,10 +343,9 @@ proc outlay::loop::sources {name sides} {
     return $lines
 }
 
-# Return the control lines of both injections into a break. The data files
-# are PREFIX_v.data and PREFIX_i.data.
-proc outlay::loop::control {name sides sweep prefix} {
-    set weight [expr {1.0 / [llength $sides]}]
+# Return {voltages currents}: the vectors that the two injections into a
+# break write, in the order that the data files hold them
+proc outlay::loop::vectors {name sides} {
     set voltages {}
     set currents {}
     set index 0
@@ -356,6 +355,14 @@ proc outlay::loop::control {name sides sweep prefix} {
         lappend voltages "v($driver)" "v($gates)"
         lappend currents "i(vloop_${name}$index)"
     }
+    return [list $voltages $currents]
+}
+
+# Return the control lines of both injections into a break. The data files
+# are PREFIX_v.data and PREFIX_i.data.
+proc outlay::loop::control {name sides sweep prefix} {
+    set weight [expr {1.0 / [llength $sides]}]
+    lassign [vectors $name $sides] voltages currents
     set lines {}
     foreach kind {v i} columns [list $voltages $currents] {
         for {set index 1} {$index <= [llength $sides]} {incr index} {
@@ -436,15 +443,7 @@ proc outlay::loop::tian {tv ti} {
 # are summed with their signs, so a differential break reads the
 # differential quantities.
 proc outlay::loop::gain {name sides prefix} {
-    set voltages {}
-    set currents {}
-    set index 0
-    foreach side $sides {
-        lassign $side driver gates
-        incr index
-        lappend voltages "v($driver)" "v($gates)"
-        lappend currents "i(vloop_${name}$index)"
-    }
+    lassign [vectors $name $sides] voltages currents
     lassign [read_data ${prefix}_v.data $voltages] frequencies by_voltage
     lassign [read_data ${prefix}_i.data $currents] current_frequencies by_current
     if {[llength $frequencies] != [llength $current_frequencies]} {

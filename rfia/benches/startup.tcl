@@ -73,14 +73,9 @@ proc rfia::startup::measure {folder header netlist vdd} {
 }
 
 # Print the figure for signoff
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {
-        set run [outlay::bench::signoff_run startup]
-        set time [rfia::startup::measure [dict get $run folder] [dict get $run header] \
-            [dict get $run netlist] [dict get $run vdd]]
-        puts [format "start_us = %.3f" [expr {$time * 1e6}]]
-    } message]} {
-        puts stderr "startup: $message"
-        exit 1
-    }
+outlay::bench::main startup {
+    set run [outlay::bench::signoff_run startup]
+    set time [rfia::startup::measure [dict get $run folder] [dict get $run header] \
+        [dict get $run netlist] [dict get $run vdd]]
+    puts [format "start_us = %.3f" [expr {$time * 1e6}]]
 }

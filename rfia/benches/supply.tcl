@@ -49,14 +49,9 @@ proc rfia::supply::measure {folder header netlist vdd} {
 }
 
 # Print the figure for signoff
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {
-        set run [outlay::bench::signoff_run supply]
-        set idd [rfia::supply::measure [dict get $run folder] [dict get $run header] \
-            [dict get $run netlist] [dict get $run vdd]]
-        puts [format "idd_ua = %.4f" [expr {$idd * 1e6}]]
-    } message]} {
-        puts stderr "supply: $message"
-        exit 1
-    }
+outlay::bench::main supply {
+    set run [outlay::bench::signoff_run supply]
+    set idd [rfia::supply::measure [dict get $run folder] [dict get $run header] \
+        [dict get $run netlist] [dict get $run vdd]]
+    puts [format "idd_ua = %.4f" [expr {$idd * 1e6}]]
 }
