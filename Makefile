@@ -119,6 +119,25 @@ probe-mismatch:
 	cp build/probe/mismatch.txt doc/runs/mismatch_probe.txt
 	cat doc/runs/mismatch_probe.txt
 
+.PHONY: check-load-shift check-card-tc
+
+# Finding 1: the first-stage loads 5 % wider and narrower at every corner
+check-load-shift:
+	@mkdir -p build/review doc/runs
+	@(tclsh rfia/benches/load_shift.tcl build/review/load_shift $(JOBS); echo $$? > build/review/load_shift.status) \
+		| tee build/review/load_shift.txt
+	@cp build/review/load_shift.txt doc/runs/load_shift.txt
+	@test "$$(cat build/review/load_shift.status)" = 0
+
+# Finding 4: the supply bench with the card's resistor coefficients
+check-card-tc:
+	@mkdir -p build/review doc/runs
+	@(tclsh rfia/benches/card_tc.tcl build/review/card_tc build/review/card_tc_supply.csv $(JOBS); \
+		echo $$? > build/review/card_tc.status) | tee build/review/card_tc_supply.txt
+	@cp build/review/card_tc_supply.txt doc/runs/card_tc_supply.txt
+	@cp build/review/card_tc_supply.csv doc/runs/card_tc_supply.csv
+	@test "$$(cat build/review/card_tc.status)" = 0
+
 cell-figures: layout
 	signoff extract signoff/rfia.toml $(CELLS)
 	tclsh rfia/benches/pair_cin.tcl build/extracted/rfia_pair.spice build/probe/cin
