@@ -395,6 +395,7 @@ source tests/sizer.tcl
 source tests/network.tcl
 source tests/frontend.tcl
 source tests/benches.tcl
+source tests/review.tcl
 
 # Report
 set passed $tcltest::numTests(Passed)

@@ -1,0 +1,5 @@
+* bias resistor of rfia_bias
+.subckt bias_core vres vss
+XN2 vbp vbn vres vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=8 mult=8
+XRB vres vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=33.98
+.ends bias_core
