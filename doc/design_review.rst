@@ -26,9 +26,18 @@ Findings of the first review
      - blocker
      - The common-mode amplifier drives the first-stage NMOS loads. The
        second-stage PMOS loads are mirrored from the bias.
-     - Release 2: a DC run that moves the load reference by 5 % each way, and
-       the supply bench at every corner with the second-stage current within
-       15 % of its design value.
+     - This release: ``make check-load-shift`` (run of 2026-12-21 in
+       ``doc/runs/load_shift.txt``) runs an operating point of the block
+       with both first-stage loads 0.95, 1.00 and 1.05 times as wide, at
+       every corner, temperature and supply of the supply row. The
+       second-stage current stays within 6.4 % of the model's design value
+       at all 126 points (worst at sf_cold, -40 degC, 1.62 V, width 1.05).
+       The output common mode is not held, though. It moves from about
+       0.6 V to 1.15 V across the three widths, and at ss_cold and fs_cold,
+       -40 degC, with the loads 5 % narrower, the common-mode amplifier runs
+       out of range and both outputs fall below 0.05 V. The check fails on
+       those three points and the case stays open. Release 2: the supply
+       bench at every corner.
    * - 2
      - A loop break at the second-stage gates reads the Miller loop (85
        degrees) instead of the feedback loop (45 degrees without C2, 20
@@ -69,9 +78,15 @@ Findings of the first review
      - Release 1: ``make size`` applies the card's coefficient to the bias
        resistor and predicts 23.4 uA typical and 47.5 uA at ff, res low,
        cap low, 125 degC and 1.98 V (``doc/runs/size.txt``); the test ``sizer-bias-hot`` checks
-       the resistor and the bias current at 125 degC by hand. Release 2: the
-       supply bench on a copy of the netlist with linear resistors carrying
-       the card's coefficients, at 125 degC and 1.98 V and at -40 degC.
+       the resistor and the bias current at 125 degC by hand. This release:
+       ``make check-card-tc`` runs the supply bench on a copy of the
+       schematic in which every res_xhigh_po is a linear body and heads
+       with the card's coefficients about 25 degC, at every corner at
+       125 degC and 1.98 V and at -40 degC. The run of 2026-12-21
+       (``doc/runs/card_tc_supply.csv`` and ``card_tc_supply.txt``) gives
+       47.56 uA at worst (ff_cold, 125 degC, 1.98 V), inside the 60 uA row.
+       The same copy with a flat body reads the kit's netlist within
+       0.01 %.
    * - 5
      - The locked rows as first written needed about 545 ngspice runs, over 60
        minutes on 2 cores, and a transient-noise run over 1 Hz to 1 kHz needs
@@ -151,6 +166,83 @@ Cases of the second review
      - The pair probe below. Release 1: the sizer's width trade in
        ``doc/runs/size.txt`` and doc/sizer.rst. Release 2: the pair-width
        fault.
+
+Findings of the review of the Release 2 work orders
+---------------------------------------------------
+
+These rows come from "Design review of the plan", section "Review of the
+Release 2 work orders". Only R4 is covered in part by a run of this release,
+and every other row waits for the bench that it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A carrier signal is converted with a gain of (2/pi) G, so the
+       predicted worst noise of 5.95 uVrms is about 9.35 uVrms referred to a
+       carrier input. Transient-noise sources at the electrode inputs are
+       moved to the carrier by the chopper, and a wrong bench could pass.
+     - major
+     - The row judges the held-phase figure. The noise bench also prints the
+       carrier-referred figure, listed as a miss when it is over the row.
+       Transient-noise sources are placed at the chopped nodes.
+     - Release 2, not covered yet: the noise bench's two figures, and the
+       transient-noise run against .noise.
+   * - R2
+     - Only the difference between the phases' common-mode conversions
+       reaches the baseband, so the worse phase alone hides the in-band
+       figure.
+     - major
+     - The cmrr bench prints each phase's Add and Acd and the in-band figure
+       2 abs(Add) / abs(Acd,A - Acd,B), checked by one running-chopper
+       transient at tt. A figure under 60 dB is listed.
+     - Release 2, not covered yet: the cmrr bench's in-band figure and the
+       transient check.
+   * - R3
+     - The THD drive reads as two tones, and a tone at fm is chopped away
+       from the fm bin. The lock implies about 620 runs and 22 to 70 CPU
+       minutes.
+     - major
+     - One tone at fc + fm with fm = 1 kHz over 1 ms of whole chopper
+       periods after settling. One whole-block THD run is timed first, and
+       the budget is kept as runs times seconds.
+     - Release 2, not covered yet: the THD bench's own FFT tests and the
+       budget table with each bench's runs and seconds.
+   * - R4
+     - The model applies the card's coefficient to the bias resistor and
+       ngspice drops it, so the supply bench reads about 33 % under the
+       model at 125 degC and 14 % over at -40 degC.
+     - major
+     - The model prints a second supply figure with ngspice's flat resistor
+       for the bench. The card-coefficient figure is compared with the
+       finding-4 copy.
+     - This release: the finding-4 check (row 4). Release 2, not covered
+       yet: the supply columns of doc/measured.rst.
+   * - R5
+     - The halved pair (6.90 uVrms predicted) meets the noise row, and its
+       fault key had no locked pending row.
+     - major
+     - ``rfia:faults:pair_width`` is a listed miss. A second fault runs the
+       noise bench on the patched block against doc/sizing.rst within
+       0.5 dB, which halving moves by 1.0 to 1.3 dB.
+     - Release 2, not covered yet: the two pair-width faults in signoff's
+       faults check.
+   * - R6
+     - A running-chopper average of one drive carries the offset and the
+       charge injection times G, up to 2 dB of conversion-gain error. The
+       held-phase CMRR estimate ignores the phase of the conversion.
+     - major
+     - Every running-chopper figure drives at +A and -A and takes half the
+       difference. The in-band CMRR comes from the transient, with the
+       estimate printed beside it.
+     - Release 2, not covered yet: the demod bench on a netlist with a
+       planted 1 mV offset, and the in-band transient at tt.
 
 The pair probe
 --------------
