@@ -397,6 +397,7 @@ source tests/loop.tcl
 source tests/frontend.tcl
 source tests/benches.tcl
 source tests/measured.tcl
+source tests/review.tcl
 
 # Report
 set passed $tcltest::numTests(Passed)
