@@ -76,14 +76,14 @@ The PMOS tail (8 fingers of 12.5/2 um, gate ``vbp``) feeds the pair. The
 first-stage loads are nfet_01v8 of 44 fingers of 4/8 um with their gates on
 ``cmfb``. Each second stage is an nfet_01v8 of 2 fingers of 4/0.5 um with a
 PMOS load of 5 fingers mirrored from ``vbp``. The Miller capacitor of each
-side (cap_mim_m3_1, 38.58 um square) has a res_xhigh_po nulling resistor
+side (cap_mim_m3_1, 44.58 um square) has a res_xhigh_po nulling resistor
 toward the first-stage output, and C2 (10.15 um square) lies across each R2.
 
 The CMFB amplifier has two NMOS pairs, one for each output, each against
-``vocm``. Each pair has split tails copied from ``vbn`` with seven 0.35/100 um
+``vocm``. Each pair has split tails copied from ``vbn`` with three 0.35/100 um
 res_xhigh_po units between the sources. The ``vocm`` devices of both pairs
-feed one PMOS diode, whose mirror drives the NMOS diode on ``cmfb`` (a quarter
-of a first-stage load). The output devices feed a second PMOS diode of the
+feed one PMOS diode, whose mirror (twice its width) drives the NMOS diode on
+``cmfb`` (half a first-stage load). The output devices feed a second PMOS diode of the
 same size, so that both sides of each pair see the same drain voltage.
 
 rfia_bias

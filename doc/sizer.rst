@@ -51,8 +51,8 @@ solved again with the bias and start-up resistors flat as in ngspice. The
 sizes and rules never use this figure. It is what a supply testbench in
 ngspice reads: lower than the card's figure when hot and higher when cold,
 because the card's tc1 is negative. The sizing report gives both at every
-point of the supply row, and the last ``make size`` gave 37.4 uA at worst
-with the flat resistor against 47.5 uA with the card's coefficient, both at
+point of the supply row, and the last ``make size`` gave 39.0 uA at worst
+with the flat resistor against 49.5 uA with the card's coefficient, both at
 ff, res low, cap low, 125 degC, 1.98 V.
 
 Rules
@@ -76,7 +76,7 @@ first-stage    L = 8 um, the fewest fingers (in fours) within the noise
 loads          allowance for the chosen pair
 second stage   L = 0.5 um at gm/ID 20 and tt, 27 degC
 CMFB           input pairs at gm/ID 20, tails copied from the bias NMOS, PMOS
-               diodes at the bias PMOS density, output diode a quarter of a load
+               diodes at the bias PMOS density, output diode half a load
 start-up       a res_xhigh_po pull-up whose current stays under half of what the
                sense device sinks; the pull device leaks under 1 % of the bias
 chopper switch L = 0.15 um, the fewest fingers with an on-resistance under R1/200
@@ -88,7 +88,9 @@ C2             R1 C_sum / R2 times the factor from 0.75 to 1.5 that gives the
                best worst differential margin; C_sum holds the pair's gate, the
                wiring and the body capacitance at the summing node
 Cc             the least from 1 to 6 pF for which both loops keep 5 degrees
-               over their rows with at most 8 degeneration units
+               over their rows with at most 8 degeneration units, and the
+               output common mode moves at most 100 mV when both first-stage
+               loads carry 5 % more current
 CMFB           the fewest 0.35/100 um res_xhigh_po units between the split tails
 degeneration   of each CMFB pair that keep the common-mode margin
 ============== ===============================================================
@@ -120,7 +122,7 @@ Line (example)                                  Printed when
 ``size: R2 of 10 units, ...``                   an R2 unit count has been tried
 ``size: C2 at 1.5 x formula, ...``              a C2 factor has been tried, with the worst
                                                 differential margin and its point
-``size: Cc 3.00 pF, 7 degeneration units, ...`` a Cc, or a count of degeneration units, has
+``size: Cc 4.00 pF, 3 degeneration units, ...`` a Cc, or a count of degeneration units, has
                                                 been tried, with the worst margin and its
                                                 point
 ``size: row gain 12/42, 12 solved``             a row's prediction has finished a corner
@@ -198,14 +200,30 @@ noise               4kTR of R1, R2 and the switch, and the pair, loads, second
 =================== ==========================================================
 
 The common-mode loop sets the CMFB degeneration. The first-stage loads are
-large for their flicker noise, so their gates put 14.7 pF on the CMFB output,
-which the CMFB's output diode drives at about 1 uA (21 uS). That pole sits
-near 230 kHz at tt and 27 degC, while the undegenerated CMFB with Cc of
-3.0 pF crosses over near 720 kHz with a margin of 9 degrees. Each CMFB pair
-therefore has split tails with res_xhigh_po units between the sources. Each
-unit lowers the pair's transconductance, but it also turns the mismatch of
-the split tails into an offset of the output common mode, so the units are
-held to eight and Cc is raised instead.
+large for their flicker noise, so their gates put about 15 pF on the CMFB
+output, which the CMFB's output diode drives. Each CMFB pair has split tails
+with res_xhigh_po units between the sources, which lower its
+transconductance and so the crossover of the common-mode loop. The same
+units cost DC gain. The output common mode moves by the imbalance between
+half the tail current and the load current, divided by the CMFB's
+transconductance, so a heavily degenerated CMFB lets a few percent of
+imbalance move the outputs by a few hundred millivolts. With the output
+diode a quarter of a load and seven units, the schematic's outputs sat at
+0.76 to 0.93 V where ``vocm`` is 0.90 V, and with the loads 5 % narrower the
+CMFB ran out of range at ss_cold and fs_cold, -40 degC, and both outputs fell
+below 50 mV (``make check-load-shift`` of 2026-12-21 on the sizes before this
+rule).
+
+The rule therefore reads the shift of the output common mode from the network
+near DC, with a current of 5 % of the load current injected into both
+first-stage outputs, and holds it to 100 mV at every point. For a given phase
+margin the least shift goes with a high pole at the load gates and a large
+Cc, so the output diode is half a load (twice the current of a quarter,
+1 uA more at tt) and Cc is raised until the fewest units that hold the
+common-mode margin also hold the shift. The trials are in
+``doc/sizing.rst``. The model reads about 20 % less shift than an ngspice
+operating point of the schematic with the same injection (the test
+``network-shift-second-simulation``).
 
 A phase margin is read where the loop gain first falls through 1, from a
 sweep at four points a decade refined by bisection. The phase is followed
@@ -232,13 +250,13 @@ inside its limits, and the offset stretch row over its limit
 Row             Limit             Worst    Point
 =============== ================= ======== ========================================
 gain            19.5 to 20.5 dB   19.967   ss, res low, cap low, 125 degC, 1.62 V
-supply_current  max 60 uA         47.5     ff, res low, cap low, 125 degC, 1.98 V
+supply_current  max 60 uA         49.5     ff, res low, cap low, 125 degC, 1.98 V
 noise           max 8 uVrms       5.95     ss, res high, cap high, 125 degC, 1.62 V
-phase_margin    min 60 deg        86.5     ss, res low, cap low, -40 degC, 1.62 V
-cm_phase_margin min 60 deg        65.8     ss, res low, cap low, -40 degC, 1.62 V
-cmrr            min 60 dB         62.9     fs, res typ, cap typ, -40 degC, 1.62 V
+phase_margin    min 60 deg        86.9     ss, res low, cap low, -40 degC, 1.62 V
+cm_phase_margin min 60 deg        66.2     ss, res low, cap low, -40 degC, 1.62 V
+cmrr            min 60 dB         62.7     fs, res typ, cap typ, -40 degC, 1.62 V
 conversion_gain 15.58 to 16.58 dB 16.051   ss, res high, cap high, 125 degC, 1.62 V
-zin             min 200 kOhm      466      ff, res high, cap high, 125 degC, 1.62 V
+zin             min 200 kOhm      469      ff, res high, cap high, 125 degC, 1.62 V
 offset          max 1.0 mV        1.39     tt, res typ, cap typ, 27 degC, 1.8 V
 =============== ================= ======== ========================================
 
@@ -249,7 +267,7 @@ the pair at half width it is 6.90 uVrms at the same point, still inside the
 row, so the pair-width fault is expected to stand as a listed miss.
 
 The offset is set mostly by the pair. Its threshold mismatch alone gives
-1.24 mV at 3 sigma with 400 um2 of gate a side, and the loads (0.47 mV) and
+1.24 mV at 3 sigma with 400 um2 of gate a side, and the loads (0.48 mV) and
 the gain network's mismatch on the DC drop from 0.30 V to the summing node
 (0.40 mV) add to it. A pair of 1.0 mV alone needs about 620 um2 a side, and
 the row then still needs the other parts lowered. The offset row is a stretch

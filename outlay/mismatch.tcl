@@ -22,13 +22,13 @@ proc outlay::mismatch::sigma_vth {model w l fingers} {
     if {![string is integer -strict $fingers] || $fingers < 1} {
         error "mismatch: '$fingers' is not a finger count"
     }
-    return [expr {[dict get $avt $model] / sqrt($w * $l * $fingers)}]
+    return [expr {[dict get $avt $model] * [kit_factor $model $w $l] / sqrt($w * $l * $fingers)}]
 }
 
 # Return the factor by which the kit's card scales the threshold mismatch
 # of a finger. The nfet_01v8 card multiplies its whole threshold term,
-# mismatch included, by a length, width and area factor, and sigma_vth
-# leaves it out. The pfet_01v8 card adds its mismatch outside the factor.
+# mismatch included, by a length, width and area factor (1.18 at 4/0.5 um).
+# The pfet_01v8 card adds its mismatch outside the factor.
 proc outlay::mismatch::kit_factor {model w l} {
     if {$model ne "nfet_01v8"} {
         return 1.0

@@ -323,6 +323,11 @@ namespace eval rfia::network {
     variable cmfb_r_w 0.35
     variable cmfb_r_l 100.0
     variable cmfb_units_max 8
+
+    # The output common mode may move this far for this share of the
+    # first-stage load current, the imbalance of design-review finding 1
+    variable shift_share 0.05
+    variable shift_max 0.1
     variable cc_start 3.0e-12
 }
 
@@ -334,6 +339,41 @@ proc rfia::network::worst_margin {sizes solutions loop} {
             where [rfia::sizing::describe [dict get $solution point]]]
     }
     return [outlay::sizer::worst $records value min]
+}
+
+# Return the move of the output common mode in V when both first-stage
+# loads carry a share more current, from the network near DC
+proc rfia::network::cm_shift {sizes solution share} {
+    set elements [elements $sizes $solution]
+    set current [expr {$share * [dict get $solution ops load1 id]}]
+    foreach half {a b} {
+        lappend elements [list G n1$half 0 imbalance 0 $current]
+    }
+    set nodes [outlay::network::solve $elements 0.1 \
+        {ina {0.0 0.0} inb {0.0 0.0} imbalance {1.0 0.0}}]
+    lassign [dict get $nodes oa] a_re a_im
+    lassign [dict get $nodes ob] b_re b_im
+    return [expr {hypot(($a_re + $b_re) / 2, ($a_im + $b_im) / 2)}]
+}
+
+# Return 1 where a common-mode shift in V lies within the rule
+proc rfia::network::shift_holds {shift} {
+    variable shift_max
+    if {![string is double -strict $shift] || $shift < 0 || $shift != $shift} {
+        error "network: '$shift' is not a common-mode shift"
+    }
+    return [expr {$shift <= $shift_max}]
+}
+
+# Return the worst common-mode shift over the solutions
+proc rfia::network::worst_shift {sizes solutions} {
+    variable shift_share
+    set records {}
+    foreach solution $solutions {
+        lappend records [dict create value [cm_shift $sizes $solution $shift_share] \
+            where [rfia::sizing::describe [dict get $solution point]]]
+    }
+    return [outlay::sizer::worst $records value max]
 }
 
 # Print the progress line of a compensation trial
@@ -363,6 +403,8 @@ proc rfia::network::size_passives {sizes limits solutions typical} {
     variable summing_wire
     variable f_gain
     variable cc_start
+    variable shift_max
+    variable shift_share
     set report [dict create]
 
     # Provisional compensation, replaced below
@@ -429,8 +471,10 @@ proc rfia::network::size_passives {sizes limits solutions typical} {
     # degeneration units that hold the common-mode margin
     set dm_target [expr {[outlay::limits::bound $limits phase_margin min] + $pm_margin}]
     set cm_target [expr {[outlay::limits::bound $limits cm_phase_margin min] + $pm_margin}]
+    set shift_trials {}
     foreach cc $cc_values {
         place_cap sizes cc $cc
+        set failed_kind margin
         set failed [worst_margin $sizes $solutions dm]
         lappend cc_trials [list $cc dm [dict get $failed value] [dict get $failed where]]
         trial_progress [format "Cc %.2f pF" [expr {$cc * 1e12}]] differential $failed
@@ -463,10 +507,29 @@ proc rfia::network::size_passives {sizes limits solutions typical} {
             }
         }
         dict set sizes cmfb.r_series $high
+
+        # The fewest units give the most DC gain; the common mode must hold
+        set shift [worst_shift $sizes $solutions]
+        lappend shift_trials [list $cc $high [dict get $shift value] [dict get $shift where]]
+        rfia::sizing::progress [format "Cc %.2f pF, %d degeneration units, common-mode shift\
+            %.0f mV at %s" [expr {$cc * 1e12}] $high [expr {1e3 * [dict get $shift value]}] \
+            [dict get $shift where]]
+        if {![shift_holds [dict get $shift value]]} {
+            set failed [dict create value [dict get $shift value] where [dict get $shift where]]
+            set failed_kind shift
+            continue
+        }
         dict set report cc $cc_trials
+        dict set report shift $shift_trials
         dict set report targets [list $dm_target $cm_target]
         dict set report units_max $cmfb_units_max
         return [list $sizes $report]
+    }
+    if {$failed_kind eq "shift"} {
+        outlay::sizer::infeasible [format "the common-mode shift (max %.0f mV for %.0f %% of the load\
+            current)" [expr {1e3 * $shift_max}] [expr {100 * $shift_share}]] [dict get $failed where] \
+            [format "no Cc up to %.1f pF holds it with the margins, the last trial gave %.0f mV" \
+            [expr {[lindex $cc_values end] * 1e12}] [expr {1e3 * [dict get $failed value]}]]
     }
     outlay::sizer::infeasible "the phase margins (differential $dm_target, common mode\
         $cm_target deg)" [dict get $failed where] [format "no Cc up to %.1f pF with up to %d\
@@ -681,7 +744,8 @@ proc rfia::network::report_text {sizes limits evaluation passive_report} {
             "[dict get $c2 factor] x R1 C_sum / R2 (C_sum [format %.3f [expr {[dict get $c2 summing] * 1e12}]] pF)"] \
         [list "Cc, each side" "[dict get $sizes cc.w] x [dict get $sizes cc.l] um MIM" \
             "[format %.3f [expr {[outlay::capacitor::mim [dict get $sizes cc.w] [dict get $sizes cc.l]] * 1e12}]] pF" \
-            "the least that holds both margins with at most [dict get $passive_report units_max] degeneration units"] \
+            [format "the least that holds both margins and the common mode, with at most %d degeneration units" \
+                [dict get $passive_report units_max]]] \
         [list "Rz, each side" "[dict get $sizes rz.w] x [dict get $sizes rz.l] um" \
             "[format %.2f [expr {[outlay::resistor::unit [dict get $sizes rz.w] [dict get $sizes rz.l]] / 1e3}]] kOhm" \
             "1/gm2 at tt, 27 degC, 1.8 V"] \
@@ -706,6 +770,20 @@ proc rfia::network::report_text {sizes limits evaluation passive_report} {
             [expr {$units eq "" ? "" : "$units units"}] $label [format %.1f $value] $where]
     }
     lappend lines [table {Trial Setting Loop "Margin deg" Where} $trial_rows] ""
+    variable shift_share
+    variable shift_max
+    lappend lines [format "With the fewest degeneration units that hold the common-mode margin at each\
+        Cc, the output common mode must move at most %.0f mV when both first-stage loads carry %.0f %%" \
+        [expr {1e3 * $shift_max}] [expr {100 * $shift_share}]] \
+        "more current (design-review finding 1). The shift is read from the network near DC, worst over" \
+        "the points of the supply row:" ""
+    set shift_rows {}
+    foreach trial [dict get $passive_report shift] {
+        lassign $trial cc units value where
+        lappend shift_rows [list [format "Cc %.2f pF" [expr {$cc * 1e12}]] "$units units" \
+            [format %.1f [expr {1e3 * $value}]] $where]
+    }
+    lappend lines [table {Trial Setting "Shift mV" Where} $shift_rows] ""
     set centring {}
     foreach trial [dict get $passive_report centring] {
         lassign $trial count spread
@@ -832,7 +910,8 @@ proc rfia::network::report_text {sizes limits evaluation passive_report} {
     lappend lines "Offset" "------" "" \
         "The offset is the 3 sigma input-referred offset in mV. Each differential device takes the kit's" \
         "threshold mismatch (sw_mm_vth0 over the square root of its gate area, 3.356 mV um for nfet_01v8" \
-        "and 5.856 mV um for pfet_01v8), referred to the pair's gates. The gain network's 3 sigma" \
+        "times the card's geometry factor, and 5.856 mV um for pfet_01v8), referred to the pair's gates." \
+        "The gain network's 3 sigma" \
         "mismatch acts on the DC drop from the input common mode to the summing node. The parts add as" \
         "squares. Systematic offset is not modelled, because every point is solved symmetric." ""
     lappend lines [table {Point "Pair" "Loads" "Stage 2" "Stage 2 loads" "Network" "Total"} $offset_rows] ""

@@ -63,11 +63,11 @@ size cmfb_load.fingers      1
 size cmfb_mirror.device     pfet_01v8
 size cmfb_mirror.finger_w   12.5
 size cmfb_mirror.l          2
-size cmfb_mirror.fingers    1
+size cmfb_mirror.fingers    2
 size cmfb_out.device        nfet_01v8
 size cmfb_out.finger_w      4
 size cmfb_out.l             8
-size cmfb_out.fingers       11
+size cmfb_out.fingers       22
 
 # Bias core
 size bias_n.device          nfet_01v8
@@ -99,8 +99,8 @@ size startup.r_l            95.29
 size startup.r_series       4
 
 # Compensation, each side
-size cc.w                   38.58
-size cc.l                   38.58
+size cc.w                   44.58
+size cc.l                   44.58
 size c2.w                   10.15
 size c2.l                   10.15
 size rz.w                   1.41
@@ -109,4 +109,4 @@ size rz.l                   6.71
 # CMFB degeneration, each pair
 size cmfb.r_w               0.35
 size cmfb.r_l               100.0
-size cmfb.r_series          7
+size cmfb.r_series          3

@@ -29,6 +29,11 @@ namespace eval rfia::sizing {
     variable stage2_ratio 5
     variable mirror_k 4
 
+    # The CMFB output diode is half a first-stage load, so the pole at the
+    # load gates sits twice as high as with a quarter, and the CMFB can be
+    # less degenerated for the same margin
+    variable cmfb_ratio 2
+
     # Design rules
     variable saturation_margin 0.05
     variable typical_supply_max 27e-6
@@ -665,6 +670,7 @@ proc rfia::sizing::size {limits} {
     variable startup_unit_l_max
     variable typical_supply_max
     variable startup_pull_leak_share
+    variable cmfb_ratio
     set points [points $limits]
     set report [dict create]
 
@@ -694,7 +700,7 @@ proc rfia::sizing::size {limits} {
         place sizes tail $pset 2 [expr {$tail_ratio * $p_fingers}]
         place sizes load2 $pset 2 [expr {$stage2_ratio * $p_fingers}]
         place sizes cmfb_load $pset 2 $p_fingers
-        place sizes cmfb_mirror $pset 2 $p_fingers
+        place sizes cmfb_mirror $pset 2 [expr {$p_fingers * $tail_ratio / 2 / $cmfb_ratio}]
         place sizes cmfb_tail $nset 2 $n_fingers
         place sizes startup_sense $nset 2 [expr {2 * $n_fingers}]
         place sizes stage2 $nset 0.5 [fingers_for $nset tt 27 0.5 20 \
@@ -746,7 +752,7 @@ proc rfia::sizing::size {limits} {
     # First-stage loads from the chosen row of the trade
     set fingers [dict get $chosen load_fingers]
     place sizes load1 $nset 8 $fingers
-    place sizes cmfb_out $nset 8 [expr {$fingers / 4}]
+    place sizes cmfb_out $nset 8 [expr {$fingers / $cmfb_ratio}]
     set solutions [solve_all $sizes $points "loads of $fingers fingers"]
 
     # Chopper switch: on-resistance under R1 / share at every point

@@ -362,13 +362,13 @@ test network-offset-hand "the offset's pair and network parts match the hand val
 test network-mismatch-kit "the threshold sigma matches the spread of 200 samples in ngspice within 15 %" -body {
     # 200 samples estimate a sigma within about 5 % (one sigma)
     set results {}
-    foreach {model w l current} {pfet_01v8 12.5 1 0.125u nfet_01v8 4 8 0.09u} {
+    foreach {model w l current} {pfet_01v8 12.5 1 0.125u nfet_01v8 4 8 0.09u nfet_01v8 4 0.5 0.5u} {
         set spread [outlay::mismatch::spread [file join $network_scratch mismatch_$model] \
             $model $w $l $current 200 7]
         lappend results [expr {abs($spread / [outlay::mismatch::sigma_vth $model $w $l 1] - 1) < 0.15}]
     }
     set results
-} -result {1 1}
+} -result {1 1 1}
 
 test network-mismatch-garbled "an unknown model, a garbled size or a finger count of zero fails" -body {
     list [expr_error {outlay::mismatch::sigma_vth nokit 4 1 1}] \
@@ -454,3 +454,50 @@ test network-report-unpredicted "the sizing report lists thd_corners as not pred
     close $channel
     regexp -line {^thd_corners +max 1\.0 % +the model is linear} $text
 } -result 1
+
+# Common-mode shift of the block
+test network-shift-limit "a shift at the rule's 100 mV holds and one just past it fails" -body {
+    list [rfia::network::shift_holds 0.1] [rfia::network::shift_holds 0.1001] \
+        [expr_error {rfia::network::shift_holds NaN}] [expr_error {rfia::network::shift_holds -0.01}] \
+        [expr_error {rfia::network::shift_holds x}]
+} -result {1 0 1 1 1}
+
+test network-shift-second-simulation "the model's common-mode shift matches an ngspice op of the schematic within 35 %" -body {
+    # Inject the model's 5 % of the first-stage load current into both
+    # first-stage outputs of the schematic at tt, 27 degC and 1.8 V, once
+    # each way, and take half the move of the output common mode
+    set share 0.05
+    set model [rfia::network::cm_shift $committed $tt_solution $share]
+    set current [expr {$share * [dict get $tt_solution ops load1 id]}]
+    set folder [file join $network_scratch shift]
+    file mkdir $folder
+    set cells ""
+    foreach cell {rfia_chop rfia_res rfia_pair rfia_ota rfia_bias rfia} {
+        set channel [open rfia/schematic/$cell.spice r]
+        append cells [read $channel] \n
+        close $channel
+    }
+    set lines [list "common-mode shift" {*}[outlay::bench::header_lines tt 27 1.8] $cells \
+        "xdut inp inn outp outn vocm chop chopb vdd 0 rfia" "vdd vdd 0 1.8" "vocm vocm 0 0.9" \
+        "vinp inp 0 0.3" "vinn inn 0 0.3" "vchop chop 0 1.8" "vchopb chopb 0 0" \
+        "ip 0 xdut.dp 0" "in 0 xdut.dn 0" \
+        ".nodeset v(outp)=0.9 v(outn)=0.9 v(xdut.sp)=0.35 v(xdut.sn)=0.35 v(xdut.ca)=0.3 v(xdut.cb)=0.3" \
+        ".control" "set num_threads=1"]
+    foreach sign {1 -1} name {up down} {
+        set value [expr {$sign * $current}]
+        lappend lines "alter ip dc = $value" "alter in dc = $value" "op" \
+            "let cm = (v(outp) + v(outn)) / 2" "echo \"shift $name \$&cm\""
+    }
+    lappend lines "quit" ".endc" ".end"
+    set channel [open $folder/shift.sp w]
+    puts $channel [join $lines \n]
+    close $channel
+    set log [outlay::bench::run_ngspice $folder shift.sp network]
+    if {![regexp -line {^shift up (\S+)$} $log -> up] || ![regexp -line {^shift down (\S+)$} $log -> down]} {
+        error "network: ngspice printed no common mode in $folder"
+    }
+    set measured [expr {abs($up - $down) / 2}]
+    set ratio [expr {$model / $measured}]
+    list [expr {$ratio > 0.65 && $ratio < 1.35}] [format "model %.1f mV, ngspice %.1f mV" \
+        [expr {1e3 * $model}] [expr {1e3 * $measured}]]
+} -match glob -result {1 *}

@@ -20,7 +20,7 @@ proc rfia::load_shift::deck {title vdd} {
         "xdut inp inn outp outn vocm chop chopb vdd 0 rfia" \
         "vdd vdd 0 $vdd" "vocm vocm 0 0.9" "vinp inp 0 0.3" "vinn inn 0 0.3" \
         "vchop chop 0 $vdd" "vchopb chopb 0 0" \
-        ".nodeset v(outp)=0.9 v(outn)=0.9" ".option gmin=1e-15" \
+        ".nodeset v(outp)=0.9 v(outn)=0.9 v(xdut.sp)=0.35 v(xdut.sn)=0.35 v(xdut.ca)=0.3 v(xdut.cb)=0.3" ".option gmin=1e-15" \
         ".control" "set num_threads=1" "op"]
     foreach {name vector} {
         id_m2p @m.xdut.xota.xm2p.msky130_fd_pr__nfet_01v8[id]

@@ -5,13 +5,13 @@ source [file join [file dirname [info script]] .. .. outlay mismatch.tcl]
 source [file join [file dirname [info script]] .. sizing.tcl]
 set folder [expr {$argc > 0 ? [lindex $argv 0] : "build/probe/mismatch"}]
 set schematic [file join [file dirname [info script]] .. schematic]
-set samples 200
+set samples 600
 set seed 7
 set tolerance 0.10
 
 puts "# Written by rfia/benches/mismatch_probe.tcl (make probe-mismatch)"
 puts "# tt_mm, 27 degC, seed $seed, $samples diode-connected samples each; sigma of the gate voltage"
-puts "# model: outlay::mismatch::sigma_vth of the total finger count; kit: the nfet card's geometry factor"
+puts "# model: outlay::mismatch::sigma_vth of the total finger count, with the card's geometry factor (kit)"
 puts [format "%-10s %-34s %8s %12s %12s %7s %7s" model instance "ID uA" "ngspice mV" "model mV" ratio kit]
 
 # Print a row: the spread, the model's sigma and their ratio

@@ -19,8 +19,8 @@ XL2N outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=2 m=5 mult=5
 * Miller capacitors with nulling resistors
 XRZP dp zp vss sky130_fd_pr__res_xhigh_po w=1.41 l=6.71
 XRZN dn zn vss sky130_fd_pr__res_xhigh_po w=1.41 l=6.71
-XCCP zp outp sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
-XCCN zn outn sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
+XCCP zp outp sky130_fd_pr__cap_mim_m3_1 w=44.58 l=44.58
+XCCN zn outn sky130_fd_pr__cap_mim_m3_1 w=44.58 l=44.58
 
 * Feedback capacitors across R2
 XC2P sp outn sky130_fd_pr__cap_mim_m3_1 w=10.15 l=10.15
@@ -33,11 +33,7 @@ XCTP1 xp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=1 mult=1
 XCTP2 yp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=1 mult=1
 XCDP_1 xp xcdp_1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100.0
 XCDP_2 xcdp_1 xcdp_2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100.0
-XCDP_3 xcdp_2 xcdp_3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100.0
-XCDP_4 xcdp_3 xcdp_4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100.0
-XCDP_5 xcdp_4 xcdp_5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100.0
-XCDP_6 xcdp_5 xcdp_6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100.0
-XCDP_7 xcdp_6 yp vss sky130_fd_pr__res_xhigh_po w=0.35 l=100.0
+XCDP_3 xcdp_2 yp vss sky130_fd_pr__res_xhigh_po w=0.35 l=100.0
 
 * CMFB pair on outn
 XCIN cmo outn xn vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=1 mult=1
@@ -46,18 +42,14 @@ XCTN1 xn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=1 mult=1
 XCTN2 yn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=1 mult=1
 XCDN_1 xn xcdn_1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100.0
 XCDN_2 xcdn_1 xcdn_2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100.0
-XCDN_3 xcdn_2 xcdn_3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100.0
-XCDN_4 xcdn_3 xcdn_4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100.0
-XCDN_5 xcdn_4 xcdn_5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100.0
-XCDN_6 xcdn_5 xcdn_6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100.0
-XCDN_7 xcdn_6 yn vss sky130_fd_pr__res_xhigh_po w=0.35 l=100.0
+XCDN_3 xcdn_2 yn vss sky130_fd_pr__res_xhigh_po w=0.35 l=100.0
 
 * CMFB diodes, mirror and the output diode that sets the load gates. The
 * output-side drains get a diode of their own, so both sides of each pair
 * see the same drain voltage.
 XCLO cmo cmo vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=2 m=1 mult=1
 XCL cmd cmd vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=2 m=1 mult=1
-XCM cmfb cmd vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=2 m=1 mult=1
-XCO cmfb cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=11 mult=11
+XCM cmfb cmd vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=2 m=2 mult=2
+XCO cmfb cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=22 mult=22
 
 .ends rfia_ota
