@@ -132,6 +132,18 @@ probe-mismatch:
 	cp build/probe/mismatch.txt doc/runs/mismatch_probe.txt
 	cat doc/runs/mismatch_probe.txt
 
+# The loop bench at every point on the schematic, with each run's log
+.PHONY: loop-run
+loop-run:
+	@mkdir -p build/probe doc/runs
+	@(echo "# signoff sim signoff/rfia.toml loop --schematic (make loop-run) of $$(date +%F)"; \
+		signoff sim signoff/rfia.toml loop --schematic; \
+		echo; echo "# Each run's command.log, in build/signoff/rfia.sim.loop/spec/loop/"; \
+		for run in build/signoff/rfia.sim.loop/spec/loop/*/; do \
+			echo; echo "## $$(basename $$run)"; cat $$run/command.log; \
+		done) > build/probe/loop.txt
+	cp build/probe/loop.txt doc/runs/loop.txt
+
 .PHONY: check-load-shift check-card-tc
 
 # Finding 1: the first-stage loads 5 % wider and narrower at every corner

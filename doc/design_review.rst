@@ -26,18 +26,20 @@ Findings of the first review
      - blocker
      - The common-mode amplifier drives the first-stage NMOS loads. The
        second-stage PMOS loads are mirrored from the bias.
-     - This release: ``make check-load-shift`` (run of 2026-12-21 in
-       ``doc/runs/load_shift.txt``) runs an operating point of the block
-       with both first-stage loads 0.95, 1.00 and 1.05 times as wide, at
-       every corner, temperature and supply of the supply row. The
-       second-stage current stays within 6.4 % of the model's design value
-       at all 126 points (worst at sf_cold, -40 degC, 1.62 V, width 1.05).
-       The output common mode is not held, though. It moves from about
-       0.6 V to 1.15 V across the three widths, and at ss_cold and fs_cold,
-       -40 degC, with the loads 5 % narrower, the common-mode amplifier runs
-       out of range and both outputs fall below 0.05 V. The check fails on
-       those three points and the case stays open. Release 2: the supply
-       bench at every corner.
+     - This release: ``make check-load-shift`` (``doc/runs/load_shift.txt``,
+       run of 2026-12-21 on the sizes of ``rfia/sizes.tcl``) runs an
+       operating point of the block with both first-stage loads 0.95, 1.00
+       and 1.05 times as wide, at every corner, temperature and supply of the
+       supply row. It passes: the second-stage current stays within 5.9 % of
+       the model's design value at all 126 points, and the output common mode
+       stays between 0.75 V and 1.01 V. The check also holds the output
+       common mode where the second stage and its loads keep 50 mV out of
+       triode, because the current alone does not show a lost common mode.
+       On the sizes before the sizer's common-mode shift rule (doc/sizer.rst)
+       the same check failed: the outputs moved from about 0.6 V to 1.15 V,
+       and at ss_cold and fs_cold, -40 degC, with the loads 5 % narrower,
+       both fell below 50 mV. The supply bench runs at every corner
+       (doc/benches.rst).
    * - 2
      - A loop break at the second-stage gates reads the Miller loop (85
        degrees) instead of the feedback loop (45 degrees without C2, 20
@@ -54,9 +56,10 @@ Findings of the first review
        ``network-pm-two-pole`` (margin of a hand-computed two-pole loop),
        ``network-block-no-c2`` (C2 at its least side reads under 60 degrees)
        and ``network-block-second-simulation`` (both broken loops against
-       ngspice on the same network). Release 2: the loop bench at every
-       corner, a case without C2 that must read below 60 degrees, and Tian's
-       arithmetic against a hand-computed two-pole loop.
+       ngspice on the same network). This release: the loop bench at every
+       corner (doc/loop.rst), the test in which the block without C2 reads
+       45.7 degrees, and Tian's arithmetic against a hand-computed two-pole
+       loop in ngspice (tests/loop.tcl).
    * - 3
      - A 400/1 um pair halved in width still meets the noise row, so the
        halved-width fault cannot be caught.
@@ -151,9 +154,11 @@ Cases of the second review
        reports the last time the bias current is outside 5 % of its known
        operating current, and fails when the current ends outside the band
        or near zero.
-     - Release 2: the startup bench, with a case that overshoots and settles
-       late and a case whose bias dies. Listed in ``signoff/pending`` under
-       ``rfia:spec:startup``.
+     - This release: the startup bench (doc/benches.rst), and the tests
+       ``startup-overshoot`` (reads 149.5 us and fails the row),
+       ``startup-dies`` (fails) and ``startup-without-pull`` (the block
+       without its start-up pull device fails the bench) in
+       tests/benches.tcl.
    * - S2
      - The plan halves the pair to about 150 um so that the halved-width
        fault fails the noise row. The smaller pair loses noise margin and
@@ -171,7 +176,7 @@ Findings of the review of the Release 2 work orders
 ---------------------------------------------------
 
 These rows come from "Design review of the plan", section "Review of the
-Release 2 work orders". Only R4 is covered in part by a run of this release,
+Release 2 work orders". Only R4 is covered by runs of this release,
 and every other row waits for the bench that it names.
 
 .. list-table::
@@ -222,8 +227,10 @@ and every other row waits for the bench that it names.
      - The model prints a second supply figure with ngspice's flat resistor
        for the bench. The card-coefficient figure is compared with the
        finding-4 copy.
-     - This release: the finding-4 check (row 4). Release 2, not covered
-       yet: the supply columns of doc/measured.rst.
+     - This release: the finding-4 check (row 4) and the supply columns of
+       doc/measured.rst, where the bench lies within 0.45 % of the
+       flat-resistor figure and the card copy within 0.46 % of the card
+       figure.
    * - R5
      - The halved pair (6.90 uVrms predicted) meets the noise row, and its
        fault key had no locked pending row.

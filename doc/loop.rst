@@ -114,43 +114,26 @@ rails or away from ``vocm``.
 Results
 -------
 
-These figures come from ``signoff sim signoff/rfia.toml loop --schematic``,
-run on 2026-12-21 over the 7 corners at -40, 27 and 125 degC and at 1.62 and
-1.98 V (42 points), and kept in ``doc/runs/loop.txt``. Both chopper phases
-read the same margins at every point. The predictions are those of
-``doc/sizing.rst``.
+``make loop-run`` runs ``signoff sim signoff/rfia.toml loop --schematic`` over
+the 7 corners at -40, 27 and 125 degC and at 1.62 and 1.98 V (42 points) and
+keeps its output and every run's log in ``doc/runs/loop.txt``. The run of
+2026-12-21 on the sizes of ``rfia/sizes.tcl`` gave the same margins in both
+chopper phases at every point:
 
-========= ========== ======== ============= ============== ============= ==============
-Corner    Temp degC  Vdd V    DM deg        DM predicted   CM deg        CM predicted
-========= ========== ======== ============= ============== ============= ==============
-tt        -40        1.62     89.41         90.1           72.23         68.7
-tt        125        1.62     91.18         90.6           74.12         71.1
-ss_hot    -40        1.62     92.74         93.2           73.92         70.5
-ss_hot    125        1.62     94.65         93.9           75.74         72.9
-ss_cold   -40        1.62     85.72         86.5           69.73         65.8
-ss_cold   125        1.62     87.32         86.9           71.98         68.5
-ff_cold   -40        1.62     85.79         86.7           70.22         66.5
-ff_cold   125        1.62     87.36         87.1           72.16         68.9
-ff_hot    -40        1.62     92.78         93.3           74.25         71.1
-ff_hot    125        1.62     94.65         94.1           75.88         73.2
-sf_cold   -40        1.62     89.47         90.1           71.96         68.8
-sf_cold   125        1.62     91.17         90.6           74.03         71.2
-fs_cold   -40        1.62     89.43         90.0           72.23         68.4
-fs_cold   125        1.62     91.11         90.6           74.19         70.9
-========= ========== ======== ============= ============== ============= ==============
+=============== ============ ====================================== ================
+Loop            Least margin Point                                  Crossover range
+=============== ============ ====================================== ================
+differential    86.42 deg    ss_cold (ss, res low, cap low), -40    176 to 405 kHz
+                             degC, 1.62 V
+common mode     70.10 deg    the same point                         81 to 143 kHz
+=============== ============ ====================================== ================
 
-Over all 42 points the differential margin lies between 85.72 and 94.89 deg
-and the common-mode margin between 69.73 and 76.38 deg. Both are least at
-ss_cold (ss, res low, cap low), -40 degC and 1.62 V, the point that the model
-names, where the model predicts 86.5 and 65.8 deg. The differential crossover
-lies between 239 and 537 kHz (387 kHz at the worst point, against 327 kHz in
-the model), and the common-mode crossover between 48 and 84 kHz (80 kHz
-against 85 kHz). The differential margin is within 1 deg of the model at
-every point, and the common-mode margin reads 2.5 to 3.9 deg above it.
-
-The operating points show an output common mode between 0.763 V (fs_cold,
--40 degC, 1.98 V) and 0.927 V (sf_cold, 125 degC, 1.98 V), against 0.90 V on
-``vocm``.
+The model names the same worst point and predicts 86.9 and 66.2 deg there.
+``doc/measured.rst`` sets every measured margin beside its prediction. The
+differential margin lies within about 1 deg of the model at every point, and
+the common-mode margin reads up to 3.9 deg above it. The operating points of
+the run put the output common mode between 0.840 V and 0.912 V, against 0.90 V
+on ``vocm``.
 
 Tests
 -----

@@ -95,7 +95,11 @@ ac bench read -144 dB, with no error and a converged note. A node set on the
 outputs alone did not help. Every bench of the block therefore sets
 ``.nodeset`` on the outputs (0.9 V), the summing nodes (0.35 V) and the
 chopped nodes (0.3 V), which are labelled in the top cell, and ngspice then
-converges on the first try.
+converges on the first try. A ``reset`` between the chopper phases led to the
+same solution, so the benches switch phases with ``alter``. Source stepping
+(``gminsteps=0 srcsteps=50``) found a third solution, with both outputs at
+0.10 V, and the loop bench refuses an operating point off the rails or more
+than 0.25 V from ``vocm`` (doc/loop.rst).
 
 Under signoff's start-up file (``ngbehavior=hsa``) the supply transient of the
 block at ff, res high, cap high, -40 degC and 1.98 V stopped with "Timestep too
@@ -119,16 +123,6 @@ broken the return at 10 Hz reads 185 with a phase of -179 degrees. Only above
 360 degrees high. Follow the phase from the low end starting between -270 and
 90 degrees, as ``outlay::network::phase_margin`` does, and read the margin at
 the first crossing of 1.
-
-The operating point of ``rfia`` has more than one solution under
-``ngbehavior=hsa``. With the chopped nodes starting from 0 V, the loop bench
-settled on the summing nodes at -6877 V at ff_hot, -40 degC and 1.98 V with
-chop low, and a ``reset`` between the chopper phases has led there too. Source
-stepping (``gminsteps=0 srcsteps=50``) found a third solution with both
-outputs at 0.10 V. Every deck of the block sets ``.nodeset v(outp)=0.9
-v(outn)=0.9``, and the loop bench also starts ``ca`` and ``cb`` at 0.3 V and
-refuses an operating point off the rails or more than 0.25 V from ``vocm``
-(doc/loop.rst).
 
 Magic
 -----

@@ -156,18 +156,18 @@ test measured-difference-percent "the supply difference is measured less predict
 
 # Page of the tt cases
 test measured-page-supply "the supply at tt, 27 degC, 1.62 V is compared with the flat figure by hand" -body {
-    # Model at this point (make size): flat 22.64669 uA, card 22.76362 uA.
-    # The case gives 24.00 uA: (24.00 - 22.64669) / 22.64669 = +5.98 %, over
-    # 5 %. Against the card figure it would be +5.43 %, twice the
-    # difference +11.95 % and the sign swapped -5.98 %.
+    # Model at this point (make size): flat 23.57867 uA, card 23.70039 uA.
+    # The case gives 24.98 uA: (24.98 - 23.57867) / 23.57867 = +5.94 %, over
+    # 5 %. Against the card figure it would be +5.40 %, twice the
+    # difference +11.89 % and the sign swapped -5.94 %.
     measured_line supply_current "tt, res typ, cap typ, 27 degC, 1.62 V"
-} -result {tt, res typ, cap typ, 27 degC, 1.62 V 22.65 22.76 24.00 +5.98 over}
+} -result {tt, res typ, cap typ, 27 degC, 1.62 V 23.58 23.70 24.98 +5.94 over}
 
 test measured-page-card "the card copy at tt, -40 degC, 1.62 V is compared with the card figure by hand" -body {
-    # Card figure 15.06961 uA; the case gives 14.00 uA:
-    # (14.00 - 15.06961) / 15.06961 = -7.10 %, over 5 %
+    # Card figure 15.67137 uA; the case gives 14.85 uA:
+    # (14.85 - 15.67137) / 15.67137 = -5.24 %, over 5 %
     measured_line "Supply with the card's coefficient" "tt, res typ, cap typ, -40 degC, 1.62 V"
-} -result {tt, res typ, cap typ, -40 degC, 1.62 V 15.07 14.00 -7.10 over}
+} -result {tt, res typ, cap typ, -40 degC, 1.62 V 15.67 14.85 -5.24 over}
 
 test measured-page-phases "a gain point with two values keeps both, and one value stands for both phases" -body {
     list [measured_line gain "tt, res typ, cap typ, -40 degC, 1.62 V"] \
@@ -177,7 +177,7 @@ test measured-page-phases "a gain point with two values keeps both, and one valu
 test measured-page-marked "the marked section lists the three points over their tolerance" -body {
     set lines [measured_case_page]
     lsearch -all -inline -glob $lines "- *"
-} -result {{- gain at tt, res typ, cap typ, -40 degC, 1.62 V, phase 2: -0.112 dB} {- supply_current at tt, res typ, cap typ, 27 degC, 1.62 V: +5.98 %} {- supply_current, card copy, at tt, res typ, cap typ, -40 degC, 1.62 V: -7.10 %}}
+} -result {{- gain at tt, res typ, cap typ, -40 degC, 1.62 V, phase 2: -0.112 dB} {- supply_current at tt, res typ, cap typ, 27 degC, 1.62 V: +5.94 %} {- supply_current, card copy, at tt, res typ, cap typ, -40 degC, 1.62 V: -5.24 %}}
 
 test measured-page-generated "the page names its generator, its runs and says do not edit" -body {
     set lines [measured_case_page]

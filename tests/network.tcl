@@ -391,7 +391,17 @@ test network-progress-passives "each trial of the passives reports its setting a
     {^(size: R2 of \d+ units, gain at most [\d.]+ dB from the centre\n){3}}
     {(size: C2 at [\d.]+ x formula, differential margin [\d.]+ deg at tt, res typ, cap typ, 27 degC, 1.8 V\n){4}}
     {(size: Cc [\d.]+ pF, differential margin [\d.]+ deg at [^\n]+\n}
-    {|size: Cc [\d.]+ pF, \d+ degeneration units, common-mode margin [\d.]+ deg at [^\n]+\n)+$}} ""]
+    {|size: Cc [\d.]+ pF, \d+ degeneration units, common-mode margin [\d.]+ deg at [^\n]+\n}
+    {|size: Cc [\d.]+ pF, \d+ degeneration units, common-mode shift \d+ mV at [^\n]+\n)+$}} ""]
+
+test network-passives-shift-infeasible "a common-mode shift that no Cc holds fails with its point" -body {
+    set limits [outlay::limits::read signoff/rfia.limits.toml]
+    set saved $rfia::network::shift_max
+    set rfia::network::shift_max 0.001
+    set message [expect_error {rfia::network::size_passives $committed $limits [list $tt_solution] $tt_solution}]
+    set rfia::network::shift_max $saved
+    set message
+} -match glob -result "sizer: the common-mode shift (max 1 mV for 5 % of the load current) cannot be met at tt, res typ, cap typ, 27 degC, 1.8 V: no Cc up to 6.0 pF holds it*"
 
 test network-passives-infeasible "a phase margin row that no Cc holds fails with its point" -body {
     set limits [outlay::limits::read signoff/rfia.limits.toml]

@@ -92,7 +92,7 @@ test review-width "the load width changes in rfia_ota only, and a missing load f
     set copy [outlay::study::scale_width $text rfia_ota {XL1P XL1N} 1.05]
     list [lrange [review_line $copy XL1P] 6 end] [lrange [review_line $copy XCO] 6 end] \
         [expect_error {outlay::study::scale_width $text rfia_ota {XL1P XL9} 0.95}]
-} -result {{w=4.2 l=8 m=44 mult=44} {w=4 l=8 m=11 mult=11} {study: rfia_ota has no instance XL9}}
+} -result {{w=4.2 l=8 m=44 mult=44} {w=4 l=8 m=22 mult=22} {study: rfia_ota has no instance XL9}}
 
 # Second-stage current against the design value of 5 uA, the output
 # window 0.15 to 1.5 V

@@ -87,7 +87,10 @@ The lower ends are the kit's least drawn sizes. The reader refuses any other val
 | `make probe-length` | scans drain current and gds/ID against L where the kit's models are not smooth, into doc/runs/length_probe.txt (outside CI) |
 | `make probe-pair` | runs the input pair probe over corners and temperature (outside CI) |
 | `make probe-load-noise` | compares the drain noise of narrow and wide first-stage loads, into doc/runs/load_noise.txt (outside CI) |
-| `make probe-mismatch` | measures the threshold spread of 200 mismatch samples of single and multi-finger devices, into doc/runs/mismatch_probe.txt (outside CI) |
+| `make probe-mismatch` | measures the threshold spread of 600 mismatch samples of single and multi-finger devices and of the block's own instance lines, into doc/runs/mismatch_probe.txt (outside CI) |
+| `make loop-run` | runs the loop bench at every point on the schematic, into doc/runs/loop.txt (outside CI) |
+| `make check-load-shift` | design-review finding 1: an operating point with the first-stage loads 5 % wider and narrower at every point, into doc/runs/load_shift.txt (outside CI) |
+| `make check-card-tc` | design-review finding 4: the supply bench on a copy with the card's resistor coefficient, into doc/runs/card_tc_supply.csv and .txt (outside CI) |
 | `make measured LABEL=...` | writes doc/measured.rst from the values of a sign-off run and the closed-loop model (`VALUES`, `CARD` and `CARD_LABEL` name the inputs) |
 | `make signoff` | builds the layouts and tables and runs the sign-off |
 | `make test` | builds the layouts and every table and runs the own tests |
