@@ -17,7 +17,7 @@ TABLE_CODE := outlay/sweep.tcl outlay/raw.tcl
 .PHONY: all layout tables tables-bench charts lookup-error size size-check netlist netlist-check proof signoff test guard-ring probe-pair probe-length probe-load-noise probe-mismatch cell-figures clean
 
 # Everything that the sign-off reads is built and checked first
-all: layout tables size-check netlist-check proof signoff
+all: layout tables size-check netlist-check proof review signoff
 
 layout: $(CELLS:%=build/gds/%.gds)
 
@@ -144,24 +144,33 @@ loop-run:
 		done) > build/probe/loop.txt
 	cp build/probe/loop.txt doc/runs/loop.txt
 
-.PHONY: check-load-shift check-card-tc
+.PHONY: review check-load-shift check-card-tc record-review
+
+# Both design-review checks into build/review; CI runs them with make
+review: check-load-shift check-card-tc
 
 # Finding 1: the first-stage loads 5 % wider and narrower at every corner
-check-load-shift:
-	@mkdir -p build/review doc/runs
+check-load-shift: tables
+	@echo "== check-load-shift"
+	@mkdir -p build/review
 	@(tclsh rfia/benches/load_shift.tcl build/review/load_shift $(JOBS); echo $$? > build/review/load_shift.status) \
 		| tee build/review/load_shift.txt
-	@cp build/review/load_shift.txt doc/runs/load_shift.txt
 	@test "$$(cat build/review/load_shift.status)" = 0
 
-# Finding 4: the supply bench with the card's resistor coefficients
-check-card-tc:
-	@mkdir -p build/review doc/runs
+# Finding 4: the supply bench with the card's resistor coefficient
+check-card-tc: tables
+	@echo "== check-card-tc"
+	@mkdir -p build/review
 	@(tclsh rfia/benches/card_tc.tcl build/review/card_tc build/review/card_tc_supply.csv $(JOBS); \
 		echo $$? > build/review/card_tc.status) | tee build/review/card_tc_supply.txt
-	@cp build/review/card_tc_supply.txt doc/runs/card_tc_supply.txt
-	@cp build/review/card_tc_supply.csv doc/runs/card_tc_supply.csv
 	@test "$$(cat build/review/card_tc.status)" = 0
+
+# Keep both runs in doc/runs
+record-review: review
+	@mkdir -p doc/runs
+	cp build/review/load_shift.txt doc/runs/load_shift.txt
+	cp build/review/card_tc_supply.txt doc/runs/card_tc_supply.txt
+	cp build/review/card_tc_supply.csv doc/runs/card_tc_supply.csv
 
 cell-figures: layout
 	signoff extract signoff/rfia.toml $(CELLS)

@@ -22,7 +22,7 @@ You need a machine with the SKY130 kit under `$PDK_ROOT` (`sky130A`), Magic, net
 Two commands do all the work on a fresh clone, and each builds what it reads:
 
 ```
-make        # build the layouts and tables, check the sizes, prove the devices, run the sign-off
+make        # build the layouts and tables, check the sizes, prove the devices, run the review checks and the sign-off
 make test   # build the layouts and tables and run the own tests
 ```
 
@@ -73,7 +73,7 @@ The lower ends are the kit's least drawn sizes. The reader refuses any other val
 
 | Target | What it does |
 |---|---|
-| `make` | builds the layouts and tables, runs the size and netlist checks and the proof, then the sign-off |
+| `make` | builds the layouts and tables, runs the size and netlist checks, the proof and the design-review checks, then the sign-off |
 | `make layout` | builds build/gds/rfia_pair.gds and build/gds/rfia_res.gds |
 | `make tables` | builds every device and noise table (`JOBS` sets the parallel runs) |
 | `make charts L=1` | draws ID/W, gm/gds and fT against gm/ID at one L for every corner and temperature, under build/charts |
@@ -89,8 +89,8 @@ The lower ends are the kit's least drawn sizes. The reader refuses any other val
 | `make probe-load-noise` | compares the drain noise of narrow and wide first-stage loads, into doc/runs/load_noise.txt (outside CI) |
 | `make probe-mismatch` | measures the threshold spread of 600 mismatch samples of single and multi-finger devices and of the block's own instance lines, into doc/runs/mismatch_probe.txt (outside CI) |
 | `make loop-run` | runs the loop bench at every point on the schematic, into doc/runs/loop.txt (outside CI) |
-| `make check-load-shift` | design-review finding 1: an operating point with the first-stage loads 5 % wider and narrower at every point, into doc/runs/load_shift.txt (outside CI) |
-| `make check-card-tc` | design-review finding 4: the supply bench on a copy with the card's resistor coefficient, into doc/runs/card_tc_supply.csv and .txt (outside CI) |
+| `make review` | both design-review checks into build/review, and fails if either fails: `check-load-shift` (finding 1, an operating point with the first-stage loads 5 % wider and narrower at every point) and `check-card-tc` (finding 4, the supply bench on a copy with the card's resistor coefficient) |
+| `make record-review` | runs `make review` and keeps its reports in doc/runs/load_shift.txt, card_tc_supply.txt and card_tc_supply.csv |
 | `make measured LABEL=...` | writes doc/measured.rst from the values of a sign-off run and the closed-loop model (`VALUES`, `CARD` and `CARD_LABEL` name the inputs) |
 | `make signoff` | builds the layouts and tables and runs the sign-off |
 | `make test` | builds the layouts and every table and runs the own tests |
