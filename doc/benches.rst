@@ -81,6 +81,30 @@ run, the bias stayed dead at tt, 27 degC, 1.62 V (``vres`` ended at 0.78 uV)
 and at ss_hot, -40 degC, 1.62 V (4.9 nV), and at ff_cold, 125 degC, 1.98 V it
 crept up from leakage in 78 us.
 
+Results
+-------
+
+The run ``signoff run signoff/rfia.toml --only spec`` of 2026-12-21 at commit
+4589e0a judged every row at all 42 points on the schematic, and each met its
+limit:
+
+=================== ============ ======================================== ================
+Row                 Worst        Point                                    Range
+=================== ============ ======================================== ================
+gain                19.974 dB    ss_cold, 125 degC, 1.62 V                19.974 to 19.984
+supply_current      38.98 uA     ff_cold, 125 degC, 1.98 V                15.97 to 38.98
+phase_margin        86.42 deg    ss_cold, -40 degC, 1.62 V                86.42 to 94.81
+cm_phase_margin     70.10 deg    ss_cold, -40 degC, 1.62 V                70.10 to 76.60
+startup             0 us         every point                              0
+=================== ============ ======================================== ================
+
+The start-up reads 0 us because at every point the bias current enters its
+band before the ramp ends and stays in it (at ss_hot, -40 degC and 1.62 V it
+overshoots by 6 % at 9.2 us and is back in the band by 9.8 us). Both chopper
+phases gave the same gain and margins at every point, and signoff keeps one
+value where both print the same number. ``doc/measured.rst`` sets each figure
+beside the closed-loop model's prediction.
+
 Tests
 -----
 
