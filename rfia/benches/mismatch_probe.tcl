@@ -5,12 +5,13 @@ source [file join [file dirname [info script]] .. .. outlay mismatch.tcl]
 source [file join [file dirname [info script]] .. sizing.tcl]
 set folder [expr {$argc > 0 ? [lindex $argv 0] : "build/probe/mismatch"}]
 set schematic [file join [file dirname [info script]] .. schematic]
-set samples 600
-set seed 7
+set samples 200
+set seeds {7 11 13}
 set tolerance 0.10
 
 puts "# Written by rfia/benches/mismatch_probe.tcl (make probe-mismatch)"
-puts "# tt_mm, 27 degC, seed $seed, $samples diode-connected samples each; sigma of the gate voltage"
+puts "# tt_mm, 27 degC, seeds $seeds of $samples diode-connected samples each; sigma of the gate voltage"
+puts "# pooled over the seeds, each about its own mean"
 puts "# model: outlay::mismatch::sigma_vth of the total finger count, with the card's geometry factor (kit)"
 puts [format "%-10s %-34s %8s %12s %12s %7s %7s" model instance "ID uA" "ngspice mV" "model mV" ratio kit]
 
@@ -24,6 +25,25 @@ proc row {model label current sigma fingers w l} {
     return $ratio
 }
 
+# Return the spread pooled over the seeds, of single instances or of
+# instances in parallel
+proc pooled {folder kind arguments} {
+    global seeds samples
+    set sum 0.0
+    foreach seed $seeds {
+        set run [file join $folder seed_$seed]
+        if {$kind eq "single"} {
+            lassign $arguments model w l current extra
+            set sigma [outlay::mismatch::spread $run $model $w $l $current $samples $seed $extra]
+        } else {
+            lassign $arguments model parameters current title
+            set sigma [outlay::mismatch::parallel_spread $run $model $parameters $current $samples $seed $title]
+        }
+        set sum [expr {$sum + $sigma * $sigma}]
+    }
+    return [expr {sqrt($sum / [llength $seeds])}]
+}
+
 # Single fingers, then four fingers with and without mult
 foreach {model w l current extra fingers} {
     pfet_01v8 12.5 1 0.125e-6 "" 1
@@ -32,7 +52,7 @@ foreach {model w l current extra fingers} {
     pfet_01v8 12.5 1 0.5e-6 "m=4" 4
 } {
     set label [string map {" " _ = ""} "${model}_$extra"]
-    set sigma [outlay::mismatch::spread [file join $folder $label] $model $w $l $current $samples $seed $extra]
+    set sigma [pooled [file join $folder $label] single [list $model $w $l $current $extra]]
     row $model "$w/$l $extra" $current $sigma $fingers $w $l
 }
 
@@ -52,8 +72,8 @@ foreach {cell pattern drain device label} {
     lassign [outlay::mismatch::geometry $instances] model w l fingers
     set current [dict get $solution ops $device id]
     set parameters [lmap instance $instances {join [lindex $instance 2]}]
-    set sigma [outlay::mismatch::parallel_spread [file join $folder $cell.$device] $model \
-        $parameters $current $samples $seed "threshold spread of $label in $cell.spice"]
+    set sigma [pooled [file join $folder $cell.$device] parallel \
+        [list $model $parameters $current "threshold spread of $label in $cell.spice"]]
     set shape [lindex $instances 0 2]
     set text [expr {[llength $instances] > 1 ? "[llength $instances] x $w/$l [lrange $shape 2 end]" \
         : "$w/$l [lrange $shape 2 end]"}]
@@ -64,7 +84,7 @@ foreach {cell pattern drain device label} {
 }
 puts ""
 puts "Rows from the netlists judged against sigma_vth of their total finger count, within\
-    [expr {round($tolerance * 100)}] % ($samples samples)."
+    [expr {round($tolerance * 100)}] % ([expr {$samples * [llength $seeds]}] samples)."
 if {[llength $misses]} {
     puts "Outside: [join $misses {; }]"
 } else {
