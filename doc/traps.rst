@@ -152,6 +152,13 @@ Magic draws res_xhigh_po only at the widths 0.35, 0.69, 1.41, 2.85 and
 5.73 um and clamps any other width with only a warning. The ``rfia_res``
 generator refuses such a width.
 
+The kit's Magic script gives cap_mim_m3_1 a largest side of 30 um
+(``wmax`` and ``lmax`` in the defaults of ``sky130A.tcl``, read there and not
+yet drawn), and the generator clamps like the others. The sized Miller
+capacitor is 44.58 um square (4.0 pF), so the ``rfia_ota`` layout must build it
+from several units in parallel, and the schematic must then hold the same
+units, because each carries its own edge term.
+
 Magic keeps running after an error in a script given on its command line, and
 then exits with code 0 when its input ends. Run a generator through
 ``outlay/run_magic.tcl``, which ends Magic with code 1 on any error.
