@@ -27,10 +27,12 @@ The kit draws one threshold shift for each subcircuit instance, with a sigma
 of sw_mm_vth0 / sqrt(w l mult). With ``m`` alone, every finger of an instance
 shares that draw at a single finger's sigma, so a mismatch run overstates the
 spread of a multi-finger device by sqrt(m). Pass ``mult`` equal to ``m`` in any
-netlist that a mismatch run reads. In ``doc/runs/mismatch_probe.txt``
-(``make probe-mismatch``, tt_mm, seed 7, 200 samples) four fingers of
-pfet_01v8 12.5/1 um read 0.833 mV with ``m=4 mult=4`` and 1.665 mV with
-``m=4``, the same as one finger. The cell schematics still write ``m`` alone.
+netlist that a mismatch run reads, as every cell schematic now does. In
+``doc/runs/mismatch_probe.txt`` (``make probe-mismatch``, tt_mm, seeds 7, 11
+and 13 of 200 samples) four fingers of pfet_01v8 12.5/1 um read 0.848 mV with
+``m=4 mult=4`` and 1.696 mV with ``m=4``, the same as one finger. The
+nfet_01v8 card also multiplies its mismatch by a geometry factor (1.18 at
+4/0.5 um), which ``outlay::mismatch::sigma_vth`` now includes.
 
 pfet_01v8 has a high threshold at long channel. A 200/1 um device at 5 uA
 needs 1.07 V of Vsg at -40 degC (Outlay architecture, Headroom at the worst
