@@ -79,15 +79,16 @@ Findings of the first review
      - The typical total is held at 27 uA or below. The sizer applies the
        card's coefficient to the bias resistor.
      - Release 1: ``make size`` applies the card's coefficient to the bias
-       resistor and predicts 23.4 uA typical and 47.5 uA at ff, res low,
-       cap low, 125 degC and 1.98 V (``doc/runs/size.txt``); the test ``sizer-bias-hot`` checks
+       resistor. With the CMFB output diode at half a load it predicts
+       24.4 uA typical and 49.5 uA at ff, res low, cap low, 125 degC and
+       1.98 V (``doc/runs/size.txt``); the test ``sizer-bias-hot`` checks
        the resistor and the bias current at 125 degC by hand. This release:
        ``make check-card-tc`` runs the supply bench on a copy of the
        schematic in which every res_xhigh_po is a linear body and heads
        with the card's coefficients about 25 degC, at every corner at
        125 degC and 1.98 V and at -40 degC. The run of 2026-12-21
        (``doc/runs/card_tc_supply.csv`` and ``card_tc_supply.txt``) gives
-       47.56 uA at worst (ff_cold, 125 degC, 1.98 V), inside the 60 uA row.
+       49.57 uA at worst (ff_cold, 125 degC, 1.98 V), inside the 60 uA row.
        The same copy with a flat body reads the kit's netlist within
        0.01 %.
    * - 5
@@ -98,10 +99,13 @@ Findings of the first review
      - Six temperature and supply points, short benches, transient noise
        outside CI over a short band, reduced tables in CI, and each CI step
        timed.
-     - This release: ``.ci/run`` prints the time of each step, and a run on a
-       clean clone held to 2 cores (``taskset -c 0,1``) on 2026-12-20 took
-       68 s (layout 4 s, own tests 49 s, sign-off 15 s). Release 2: the same
-       run with every bench.
+     - ``.ci/run`` prints the time of each step. A run on a clean clone
+       held to 2 cores (``taskset -c 0,1``) on 2026-12-21 at commit fc537a5,
+       with the supply, ac, startup and loop benches at all 42 points, took
+       1463 s in all (tables 199 s, size check 202 s, proof 75 s,
+       design-review checks 86 s, sign-off 443 s, own tests 264 s). Release
+       2, not covered yet: the same run with the noise, CMRR and THD
+       benches.
    * - 6
      - The square-wave bound (pi^2/8) R1 assumes that the summing node holds
        only at baseband. The loop still has a gain of about 4 at 100 kHz, and
