@@ -154,12 +154,6 @@ proc outlay::bench::spice_init {folder} {
     return [file normalize $folder]
 }
 
-# Return the header lines of a run outside signoff: the kit's combined
-# library at a process corner, a seed, the temperature and the supply
-proc outlay::bench::header_lines {process temp vdd} {
-    return [list ".lib [kit_lib] $process" ".option seed=1" ".temp $temp" ".param vdd=$vdd"]
-}
-
 # Run a command bench's body when its script is the one started, and exit 1
 # with the bench's name on any error
 proc outlay::bench::main {who body} {

@@ -8,6 +8,19 @@ namespace eval outlay::resistor {
     variable polycd {tt 0.0 ss 5.5e-9 ff -5.5e-9 sf 0.0 fs 0.0}
     variable mismatch 0.0464
     variable area_cap 0.106e-15
+
+    # The card's temperature coefficients about tnom; the body's tc1 follows
+    # the sheet resistance (body_tc1)
+    variable tnom 25.0
+    variable body_tc2 2.7e-6
+    variable head_tc1 -4.3e-4
+    variable head_tc2 -1.3e-5
+}
+
+# Return the card's body coefficient tc1 of a sheet resistance in ohm per
+# square
+proc outlay::resistor::body_tc1 {sheet} {
+    return [expr {-1.47e-3 - 5e-7 * $sheet}]
 }
 
 # Return the widths that the layout generator draws
@@ -121,14 +134,17 @@ proc outlay::resistor::parts {w chosen} {
     set per_um [expr {$rs / $crowded}]
     set heads [expr {2 * 188.2 / ($crowded + 1.41) * [dict get $head_scale $corner]}]
 
-    # Apply the coefficients around tnom 25 degC
+    # Apply the coefficients around tnom
     # ngspice drops the body's coefficients because the body is a behavioural
     # resistor, so -tc ngspice scales the heads only.
-    set delta [expr {[dict get $chosen -temp] - 25.0}]
-    set heads [expr {$heads * (1 - 4.3e-4 * $delta - 1.3e-5 * $delta ** 2)}]
+    variable tnom
+    variable body_tc2
+    variable head_tc1
+    variable head_tc2
+    set delta [expr {[dict get $chosen -temp] - $tnom}]
+    set heads [expr {$heads * (1 + $head_tc1 * $delta + $head_tc2 * $delta ** 2)}]
     if {[dict get $chosen -tc] eq "card"} {
-        set tc1 [expr {-1.47e-3 - 5e-7 * $rs}]
-        set per_um [expr {$per_um * (1 + $tc1 * $delta + 2.7e-6 * $delta ** 2)}]
+        set per_um [expr {$per_um * (1 + [body_tc1 $rs] * $delta + $body_tc2 * $delta ** 2)}]
     }
     return [list $per_um $heads]
 }

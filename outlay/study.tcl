@@ -4,17 +4,7 @@ source [file join [file dirname [info script]] bench.tcl]
 source [file join [file dirname [info script]] resistor.tcl]
 
 namespace eval outlay::study {
-    # The kit's res_xhigh_po card: body and head coefficients about tnom
-    variable tnom 25.0
-    variable body_tc2 2.7e-6
-    variable head_tc1 -4.3e-4
-    variable head_tc2 -1.3e-5
     variable cell_model sky130_fd_pr__res_xhigh_po
-}
-
-# Return the body coefficient tc1 of a sheet resistance in ohm per square
-proc outlay::study::body_tc1 {sheet} {
-    return [expr {-1.47e-3 - 5e-7 * $sheet}]
 }
 
 # Return the lines of the kit's section of a process with the passive
@@ -75,6 +65,14 @@ proc outlay::study::header {where process res cap temp vdd} {
         ".temp $temp" ".param vdd=$vdd"]
 }
 
+# Write the header of a limits corner at a temperature and supply into a
+# run folder as header.spice; return its path
+proc outlay::study::write_header {run corner temp vdd} {
+    set where "[dict get $corner name] temp=$temp vdd=$vdd"
+    return [write [file join $run header.spice] [join [header $where [dict get $corner process] \
+        [dict get $corner res] [dict get $corner cap] $temp $vdd] \n]\n]
+}
+
 # Return the text of the block's cells, one file after another
 proc outlay::study::cells {paths} {
     set text ""
@@ -99,7 +97,7 @@ proc outlay::study::write {path text} {
 
 # Return {body heads} of one res_xhigh_po unit in ohm at tnom
 proc outlay::study::unit_parts {w l process res} {
-    variable tnom
+    set tnom $outlay::resistor::tnom
     outlay::resistor::check_width $w
     outlay::resistor::check_length $l
     set chosen [outlay::resistor::options [list -res $res -process $process -temp $tnom -tc card]]
@@ -113,11 +111,10 @@ proc outlay::study::unit_parts {w l process res} {
 # A flat body keeps its tnom value at every temperature, as ngspice runs
 # the kit's card.
 proc outlay::study::card_resistors {text process res {body card}} {
-    variable tnom
-    variable body_tc2
-    variable head_tc1
-    variable head_tc2
     variable cell_model
+    foreach name {tnom body_tc2 head_tc1 head_tc2} {
+        set $name [set outlay::resistor::$name]
+    }
     if {$body ni {card flat}} {
         error "study: unknown body coefficients '$body' (card or flat)"
     }
@@ -125,7 +122,7 @@ proc outlay::study::card_resistors {text process res {body card}} {
         error "study: unknown resistor corner '$res' (one of [dict keys $outlay::resistor::sheet])"
     }
     set sheet [dict get $outlay::resistor::sheet $res]
-    set tc1 [format %.6g [body_tc1 $sheet]]
+    set tc1 [format %.6g [outlay::resistor::body_tc1 $sheet]]
     if {$body eq "flat"} {
         lassign {0 0} tc1 body_tc2
     }

@@ -362,7 +362,6 @@ proc rfia::measured::phase_text {phase phases} {
 proc rfia::measured::page_text {limits options inputs measured card figures} {
     variable rows
     variable card_tolerance
-    variable root
     set table rfia::network::table
     set chosen [dict get $options -rows]
     set unit_of [dict create]
@@ -385,7 +384,7 @@ proc rfia::measured::page_text {limits options inputs measured card figures} {
     set run_rows {}
     foreach input $inputs {
         lassign $input path label netlist count
-        lappend run_rows [list [relative $path] $label $netlist $count]
+        lappend run_rows [list [rfia::sizing::relative $path] $label $netlist $count]
     }
     lappend lines "Runs" "----" "" [$table {File Run Netlist Values} $run_rows] ""
     set notes {}
@@ -562,16 +561,6 @@ proc rfia::measured::page_text {limits options inputs measured card figures} {
     return [join [lrange $lines 0 end-1] \n]\n
 }
 
-# Return a path from the project root where it lies inside
-proc rfia::measured::relative {path} {
-    variable root
-    set path [file normalize $path]
-    if {[string first $root/ $path] == 0} {
-        return [string range $path [string length $root/] end]
-    }
-    return $path
-}
-
 # Read the command line; returns {options files}
 proc rfia::measured::arguments {words} {
     variable root
@@ -620,7 +609,7 @@ proc rfia::measured::main {words} {
     set inputs {}
     foreach path $files {
         set file_records [read_values $path]
-        puts "measured: read [llength $file_records] values from [relative $path]"
+        puts "measured: read [llength $file_records] values from [rfia::sizing::relative $path]"
         lappend records {*}$file_records
         lappend inputs [list $path [dict get $options -label] \
             [dict get [lindex $file_records 0] netlist] [llength $file_records]]
@@ -629,7 +618,7 @@ proc rfia::measured::main {words} {
     set card ""
     if {[dict get $options -card] ne ""} {
         set card_records [read_values [dict get $options -card]]
-        puts "measured: read [llength $card_records] values from [relative [dict get $options -card]]"
+        puts "measured: read [llength $card_records] values from [rfia::sizing::relative [dict get $options -card]]"
         set card [collect_card $limits $card_records [dict get $options -corners]]
         lappend inputs [list [dict get $options -card] [dict get $options -card-label] \
             [dict get [lindex $card_records 0] netlist] [llength $card_records]]
@@ -642,7 +631,7 @@ proc rfia::measured::main {words} {
         [expr {$card ne ""}]]
     set text [page_text $limits $options $inputs $measured $card $figures]
     outlay::sizer::write_file [dict get $options -out] $text
-    puts "measured: wrote [relative [dict get $options -out]]"
+    puts "measured: wrote [rfia::sizing::relative [dict get $options -out]]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

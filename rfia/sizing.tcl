@@ -419,6 +419,14 @@ proc rfia::sizing::place {sizesVar name set_name l fingers} {
     dict set sizes $name.fingers $fingers
 }
 
+# Return a finger count over a divisor, which must divide it
+proc rfia::sizing::whole_ratio {fingers divisor what} {
+    if {$fingers % $divisor != 0} {
+        error "sizer: $what would take $fingers / $divisor fingers, not a whole count"
+    }
+    return [expr {$fingers / $divisor}]
+}
+
 # Return the fingers that carry a current at a gm/ID
 proc rfia::sizing::fingers_for {set_name corner temp l gm_id id vds vsb} {
     set handle [outlay::table::load $set_name $corner $temp]
@@ -700,7 +708,8 @@ proc rfia::sizing::size {limits} {
         place sizes tail $pset 2 [expr {$tail_ratio * $p_fingers}]
         place sizes load2 $pset 2 [expr {$stage2_ratio * $p_fingers}]
         place sizes cmfb_load $pset 2 $p_fingers
-        place sizes cmfb_mirror $pset 2 [expr {$p_fingers * $tail_ratio / 2 / $cmfb_ratio}]
+        place sizes cmfb_mirror $pset 2 [whole_ratio [expr {$p_fingers * $tail_ratio}] [expr {2 * $cmfb_ratio}] \
+            "the CMFB mirror"]
         place sizes cmfb_tail $nset 2 $n_fingers
         place sizes startup_sense $nset 2 [expr {2 * $n_fingers}]
         place sizes stage2 $nset 0.5 [fingers_for $nset tt 27 0.5 20 \
@@ -752,7 +761,7 @@ proc rfia::sizing::size {limits} {
     # First-stage loads from the chosen row of the trade
     set fingers [dict get $chosen load_fingers]
     place sizes load1 $nset 8 $fingers
-    place sizes cmfb_out $nset 8 [expr {$fingers / $cmfb_ratio}]
+    place sizes cmfb_out $nset 8 [whole_ratio $fingers $cmfb_ratio "the CMFB output diode"]
     set solutions [solve_all $sizes $points "loads of $fingers fingers"]
 
     # Chopper switch: on-resistance under R1 / share at every point

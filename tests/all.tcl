@@ -9,6 +9,7 @@ source outlay/sizefile.tcl
 source outlay/layout.tcl
 source outlay/extracted.tcl
 source outlay/sweep.tcl
+source outlay/study.tcl
 
 set magicrc $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 set sizes [outlay::sizefile::read rfia/sizes.tcl]
@@ -39,6 +40,13 @@ proc build_cell {cell sizes_file folder} {
     }
     file mkdir $folder/build/gds $folder/build/mag
     return [magic_run $folder rfia/layout/$cell.tcl OUTLAY_SIZES=[file normalize $sizes_file]]
+}
+
+# Return the schematic of the block as one text, with every cell
+proc block_text {} {
+    return [outlay::study::cells [lmap cell {rfia_chop rfia_res rfia_pair rfia_ota rfia_bias rfia} {
+        file join rfia schematic $cell.spice
+    }]]
 }
 
 proc expect_error {script} {

@@ -94,23 +94,13 @@ test startup-op-garbled "a garbled operating-point line fails" -body {
     expect_error {rfia::startup::operating "startup_op 0.O5"}
 } -match glob -result "*is not a number"
 
-# Write the schematic of the block as one netlist, less the lines that a
-# pattern matches, with a header for a corner, into a folder
+# Write the schematic of the block less the lines that a pattern matches,
+# with the header of a corner as signoff writes it, into a folder
 proc block_copy {folder drop process temp vdd} {
-    file mkdir $folder
-    set text ""
-    foreach cell {rfia_chop rfia_res rfia_pair rfia_ota rfia_bias rfia} {
-        set channel [open rfia/schematic/$cell.spice r]
-        append text [read $channel] \n
-        close $channel
-    }
-    set lines [lmap line [split $text \n] {expr {[regexp $drop $line] ? [continue] : $line}}]
-    set channel [open $folder/cells.spice w]
-    puts $channel [join $lines \n]
-    close $channel
-    set channel [open $folder/header.spice w]
-    puts $channel [join [outlay::bench::header_lines $process $temp $vdd] \n]
-    close $channel
+    set lines [lmap line [split [block_text] \n] {expr {[regexp $drop $line] ? [continue] : $line}}]
+    outlay::study::write $folder/cells.spice [join $lines \n]\n
+    outlay::study::write $folder/header.spice \
+        [join [outlay::study::header "$process temp=$temp vdd=$vdd" $process typ typ $temp $vdd] \n]\n
     return $folder
 }
 

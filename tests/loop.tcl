@@ -1,37 +1,19 @@
 # Loop bench tests
 
 source outlay/loop.tcl
+source outlay/bench.tcl
+source outlay/study.tcl
 
 set loop_scratch [file join $scratch loop]
 file mkdir $loop_scratch
 
 # Give ngspice the start-up file that signoff writes
-set channel [open $loop_scratch/.spiceinit w]
-puts $channel [join {"set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"
-    "set ngbehavior=hsa"} \n]
-close $channel
+outlay::bench::spice_init $loop_scratch
 
-# Write a header for tt, 27 degC and 1.62 V from the kit's continuous models
+# Write a header for tt, 27 degC and 1.62 V as signoff writes it
 proc loop_header {path} {
-    global env
-    set kit $env(PDK_ROOT)/sky130A/libs.tech/combined
-    set lines {".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1"
-        ".param process_mc_factor=1" ".param mismatch_factor=1"}
-    foreach file {continuous/parameters_fet_tt continuous/parameters_res_nom
-        continuous/parameters_cap_nom continuous/models_global continuous/models_fet
-        continuous/models_bjt continuous/models_diodes continuous/models_resistors
-        continuous/models_capacitors corners/tt corners/tt/specialized_cells
-        rescap/res_typical__cap_typical rescap/res_typical__cap_typical__lin} {
-        if {![file readable $kit/$file.spice]} {
-            error "loop_header: the kit has no $kit/$file.spice"
-        }
-        lappend lines ".include $kit/$file.spice"
-    }
-    lappend lines ".option seed=1" ".temp 27" ".param vdd=1.62"
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    return $path
+    return [outlay::study::write $path \
+        [join [outlay::study::header "tt temp=27 vdd=1.62" tt typ typ 27 1.62] \n]\n]
 }
 
 # Write the schematic cells as one netlist, less the lines that match drop;
@@ -39,20 +21,14 @@ proc loop_header {path} {
 proc loop_schematic {path {drop {}}} {
     set lines {}
     set dropped 0
-    foreach cell {rfia_chop rfia_res rfia_pair rfia_ota rfia_bias rfia} {
-        set channel [open rfia/schematic/$cell.spice r]
-        foreach line [split [read $channel] \n] {
-            if {$drop ne "" && [regexp $drop $line]} {
-                incr dropped
-                continue
-            }
-            lappend lines $line
+    foreach line [split [block_text] \n] {
+        if {$drop ne "" && [regexp $drop $line]} {
+            incr dropped
+            continue
         }
-        close $channel
+        lappend lines $line
     }
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    outlay::study::write $path [join $lines \n]\n
     return $dropped
 }
 
@@ -63,7 +39,7 @@ proc loop_bench {netlist folder} {
     file mkdir $folder
     set header [loop_header $folder/header.spice]
     set code [catch {exec env SPICE_USERINIT_DIR=$loop_scratch SIGNOFF_HEADER=$header \
-        SIGNOFF_NETLIST=$netlist SIGNOFF_DIR=$folder SIGNOFF_VDD=1.62 \
+        SIGNOFF_NETLIST=$netlist SIGNOFF_DIR=$folder SIGNOFF_VDD=1.62 SIGNOFF_TEMP=27 SIGNOFF_CORNER=tt \
         tclsh rfia/benches/loop.tcl 2>@1} output]
     return [list $code $output]
 }

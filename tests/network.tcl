@@ -481,13 +481,8 @@ test network-shift-second-simulation "the model's common-mode shift matches an n
     set current [expr {$share * [dict get $tt_solution ops load1 id]}]
     set folder [file join $network_scratch shift]
     file mkdir $folder
-    set cells ""
-    foreach cell {rfia_chop rfia_res rfia_pair rfia_ota rfia_bias rfia} {
-        set channel [open rfia/schematic/$cell.spice r]
-        append cells [read $channel] \n
-        close $channel
-    }
-    set lines [list "common-mode shift" {*}[outlay::bench::header_lines tt 27 1.8] $cells \
+    set lines [list "common-mode shift" {*}[outlay::study::header "tt temp=27 vdd=1.8" tt typ typ 27 1.8] \
+        [block_text] \
         "xdut inp inn outp outn vocm chop chopb vdd 0 rfia" "vdd vdd 0 1.8" "vocm vocm 0 0.9" \
         "vinp inp 0 0.3" "vinn inn 0 0.3" "vchop chop 0 1.8" "vchopb chopb 0 0" \
         "ip 0 xdut.dp 0" "in 0 xdut.dn 0" \

@@ -2,6 +2,7 @@
 
 source outlay/bench.tcl
 source outlay/resistor.tcl
+source outlay/study.tcl
 
 set resistor_folder [file join $scratch resistor]
 set resistor_units {{0.35 20} {1.41 169.2} {5.73 400} {5.73 0.5}}
@@ -13,47 +14,14 @@ proc resistor_offset {value reference} {
     return [expr {($value - $reference) / double($reference)}]
 }
 
-# Return the cards of a kit section with each include reached through the
-# run folder's kit link, with the passive files of a res corner swapped in
-# as the sign-off tool does
+# Return the cards of a kit section with the passive files of a res corner
+# swapped in, as the sign-off tool does, each include reached through the
+# run folder's kit link
 proc resistor_section {process res} {
-    set lib [outlay::bench::kit_lib]
-    if {[catch {open $lib r} channel]} {
-        error "resistor section: cannot read $lib"
-    }
-    set lines [split [read $channel] \n]
-    close $channel
-    set start [lsearch -regexp $lines "^\\.lib $process\\s*\$"]
-    if {$start < 0} {
-        error "resistor section: $lib has no section $process"
-    }
-    set end [lsearch -regexp -start $start $lines {^\.endl}]
-    if {$end < 0} {
-        error "resistor section: section $process of $lib has no end"
-    }
-    set body [join [lrange $lines [expr {$start + 1}] [expr {$end - 1}]] \n]
-    if {$res ne "typ"} {
-        if {[string first res_nom $body] < 0} {
-            error "resistor section: section $process names no passive corner to replace"
-        }
-        set body [string map [list res_nom res_$res cap_nom cap_$res \
-            res_typical__cap_typical res_${res}__cap_$res] $body]
-    }
-    set cards {}
-    foreach line [split $body \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[regexp {^\.include\s+"?([^"\s]+)"?$} $line -> path]} {
-            lappend cards ".include kit/$path"
-        } elseif {[string match .param* $line]} {
-            lappend cards $line
-        } else {
-            error "resistor section: cannot take '$line' from section $process"
-        }
-    }
-    return $cards
+    set folder [file dirname [outlay::bench::kit_lib]]
+    return [lmap card [outlay::study::kit_section $process $res $res] {
+        string map [list "$folder/" kit/] $card
+    }]
 }
 
 # Return the deck lines that measure every unit of one corner at every
@@ -396,7 +364,7 @@ test resistor-section-high "the high section swaps in the kit's high passive fil
 
 test resistor-section-nokit "a section the kit does not have fails" -body {
     expect_error {resistor_section nokit typ}
-} -match glob -result "resistor section: * has no section nokit"
+} -result "study: the kit library has no section 'nokit'"
 
 test resistor-values-case "the reader takes every value of a complete log" -body {
     set values [resistor_values [resistor_log_case]]

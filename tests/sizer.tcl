@@ -334,3 +334,7 @@ test sizer-progress-proof "the proof reports each point as it is predicted, or i
     list [llength $points] [dict exists [lindex [dict get [lindex $points 1] devices] 0] failed]
 } -match regexp -result {^2 1$} \
     -output {^proof: predicted 1/2, tt, res typ, cap typ, 27 degC, 1.62 V\nproof: prediction failed 2/2, nokit, res typ, cap typ, 27 degC, 1.62 V\n$}
+
+test sizer-whole-ratio "a finger count that the ratio divides is taken and one with a remainder fails" -body {
+    list [rfia::sizing::whole_ratio 44 2 "the diode"] [expect_error {rfia::sizing::whole_ratio 45 2 "the diode"}]
+} -result {22 {sizer: the diode would take 45 / 2 fingers, not a whole count}}

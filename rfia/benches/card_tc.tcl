@@ -86,8 +86,7 @@ proc rfia::card_tc::main {folder csv_path jobs} {
             lassign $point temp vdd
             set where "$name temp=$temp vdd=$vdd"
             set run [file join $folder "${name}_${temp}_$vdd"]
-            set header [outlay::study::write $run/header.spice [join [outlay::study::header $where \
-                $process $res [dict get $corner cap] $temp $vdd] \n]\n]
+            set header [outlay::study::write_header $run $corner $temp $vdd]
             lappend tasks [task $where $run $header $copy $name $temp $vdd $init]
             lappend labels $where card_tc
         }
@@ -105,8 +104,7 @@ proc rfia::card_tc::main {folder csv_path jobs} {
         set where "$name temp=$temp vdd=$vdd"
         foreach {netlist label} [list $kit kit $flat flat] {
             set run [file join $folder "${name}_${temp}_${vdd}_$label"]
-            set header [outlay::study::write $run/header.spice [join [outlay::study::header $where \
-                $process $res [dict get $corner cap] $temp $vdd] \n]\n]
+            set header [outlay::study::write_header $run $corner $temp $vdd]
             lappend tasks [task "$where $label" $run $header $netlist $name $temp $vdd $init]
             lappend labels $where $label
         }

@@ -139,8 +139,7 @@ proc rfia::load_shift::main {folder jobs} {
                     set where "$name temp=$temp vdd=$vdd"
                     set run [file join $folder "${name}_${temp}_${vdd}_$factor"]
                     outlay::study::write $run/netlist.spice $copy
-                    outlay::study::write $run/header.spice [join [outlay::study::header $where \
-                        $process $res [dict get $corner cap] $temp $vdd] \n]\n
+                    outlay::study::write_header $run $corner $temp $vdd
                     outlay::study::write $run/op.sp [deck "rfia load width x$factor, $where" $vdd]
                     lappend tasks [dict create name "$where x$factor" folder $run \
                         command {ngspice -b op.sp} env [list SPICE_USERINIT_DIR $init]]

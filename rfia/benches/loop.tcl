@@ -11,21 +11,13 @@ proc fail {message} {
 }
 
 # Read the run's settings
-foreach name {HEADER NETLIST DIR VDD} {
-    if {![info exists env(SIGNOFF_$name)] || $env(SIGNOFF_$name) eq ""} {
-        fail "SIGNOFF_$name is not set"
-    }
+if {[catch {outlay::bench::signoff_run loop} run]} {
+    fail $run
 }
-set header [file normalize $env(SIGNOFF_HEADER)]
-set netlist [file normalize $env(SIGNOFF_NETLIST)]
-set folder [file normalize $env(SIGNOFF_DIR)]
-set vdd $env(SIGNOFF_VDD)
-if {![outlay::number::decimal $vdd] || $vdd <= 0} {
-    fail "SIGNOFF_VDD is '$vdd', not a supply voltage"
-}
-if {![file readable $header]} {
-    fail "cannot read the header $header"
-}
+set header [file normalize [dict get $run header]]
+set netlist [file normalize [dict get $run netlist]]
+set folder [file normalize [dict get $run folder]]
+set vdd [dict get $run vdd]
 file mkdir $folder
 
 # Cut the summing nodes and the CMFB output in a copy of the top cell
