@@ -144,6 +144,14 @@ loop-run:
 		done) > build/probe/loop.txt
 	cp build/probe/loop.txt doc/runs/loop.txt
 
+# Item 5 of the noise bench: every point within 0.5 dB of the committed
+# doc/sizing.rst, never of a model recomputed from the sizes
+.PHONY: check-noise-prediction
+check-noise-prediction:
+	@mkdir -p build/review
+	signoff sim signoff/rfia.toml noise --schematic > build/review/noise_sim.txt
+	tclsh rfia/prediction.tcl -row noise -db 0.5 build/signoff/rfia.sim.noise/spec/values.csv
+
 .PHONY: review check-load-shift check-card-tc record-review
 
 # Both design-review checks into build/review; CI runs them with make

@@ -84,8 +84,8 @@ proc outlay::extracted::check_res {sizes units {tolerance 0.001}} {
     set w [dict get $sizes res.w]
     set l [dict get $sizes res.l]
     set expected [expr {2 * ([dict get $sizes res.r1_series]
-        * [dict get $sizes res.r1_parallel] + [dict get $sizes res.r2_series]
-        + [dict get $sizes res.dummies_an_end])}]
+        * [dict get $sizes res.r1_parallel] + [dict get $sizes res.dummies_an_end])
+        + [dict get $sizes res.r2_series_p] + [dict get $sizes res.r2_series_n]}]
     set faults {}
     if {[llength $units] != $expected} {
         lappend faults "[llength $units] res_xhigh_po units where the sizes give $expected"

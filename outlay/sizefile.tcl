@@ -8,7 +8,8 @@ namespace eval outlay::sizefile {
         pair.fingers_a_unit count pair.units_a_side count pair.rows count
         pair.dummy_columns count
         res.device word res.w res_w res.l res_l res.r1_series count
-        res.r1_parallel count res.r2_series count res.dummies_an_end count
+        res.r1_parallel count res.r2_series_p count res.r2_series_n count
+        res.dummies_an_end count
         bias.r_w res_w bias.r_l res_l
         startup.r_w res_w startup.r_l res_l startup.r_series count
         cc.w cap_side cc.l cap_side c2.w cap_side c2.l cap_side

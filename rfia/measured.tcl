@@ -14,10 +14,12 @@ namespace eval rfia::measured {
 
     # Rows of the page: the model's figure and its scale, the values that a
     # testbench gives at a point (one for each held chopper phase), and the
-    # tolerance of the difference. Percent is taken of the predicted figure.
+    # tolerance of the difference. Percent is taken of the predicted figure,
+    # and dB is 20 log10 of the measured over the predicted noise voltage.
     variable rows {
         gain            {figure gain_db     scale 1.0 phases 2 tolerance 0.1 kind absolute form %.3f}
         supply_current  {figure supply_flat scale 1e6 phases 1 tolerance 5.0 kind percent  form %.2f}
+        noise           {figure noise       scale 1e6 phases 1 tolerance 0.5 kind db       form %.2f}
         phase_margin    {figure dm_pm       scale 1.0 phases 2 tolerance 5.0 kind absolute form %.1f}
         cm_phase_margin {figure cm_pm       scale 1.0 phases 2 tolerance 5.0 kind absolute form %.1f}
         startup         {figure {}          scale 1.0 phases 1 tolerance {}  kind {}       form %.1f}
@@ -265,6 +267,12 @@ proc rfia::measured::difference {measured predicted kind} {
     if {$kind eq "percent"} {
         return [expr {100.0 * ($measured - $predicted) / $predicted}]
     }
+    if {$kind eq "db"} {
+        if {$measured <= 0 || $predicted <= 0} {
+            error "measured: a figure of $measured against $predicted has no dB difference"
+        }
+        return [expr {20 * log10(double($measured) / $predicted)}]
+    }
     return [expr {$measured - $predicted}]
 }
 
@@ -348,7 +356,7 @@ proc rfia::measured::predict {sizes limits chosen corners card} {
 
 # Text of a difference cell
 proc rfia::measured::difference_text {difference kind form} {
-    if {$kind eq "percent"} {
+    if {$kind eq "percent" || $kind eq "db"} {
         return [format %+.2f $difference]
     }
     return [format %+[string range $form 1 end] $difference]
@@ -440,7 +448,10 @@ proc rfia::measured::page_text {limits options inputs measured card figures} {
             continue
         }
         set kind [dict get $rows $row kind]
-        set unit [expr {$kind eq "percent" ? "%" : [dict get $unit_of $row]}]
+        set unit [dict get $unit_of $row]
+        if {$kind ne "absolute"} {
+            set unit [dict get {percent % db dB} $kind]
+        }
         set top [largest [dict get $compared $row]]
         set phases [dict get $rows $row phases]
         set row_marks [marked [dict get $compared $row]]

@@ -50,7 +50,7 @@ proc rfia::network::elements {sizes solution args} {
     set unit_cap [dict get $values unit_cap]
     set s1 [dict get $sizes res.r1_series]
     set p1 [dict get $sizes res.r1_parallel]
-    set n2 [dict get $sizes res.r2_series]
+    set n2 [r2_units $sizes]
 
     # Nodes that the pair gates and the load gates hang on
     switch -- [dict get $options -break] {
@@ -230,12 +230,30 @@ proc rfia::network::noise {sizes solution {pair_fingers {}}} {
     return $parts
 }
 
+# Return the R2 unit count of each half. The model is a half circuit, so
+# it refuses halves of different counts instead of taking one of them.
+proc rfia::network::r2_units {sizes} {
+    set p [dict get $sizes res.r2_series_p]
+    set n [dict get $sizes res.r2_series_n]
+    if {$p != $n} {
+        error "network: R2 has $p units in half p and $n in half n; the model takes equal halves"
+    }
+    return $p
+}
+
+# Set the R2 unit count of both halves
+proc rfia::network::set_r2_units {sizesVar count} {
+    upvar 1 $sizesVar sizes
+    dict set sizes res.r2_series_p $count
+    dict set sizes res.r2_series_n $count
+}
+
 # Return the 3 sigma relative mismatch between the two half-circuit gains
 proc rfia::network::gain_mismatch {sizes} {
     set w [dict get $sizes res.w]
     set l [dict get $sizes res.l]
     set r1 [outlay::resistor::sigma $w $l [expr {[dict get $sizes res.r1_series] * [dict get $sizes res.r1_parallel]}]]
-    set r2 [outlay::resistor::sigma $w $l [dict get $sizes res.r2_series]]
+    set r2 [outlay::resistor::sigma $w $l [r2_units $sizes]]
     return [expr {3 * sqrt(2 * ($r1 * $r1 + $r2 * $r2))}]
 }
 
@@ -425,10 +443,10 @@ proc rfia::network::size_passives {sizes limits solutions typical} {
     set gain_min [outlay::limits::bound $limits gain min]
     set gain_max [outlay::limits::bound $limits gain max]
     set centre [expr {($gain_min + $gain_max) / 2.0}]
-    set nominal [dict get $sizes res.r2_series]
+    set nominal [r2_units $sizes]
     set best {}
     foreach count [list [expr {$nominal - 1}] $nominal [expr {$nominal + 1}]] {
-        dict set sizes res.r2_series $count
+        set_r2_units sizes $count
         set records {}
         foreach solution $solutions {
             lassign [closed [elements $sizes $solution] $f_gain 0.5 -0.5] nodes output
@@ -441,7 +459,7 @@ proc rfia::network::size_passives {sizes limits solutions typical} {
             set best [list $count $spread]
         }
     }
-    dict set sizes res.r2_series [lindex $best 0]
+    set_r2_units sizes [lindex $best 0]
     dict set report centring $trials
 
     # C2 from the summing node's capacitance, R1 C_sum = R2 C2, then the
@@ -451,7 +469,7 @@ proc rfia::network::size_passives {sizes limits solutions typical} {
     set summing [expr {[dict get $pair cgg] + $summing_wire + [dict get $values unit_cap] / 2
         * ([dict get $sizes res.r1_parallel] + 1)}]
     set ratio [expr {double([dict get $sizes res.r1_series]) / [dict get $sizes res.r1_parallel]
-        / [dict get $sizes res.r2_series]}]
+        / [r2_units $sizes]}]
     set c2_formula [expr {$summing * $ratio}]
     set best {}
     foreach factor $c2_factors {
@@ -736,8 +754,8 @@ proc rfia::network::report_text {sizes limits evaluation passive_report} {
         [list "R1, each half" "[dict get $sizes res.r1_series] x [dict get $sizes res.r1_parallel] units of [dict get $sizes res.w] x [dict get $sizes res.l] um" \
             "[format %.1f [expr {[outlay::resistor::unit [dict get $sizes res.w] [dict get $sizes res.l]] * [dict get $sizes res.r1_series] / [dict get $sizes res.r1_parallel] / 1e3}]] kOhm" \
             "series-parallel, from the noise share"] \
-        [list "R2, each half" "[dict get $sizes res.r2_series] units in series" \
-            "[format %.1f [expr {[outlay::resistor::unit [dict get $sizes res.w] [dict get $sizes res.l]] * [dict get $sizes res.r2_series] / 1e3}]] kOhm" \
+        [list "R2, each half" "[r2_units $sizes] units in series" \
+            "[format %.1f [expr {[outlay::resistor::unit [dict get $sizes res.w] [dict get $sizes res.l]] * [r2_units $sizes] / 1e3}]] kOhm" \
             "the count that centres the gain row"] \
         [list "C2, each half" "[dict get $sizes c2.w] x [dict get $sizes c2.l] um MIM" \
             "[format %.3f [expr {[outlay::capacitor::mim [dict get $sizes c2.w] [dict get $sizes c2.l]] * 1e12}]] pF" \

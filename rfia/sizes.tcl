@@ -16,7 +16,8 @@ size res.w                  1.41
 size res.l                  175.4
 size res.r1_series          2
 size res.r1_parallel        2
-size res.r2_series          10
+size res.r2_series_p        10
+size res.r2_series_n        10
 size res.dummies_an_end     1
 
 # Chopper switches

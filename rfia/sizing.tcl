@@ -172,7 +172,7 @@ proc rfia::sizing::resistances {sizes point {tc card}} {
     set startup [outlay::resistor::unit [dict get $sizes startup.r_w] [dict get $sizes startup.r_l] {*}$options]
     return [dict create \
         r1 [expr {$unit * [dict get $sizes res.r1_series] / [dict get $sizes res.r1_parallel]}] \
-        r2 [expr {$unit * [dict get $sizes res.r2_series]}] \
+        r2 [expr {$unit * [rfia::network::r2_units $sizes]}] \
         bias $bias startup [expr {$startup * [dict get $sizes startup.r_series]}]]
 }
 
@@ -449,7 +449,7 @@ proc rfia::sizing::network_noise {sizes point {ron 0.0}} {
             -res [dict get $point res] -process [dict get $point process] \
             -temp [dict get $point temp] -tc $model]
         set r1 [expr {$unit * [dict get $sizes res.r1_series] / [dict get $sizes res.r1_parallel] + $ron}]
-        set r2 [expr {$unit * [dict get $sizes res.r2_series]}]
+        set r2 [expr {$unit * [rfia::network::r2_units $sizes]}]
         set power [expr {8 * $outlay::sizer::boltzmann * ([dict get $point temp] + 273.15)
             * $r1 * (1 + $r1 / $r2) * ($f_high - $f_low)}]
         set worst [expr {max($worst, $power)}]
@@ -472,7 +472,7 @@ proc rfia::sizing::size_network {sizesVar limits points} {
     dict set sizes res.w $gain_network_unit_w
     dict set sizes res.r1_series 2
     dict set sizes res.r1_parallel 2
-    dict set sizes res.r2_series [expr {round($gain)}]
+    rfia::network::set_r2_units sizes [expr {round($gain)}]
     dict set sizes res.dummies_an_end 1
 
     # Noise power of the network for a unit length, worst over the points
@@ -826,7 +826,7 @@ proc rfia::sizing::sizes_text {sizes command} {
         "Input pair, each side" {pair.device pair.finger_w pair.l pair.fingers_a_unit
             pair.units_a_side pair.rows pair.dummy_columns}
         "Gain network unit and counts, each half" {res.device res.w res.l res.r1_series
-            res.r1_parallel res.r2_series res.dummies_an_end}
+            res.r1_parallel res.r2_series_p res.r2_series_n res.dummies_an_end}
         "Chopper switches" switch
         "Tail" tail
         "First-stage loads, each side" load1

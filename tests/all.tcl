@@ -75,7 +75,7 @@ test sizes-suffix "a length with a unit suffix fails" -body {
 
 test sizes-incomplete "a sizes file without a size fails" -body {
     expect_error {outlay::sizefile::read tests/cases/sizes_no_r2.tcl}
-} -match glob -result "*has no res.r2_series"
+} -match glob -result "*has no res.r2_series_p"
 
 # Write the committed sizes with one size changed
 proc sizes_with {key value path} {
@@ -209,7 +209,7 @@ test pair-generator-garbled "the pair generator fails on garbled sizes" -body {
 # Extracted resistor check. The case netlists hold the 1.41/169.2 um unit
 # and the unit counts of the first sizes, so they are checked against those.
 set case_sizes [dict merge $sizes {res.w 1.41 res.l 169.2 res.r1_series 2 res.r1_parallel 2
-    res.r2_series 10 res.dummies_an_end 1}]
+    res.r2_series_p 10 res.r2_series_n 10 res.dummies_an_end 1}]
 
 test extracted-ok "a netlist with every unit as sized passes" -body {
     outlay::extracted::check_res $case_sizes \
@@ -406,6 +406,7 @@ source tests/frontend.tcl
 source tests/benches.tcl
 source tests/measured.tcl
 source tests/review.tcl
+source tests/prediction.tcl
 
 # Report
 set passed $tcltest::numTests(Passed)

@@ -386,7 +386,7 @@ test network-passives-rz "the nulling resistor is 1/gm2 of the typical point" -b
 test network-progress-passives "each trial of the passives reports its setting and margin on stderr alone" -body {
     set limits [outlay::limits::read signoff/rfia.limits.toml]
     lassign [rfia::network::size_passives $committed $limits [list $tt_solution] $tt_solution] sizes
-    dict get $sizes res.r2_series
+    rfia::network::r2_units $sizes
 } -match regexp -result {^\d+$} -output {^$} -errorOutput [join {
     {^(size: R2 of \d+ units, gain at most [\d.]+ dB from the centre\n){3}}
     {(size: C2 at [\d.]+ x formula, differential margin [\d.]+ deg at tt, res typ, cap typ, 27 degC, 1.8 V\n){4}}

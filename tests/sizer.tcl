@@ -188,7 +188,7 @@ test sizer-network-noise "the gain network's noise matches 4kTR by hand" -body {
     dict set sizes res.l [outlay::resistor::length [dict get $sizes res.w] 250e3 -tc ngspice]
     dict set sizes res.r1_series 1
     dict set sizes res.r1_parallel 1
-    dict set sizes res.r2_series 1000000
+    rfia::network::set_r2_units sizes 1000000
     set noise [expr {sqrt([rfia::sizing::network_noise $sizes $typical]) * 1e6}]
     format %.2f [expr {$noise / sqrt(2)}]
 } -result 2.03

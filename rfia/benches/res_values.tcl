@@ -19,7 +19,8 @@ proc hand_unit {sheet} {
 }
 
 set r1_units [expr {double([dict get $sizes res.r1_series]) / [dict get $sizes res.r1_parallel]}]
-set r2_units [dict get $sizes res.r2_series]
+set r2p_units [dict get $sizes res.r2_series_p]
+set r2n_units [dict get $sizes res.r2_series_n]
 puts "# Written by rfia/benches/res_values.tcl on [lindex $argv 0]; kOhm at 27 degC"
 puts [format "%-5s %9s %9s %9s %9s %9s %9s" corner r1p r2p r1n r2n unit hand]
 
@@ -47,7 +48,7 @@ foreach {corner sheet} {tt 2000 hh 2300 ll 1700} {
         lappend values [expr {$value / 1e3}]
     }
     lassign $values r1p r2p r1n r2n
-    set unit [expr {($r1p / $r1_units + $r1n / $r1_units + $r2p / $r2_units + $r2n / $r2_units) / 4}]
+    set unit [expr {($r1p / $r1_units + $r1n / $r1_units + $r2p / $r2p_units + $r2n / $r2n_units) / 4}]
     puts [format "%-5s %9.2f %9.2f %9.2f %9.2f %9.2f %9.2f" $corner $r1p $r2p $r1n $r2n \
         $unit [expr {[hand_unit $sheet] / 1e3}]]
 }

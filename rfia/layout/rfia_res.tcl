@@ -252,14 +252,14 @@ proc rfia::res::build {sizes} {
     set length [dict get $sizes res.l]
     set r1_series [dict get $sizes res.r1_series]
     set r1_units [expr {$r1_series * [dict get $sizes res.r1_parallel]}]
-    set r2_units [dict get $sizes res.r2_series]
     set dummies [dict get $sizes res.dummies_an_end]
     outlay::layout::require_res_width $width
     set generator sky130::sky130_fd_pr__${device}_[string map {. p} [format %.2f $width]]
 
     # Plan the row and its wiring
     set order [row_order [dict create \
-        r1p $r1_units r1n $r1_units r2p $r2_units r2n $r2_units]]
+        r1p $r1_units r1n $r1_units r2p [dict get $sizes res.r2_series_p] \
+        r2n [dict get $sizes res.r2_series_n]]]
     lassign [netlist $order $r1_series] nets names
     puts "rfia_res: unit order [join $order { }]"
 

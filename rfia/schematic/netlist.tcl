@@ -43,7 +43,7 @@ proc res_netlist {sizes} {
             }
         }
         lappend lines "" "* R2$half"
-        set count [dict get $sizes res.r2_series]
+        set count [dict get $sizes res.r2_series_$half]
         for {set index 1} {$index <= $count} {incr index} {
             set from [expr {$index == 1 ? "s$half" : "r2$half[expr {$index - 1}]"}]
             set to [expr {$index == $count ? "o$half" : "r2$half$index"}]

@@ -1,4 +1,4 @@
-# Sizes without the R2 count
+# Sizes without the R2 counts
 
 # Input pair, each side
 size pair.device          pfet_01v8
