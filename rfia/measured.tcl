@@ -28,6 +28,15 @@ namespace eval rfia::measured {
     # Supply measured on the netlist whose resistor bodies carry the card's
     # coefficient, against the model's card figure
     variable card_tolerance 5.0
+
+    # Noise parts that the noise bench prints, by the model's part names
+    variable parts {
+        vn_network_uv network vn_pair_uv pair vn_loads_uv load1 vn_stage2_uv stage2
+        vn_stage2_loads_uv load2 vn_other_uv other
+    }
+    variable part_names {
+        network Network pair Pair load1 Loads stage2 "Stage 2" load2 "Stage 2 loads"
+    }
     variable card_points {{125 1.98} {-40 {}}}
 }
 
@@ -366,8 +375,106 @@ proc rfia::measured::phase_text {phase phases} {
     return [expr {$phases > 1 ? ", phase $phase" : ""}]
 }
 
+# Table of a row with one value a point
+proc rfia::measured::single_table {row compared unit form kind} {
+    set table_rows {}
+    foreach entry $compared {
+        lassign $entry where predicted values differences row_marks
+        lappend table_rows [list $where [format $form $predicted] [format $form [lindex $values 0]] \
+            [difference_text [lindex $differences 0] $kind $form] \
+            [expr {[lindex $row_marks 0] ? "over" : ""}]]
+    }
+    set difference [expr {$kind eq "db" ? "Difference dB" : "Difference $unit"}]
+    return [rfia::network::table [list Point "Predicted $unit" "Measured $unit" $difference Marked] \
+        $table_rows]
+}
+
+# Read the noise parts that the noise bench printed in each run folder of a
+# signoff run; returns a dict of point text to part to uVrms
+proc rfia::measured::read_parts {limits folder} {
+    variable parts
+    if {![file isdirectory $folder]} {
+        error "measured: $folder is not a folder of noise runs"
+    }
+    set result [dict create]
+    foreach run [lsort [glob -nocomplain -type d -directory $folder *]] {
+        set name [file tail $run]
+        if {![regexp {^(.+)_temp_(-?[0-9.]+)_vdd_([0-9.]+)$} $name -> corner temp vdd]} {
+            error "measured: the noise run folder $name is not CORNER_temp_T_vdd_V"
+        }
+        set log [file join $run command.log]
+        if {![file readable $log]} {
+            error "measured: the noise run $name has no command.log"
+        }
+        set channel [open $log r]
+        set text [read $channel]
+        close $channel
+        set record [dict create row noise where "$corner temp=$temp vdd=$vdd" place $log]
+        set where [rfia::sizing::describe [lindex [where_point $limits $record] 1]]
+        set values [dict create]
+        foreach line [split $text \n] {
+            if {[regexp {^(vn_\w+_uv) = (\S+)$} $line -> key value]
+                    && [dict exists $parts $key]} {
+                if {![outlay::number::decimal $value]} {
+                    error "measured: $log gives $key as '$value', which is not a number"
+                }
+                if {[dict exists $values [dict get $parts $key]]} {
+                    error "measured: $log gives $key twice"
+                }
+                dict set values [dict get $parts $key] $value
+            }
+        }
+        dict for {key part} $parts {
+            if {![dict exists $values $part]} {
+                error "measured: $log has no $key"
+            }
+        }
+        dict set result $where $values
+    }
+    if {[dict size $result] == 0} {
+        error "measured: $folder holds no noise run"
+    }
+    return $result
+}
+
+# Section of the noise parts, each predicted and measured
+proc rfia::measured::parts_section {parts figures wheres} {
+    variable part_names
+    set lines [list "Noise by part" "~~~~~~~~~~~~~" "" \
+        "Each part is referred to the input over 1 Hz to 1 kHz in uVrms, predicted / measured, in the" \
+        "phase that the bench reports. The noise bench also reads the tail, bias and common-mode" \
+        "amplifier, which the model leaves out as common mode, in its own column." ""]
+    set header [list Point]
+    foreach {part title} $part_names {
+        lappend header $title
+    }
+    lappend header "Other, measured"
+    foreach where [dict keys $parts] {
+        if {$where ni $wheres} {
+            error "measured: the noise runs hold parts at $where, which is not a point of the row"
+        }
+    }
+    set table_rows {}
+    foreach where $wheres {
+        if {![dict exists $parts $where]} {
+            error "measured: the noise runs hold no parts at $where"
+        }
+        set values [dict get $parts $where]
+        set model [dict get $figures $where noise_parts]
+        set cells [list $where]
+        foreach {part title} $part_names {
+            lappend cells "[format %.2f [expr {1e6 * sqrt([dict get $model $part])}]] /\
+                [format %.2f [dict get $values $part]]"
+        }
+        lappend cells [format %.4f [dict get $values other]]
+        lappend table_rows $cells
+    }
+    lappend lines [rfia::network::table $header $table_rows] ""
+    return $lines
+}
+
 # Return the page, doc/measured.rst
-proc rfia::measured::page_text {limits options inputs measured card figures} {
+proc rfia::measured::page_text {limits options inputs measured card figures {parts {}}} {
     variable rows
     variable card_tolerance
     set table rfia::network::table
@@ -529,6 +636,16 @@ proc rfia::measured::page_text {limits options inputs measured card figures} {
             continue
         }
 
+        if {$phases == 1} {
+            lappend lines [single_table $row [dict get $compared $row] $unit $form \
+                [dict get $rows $row kind]] ""
+            if {$row eq "noise" && $parts ne ""} {
+                lappend lines {*}[parts_section $parts $figures [lmap point \
+                    [dict get $measured points $row] {rfia::sizing::describe $point}]]
+            }
+            continue
+        }
+
         set single [dict get $measured single $row]
         if {$single ne ""} {
             lappend lines "signoff writes a value once at a point where both phases print the same number," \
@@ -576,9 +693,10 @@ proc rfia::measured::page_text {limits options inputs measured card figures} {
 proc rfia::measured::arguments {words} {
     variable root
     variable rows
-    set usage "usage: tclsh rfia/measured.tcl -label TEXT ?-card FILE -card-label TEXT?\
+    set usage "usage: tclsh rfia/measured.tcl -label TEXT ?-card FILE -card-label TEXT? ?-noise-runs FOLDER?\
         ?-rows ROWS? ?-corners NAMES? ?-out FILE? ?-sizes FILE? ?-limits FILE? VALUES.csv..."
-    set options [dict create -label "" -card "" -card-label "" -rows [dict keys $rows] -corners "" \
+    set options [dict create -label "" -card "" -card-label "" -noise-runs "" -rows [dict keys $rows] \
+        -corners "" \
         -out [file join $root doc measured.rst] -sizes [file join $root rfia sizes.tcl] \
         -limits [file join $root signoff rfia.limits.toml]]
     while {[llength $words] && [string index [lindex $words 0] 0] eq "-"} {
@@ -640,7 +758,15 @@ proc rfia::measured::main {words} {
     flush stdout
     set figures [predict $sizes $limits [dict get $options -rows] [dict get $options -corners] \
         [expr {$card ne ""}]]
-    set text [page_text $limits $options $inputs $measured $card $figures]
+    set parts ""
+    if {[dict get $options -noise-runs] ne ""} {
+        if {"noise" ni [dict get $options -rows]} {
+            error "measured: -noise-runs needs the noise row in -rows"
+        }
+        set parts [read_parts $limits [dict get $options -noise-runs]]
+        puts "measured: read the noise parts of [dict size $parts] runs"
+    }
+    set text [page_text $limits $options $inputs $measured $card $figures $parts]
     outlay::sizer::write_file [dict get $options -out] $text
     puts "measured: wrote [rfia::sizing::relative [dict get $options -out]]"
 }

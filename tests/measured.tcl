@@ -248,3 +248,77 @@ test measured-flat-ngspice "the flat supply figure matches an ngspice .op of the
     }
     set results
 } -result {1 {card near} 1 {card off}}
+
+# Noise row and its parts
+proc measured_noise_page {runs} {
+    global measured_scratch
+    set page [file join $measured_scratch noise_page.rst]
+    file delete -force $page
+    set code [catch {exec tclsh rfia/measured.tcl -label "test case" -rows noise -corners tt \
+        -noise-runs $runs -out $page tests/fixtures/noise_values_tt.csv 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    set text ""
+    if {[file exists $page]} {
+        set channel [open $page r]
+        set text [read $channel]
+        close $channel
+    }
+    return [list $code [lindex [split $output \n] end] $text]
+}
+
+# Copy the tt noise runs with one command.log changed by a string map
+proc measured_noise_runs {name point map} {
+    global measured_scratch
+    set folder [file join $measured_scratch $name]
+    file delete -force $folder
+    file copy tests/fixtures/noise_runs_tt $folder
+    file delete [file join $folder SOURCE.txt]
+    set log [file join $folder $point command.log]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set channel [open $log w]
+    puts -nonewline $channel [string map $map $text]
+    close $channel
+    return $folder
+}
+
+test measured-noise-mark-orders "a noise point 0.51 dB over or under the model is marked and 0.49 dB is not" -body {
+    set predicted 5.0
+    set results {}
+    foreach db {0.51 0.49 -0.51 -0.49} {
+        set value [expr {$predicted * pow(10, $db / 20.0)}]
+        lappend results [lindex [rfia::measured::compare [list [list here $predicted [list $value]]] db 0.5] 0 4]
+    }
+    set results
+} -result {1 0 1 0}
+
+test measured-noise-page "the tt noise page compares 5.7656 uVrms with the model and lists every part" -body {
+    set limits [outlay::limits::read signoff/rfia.limits.toml]
+    dict set limits specs noise corners tt
+    set predicted [dict get [rfia::network::evaluate $measured_sizes $limits noise] \
+        figures "tt, res typ, cap typ, 27 degC, 1.62 V" noise]
+    lassign [measured_noise_page tests/fixtures/noise_runs_tt] code message text
+    set lines [split $text \n]
+    set row [lsearch -inline -glob $lines "tt, res typ, cap typ, 27 degC, 1.62 V  *5.77 *"]
+    set difference [format %+.2f [expr {20 * log10(5.7656e-6 / $predicted)}]]
+    set part [lsearch -inline -glob [lrange $lines [lsearch $lines "Noise by part"] end] \
+        "tt, res typ, cap typ, 27 degC, 1.62 V*"]
+    list $code [expr {[lindex $row end] eq $difference}] [regexp { / 3\.46 } $part] [regexp {0\.0001$} $part]
+} -result {0 1 1 1}
+
+test measured-noise-part-missing "a noise run without its pair line fails and writes no page" -body {
+    set runs [measured_noise_runs no_pair tt_temp_27_vdd_1.62 {"vn_pair_uv = 3.4600\n" ""}]
+    lrange [measured_noise_page $runs] 0 2
+} -match glob -result {1 {*tt_temp_27_vdd_1.62/command.log has no vn_pair_uv} {}}
+
+test measured-noise-part-garbled "a noise part of 3.4x fails and writes no page" -body {
+    set runs [measured_noise_runs garbled tt_temp_27_vdd_1.62 {"vn_pair_uv = 3.4600\n" "vn_pair_uv = 3.4x\n"}]
+    lrange [measured_noise_page $runs] 0 2
+} -match glob -result {1 {*gives vn_pair_uv as '3.4x', which is not a number} {}}
+
+test measured-noise-run-name "a noise run folder not named CORNER_temp_T_vdd_V fails" -body {
+    set runs [measured_noise_runs renamed tt_temp_27_vdd_1.62 {}]
+    file rename [file join $runs tt_temp_27_vdd_1.62] [file join $runs tt_27]
+    lrange [measured_noise_page $runs] 0 1
+} -match glob -result {1 {*the noise run folder tt_27 is not CORNER_temp_T_vdd_V}}
