@@ -144,6 +144,21 @@ loop-run:
 		done) > build/probe/loop.txt
 	cp build/probe/loop.txt doc/runs/loop.txt
 
+# The noise bench at every point on the schematic, with each run's log.
+# Run it under taskset to bound the cores that signoff takes.
+.PHONY: noise-run
+noise-run:
+	@mkdir -p build/probe doc/runs
+	@(echo "# signoff sim signoff/rfia.toml noise --schematic (make noise-run) of $$(date -u +%F) at commit $$(git rev-parse --short HEAD)"; \
+		start=$$(date +%s); \
+		signoff sim signoff/rfia.toml noise --schematic || echo "# signoff sim failed"; \
+		echo; echo "# $$(ls -d build/signoff/rfia.sim.noise/spec/noise/*/ | wc -l) points in $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
+		echo; echo "# Each run's command.log, in build/signoff/rfia.sim.noise/spec/noise/"; \
+		for run in build/signoff/rfia.sim.noise/spec/noise/*/; do \
+			echo; echo "## $$(basename $$run)"; cat $$run/command.log; \
+		done) > build/probe/noise.txt
+	cp build/probe/noise.txt doc/runs/noise_schematic.txt
+
 .PHONY: review check-load-shift check-card-tc record-review
 
 # Both design-review checks into build/review; CI runs them with make
