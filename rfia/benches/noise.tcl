@@ -173,7 +173,7 @@ proc rfia::noise::measure {folder header netlist vdd} {
         lappend notes [format "noise: phase %s, gain %.2f dB at %g Hz, %.4f uV rms (ngspice %.4f), parts %+.3f %%" \
             $phase [expr {20 * log10($gain)}] [lindex [dict get $spectrum frequency] 0] \
             [expr {$total * 1e6}] [expr {$theirs * 1e6}] [expr {100 * $miss}]]
-        dict set figures $phase [dict create total $total parts $split]
+        dict set figures $phase [dict create total $total parts $split ngspice $theirs]
     }
 
     # Report the worse phase, also referred to the carrier
@@ -184,6 +184,7 @@ proc rfia::noise::measure {folder header netlist vdd} {
     dict set result vn_carrier [expr {[dict get $totals $worse] * acos(-1) / 2}]
     foreach phase $phases {
         dict set result vn_$phase [dict get $totals $phase]
+        dict set result ngspice_$phase [dict get $figures $phase ngspice]
     }
     set split [dict get $figures $worse parts]
     foreach name $parts {
@@ -207,9 +208,11 @@ proc rfia::noise::check_value {text bodies} {
 # Print the figures for signoff
 outlay::bench::main noise {
     set run [outlay::bench::signoff_run noise]
-    set result [rfia::noise::measure [file normalize [dict get $run folder]] \
-        [file normalize [dict get $run header]] [file normalize [dict get $run netlist]] \
-        [dict get $run vdd]]
+    if {[catch {rfia::noise::measure [file normalize [dict get $run folder]] \
+            [file normalize [dict get $run header]] [file normalize [dict get $run netlist]] \
+            [dict get $run vdd]} result]} {
+        error [regsub {^noise: } $result {}]
+    }
     puts [join [dict get $result notes] \n]
     puts "noise: phase [dict get $result worse] is the worse"
     foreach name {vn vn_carrier vn_a vn_b vn_network vn_pair vn_loads vn_stage2 vn_stage2_loads vn_other} {
