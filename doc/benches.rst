@@ -81,6 +81,70 @@ run, the bias stayed dead at tt, 27 degC, 1.62 V (``vres`` ended at 0.78 uV)
 and at ss_hot, -40 degC, 1.62 V (4.9 nV), and at ff_cold, 125 degC, 1.98 V it
 crept up from leakage in 78 us.
 
+Noise
+-----
+
+``rfia/benches/noise.tcl`` holds the chopper in each phase in turn (phase a
+with ``chop`` at the supply and ``chopb`` at 0, phase b the reverse) and runs
+``.noise`` of the differential output ``v(outp,outn)`` from 1 Hz to 1 kHz at
+20 points a decade. The inputs are driven by one source through two
+controlled sources of +0.5 and -0.5 around 0.30 V, so ngspice refers the
+output to the differential input. The input-referred density is integrated
+with each segment taken as a power law between its end points, the rule that
+ngspice uses for its own totals, and the figure is the square root of the
+integral. At tt, 27 degC and 1.8 V the integral at 20 points a decade is
+within 0.01 % of the one at 200 points and of ngspice's own total.
+
+The kit's res_xhigh_po body makes no thermal noise in ngspice
+(``doc/traps.rst``), so the bench adds it. It first places one copy of each
+distinct unit under the run's header, drives it with 100 nA and reads the
+body between its inner nodes ``t1`` and ``t2``. It then writes a copy of the
+netlist, ``noise_cells.spice`` in the run folder, in which every instance gets
+a resistor of its body's value on a node of its own and a VCCS of 1/R from
+that node across the instance, inside the same subcircuit. The added current
+noise is 4kT/R at the run's temperature, and the node sits at 0 V, so the
+operating point and the gain do not change. As a second reading, the bench
+divides the voltage across the body of the R1 unit ``xr1p1_1`` by its current
+in the circuit and fails when that differs from the probe by more than 0.5 %.
+The bench also fails when the netlist holds no res_xhigh_po instance, when a
+unit line has anything but one ``w`` and one ``l`` as plain numbers, and when
+the operating point is off the rails or the outputs lie more than 0.25 V from
+``vocm``.
+
+The bench prints these figures, all in uV rms over 1 Hz to 1 kHz:
+
+====================== ================================================================
+Figure                 Meaning
+====================== ================================================================
+``vn_uv``              input-referred noise of the worse phase, judged by the noise row
+``vn_carrier_uv``      the same output noise over the conversion gain (2/pi) G, which
+                       a signal at the 50 kHz carrier sees
+``vn_a_uv``            phase a
+``vn_b_uv``            phase b
+``vn_network_uv``      gain-network resistors with their bodies, and the chopper switches
+``vn_pair_uv``         input pair
+``vn_loads_uv``        first-stage NMOS loads
+``vn_stage2_uv``       second-stage NMOS devices
+``vn_stage2_loads_uv`` second-stage PMOS loads
+``vn_other_uv``        tail, bias, start-up, CMFB and nulling resistors
+====================== ================================================================
+
+The parts are those of the noise table in the sizing report and are taken from
+ngspice's per-device densities (the summary count of ``.noise`` set to 1) of
+the worse phase, each referred to the input and integrated on its own. The
+bench fails when their squares miss the square of the total by more than 1 %.
+
+In the run ``make noise-run`` (``signoff sim signoff/rfia.toml noise
+--schematic`` under ``taskset -c 0,1``) of 2026-12-21 at commit ae5a325, kept in
+``doc/runs/noise_schematic.txt``, every one of the 42 points met the 8 uV row.
+The worst point was ss_hot at 125 degC and 1.62 V with 5.99 uV (9.41 uV at the
+carrier), and the least was ss_cold at -40 degC and 1.98 V with 5.28 uV. Both
+phases gave the same figure at every point. The totals lie within 0.3 dB of
+the sizing report. At -40 degC the network part reads 0.64 to 0.73 dB under the
+report, because the report takes the card's temperature coefficient there,
+which raises R1 and R2 by 17 %, while ngspice and this bench hold the body at
+its 25 degC value. The 42 points took 63 s on two cores.
+
 Results
 -------
 
