@@ -54,10 +54,8 @@ a subcircuit gives ``onoise.m.xdut.xpair.xa1.msky130_fd_pr__pfet_01v8`` with
 its generators after a further dot (``.id``, ``.1overf``), and a resistor gives
 ``onoise_r.xdut.xres.xr1p1_1.rend1`` with its generators after an underscore
 (``_thermal``, ``_1overf``). A reader that matches one form drops the other
-without an error. In the total plot (``noise2``) the per-device entries are
-integrated squares in V^2, while ``inoise_total`` and ``onoise_total`` are rms
-values in V. The noise bench fails on a vector name it does not read and checks
-that its parts add up to the total.
+without an error. The noise bench fails on a vector name it does not read and
+checks that its parts add up to the total.
 
 For pfet_01v8 the operating point prints ``id`` and ``vth`` as magnitudes
 (``vth`` of a 12.5/1 um device read 1.03 V at tt and 27 degC), while ``cgs``
