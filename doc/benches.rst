@@ -135,7 +135,7 @@ the worse phase, each referred to the input and integrated on its own. The
 bench fails when their squares miss the square of the total by more than 1 %.
 
 In the run ``make noise-run`` (``signoff sim signoff/rfia.toml noise
---schematic`` under ``taskset -c 0,1``) of 2026-12-21 at commit ae5a325, kept in
+--schematic`` under ``taskset -c 0,1``) of 2026-12-21 at commit 7eefae3, kept in
 ``doc/runs/noise_schematic.txt``, every one of the 42 points met the 8 uV row.
 The worst point was ss_hot at 125 degC and 1.62 V with 5.99 uV (9.41 uV at the
 carrier), and the least was ss_cold at -40 degC and 1.98 V with 5.28 uV. Both
@@ -143,7 +143,8 @@ phases gave the same figure at every point. The totals lie within 0.3 dB of
 the sizing report. At -40 degC the network part reads 0.64 to 0.73 dB under the
 report, because the report takes the card's temperature coefficient there,
 which raises R1 and R2 by 17 %, while ngspice and this bench hold the body at
-its 25 degC value. The 42 points took 63 s on two cores.
+its 25 degC value. The 42 points took 86 s on two cores, about 4 s of one
+core a point.
 
 Results
 -------
