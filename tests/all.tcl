@@ -407,6 +407,7 @@ source tests/benches.tcl
 source tests/measured.tcl
 source tests/review.tcl
 source tests/prediction.tcl
+source tests/noise.tcl
 
 # Report
 set passed $tcltest::numTests(Passed)
