@@ -159,7 +159,7 @@ noise-run:
 	@mkdir -p build/probe doc/runs
 	@(echo "# signoff sim signoff/rfia.toml noise --schematic (make noise-run) of $$(date -u +%F) at commit $$(git rev-parse --short HEAD)"; \
 		start=$$(date +%s); \
-		signoff sim signoff/rfia.toml noise --schematic || echo "# signoff sim failed"; \
+		signoff sim signoff/rfia.toml noise --schematic || { echo "# signoff sim failed"; exit 1; }; \
 		echo; echo "# $$(ls -d build/signoff/rfia.sim.noise/spec/noise/*/ | wc -l) points in $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
 		echo; echo "# Each run's command.log, in build/signoff/rfia.sim.noise/spec/noise/"; \
 		for run in build/signoff/rfia.sim.noise/spec/noise/*/; do \
