@@ -68,8 +68,13 @@ Findings of the first review
        capacitance and area. A halved-width fault that still meets the noise
        row is listed as a miss, and the design is not made weaker to catch it.
      - Release 1: doc/sizing.rst gives the total with the pair at half width
-       at every point, 6.90 uVrms at worst. Release 2: the pair-width fault
-       against ``spec:noise``.
+       at every point, 6.90 uVrms at worst. This release: the fault
+       ``pair_width`` (``tests/faults/pair_width.patch``, the finger width
+       12.5 um to 6.25 um, netlist and layout rebuilt) against
+       ``spec:noise``. The patched schematic reads 6.97 uVrms at worst
+       (ss_hot, 125 degC, 1.62 V), inside the row, so the fault is not caught
+       and stands as the listed miss ``rfia:faults:pair_width``. The fault
+       ``pair_width_prediction`` catches the same patch (row R5).
    * - 4
      - ngspice drops the temperature coefficient of res_xhigh_po (257.25 kOhm
        for a 2/250 um unit at -40, 27 and 125 degC). With the card's tc1 of
@@ -125,7 +130,15 @@ Findings of the first review
      - major
      - One half's R2 goes from ten units to seven, planted in
        ``rfia/sizes.tcl``, with the netlist and layout rebuilt.
-     - Release 2: the feedback-resistor fault against ``spec:gain``.
+     - This release: the fault ``feedback_resistor``
+       (``tests/faults/feedback_resistor.patch``). ``rfia/sizes.tcl`` now
+       gives each half's R2 count (``res.r2_series_p`` and
+       ``res.r2_series_n``), and the netlist writer and the ``rfia_res``
+       generator draw each half from its own count, so the patch sets half n
+       to seven units and ``make netlist layout`` rebuilds both. The model
+       refuses unequal halves. In the run of signoff's faults check of
+       2026-12-21 at commit 2f84680 the patched schematic read 18.305 to
+       18.320 dB at all 42 points, and ``spec:gain`` caught it.
    * - 8
      - Magic draws res_xhigh_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um
        and clamps any other width with a warning, and LVS does not compare
@@ -173,15 +186,14 @@ Cases of the second review
        The pair-width fault stays, and a miss is listed if it still meets
        the noise row.
      - The pair probe below. Release 1: the sizer's width trade in
-       ``doc/runs/size.txt`` and doc/sizer.rst. Release 2: the pair-width
-       fault.
+       ``doc/runs/size.txt`` and doc/sizer.rst. This release: the two
+       pair-width faults (rows 3 and R5). The sizer's 400 um pair is kept.
 
 Findings of the review of the Release 2 work orders
 ---------------------------------------------------
 
 These rows come from "Design review of the plan", section "Review of the
-Release 2 work orders". Only R4 is covered by runs of this release,
-and every other row waits for the bench that it names.
+Release 2 work orders".
 
 .. list-table::
    :header-rows: 1
@@ -201,8 +213,14 @@ and every other row waits for the bench that it names.
      - The row judges the held-phase figure. The noise bench also prints the
        carrier-referred figure, listed as a miss when it is over the row.
        Transient-noise sources are placed at the chopped nodes.
-     - Release 2, not covered yet: the noise bench's two figures, and the
-       transient-noise run against .noise.
+     - This release: the noise bench prints ``vn_uv`` (the row) and
+       ``vn_carrier_uv``, the same output noise over (2/pi) G. In the run
+       ``make noise-run`` of 2026-12-21 at commit 7eefae3
+       (``doc/runs/noise_schematic.txt``) the row reads 5.99 uVrms at worst
+       and the carrier figure 9.41 uVrms, both at ss_hot, 125 degC, 1.62 V.
+       The carrier figure is over 8 uVrms at every point (8.29 uVrms at least) and is
+       listed as ``outlay:miss:noise_carrier``. Not covered yet: the
+       transient-noise run against .noise (the next release of benches).
    * - R2
      - Only the difference between the phases' common-mode conversions
        reaches the baseband, so the worse phase alone hides the in-band
@@ -242,8 +260,15 @@ and every other row waits for the bench that it names.
      - ``rfia:faults:pair_width`` is a listed miss. A second fault runs the
        noise bench on the patched block against doc/sizing.rst within
        0.5 dB, which halving moves by 1.0 to 1.3 dB.
-     - Release 2, not covered yet: the two pair-width faults in signoff's
-       faults check.
+     - This release: the faults ``pair_width`` (listed miss, row 3) and
+       ``pair_width_prediction``. The second runs ``make
+       check-noise-prediction``, which runs the noise bench at all 42 points
+       and holds each against the Noise table of the committed doc/sizing.rst
+       within 0.5 dB (``rfia/prediction.tcl``, never a model recomputed from
+       the patched sizes). In the run of signoff's faults check of
+       2026-12-21 at commit 2f84680 the clean copy passed and the patched
+       copy was over at all 42 points, by +0.85 dB at least (-40 degC) and
+       +1.43 dB at most, so the fault is caught.
    * - R6
      - A running-chopper average of one drive carries the offset and the
        charge injection times G, up to 2 dB of conversion-gain error. The
