@@ -20,6 +20,7 @@ namespace eval rfia::measured {
         gain            {figure gain_db     scale 1.0 phases 2 tolerance 0.1 kind absolute form %.3f}
         supply_current  {figure supply_flat scale 1e6 phases 1 tolerance 5.0 kind percent  form %.2f}
         noise           {figure noise       scale 1e6 phases 1 tolerance 0.5 kind db       form %.2f}
+        cmrr            {figure cmrr_db     scale 1.0 phases 1 tolerance 3.0 kind absolute form %.1f}
         phase_margin    {figure dm_pm       scale 1.0 phases 2 tolerance 5.0 kind absolute form %.1f}
         cm_phase_margin {figure cm_pm       scale 1.0 phases 2 tolerance 5.0 kind absolute form %.1f}
         startup         {figure {}          scale 1.0 phases 1 tolerance {}  kind {}       form %.1f}
@@ -83,14 +84,23 @@ proc rfia::measured::read_values {path} {
 # Return the point of a where text of signoff: corner name, temp and vdd
 proc rfia::measured::where_point {limits record} {
     set where [dict get $record where]
-    if {![regexp {^(\S+) temp=(\S+) vdd=(\S+)$} $where -> name temp vdd]} {
-        error "measured: [dict get $record place] has a where that is not 'CORNER temp=T vdd=V':\
-            '$where'"
+    set sample ""
+    if {![regexp {^(\S+) temp=(\S+) vdd=(\S+)$} $where -> name temp vdd]
+            && ![regexp {^(\S+) sample ([1-9][0-9]*)$} $where -> name sample]} {
+        error "measured: [dict get $record place] has a where that is not 'CORNER temp=T vdd=V'\
+            or 'CORNER sample N': '$where'"
     }
     set names [lmap corner [dict get $limits corners] {dict get $corner name}]
     if {$name ni $names} {
         error "measured: [dict get $record place] names an unknown corner '$name'\
             (one of [join $names {, }])"
+    }
+
+    # A mismatch sample runs at its corner's own temperature and supply
+    if {$sample ne ""} {
+        set corner [outlay::limits::corner $limits $name]
+        set temp [dict get $corner temp]
+        set vdd [dict get $corner vdd]
     }
     foreach {key value} [list temp $temp vdd $vdd] {
         if {![outlay::number::decimal $value]} {
@@ -198,6 +208,14 @@ proc rfia::measured::collect {limits records chosen corners} {
                 error "measured: no value of $row at $where; the page needs every point of the row"
             }
             set count [llength [dict get $values $row $where]]
+            if {[dict exists $limits specs $row samples]} {
+                set samples [dict get $limits specs $row samples]
+                if {$count != $samples} {
+                    error "measured: $count values of $row at $where, where the row has\
+                        $samples samples"
+                }
+                continue
+            }
             if {$count > $phases} {
                 error "measured: $count values of $row at $where, where the row has\
                     $phases a point"
@@ -375,6 +393,35 @@ proc rfia::measured::phase_text {phase phases} {
     return [expr {$phases > 1 ? ", phase $phase" : ""}]
 }
 
+# Return the 3 sigma figure of a ratio in dB from its samples in dB: the
+# rms of the inverse ratio is taken as its sigma about zero, as for the
+# common-mode conversion of a network whose mismatch has no mean
+proc rfia::measured::three_sigma_db {values} {
+    if {[llength $values] < 2} {
+        error "measured: a 3 sigma figure needs at least two samples"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + pow(10, -$value / 10.0)}]
+    }
+    return [expr {-20 * log10(3 * sqrt($sum / [llength $values]))}]
+}
+
+# Table of a row of mismatch samples: the model's 3 sigma figure against the
+# samples' own, and the worst sample beside them
+proc rfia::measured::samples_table {row compared measured unit form} {
+    set table_rows {}
+    foreach entry $compared {
+        lassign $entry where predicted values differences row_marks
+        set samples [dict get $measured values $row $where]
+        lappend table_rows [list $where [format $form $predicted] [format $form [lindex $values 0]] \
+            [difference_text [lindex $differences 0] absolute $form] [llength $samples] \
+            [format $form [tcl::mathfunc::min {*}$samples]] [expr {[lindex $row_marks 0] ? "over" : ""}]]
+    }
+    return [rfia::network::table [list Point "Predicted 3 sigma $unit" "Samples 3 sigma $unit" \
+        "Difference $unit" Samples "Worst sample $unit" Marked] $table_rows]
+}
+
 # Table of a row with one value a point
 proc rfia::measured::single_table {row compared unit form kind} {
     set table_rows {}
@@ -534,7 +581,11 @@ proc rfia::measured::page_text {limits options inputs measured card figures {par
         foreach point [dict get $measured points $row] {
             set where [rfia::sizing::describe $point]
             set predicted [expr {[dict get $rows $row scale] * [dict get $figures $where [dict get $rows $row figure]]}]
-            lappend entries [list $where $predicted [dict get $measured values $row $where]]
+            set values [dict get $measured values $row $where]
+            if {[dict exists $limits specs $row samples]} {
+                set values [list [three_sigma_db $values]]
+            }
+            lappend entries [list $where $predicted $values]
         }
         dict set compared $row [compare $entries [dict get $rows $row kind] [dict get $rows $row tolerance]]
     }
@@ -636,6 +687,15 @@ proc rfia::measured::page_text {limits options inputs measured card figures {par
             continue
         }
 
+        if {[dict exists $spec samples]} {
+            lappend lines "The model predicts the 3 sigma figure of the gain network's mismatch. The samples'" \
+                "own 3 sigma figure is taken from the rms of their common-mode conversion over the" \
+                "differential gain, and the two are compared. The row judges the worst of the" \
+                "[dict get $spec samples] samples, which lies near 2 sigma, so it reads 2 to 3 dB above the" \
+                "3 sigma figures." ""
+            lappend lines [samples_table $row [dict get $compared $row] $measured $unit $form] ""
+            continue
+        }
         if {$phases == 1} {
             lappend lines [single_table $row [dict get $compared $row] $unit $form \
                 [dict get $rows $row kind]] ""

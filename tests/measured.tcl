@@ -272,7 +272,6 @@ proc measured_noise_runs {name point map} {
     set folder [file join $measured_scratch $name]
     file delete -force $folder
     file copy tests/fixtures/noise_runs_tt $folder
-    file delete [file join $folder SOURCE.txt]
     set log [file join $folder $point command.log]
     set channel [open $log r]
     set text [read $channel]
@@ -322,3 +321,57 @@ test measured-noise-run-name "a noise run folder not named CORNER_temp_T_vdd_V f
     file rename [file join $runs tt_temp_27_vdd_1.62] [file join $runs tt_27]
     lrange [measured_noise_page $runs] 0 1
 } -match glob -result {1 {*the noise run folder tt_27 is not CORNER_temp_T_vdd_V}}
+
+# CMRR row of mismatch samples
+test measured-three-sigma-hand "samples of 60 dB give a 3 sigma figure of 50.46 dB, and 60 and 66 dB give 52.49 dB in either order" -body {
+    list [format %.2f [rfia::measured::three_sigma_db {60 60}]] \
+        [format %.2f [rfia::measured::three_sigma_db {60 66}]] \
+        [format %.2f [rfia::measured::three_sigma_db {66 60}]] \
+        [format %.2f [expr {-20 * log10(3 * sqrt((1e-6 + pow(10, -6.6)) / 2))}]]
+} -result {50.46 52.49 52.49 52.49}
+
+test measured-cmrr-mark "a 3 sigma figure 3.1 dB over or under the model is marked and 2.9 dB is not" -body {
+    set results {}
+    foreach shift {3.1 2.9 -3.1 -2.9} {
+        lappend results [lindex [rfia::measured::compare [list [list here 62.9 [list [expr {62.9 + $shift}]]]] \
+            absolute 3.0] 0 4]
+    }
+    set results
+} -result {1 0 1 0}
+
+test measured-cmrr-page "the tt cmrr page gives the samples' 3 sigma figure and the worst of the 30" -body {
+    set page [file join $measured_scratch cmrr_page.rst]
+    exec tclsh rfia/measured.tcl -label "test case" -rows cmrr -corners tt -out $page \
+        tests/fixtures/cmrr_values_tt.csv 2>@1
+    set values [lmap record [rfia::measured::read_values tests/fixtures/cmrr_values_tt.csv] {
+        dict get $record value
+    }]
+    set channel [open $page r]
+    set line [lsearch -inline -glob [split [read $channel] \n] "tt, res typ, cap typ, 27 degC, 1.8 V *"]
+    close $channel
+    set cells [regexp -all -inline {\S+} [string range $line 36 end]]
+    list [expr {[lindex $cells 1] eq [format %.1f [rfia::measured::three_sigma_db $values]]}] \
+        [lindex $cells 3] [expr {[lindex $cells 4] eq [format %.1f [tcl::mathfunc::min {*}$values]]}]
+} -result {1 30 1}
+
+test measured-cmrr-missing-sample "29 samples at a corner fail" -body {
+    set path [file join $measured_scratch cmrr_29.csv]
+    set channel [open tests/fixtures/cmrr_values_tt.csv r]
+    set lines [lrange [split [string trim [read $channel]] \n] 0 end-1]
+    close $channel
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    lrange [measured_run [list -rows cmrr -corners tt $path]] 0 1
+} -match glob -result {1 {*29 values of cmrr at tt, res typ, cap typ, 27 degC, 1.8 V, where the row has 30 samples*}}
+
+test measured-cmrr-sample-garbled "a where of 'tt sample x' fails" -body {
+    set path [file join $measured_scratch cmrr_garbled.csv]
+    set channel [open tests/fixtures/cmrr_values_tt.csv r]
+    set text [string map {"tt sample 7," "tt sample x,"} [read $channel]]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    lrange [measured_run [list -rows cmrr -corners tt $path]] 0 1
+} -match glob -result {1 {*has a where that is not 'CORNER temp=T vdd=V' or 'CORNER sample N': 'tt sample x'*}}

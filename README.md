@@ -28,7 +28,7 @@ make test   # build the layouts and tables and run the own tests
 
 `make` draws both cells with Magic, builds all 60 device and noise tables, compares the committed sizes, sizing report and schematics with what the sizer and the netlist writer give, runs the proof and then `signoff run signoff/rfia.toml`. `make test` builds the same layouts and tables and runs `tclsh tests/all.tcl`, which reports each test as it runs and closes with an `N passed, N failed` line. `tclsh tests/all.tcl -match 'sizes-*'` runs only the tests whose names match. Each long step prints a line as each part of it ends. Magic's own output goes to `magic.log` in the run folder of each drawing (`build/runs/layout_CELL/`), and only the generator's lines, the DRC count and any warning or error are printed.
 
-`.ci/run` runs these two commands, each from an empty build folder, prints the time of each step and the pending list, and fails when either command fails.
+`.ci/run` runs these two commands one after the other from an empty build folder, so `make test` finds the tables and layouts that `make` built, prints the time of each step and the pending list, and fails when either command fails. The own test `make-test-builds-first` checks that `make test` would build them itself.
 
 ## Device tables
 
