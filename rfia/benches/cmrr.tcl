@@ -1,0 +1,84 @@
+#!/usr/bin/env tclsh
+# rfia common-mode rejection bench
+
+source [file join [file dirname [info script]] .. .. outlay cmrr.tcl]
+
+namespace eval rfia::cmrr {
+    variable frequency 50e3
+}
+
+# Write the deck: AC at the chopper frequency with the chopper held in
+# each phase, a differential and then a common-mode drive in each. At
+# tt sample 21 the operating point with chopb high otherwise settled with
+# both outputs at the rail, so the deck sets gmin as the supply bench does.
+proc rfia::cmrr::deck {header netlist vdd} {
+    variable frequency
+    set lines [list "rfia common-mode rejection, chopper held in each phase" \
+        ".include \"$header\"" ".include \"$netlist\"" \
+        "xdut inp inn outp outn vocm chop chopb vdd 0 rfia" \
+        "vdd vdd 0 $vdd" "vocm vocm 0 0.9" \
+        "vinp inp 0 dc 0.3 ac 0.5" "vinn inn 0 dc 0.3 ac 0.5 180" \
+        "vchop chop 0 $vdd" "vchopb chopb 0 0" \
+        "cloadp outp 0 2p" "cloadn outn 0 2p" \
+        ".nodeset v(outp)=0.9 v(outn)=0.9 v(xdut.sp)=0.35 v(xdut.sn)=0.35 v(xdut.ca)=0.3 v(xdut.cb)=0.3" \
+        ".option gmin=1e-15" ".control" "set num_threads=1"]
+    foreach phase {a b} {
+        if {$phase eq "b"} {
+            lappend lines "alter vchop dc = 0" "alter vchopb dc = $vdd" \
+                "alter vinp acmag = 0.5" "alter vinn acmag = 0.5" "alter vinn acphase = 180"
+        }
+        lappend lines "op"
+        foreach net {outp outn sp sn} {
+            set probe [expr {$net in {outp outn} ? "v($net)" : "v(xdut.$net)"}]
+            lappend lines "let op_${phase}_$net = $probe" "print op_${phase}_$net"
+        }
+        lappend lines "ac lin 1 $frequency $frequency" \
+            "let add_${phase}_re = real(v(outp) - v(outn))" \
+            "let add_${phase}_im = imag(v(outp) - v(outn))" \
+            "print add_${phase}_re add_${phase}_im" \
+            "alter vinp acmag = 1" "alter vinn acmag = 1" "alter vinn acphase = 0" \
+            "ac lin 1 $frequency $frequency" \
+            "let acd_${phase}_re = real(v(outp) - v(outn))" \
+            "let acd_${phase}_im = imag(v(outp) - v(outn))" \
+            "print acd_${phase}_re acd_${phase}_im"
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Run the deck in a folder and return the complex gains of both phases,
+# after a check of each phase's operating point
+proc rfia::cmrr::measure {folder header netlist vdd} {
+    file mkdir $folder
+    set channel [open [file join $folder cmrr.sp] w]
+    puts -nonewline $channel [deck $header $netlist $vdd]
+    close $channel
+    set log [outlay::bench::run_ngspice $folder cmrr.sp cmrr]
+    outlay::cmrr::operating $log $vdd 0.9 cmrr
+    return [outlay::cmrr::parse $log cmrr]
+}
+
+# Return the lines that print the figures and the gains
+proc rfia::cmrr::report {values} {
+    set figures [outlay::cmrr::figures $values]
+    set lines {}
+    foreach name {cmrr_db cmrr_a_db cmrr_b_db cmrr_inband_est_db} {
+        lappend lines [format "%s = %.3f" $name [dict get $figures $name]]
+    }
+    foreach phase {a b} {
+        foreach gain {add acd} {
+            lassign [dict get $values ${gain}_$phase] re im
+            lappend lines [format "%s_%s_re = %.6e" $gain $phase $re] \
+                [format "%s_%s_im = %.6e" $gain $phase $im]
+        }
+    }
+    return $lines
+}
+
+# Print the figures for signoff
+outlay::bench::main cmrr {
+    set run [outlay::bench::signoff_run cmrr]
+    set values [rfia::cmrr::measure [dict get $run folder] [dict get $run header] \
+        [dict get $run netlist] [dict get $run vdd]]
+    puts [join [rfia::cmrr::report $values] \n]
+}
