@@ -145,7 +145,7 @@ proc outlay::cmrr::period_average {times values period settle} {
         error [format "cmrr: the record from %g s to %g s holds %.6g chopper periods, not a whole number" \
             $settle $end $count]
     }
-    return [outlay::waveform::average $times $values $settle [expr {$settle + round($count) * $period}]]
+    return [outlay::waveform::average $times $values $settle $end]
 }
 
 # Return the gain from the baseband readings of a drive at +A and at -A.

@@ -73,6 +73,17 @@ proc outlay::study::write_header {run corner temp vdd} {
         [dict get $corner res] [dict get $corner cap] $temp $vdd] \n]\n]
 }
 
+# Return the header of one mismatch sample as signoff writes it: the kit's
+# mismatch section of the process, the sample's seed, the temperature and
+# the supply. Sample N of a row takes seed N.
+proc outlay::study::sample_header {where process res cap temp vdd seed} {
+    if {![string is integer -strict $seed] || $seed < 1} {
+        error "study: '$seed' is not a sample seed"
+    }
+    return [list "* $where" {*}[kit_section ${process}_mm $res $cap] ".option seed=$seed" \
+        ".temp $temp" ".param vdd=$vdd"]
+}
+
 # Return the text of the block's cells, one file after another
 proc outlay::study::cells {paths} {
     set text ""
