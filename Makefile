@@ -190,3 +190,18 @@ test: layout tables
 
 clean:
 	rm -rf build
+
+# In-band CMRR with the chopper running, on the tt mismatch samples of the
+# cmrr row. It compares its held-phase figures with signoff's runs of the
+# cmrr bench, so run signoff sim signoff/rfia.toml cmrr --schematic first.
+.PHONY: cmrr-inband
+CMRR_SAMPLES ?= auto
+CMRR_SIGNOFF ?= build/signoff/rfia.sim.cmrr/spec/cmrr
+
+cmrr-inband:
+	@mkdir -p build/probe doc/runs
+	@(echo "# tclsh rfia/benches/cmrr_inband.tcl build/probe/cmrr_inband $(CMRR_SAMPLES) $(JOBS) $(CMRR_SIGNOFF) (make cmrr-inband) of $$(date -u '+%F %H:%M UTC') at commit $$(git rev-parse --short HEAD)"; \
+		tclsh rfia/benches/cmrr_inband.tcl build/probe/cmrr_inband $(CMRR_SAMPLES) $(JOBS) $(CMRR_SIGNOFF); \
+		echo $$? > build/probe/cmrr_inband.status) | tee build/probe/cmrr_inband.txt
+	@test "$$(cat build/probe/cmrr_inband.status)" = 0
+	cp build/probe/cmrr_inband.txt doc/runs/cmrr_inband.txt

@@ -7,7 +7,7 @@ namespace eval outlay::cmrr {
     variable phases {a b}
     variable gains {add acd}
 
-    variable nets {outp outn sp sn}
+    variable nets {outp outn sp sn ca cb}
 
     # A record may miss a whole number of periods by this share of one
     variable period_slack 1e-6
@@ -99,6 +99,26 @@ proc outlay::cmrr::operating {log vdd vocm who} {
         }
     }
     return $found
+}
+
+# Return the CMRR in dB that the gain network alone gives, (1 + G) / e,
+# from the DC drops of one phase's operating point. Each half's R1 and R2
+# carry the same current, so its drops give its gain R2/R1, with the
+# switches left out. R2 of half p returns from outn.
+proc outlay::cmrr::network_db {op} {
+    foreach net {outp outn sp sn ca cb} {
+        set $net [dict get $op $net]
+    }
+    if {$sp == $ca || $sn == $cb} {
+        error "cmrr: no drop across R1 in the operating point"
+    }
+    set gain_p [expr {($outn - $sp) / ($sp - $ca)}]
+    set gain_n [expr {($outp - $sn) / ($sn - $cb)}]
+    set mismatch [expr {$gain_p / $gain_n - 1}]
+    if {abs($mismatch) < 1e-12} {
+        error "cmrr: the halves' gains are equal, so the network gives no figure"
+    }
+    return [expr {20 * log10((1 + ($gain_p + $gain_n) / 2) / abs($mismatch))}]
 }
 
 # Return 20 log10 of the ratio of two complex magnitudes

@@ -83,6 +83,21 @@ test cmrr-operating-unparsed "an operating-point line of an unknown net fails" -
     expect_error {outlay::cmrr::operating [string map {op_a_sn op_a_xx} [cmrr_log cmrr_log_ok.txt]] 1.8 0.9 test}
 } -result "test: unparsed line 'op_a_xx = 3.5100000000e-01'"
 
+# Gain network alone. Phase a's drops give 0.56 V / 0.0559 V = 10.01 for
+# half p and 0.569 V / 0.0569 V = 10.00 for half n, so e = 0.1 % and
+# (1 + 10.005) / 0.001 reads 80.832 dB.
+test cmrr-network-hand "the network figure from the drops is the hand value" -body {
+    set op [outlay::cmrr::operating [cmrr_log cmrr_log_ok.txt] 1.8 0.9 test]
+    format %.3f [outlay::cmrr::network_db [dict get $op a]]
+} -result 80.832
+
+test cmrr-network-equal "equal halves give no network figure" -body {
+    set op [outlay::cmrr::operating [cmrr_log cmrr_log_ok.txt] 1.8 0.9 test]
+    dict set op a ca [expr {0.35 - 0.56 / 10.0}]
+    dict set op a cb [expr {0.351 - 0.569 / 10.0}]
+    expect_error {outlay::cmrr::network_db [dict get $op a]}
+} -result "cmrr: the halves' gains are equal, so the network gives no figure"
+
 # Drives at +A and -A. Both records hold 0.5 V of settling, then periods
 # of 20 us whose halves sit at offset + 3 mV and offset + 1 mV, mirrored
 # for -A, with a 5 mV offset. Over whole periods that reads 7 mV and

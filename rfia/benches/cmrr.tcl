@@ -5,14 +5,20 @@ source [file join [file dirname [info script]] .. .. outlay cmrr.tcl]
 
 namespace eval rfia::cmrr {
     variable frequency 50e3
+
+    # Start the first-stage drains and the CMFB output near their values
+    # as well. With the common node set alone, 11 of the row's 210 samples
+    # reached a latched or non-physical operating point (doc/traps.rst).
+    # The deck also sets gmin as the supply bench does, because without it
+    # tt sample 21 settled with both outputs at the rail with chopb high.
+    variable nodeset ".nodeset v(xdut.dp)=0.62 v(xdut.dn)=0.62 v(xdut.cmfb)=0.52"
 }
 
 # Write the deck: AC at the chopper frequency with the chopper held in
-# each phase, a differential and then a common-mode drive in each. At
-# tt sample 21 the operating point with chopb high otherwise settled with
-# both outputs at the rail, so the deck sets gmin as the supply bench does.
+# each phase, a differential and then a common-mode drive in each
 proc rfia::cmrr::deck {header netlist vdd} {
     variable frequency
+    variable nodeset
     set lines [list "rfia common-mode rejection, chopper held in each phase" \
         ".include \"$header\"" ".include \"$netlist\"" \
         "xdut inp inn outp outn vocm chop chopb vdd 0 rfia" \
@@ -21,14 +27,14 @@ proc rfia::cmrr::deck {header netlist vdd} {
         "vchop chop 0 $vdd" "vchopb chopb 0 0" \
         "cloadp outp 0 2p" "cloadn outn 0 2p" \
         ".nodeset v(outp)=0.9 v(outn)=0.9 v(xdut.sp)=0.35 v(xdut.sn)=0.35 v(xdut.ca)=0.3 v(xdut.cb)=0.3" \
-        ".option gmin=1e-15" ".control" "set num_threads=1"]
+        $nodeset ".option gmin=1e-15" ".control" "set num_threads=1"]
     foreach phase {a b} {
         if {$phase eq "b"} {
             lappend lines "alter vchop dc = 0" "alter vchopb dc = $vdd" \
                 "alter vinp acmag = 0.5" "alter vinn acmag = 0.5" "alter vinn acphase = 180"
         }
         lappend lines "op"
-        foreach net {outp outn sp sn} {
+        foreach net {outp outn sp sn ca cb} {
             set probe [expr {$net in {outp outn} ? "v($net)" : "v(xdut.$net)"}]
             lappend lines "let op_${phase}_$net = $probe" "print op_${phase}_$net"
         }
@@ -47,15 +53,18 @@ proc rfia::cmrr::deck {header netlist vdd} {
 }
 
 # Run the deck in a folder and return the complex gains of both phases,
-# after a check of each phase's operating point
+# after a check of each phase's operating point, and the figure of the
+# gain network alone
 proc rfia::cmrr::measure {folder header netlist vdd} {
     file mkdir $folder
     set channel [open [file join $folder cmrr.sp] w]
     puts -nonewline $channel [deck $header $netlist $vdd]
     close $channel
     set log [outlay::bench::run_ngspice $folder cmrr.sp cmrr]
-    outlay::cmrr::operating $log $vdd 0.9 cmrr
-    return [outlay::cmrr::parse $log cmrr]
+    set op [outlay::cmrr::operating $log $vdd 0.9 cmrr]
+    set values [outlay::cmrr::parse $log cmrr]
+    dict set values network_db [outlay::cmrr::network_db [dict get $op a]]
+    return $values
 }
 
 # Return the lines that print the figures and the gains
@@ -65,6 +74,7 @@ proc rfia::cmrr::report {values} {
     foreach name {cmrr_db cmrr_a_db cmrr_b_db cmrr_inband_est_db} {
         lappend lines [format "%s = %.3f" $name [dict get $figures $name]]
     }
+    lappend lines [format "cmrr_network_db = %.3f" [dict get $values network_db]]
     foreach phase {a b} {
         foreach gain {add acd} {
             lassign [dict get $values ${gain}_$phase] re im

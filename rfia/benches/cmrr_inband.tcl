@@ -50,18 +50,25 @@ proc rfia::inband::deck {header netlist vdd drive amplitude step options} {
         "vchopb chopb 0 pulse($vdd 0 0 10n 10n $high $period)" \
         "cloadp outp 0 2p" "cloadn outn 0 2p" \
         ".nodeset v(outp)=0.9 v(outn)=0.9 v(xdut.sp)=0.35 v(xdut.sn)=0.35 v(xdut.ca)=0.3 v(xdut.cb)=0.3" \
-        ".option gmin=1e-15 $options" \
+        $rfia::cmrr::nodeset ".option gmin=1e-15 $options" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "tran 10n $stop 0 $step" "let vd = v(outp) - v(outn)" "wrdata inband.dat vd" \
+        "tran 10n $stop 0 $step" "let vd = v(outp) - v(outn)" "let vc = (v(outp) + v(outn)) / 2" \
+        "wrdata inband.dat vd vc" \
         "quit" ".endc" ".end"]
     return [join $lines \n]\n
 }
 
-# Return the baseband differential output of a finished drive run
+# Return the baseband differential output of a finished drive run. A run
+# whose output common mode left vocm has latched, and fails.
 proc rfia::inband::baseband {folder} {
     variable period
     variable settle
-    set wave [outlay::waveform::read [file join $folder inband.dat] {time vd}]
+    set wave [outlay::waveform::read [file join $folder inband.dat] {time vd vc}]
+    set common [outlay::cmrr::period_average [dict get $wave time] [dict get $wave vc] \
+        $period [expr {$settle * $period}]]
+    if {abs($common - 0.9) > $outlay::cmrr::vocm_slack} {
+        error [format "inband: the outputs in %s average %.4f V, latched away from vocm" $folder $common]
+    }
     return [outlay::cmrr::period_average [dict get $wave time] [dict get $wave vd] \
         $period [expr {$settle * $period}]]
 }
@@ -193,26 +200,32 @@ proc rfia::inband::compare {result theirs} {
 # against signoff's samples
 outlay::bench::main inband {
     lassign $argv folder count jobs signoff_runs
-    foreach value [list $count $jobs] {
-        if {![string is integer -strict $value] || $value < 1 || $signoff_runs eq ""} {
-            error "usage: cmrr_inband.tcl FOLDER SAMPLES JOBS SIGNOFF_RUNS"
-        }
+    if {!([string is integer -strict $count] && $count >= 1 || $count eq "auto")
+            || ![string is integer -strict $jobs] || $jobs < 1 || $signoff_runs eq ""} {
+        error "usage: cmrr_inband.tcl FOLDER SAMPLES|auto JOBS SIGNOFF_RUNS"
     }
     set folder [file normalize $folder]
     set limits [outlay::limits::read [file join $rfia::inband::root signoff rfia.limits.toml]]
     set minimum [outlay::limits::bound $limits cmrr min]
+    set samples [dict get $limits specs cmrr samples]
     set amplitude $rfia::inband::amplitude
     set started [clock milliseconds]
-    puts "tt mismatch samples 1 to $count, 27 degC, 1.8 V, headers in signoff's form (seed N for sample N)"
+    puts "tt mismatch samples, 27 degC, 1.8 V, headers in signoff's form (seed N for sample N)"
     puts [format "Drives: common mode %g V, differential %g V, each at +A and -A; chopper %g kHz, %d periods settled, %d averaged, max step %g ns" \
         [dict get $amplitude cm] [dict get $amplitude dm] [expr {1e-3 / $rfia::inband::period}] \
         $rfia::inband::settle $rfia::inband::periods [expr {$rfia::inband::step * 1e9}]]
 
-    # Time the first sample alone
+    # Time the first sample alone. With auto, the row's samples are run
+    # when they take under 10 minutes at this pace, else the first 5.
     set first [clock milliseconds]
     rfia::inband::run $jobs [rfia::inband::tasks [file join $folder sample_1] 1]
-    puts [format "One sample (held-phase deck and four drives) on %d jobs: %.1f s" $jobs \
-        [expr {([clock milliseconds] - $first) / 1000.0}]]
+    set seconds [expr {([clock milliseconds] - $first) / 1000.0}]
+    puts [format "One sample (held-phase deck and four drives) on %d jobs: %.1f s" $jobs $seconds]
+    if {$count eq "auto"} {
+        set count [expr {$seconds * $samples < 600 ? $samples : 5}]
+        puts [format "All %d samples would take about %.0f s, so %d are run" $samples \
+            [expr {$seconds * $samples}] $count]
+    }
 
     # Run the rest, then the floor on sample 1: the common-mode drive at
     # zero with two time steps, and at +A and -A with a tighter reltol
@@ -230,8 +243,8 @@ outlay::bench::main inband {
     # Print a row a sample
     puts ""
     puts "Held-phase figures (AC at 50 kHz) beside the transient in-band CMRR, dB; gains in V/V"
-    puts [format "%-6s %8s %8s %9s %9s %10s %11s %10s %9s  %s" sample held_a held_b held_est \
-        dm_gain 2/pi|Add| cm_gain cm_offset inband verdict]
+    puts [format "%-6s %8s %8s %9s %9s %11s %10s %9s  %s" sample held_a held_b held_est \
+        dm_gain cm_gain cm_offset inband verdict]
     set misses {}
     for {set seed 1} {$seed <= $count} {incr seed} {
         set result [rfia::inband::figures [file join $folder sample_$seed]]
@@ -239,11 +252,10 @@ outlay::bench::main inband {
         if {$verdict ne "PASS"} {
             lappend misses "sample $seed at [format %.2f [dict get $result inband_db]] dB"
         }
-        set add [outlay::network::cabs [dict get $result values add_a]]
-        puts [format "%-6d %8.2f %8.2f %9.2f %9.4f %10.4f %11.3e %10.3e %9.2f  %s" $seed \
+        puts [format "%-6d %8.2f %8.2f %9.2f %9.4f %11.3e %10.3e %9.2f  %s" $seed \
             [dict get $result cmrr_a_db] [dict get $result cmrr_b_db] \
             [dict get $result cmrr_inband_est_db] [dict get $result dm_gain] \
-            [expr {2 / acos(-1) * $add}] [dict get $result cm_gain] [dict get $result cm_offset] \
+            [dict get $result cm_gain] [dict get $result cm_offset] \
             [dict get $result inband_db] $verdict]
         set results($seed) $result
     }
