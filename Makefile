@@ -191,6 +191,20 @@ test: layout tables
 clean:
 	rm -rf build
 
+# The cmrr row on the schematic at every corner and sample, with the table
+# of its runs in doc/runs/cmrr_schematic.txt
+.PHONY: cmrr-schematic
+cmrr-schematic:
+	@mkdir -p build/probe doc/runs
+	@(echo "# signoff sim signoff/rfia.toml cmrr --schematic (make cmrr-schematic) of $$(date -u '+%F %H:%M UTC') at commit $$(git rev-parse --short HEAD)"; \
+		start=$$(date +%s); signoff sim signoff/rfia.toml cmrr --schematic; \
+		echo "# signoff sim took $$(( $$(date +%s) - start )) s"; \
+		echo; echo "# Each run's figures, from build/signoff/rfia.sim.cmrr/spec/cmrr/*/command.log"; \
+		tclsh rfia/benches/cmrr.tcl -table build/signoff/rfia.sim.cmrr/spec/cmrr; \
+		echo $$? > build/probe/cmrr_schematic.status) | tee build/probe/cmrr_schematic.txt
+	@test "$$(cat build/probe/cmrr_schematic.status)" = 0
+	cp build/probe/cmrr_schematic.txt doc/runs/cmrr_schematic.txt
+
 # In-band CMRR with the chopper running, on the tt mismatch samples of the
 # cmrr row. It compares its held-phase figures with signoff's runs of the
 # cmrr bench, so run signoff sim signoff/rfia.toml cmrr --schematic first.

@@ -111,6 +111,22 @@ small" at an inner node of an R2 unit on the first chopper edge, with 10 ns or
 record looked like a short run, so ``outlay::bench::run_ngspice`` now fails on
 "Timestep too small" and on an aborted simulation.
 
+Mismatch samples move the operating point further. With the ``.nodeset``
+above and the default gmin, the cmrr bench at tt sample 21 settled with
+chopb high with both outputs at 1.795 V and the first-stage drains at 1 mV.
+With ``.option gmin=1e-15`` added, 11 of the row's 210 samples still failed
+(``signoff sim signoff/rfia.toml cmrr --schematic`` of 2026-12-21 at commit
+202b9ea). Both outputs sat at the rail at ss_hot sample 3 and sf_cold
+sample 11, ``outp`` sat at -0.94 V and -0.90 V at ff_cold sample 14 and
+fs_cold sample 2, and at seven more ngspice stopped with ``Error: 1.40568e+196,
+2 out of range for ^``. Each of these runs had gone through gmin stepping. A
+second ``.nodeset`` on the first-stage drains ``dp`` and ``dn`` (0.62 V) and
+the CMFB output ``cmfb`` (0.52 V), nets labelled in the top cell, brought all
+11 to the normal operating point with no gmin stepping, and the cmrr bench
+sets it. The bench also refuses an operating point off the rails or more than
+0.25 V from ``vocm``, as the loop bench does, because the latched point gives
+a figure (37.7 dB at tt sample 21) with no error.
+
 Loop gain readings
 ------------------
 

@@ -151,6 +151,22 @@ proc outlay::cmrr::figures {values} {
     return $result
 }
 
+# Return the CMRR in dB of the rms rejection ratio of samples, the
+# one-sigma figure when the conversion has no mean
+proc outlay::cmrr::rms_db {figures} {
+    if {[llength $figures] == 0} {
+        error "cmrr: no figures to take the rms of"
+    }
+    set sum 0.0
+    foreach figure $figures {
+        if {![outlay::bench::is_number $figure]} {
+            error "cmrr: '$figure' is not a number"
+        }
+        set sum [expr {$sum + pow(10, -$figure / 10.0)}]
+    }
+    return [expr {-10 * log10($sum / [llength $figures])}]
+}
+
 # Return the mean of a waveform over the whole chopper periods from a
 # settling time to the end of the record. A record whose end is not a
 # whole number of periods past the settling time fails.

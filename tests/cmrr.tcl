@@ -123,6 +123,36 @@ test cmrr-drive-zero "a drive of zero amplitude gives no gain" -body {
     expect_error {outlay::cmrr::drive_gain 0.007 0.003 0}
 } -result "cmrr: the drive amplitude 0 is not positive"
 
+# One-sigma figure of samples: 60 and 80 dB give ratios 1e-3 and 1e-4,
+# whose rms is sqrt((1e-6 + 1e-8) / 2) = 7.1063e-4, or 62.967 dB
+test cmrr-rms-hand "the rms figure of unequal samples is the hand value in both orders" -body {
+    list [format %.3f [outlay::cmrr::rms_db {60 80}]] [format %.3f [outlay::cmrr::rms_db {80 60}]] \
+        [format %.3f [outlay::cmrr::rms_db {70}]]
+} -result {62.967 62.967 70.000}
+
+test cmrr-rms-empty "no samples give no rms figure" -body {
+    expect_error {outlay::cmrr::rms_db {}}
+} -result "cmrr: no figures to take the rms of"
+
+test cmrr-table-missing "a table of runs without their figures fails" -body {
+    set folder [file join $scratch cmrr_runs]
+    file delete -force $folder
+    file mkdir $folder/tt_sample_1 $folder/tt_sample_2
+    outlay::study::write $folder/tt_sample_1/command.log [join {"cmrr_db = 70" "cmrr_a_db = 70"
+        "cmrr_b_db = 71" "cmrr_network_db = 72" "cmrr_inband_est_db = 120"} \n]
+    outlay::study::write $folder/tt_sample_2/command.log "cmrr: ngspice failed\n"
+    expect_error {rfia::cmrr::table $folder}
+} -match glob -result "cmrr: */tt_sample_2/command.log holds no cmrr_a_db: cmrr: ngspice failed"
+
+# Samples of 70 and 65 dB give an rms of 66.82 dB and 57.27 dB at three
+# sigma; their network figures of 72 and 67 dB give 68.82 and 59.27 dB
+test cmrr-table-worst "the table picks each corner's worst run" -body {
+    set folder [file join $scratch cmrr_runs]
+    outlay::study::write $folder/tt_sample_2/command.log [join {"cmrr_db = 65" "cmrr_a_db = 65"
+        "cmrr_b_db = 66" "cmrr_network_db = 67" "cmrr_inband_est_db = 120"} \n]
+    lindex [rfia::cmrr::table $folder] end
+} -result "tt             2    65.00 ( 2)     67.00     66.82     57.27       68.82       59.27"
+
 # In-band figure and its limit
 test cmrr-inband-hand "the in-band figure is the ratio of the conversion gains" -body {
     format %.3f [outlay::cmrr::inband_db 6.3 -0.0063]

@@ -85,10 +85,66 @@ proc rfia::cmrr::report {values} {
     return $lines
 }
 
-# Print the figures for signoff
+# Return the lines of a table of signoff's runs of this bench, one row a
+# run, and for each corner the worst run and the one-sigma and three-sigma
+# figures of all its samples and of the gain network alone. A run without
+# its figures fails the table.
+proc rfia::cmrr::table {runs} {
+    set names {cmrr_a_db cmrr_b_db cmrr_db cmrr_network_db cmrr_inband_est_db}
+    set rows {}
+    foreach folder [glob -nocomplain -directory $runs -type d *_sample_*] {
+        if {![regexp {^(\w+)_sample_(\d+)$} [file tail $folder] -> corner sample]} {
+            error "cmrr: unexpected run folder $folder"
+        }
+        set path [file join $folder command.log]
+        if {[catch {open $path r} channel]} {
+            error "cmrr: $folder holds no command.log"
+        }
+        set log [read $channel]
+        close $channel
+        set row [list $corner $sample]
+        foreach name $names {
+            if {![regexp -line "^$name = (\\S+)\$" $log -> value] || ![outlay::bench::is_number $value]} {
+                error "cmrr: $path holds no $name: [string trim $log]"
+            }
+            lappend row $value
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] == 0} {
+        error "cmrr: $runs holds no sample runs"
+    }
+    set rows [lsort -index 0 [lsort -index 1 -integer $rows]]
+
+    set lines [list [format "%-8s %6s %9s %9s %9s %11s %11s" corner sample cmrr_a cmrr_b cmrr \
+        network held_est]]
+    foreach row $rows {
+        lappend lines [format "%-8s %6d %9.3f %9.3f %9.3f %11.3f %11.3f" {*}$row]
+    }
+    lappend lines "" [format "%-8s %7s %13s %9s %9s %11s %11s %11s" corner samples \
+        "worst (sample)" network 1sigma 3sigma net_1sigma net_3sigma]
+    foreach corner [lsort -unique [lmap row $rows {lindex $row 0}]] {
+        set mine [lsearch -all -inline -index 0 $rows $corner]
+        set worst [lindex [lsort -real -index 4 $mine] 0]
+        set total [outlay::cmrr::rms_db [lmap row $mine {lindex $row 4}]]
+        set network [outlay::cmrr::rms_db [lmap row $mine {lindex $row 5}]]
+        set three [expr {20 * log10(3)}]
+        lappend lines [format "%-8s %7d %8.2f (%2d) %9.2f %9.2f %9.2f %11.2f %11.2f" $corner [llength $mine] \
+            [lindex $worst 4] [lindex $worst 1] [lindex $worst 5] $total [expr {$total - $three}] \
+            $network [expr {$network - $three}]]
+    }
+    return $lines
+}
+
+# Print the figures for signoff, or with -table RUNS the table of
+# signoff's runs
 outlay::bench::main cmrr {
-    set run [outlay::bench::signoff_run cmrr]
-    set values [rfia::cmrr::measure [dict get $run folder] [dict get $run header] \
-        [dict get $run netlist] [dict get $run vdd]]
-    puts [join [rfia::cmrr::report $values] \n]
+    if {[lindex $argv 0] eq "-table"} {
+        puts [join [rfia::cmrr::table [lindex $argv 1]] \n]
+    } else {
+        set run [outlay::bench::signoff_run cmrr]
+        set values [rfia::cmrr::measure [dict get $run folder] [dict get $run header] \
+            [dict get $run netlist] [dict get $run vdd]]
+        puts [join [rfia::cmrr::report $values] \n]
+    }
 }
