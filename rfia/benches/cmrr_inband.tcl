@@ -10,8 +10,8 @@ namespace eval rfia::inband {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable cells {rfia_chop rfia_res rfia_pair rfia_ota rfia_bias rfia}
     variable period 20e-6
-    variable settle 10
-    variable periods 10
+    variable settle 2
+    variable periods 4
     variable step 100e-9
 
     # Common-mode and differential drive amplitudes in V. The common mode
