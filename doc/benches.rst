@@ -81,6 +81,87 @@ run, the bias stayed dead at tt, 27 degC, 1.62 V (``vres`` ended at 0.78 uV)
 and at ss_hot, -40 degC, 1.62 V (4.9 nV), and at ff_cold, 125 degC, 1.98 V it
 crept up from leakage in 78 us.
 
+Common-mode rejection
+---------------------
+
+``rfia/benches/cmrr.tcl`` runs AC at 50 kHz, the chopper frequency, with the
+chopper held in each phase (phase a with ``chop`` high, phase b with
+``chopb`` high). In each phase it drives the inputs differentially, 0.5 V of
+AC on each in antiphase, for Add (differential output over differential
+input), and then with 1 V of AC on both, for Acd (differential output over
+the common-mode input). The inputs sit at 0.30 V and each output carries
+2 pF, as in the gain bench. The row ``cmrr`` judges ``cmrr_db``, the worse
+phase's 20 log10(|Add|/|Acd|), at 30 mismatch samples at each of the seven
+corners, each corner at its own temperature and supply. The bench prints:
+
+====================== ===================================================================
+Name                   Figure
+====================== ===================================================================
+``cmrr_db``            CMRR of the worse phase, dB (the row's figure)
+``cmrr_a_db``          CMRR with ``chop`` high, dB
+``cmrr_b_db``          CMRR with ``chopb`` high, dB
+``cmrr_inband_est_db`` held-phase estimate of the in-band CMRR, 2 |Add| / |Acd,a - Acd,b|, dB
+``cmrr_network_db``    CMRR of the gain network alone, (1 + G) / e, dB
+``add_a_re`` ...       real and imaginary parts of Add and Acd in each phase
+====================== ===================================================================
+
+A common mode at the carrier passes the chopper as a common mode, and its
+conversion in each held phase comes out at 50 kHz, outside the baseband.
+With the chopper running, only the half-difference of the two phases'
+conversions is multiplied by the square wave into the baseband, where the
+wanted signal has 2/pi of the baseband gain. The estimate takes the smaller
+|Add| of the two phases. At tt sample 1 the two phases' Acd have the same
+sign and phase: Acd,a = (-2.4773 - 1.7696j)e-4 and Acd,b = (-2.4817 -
+1.7696j)e-4, both at -144.5 degrees, so their difference is 4.3e-7 and the
+estimate reads 153.0 dB against 90.1 dB held. The gain network follows the
+chopper and converts alike in both phases, and only the switches differ.
+The estimate uses magnitudes only and ignores the phase of the conversion
+against the chopper, so it is printed beside the transient figure below,
+never in its place.
+
+``cmrr_network_db`` is read from the DC drops of phase a's operating point.
+R1 and R2 of each half carry the same current, so their drops give each
+half's R2/R1 with the switches left out, and e is the relative difference
+of the two. It splits the gain network's share from that of the OTA, the
+switches and the capacitances.
+
+The deck sets a second ``.nodeset`` on ``dp`` and ``dn`` (0.62 V) and ``cmfb``
+(0.52 V), and ``.option gmin=1e-15``. With the usual node set alone, 11 of the
+210 samples reached a latched or non-physical operating point
+(``doc/traps.rst``). The bench refuses an operating point off the rails or
+with the output common mode more than 0.25 V from ``vocm`` in either phase,
+and it fails on a missing or garbled line in the ngspice log.
+
+The run ``make cmrr-schematic`` (``signoff sim signoff/rfia.toml cmrr
+--schematic``) of 2026-12-21 at commit 6b9e59e measured all 210 samples in
+117 s on two cores (one run, four AC analyses and two operating points, takes
+1.2 s of ngspice). The row is met, and its worst is 66.05 dB at ff_hot sample
+20 (``doc/runs/cmrr_schematic.txt``). The one-sigma figure is the rms of the
+samples' rejection ratios, and the three-sigma figure is 9.54 dB below it:
+
+========= ============ ============== ============ ============ ================ ==============
+Corner    Predicted    Worst of 30    Network of   Three sigma  Three sigma,     Worst over
+          (3 sigma)    (sample)       that sample  (30 samples) network alone    prediction
+========= ============ ============== ============ ============ ================ ==============
+tt        62.9 dB      66.22 (20)     66.32        63.62        63.71            3.3 dB
+ss_hot    63.0 dB      66.06 (20)     66.32        63.42        63.71            3.1 dB
+ss_cold   63.3 dB      66.63 (20)     66.32        64.07        63.71            3.3 dB
+ff_cold   63.0 dB      66.31 (20)     66.32        63.73        63.71            3.3 dB
+ff_hot    63.0 dB      66.05 (20)     66.32        63.41        63.71            3.0 dB
+sf_cold   62.9 dB      66.52 (20)     66.32        63.99        63.71            3.6 dB
+fs_cold   62.7 dB      66.30 (20)     66.32        63.72        63.71            3.6 dB
+========= ============ ============== ============ ============ ================ ==============
+
+Every corner's worst lies 3.0 to 3.6 dB above the prediction of the sizing
+report, and the cause is the sample count. The prediction takes the gain
+network at 3 sigma (0.74 % between the half-circuit gains). Sample 20 is the
+worst at every corner, because its network mismatch (e = 11 / 10^(66.32/20) =
+0.53 %) is the largest of the 30, and that is 2.2 sigma. The network alone
+gives 63.71 dB at three sigma from the 30 samples, within 0.4 to 1.0 dB of
+the prediction. The OTA's mismatch, the switches and the capacitances change
+the three-sigma figure by -0.3 to +0.4 dB against the network alone, so the
+model's choice to count the gain network only holds on the schematic.
+
 Results
 -------
 

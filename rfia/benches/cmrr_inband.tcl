@@ -271,7 +271,7 @@ outlay::bench::main inband {
     set dm_gain [dict get $results(1) dm_gain]
     puts ""
     puts "Numerical floor on sample 1, as a common-mode conversion gain:"
-    puts [format "  common-mode drive at 0 V, max step 100 ns against 80 ns: %.3e V/V (%.1f dB below the dm gain)" \
+    puts [format "  common-mode drive at 0 V, max step 100 ns against 80 ns: %.3e V/V, an in-band ceiling of %.1f dB" \
         $floor_gain [expr {20 * log10(abs($dm_gain) / max($floor_gain, 1e-30))}]]
     puts [format "  cm gain at reltol 1e-3: %.4e V/V, at reltol 1e-5: %.4e V/V; in-band %.2f and %.2f dB" \
         [dict get $results(1) cm_gain] $tight [dict get $results(1) inband_db] \
