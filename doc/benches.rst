@@ -127,8 +127,8 @@ switches and the capacitances.
 
 The deck sets a second ``.nodeset`` on ``dp`` and ``dn`` (0.62 V) and ``cmfb``
 (0.52 V), and ``.option gmin=1e-15``. With the usual node set alone, 11 of the
-210 samples reached a latched or non-physical operating point
-(``doc/traps.rst``). The bench refuses an operating point off the rails or
+210 samples reached a latched or non-physical operating point (Traps, Kit
+models in ngspice). The bench refuses an operating point off the rails or
 with the output common mode more than 0.25 V from ``vocm`` in either phase,
 and it fails on a missing or garbled line in the ngspice log.
 
@@ -161,6 +161,60 @@ gives 63.71 dB at three sigma from the 30 samples, within 0.4 to 1.0 dB of
 the prediction. The OTA's mismatch, the switches and the capacitances change
 the three-sigma figure by -0.3 to +0.4 dB against the network alone, so the
 model's choice to count the gain network only holds on the schematic.
+
+In-band rejection with the chopper running
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make cmrr-inband`` (``rfia/benches/cmrr_inband.tcl``) measures the in-band
+CMRR with transients, outside signoff. It runs at tt, 27 degC and 1.8 V on the
+row's mismatch samples, with headers in signoff's form (the kit's ``tt_mm``
+section and seed N for sample N), so sample N here is signoff's sample N. Run
+``make cmrr-schematic`` first, because the target compares its held-phase
+figures with signoff's runs and fails when they differ or are missing.
+
+For each sample it runs the cmrr bench's deck and four transients with the
+chopper running at 50 kHz (10 ns edges). A 50 kHz sine in phase with the
+chopper drives the inputs, once as a common mode of 0.25 V, which swings the
+inputs from 0.05 to 0.55 V, and once as a differential 10 mV, each at +A and
+at -A. The differential output is averaged over four whole chopper periods
+after two periods of settling, by the trapezoid rule on ngspice's own time
+points (100 ns maximum step). Half the difference of the +A and -A averages
+over A is the conversion gain, so the amplifier's offset and the switches'
+charge injection, which do not follow the drive, cancel. The in-band CMRR is
+the ratio of the differential conversion gain to the common-mode one. A run
+whose output common mode leaves ``vocm`` by more than 0.25 V fails. At
+sample 1 the per-period averages of a 20-period run agreed to four digits
+from the second period on.
+
+The differential conversion gain at sample 1 reads 6.3529. The gain bench of
+that sample (``signoff sim signoff/rfia.toml ac --schematic --corner tt
+--samples 2`` of 2026-12-21 at commit 1a90314) reads 19.983 dB, and 2/pi of
+it is 6.3535. The numerical floor was measured on sample 1. Two common-mode
+runs at 0 V, with maximum steps of 100 ns and 80 ns, differ by 1.7e-10 as a
+conversion gain, which would cap the in-band figure at 211 dB. With reltol
+tightened from 1e-3 to 1e-5, the common-mode conversion gain moves from
+1.765e-7 to 1.845e-7, and the in-band figure from 151.1 to 150.7 dB.
+
+The run ``make cmrr-inband CMRR_SAMPLES=30`` of 2026-12-21 at commit
+93f7d40 took 555 s on two cores for all 30 samples and the floor runs, after
+one sample alone took 20.2 s (``doc/runs/cmrr_inband.txt``). Its held-phase
+figures equal those of signoff's runs above within 0.0005 dB at all 30
+samples. Every in-band figure lies far above 60 dB. The transient reads
+between 1.9 dB below (sample 1) and 6.0 dB above (sample 16) the held-phase
+estimate, so the estimate is only a guide:
+
+========= ================= =============== ==================
+Sample    Held, worse phase Estimate (held) In-band, transient
+========= ================= =============== ==================
+4         66.79 dB          120.17 dB       120.13 dB
+20        66.21 dB          122.31 dB       122.58 dB
+19        75.85 dB          120.79 dB       120.79 dB
+16        73.72 dB          135.73 dB       141.70 dB
+1         90.06 dB          153.03 dB       151.12 dB
+========= ================= =============== ==================
+
+The lowest in-band figure is 120.13 dB at sample 4, and sample 20, the worst
+held-phase sample of the row, reads 122.58 dB.
 
 Results
 -------

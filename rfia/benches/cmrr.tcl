@@ -8,9 +8,9 @@ namespace eval rfia::cmrr {
 
     # Start the first-stage drains and the CMFB output near their values
     # as well. With the common node set alone, 11 of the row's 210 samples
-    # reached a latched or non-physical operating point (doc/traps.rst).
-    # The deck also sets gmin as the supply bench does, because without it
-    # tt sample 21 settled with both outputs at the rail with chopb high.
+    # reached a latched or non-physical operating point (Traps, Kit models
+    # in ngspice). The deck also sets gmin as the supply bench does. With
+    # neither, tt sample 21 settled with both outputs at the rail.
     variable nodeset ".nodeset v(xdut.dp)=0.62 v(xdut.dn)=0.62 v(xdut.cmfb)=0.52"
 }
 
