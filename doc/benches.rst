@@ -195,9 +195,12 @@ conversion gain, which would cap the in-band figure at 211 dB. With reltol
 tightened from 1e-3 to 1e-5, the common-mode conversion gain moves from
 1.765e-7 to 1.845e-7, and the in-band figure from 151.1 to 150.7 dB.
 
-The run ``make cmrr-inband CMRR_SAMPLES=30`` of 2026-12-21 at commit
-93f7d40 took 555 s on two cores for all 30 samples and the floor runs, after
-one sample alone took 20.2 s (``doc/runs/cmrr_inband.txt``). Its held-phase
+With the default ``CMRR_SAMPLES=auto`` the target times sample 1 alone and
+runs all 30 samples only when that pace gives under 10 minutes, else the
+first 5. Its run of 2026-12-21 at commit 1a73394 took 20.7 s for sample 1,
+projected 620 s and ran 5 samples. The run ``make cmrr-inband
+CMRR_SAMPLES=30`` of 2026-12-21 at commit 93f7d40 then took 555 s on two
+cores for all 30 samples and the floor runs (``doc/runs/cmrr_inband.txt``). Its held-phase
 figures equal those of signoff's runs above within 0.0005 dB at all 30
 samples. Every in-band figure lies far above 60 dB. The transient reads
 between 1.9 dB below (sample 1) and 6.0 dB above (sample 16) the held-phase
