@@ -123,7 +123,14 @@ fs_cold sample 2, and at seven more ngspice stopped with ``Error: 1.40568e+196,
 second ``.nodeset`` on the first-stage drains ``dp`` and ``dn`` (0.62 V) and
 the CMFB output ``cmfb`` (0.52 V), nets labelled in the top cell, brought all
 11 to the normal operating point with no gmin stepping, and the cmrr bench
-sets it. The bench also refuses an operating point off the rails or more than
+sets it. The latched point is the resistor's non-physical solution again, in
+the CMFB. An operating point of the cmrr deck at tt sample 21 with chopb high,
+without the second node set and gmin (commit 6c3db3c), put the degeneration
+resistor between ``xp`` and ``yp`` at 179 V and 1460 V on its inner nodes,
+``yp`` at -0.91 V and 416 uA in the reference device, and a transient started
+from it held the outputs at the rail for 100 us, chopper held or running.
+The same sample with only the outputs, drains and ``cmfb`` set there by
+``.ic`` recovered within 9 us. The bench also refuses an operating point off the rails or more than
 0.25 V from ``vocm``, as the loop bench does, because the latched point gives
 a figure (37.7 dB at tt sample 21) with no error.
 
