@@ -119,20 +119,22 @@ With ``.option gmin=1e-15`` added, 11 of the row's 210 samples still failed
 202b9ea). Both outputs sat at the rail at ss_hot sample 3 and sf_cold
 sample 11, ``outp`` sat at -0.94 V and -0.90 V at ff_cold sample 14 and
 fs_cold sample 2, and at seven more ngspice stopped with ``Error: 1.40568e+196,
-2 out of range for ^``. Each of these runs had gone through gmin stepping. A
-second ``.nodeset`` on the first-stage drains ``dp`` and ``dn`` (0.62 V) and
-the CMFB output ``cmfb`` (0.52 V), nets labelled in the top cell, brought all
-11 to the normal operating point with no gmin stepping, and the cmrr bench
-sets it. The latched point is the resistor's non-physical solution again, in
-the CMFB. An operating point of the cmrr deck at tt sample 21 with chopb high,
-without the second node set and gmin (commit 6c3db3c), put the degeneration
-resistor between ``xp`` and ``yp`` at 179 V and 1460 V on its inner nodes,
-``yp`` at -0.91 V and 416 uA in the reference device, and a transient started
-from it held the outputs at the rail for 100 us, chopper held or running.
-The same sample with only the outputs, drains and ``cmfb`` set there by
-``.ic`` recovered within 9 us. The bench also refuses an operating point off the rails or more than
-0.25 V from ``vocm``, as the loop bench does, because the latched point gives
-a figure (37.7 dB at tt sample 21) with no error.
+2 out of range for ^``. A second ``.nodeset`` on the first-stage drains
+``dp`` and ``dn`` (0.62 V) and the CMFB output ``cmfb`` (0.52 V), nets
+labelled in the top cell, brought all 11 to the normal operating point with
+no gmin stepping, and the cmrr bench sets it.
+
+The latched point is the resistor's non-physical solution again, in the
+CMFB. An operating point of the cmrr deck at tt sample 21 with chopb high,
+without the second node set and gmin (commit 6c3db3c), put ``xp`` at 179 V,
+the inner nodes of the degeneration resistor from ``xp`` to ``yp`` at up to
+1460 V, ``yp`` at -0.91 V and 416 uA in the reference device ``XCRP``. A
+transient started from it held the outputs at the rail for 100 us, with the
+chopper held or running, while the same sample with only the outputs, the
+drains and ``cmfb`` set there by ``.ic`` recovered within 9 us. The latched
+point gives a figure (37.7 dB at tt sample 21) with no error, so the cmrr
+bench refuses an operating point off the rails or more than 0.25 V from
+``vocm``, as the loop bench does.
 
 Loop gain readings
 ------------------
