@@ -408,6 +408,7 @@ source tests/measured.tcl
 source tests/review.tcl
 source tests/prediction.tcl
 source tests/noise.tcl
+source tests/cmrr.tcl
 
 # Report
 set passed $tcltest::numTests(Passed)
