@@ -23,6 +23,10 @@ Bench        Analysis                       Figure    Row
 ``startup``  transient from a supply ramp   start_us  startup, max 100 us
 ``loop``     Tian's method, each phase held pm_deg,   phase_margin and cm_phase_margin,
                                             cm_pm_deg min 60 deg
+``noise``    .noise 1 Hz to 1 kHz, each     vn_uv     noise, max 8 uVrms
+             phase held
+``cmrr``     AC at 50 kHz, each phase held, cmrr_db   cmrr, min 60 dB, 30 samples at
+             differential and common mode             each of 7 corners
 ============ ============================== ========= ==========================================
 
 Operating point

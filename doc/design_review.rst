@@ -229,8 +229,15 @@ Release 2 work orders".
      - The cmrr bench prints each phase's Add and Acd and the in-band figure
        2 abs(Add) / abs(Acd,A - Acd,B), checked by one running-chopper
        transient at tt. A figure under 60 dB is listed.
-     - Release 2, not covered yet: the cmrr bench's in-band figure and the
-       transient check.
+     - This release: the cmrr bench prints each phase's figure, Add and Acd
+       and the estimate (doc/benches.rst). In ``make cmrr-schematic`` of
+       2026-12-21 at commit 6b9e59e the row reads 66.05 dB at worst (ff_hot,
+       sample 20). The two phases' Acd at tt sample 1 have the same sign and
+       phase and differ by 4.3e-7, because the gain network follows the
+       chopper. ``make cmrr-inband CMRR_SAMPLES=30`` of 2026-12-21 at commit
+       93f7d40 ran the running-chopper transient on all 30 tt samples: the
+       in-band figure is 120.13 dB at worst (sample 4), so no miss is
+       listed.
    * - R3
      - The THD drive reads as two tones, and a tone at fm is chopped away
        from the fm bin. The lock implies about 620 runs and 22 to 70 CPU
@@ -277,8 +284,10 @@ Release 2 work orders".
      - Every running-chopper figure drives at +A and -A and takes half the
        difference. The in-band CMRR comes from the transient, with the
        estimate printed beside it.
-     - Release 2, not covered yet: the demod bench on a netlist with a
-       planted 1 mV offset, and the in-band transient at tt.
+     - This release: the in-band transient drives at +A and -A (row R2),
+       and its test on a hand-built waveform with a 5 mV offset shows the
+       offset cancel (tests/cmrr.tcl). Not covered yet: the demod bench on a
+       netlist with a planted 1 mV offset (the next release of benches).
 
 The pair probe
 --------------
