@@ -406,6 +406,7 @@ source tests/frontend.tcl
 source tests/benches.tcl
 source tests/measured.tcl
 source tests/review.tcl
+source tests/fft.tcl
 
 # Report
 set passed $tcltest::numTests(Passed)

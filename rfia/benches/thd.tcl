@@ -1,0 +1,180 @@
+#!/usr/bin/env tclsh
+# rfia distortion bench
+
+set rfia_root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $rfia_root outlay fft.tcl]
+source [file join $rfia_root outlay study.tcl]
+source [file join $rfia_root outlay limits.tcl]
+
+namespace eval rfia::thd {
+    variable root $::rfia_root
+    variable script [file normalize [info script]]
+    variable cells {rfia_chop rfia_res rfia_pair rfia_ota rfia_bias rfia}
+
+    variable chopper 50e3
+    variable tone 1e3
+    variable amplitude 10e-3
+    variable common 0.3
+    variable window 1e-3
+    variable settle 0.1e-3
+    variable step 200e-9
+    variable highest 7
+    variable count 20000
+}
+
+# Write the deck: the chopper running and one tone at the carrier plus the
+# baseband frequency, so the chopper brings it down to the baseband
+# frequency. The amplitude is the differential peak, half on each input.
+proc rfia::thd::deck {header netlist vdd step settle} {
+    variable chopper
+    variable tone
+    variable amplitude
+    variable common
+    variable window
+    set period [expr {1.0 / $chopper}]
+    set high [format %g [expr {$period / 2 - 10e-9}]]
+    set stop [format %g [expr {$settle + $window}]]
+    set frequency [format %g [expr {$chopper + $tone}]]
+
+    # Start each input at its low peak with no slope
+    set half [format %g [expr {$amplitude / 2}]]
+    return [join [list "rfia distortion, chopper running" \
+        ".include \"$header\"" ".include \"$netlist\"" \
+        "xdut inp inn outp outn vocm chop chopb vdd 0 rfia" \
+        "vdd vdd 0 $vdd" "vocm vocm 0 0.9" \
+        "vinp inp 0 dc $common sin($common $half $frequency 0 0 -90)" \
+        "vinn inn 0 dc $common sin($common -$half $frequency 0 0 -90)" \
+        "vchop chop 0 pulse(0 $vdd 0 10n 10n $high [format %g $period])" \
+        "vchopb chopb 0 pulse($vdd 0 0 10n 10n $high [format %g $period])" \
+        "cloadp outp 0 2p" "cloadn outn 0 2p" \
+        ".nodeset v(outp)=0.9 v(outn)=0.9 v(xdut.sp)=0.35 v(xdut.sn)=0.35 v(xdut.ca)=0.3 v(xdut.cb)=0.3" \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "tran 10n $stop 0 [format %g $step]" "let vo = v(outp) - v(outn)" "wrdata thd.dat vo" \
+        "set nfreqs=8" "set fourgridsize=20000" "fourier [format %g $tone] vo" \
+        "quit" ".endc" ".end"] \n]\n
+}
+
+# Return the amplitudes in V of the fundamental and its harmonics from a
+# record of the differential output, over the window after the settling time
+proc rfia::thd::reading {times values settle} {
+    variable chopper
+    variable tone
+    variable window
+    variable highest
+    variable count
+    set end [expr {$settle + $window}]
+
+    # The stop time passes through a decimal print, so the record can end a
+    # rounding error short of the window. End the window there.
+    set last [lindex $times end]
+    if {$end > $last && $end - $last < 1e-12} {
+        set end $last
+    }
+    return [outlay::fft::harmonics $times $values $settle $end $tone $chopper $highest $count]
+}
+
+# Read the distortion that ngspice's own fourier command printed
+proc rfia::thd::fourier_pct {log} {
+    set found [regexp -all -inline -line {THD:\s*(\S+)\s*%} $log]
+    if {[llength $found] != 2 || ![outlay::bench::is_number [lindex $found 1]]} {
+        error "thd: the log holds no single fourier THD"
+    }
+    return [lindex $found 1]
+}
+
+# Run the deck in a folder; return the figures and the simulation time
+proc rfia::thd::measure {folder header netlist vdd {step {}} {settle {}}} {
+    if {$step eq ""} {
+        set step $rfia::thd::step
+    }
+    if {$settle eq ""} {
+        set settle $rfia::thd::settle
+    }
+    file mkdir $folder
+    set channel [open [file join $folder thd.sp] w]
+    puts -nonewline $channel [deck $header $netlist $vdd $step $settle]
+    close $channel
+    file delete [file join $folder thd.dat]
+    set start [clock milliseconds]
+    set log [outlay::bench::run_ngspice $folder thd.sp thd]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set wave [outlay::waveform::read [file join $folder thd.dat] {time vo}]
+    set amplitudes [reading [dict get $wave time] [dict get $wave vo] $settle]
+    return [dict create thd_pct [outlay::fft::thd_pct $amplitudes] \
+        fund_mv [expr {1e3 * [lindex $amplitudes 0]}] amplitudes $amplitudes \
+        fourier_pct [fourier_pct $log] seconds $seconds]
+}
+
+# Run the bench at study points, each {corner temp vdd step_ns settle_us},
+# on jobs at once, and print a line for each
+proc rfia::thd::study {folder jobs points} {
+    variable root
+    variable script
+    variable cells
+    if {[auto_execok ngspice] eq ""} {
+        error "thd: ngspice is not on the PATH"
+    }
+    set limits [outlay::limits::read [file join $root signoff rfia.limits.toml]]
+    set folder [file normalize $folder]
+    file delete -force $folder
+    set netlist [outlay::study::write [file join $folder cells.spice] \
+        [outlay::study::cells [lmap cell $cells {file join $root rfia schematic $cell.spice}]]]
+    set init [outlay::bench::spice_init [file join $folder spice]]
+
+    # Write the header of every point
+    set tasks {}
+    foreach point $points {
+        lassign $point name temp vdd step_ns settle_us
+        set corner [outlay::limits::corner $limits $name]
+        set run [file join $folder "${name}_${temp}_${vdd}_${step_ns}ns_${settle_us}us"]
+        set header [outlay::study::write_header $run $corner $temp $vdd]
+        lappend tasks [dict create name [file tail $run] folder $run \
+            command [list tclsh $script point [expr {$step_ns * 1e-9}] [expr {$settle_us * 1e-6}]] \
+            env [list SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist SIGNOFF_DIR $run \
+                SIGNOFF_VDD $vdd SIGNOFF_TEMP $temp SIGNOFF_CORNER $name SPICE_USERINIT_DIR $init]]
+    }
+    puts stderr "thd: [llength $tasks] runs on $jobs jobs in $folder"
+    set results [outlay::study::run_all thd $jobs $tasks]
+
+    # Print the figures of every point
+    set failures 0
+    puts [format "%-9s %5s %5s %8s %9s %10s %10s %11s %8s" corner temp vdd step_ns settle_us \
+        thd_pct fund_mv fourier_pct seconds]
+    foreach point $points task $tasks {
+        lassign $point name temp vdd step_ns settle_us
+        lassign [dict get $results [dict get $task name]] code output
+        if {$code || ![regexp -line {^study (\S+) (\S+) (\S+) (\S+)$} $output -> pct mv fourier seconds]} {
+            puts [format "%-9s %5s %5s %8s %9s  FAIL %s" $name $temp $vdd $step_ns $settle_us \
+                [string trim $output]]
+            incr failures
+            continue
+        }
+        puts [format "%-9s %5s %5s %8s %9s %10.5f %10.4f %11.5f %8.1f" $name $temp $vdd \
+            $step_ns $settle_us $pct $mv $fourier $seconds]
+    }
+    if {$failures} {
+        error "$failures of [llength $points] runs failed"
+    }
+}
+
+# Print the figures for signoff, or run a study point or a study
+outlay::bench::main thd {
+    set mode [lindex $argv 0]
+    if {$mode eq ""} {
+        set run [outlay::bench::signoff_run thd]
+        set figures [rfia::thd::measure [dict get $run folder] [dict get $run header] \
+            [dict get $run netlist] [dict get $run vdd]]
+        puts [format "thd_pct = %.5f" [dict get $figures thd_pct]]
+        puts [format "fund_mv = %.4f" [dict get $figures fund_mv]]
+    } elseif {$mode eq "point" && $argc == 3} {
+        set run [outlay::bench::signoff_run thd]
+        set figures [rfia::thd::measure [dict get $run folder] [dict get $run header] \
+            [dict get $run netlist] [dict get $run vdd] [lindex $argv 1] [lindex $argv 2]]
+        puts "study [dict get $figures thd_pct] [dict get $figures fund_mv]\
+            [dict get $figures fourier_pct] [dict get $figures seconds]"
+    } elseif {$mode eq "study" && $argc >= 4} {
+        rfia::thd::study [lindex $argv 1] [lindex $argv 2] [lrange $argv 3 end]
+    } else {
+        error "usage: thd.tcl | thd.tcl point STEP SETTLE | thd.tcl study FOLDER JOBS POINT..."
+    }
+}
