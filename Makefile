@@ -144,6 +144,33 @@ loop-run:
 		done) > build/probe/loop.txt
 	cp build/probe/loop.txt doc/runs/loop.txt
 
+# Distortion bench: the step and settling study, and the run of both rows
+# on the schematic, each kept in doc/runs
+THD_STEP_POINTS := "tt 27 1.8 25 100" "tt 27 1.8 50 100" "tt 27 1.8 100 100" "tt 27 1.8 200 100" \
+	"tt 27 1.8 400 100" "tt 27 1.8 800 100" "tt 27 1.8 200 200" "tt 27 1.8 200 400" \
+	"ss_hot -40 1.62 50 100" "ss_hot -40 1.62 200 100" "ss_hot -40 1.62 800 100" \
+	"ss_hot -40 1.62 200 200" "ss_hot -40 1.62 200 400"
+
+.PHONY: thd-step thd-run
+thd-step:
+	@mkdir -p build/probe doc/runs
+	@(echo "# tclsh rfia/benches/thd.tcl study build/probe/thd_step $(JOBS) ... (make thd-step)"; \
+		echo "# of $$(date +%F) at commit $$(git rev-parse --short HEAD)"; \
+		tclsh rfia/benches/thd.tcl study build/probe/thd_step $(JOBS) $(THD_STEP_POINTS); \
+		echo $$? > build/probe/thd_step.status) > build/probe/thd_step.txt
+	@cat build/probe/thd_step.txt
+	@test "$$(cat build/probe/thd_step.status)" = 0
+	cp build/probe/thd_step.txt doc/runs/thd_step.txt
+
+thd-run:
+	@mkdir -p build/probe doc/runs
+	@(echo "# signoff sim signoff/rfia.toml thd --schematic (make thd-run)"; \
+		echo "# of $$(date +%F) at commit $$(git rev-parse --short HEAD)"; \
+		signoff sim signoff/rfia.toml thd --schematic; echo $$? > build/probe/thd_run.status; \
+		echo; echo "# spec/values.csv"; cat build/signoff/rfia.sim.thd/spec/values.csv) > build/probe/thd_run.txt
+	@test "$$(cat build/probe/thd_run.status)" = 0
+	cp build/probe/thd_run.txt doc/runs/thd_schematic.txt
+
 .PHONY: review check-load-shift check-card-tc record-review
 
 # Both design-review checks into build/review; CI runs them with make

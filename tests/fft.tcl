@@ -148,8 +148,38 @@ test fft-ngspice-record "an ngspice record reads the hand amplitudes and agrees 
 test fft-deck-tone "the bench deck drives 5 mV a side at 51 kHz and records 1.1 ms" -body {
     set deck [split [rfia::thd::deck header.spice cells.spice 1.8 100e-9 0.1e-3] \n]
     list [lsearch -inline $deck "vinp *"] [lsearch -inline $deck "vinn *"] [lsearch -inline $deck "tran *"]
-} -result {{vinp inp 0 dc 0.3 sin(0.3 0.005 51000 0 0 -90)} {vinn inn 0 dc 0.3 sin(0.3 -0.005 51000 0 0 -90)} {tran 10n 0.0011 0 1e-07}}
+} -result {{vinp inp 0 dc 0.3 sin(0.3 0.005 51000)} {vinn inn 0 dc 0.3 sin(0.3 -0.005 51000)} {tran 10n 0.0011 0 1e-07}}
 
 test fft-fourier-missing "a log without ngspice's fourier line fails" -body {
     expect_error {rfia::thd::fourier_pct "no fourier here"}
 } -match glob -result "*holds no single fourier THD"
+
+# The bench ends its window at the record's last point when the decimal
+# stop time left it a rounding error short, and fails on a shorter record
+test fft-bench-end "the bench reads a record a rounding error short and fails on one 200 ns short" -body {
+    set wave [outlay::waveform::read [fft_record bench_end 1.2e-3 {100e-9} 0 {{63.5e-3 1e3 0}}] {time vo}]
+    set times [dict get $wave time]
+    set values [dict get $wave vo]
+    list [format %.4f [expr {1e3 * [lindex [rfia::thd::reading $times $values 0.2e-3] 0]}]] \
+        [expr {0.2e-3 + 1e-3 > [lindex $times end]}] \
+        [expect_error {rfia::thd::reading [lrange $times 0 end-2] [lrange $values 0 end-2] 0.2e-3}]
+} -match glob -result {63.5000 1 {*lies outside the record 0.0 to 0.0011998*}}
+
+# The demodulated tone is 2/pi x 10 mV x 10 = 63.662 mV, and the bench
+# takes 57.296 to 70.028 mV. The outputs must sit within 0.25 V of 0.9 V.
+test fft-bench-fundamental "a fundamental just outside 10 % of the demodulated tone fails on either side" -body {
+    set times {0 0.5e-3 1.1e-3}
+    set common {0.9 0.9 0.9}
+    lmap fundamental {57.2e-3 57.4e-3 69.9e-3 70.1e-3 31.831e-3} {
+        string match "*not within 10 % of 63.6620 mV" \
+            [expect_error {rfia::thd::check $times $common 0.1e-3 $fundamental}]
+    }
+} -result {1 0 0 1 1}
+
+test fft-bench-latched "outputs latched near ground or just past 0.25 V from vocm fail" -body {
+    set times {0 0.5e-3 1.1e-3}
+    lmap level {0.0013 0.64 0.66 1.14 1.16} {
+        string match "*more than 0.25 V from vocm" \
+            [expect_error {rfia::thd::check $times [list $level $level $level] 0.1e-3 63.5e-3}]
+    }
+} -result {1 1 0 0 1}

@@ -20,6 +20,13 @@ namespace eval rfia::thd {
     variable step 200e-9
     variable highest 7
     variable count 20000
+
+    # Demodulated by a square wave, the tone reaches the baseband at 2/pi of
+    # its amplitude times R2/R1
+    variable gain 10
+    variable band 0.1
+    variable vocm 0.9
+    variable cm_band 0.25
 }
 
 # Write the deck: the chopper running and one tone at the carrier plus the
@@ -36,20 +43,23 @@ proc rfia::thd::deck {header netlist vdd step settle} {
     set stop [format %g [expr {$settle + $window}]]
     set frequency [format %g [expr {$chopper + $tone}]]
 
-    # Start each input at its low peak with no slope
+    # Start both inputs at the common mode. With 10 mV across them at the
+    # first solution, mismatch sample 17 at tt settled with both outputs
+    # latched near ground, where it then stayed.
     set half [format %g [expr {$amplitude / 2}]]
     return [join [list "rfia distortion, chopper running" \
         ".include \"$header\"" ".include \"$netlist\"" \
         "xdut inp inn outp outn vocm chop chopb vdd 0 rfia" \
         "vdd vdd 0 $vdd" "vocm vocm 0 0.9" \
-        "vinp inp 0 dc $common sin($common $half $frequency 0 0 -90)" \
-        "vinn inn 0 dc $common sin($common -$half $frequency 0 0 -90)" \
+        "vinp inp 0 dc $common sin($common $half $frequency)" \
+        "vinn inn 0 dc $common sin($common -$half $frequency)" \
         "vchop chop 0 pulse(0 $vdd 0 10n 10n $high [format %g $period])" \
         "vchopb chopb 0 pulse($vdd 0 0 10n 10n $high [format %g $period])" \
         "cloadp outp 0 2p" "cloadn outn 0 2p" \
         ".nodeset v(outp)=0.9 v(outn)=0.9 v(xdut.sp)=0.35 v(xdut.sn)=0.35 v(xdut.ca)=0.3 v(xdut.cb)=0.3" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "tran 10n $stop 0 [format %g $step]" "let vo = v(outp) - v(outn)" "wrdata thd.dat vo" \
+        "tran 10n $stop 0 [format %g $step]" "let vo = v(outp) - v(outn)" \
+        "let cm = (v(outp) + v(outn)) / 2" "wrdata thd.dat vo cm" \
         "set nfreqs=8" "set fourgridsize=20000" "fourier [format %g $tone] vo" \
         "quit" ".endc" ".end"] \n]\n
 }
@@ -71,6 +81,27 @@ proc rfia::thd::reading {times values settle} {
         set end $last
     }
     return [outlay::fft::harmonics $times $values $settle $end $tone $chopper $highest $count]
+}
+
+# Refuse a record whose outputs sit away from vocm or whose fundamental is
+# not the demodulated tone
+proc rfia::thd::check {times common_mode settle fundamental} {
+    variable window
+    variable amplitude
+    variable gain
+    variable band
+    variable vocm
+    variable cm_band
+    set end [expr {min($settle + $window, [lindex $times end])}]
+    set mean [outlay::waveform::average $times $common_mode $settle $end]
+    if {abs($mean - $vocm) > $cm_band} {
+        error [format "thd: the outputs sit at %.4f V, more than %g V from vocm" $mean $cm_band]
+    }
+    set expected [expr {2.0 / acos(-1) * $amplitude * $gain}]
+    if {abs($fundamental / $expected - 1) > $band} {
+        error [format "thd: the fundamental is %.4f mV, not within %g %% of %.4f mV" \
+            [expr {1e3 * $fundamental}] [expr {100 * $band}] [expr {1e3 * $expected}]]
+    }
 }
 
 # Read the distortion that ngspice's own fourier command printed
@@ -98,8 +129,9 @@ proc rfia::thd::measure {folder header netlist vdd {step {}} {settle {}}} {
     set start [clock milliseconds]
     set log [outlay::bench::run_ngspice $folder thd.sp thd]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    set wave [outlay::waveform::read [file join $folder thd.dat] {time vo}]
+    set wave [outlay::waveform::read [file join $folder thd.dat] {time vo cm}]
     set amplitudes [reading [dict get $wave time] [dict get $wave vo] $settle]
+    check [dict get $wave time] [dict get $wave cm] $settle [lindex $amplitudes 0]
     return [dict create thd_pct [outlay::fft::thd_pct $amplitudes] \
         fund_mv [expr {1e3 * [lindex $amplitudes 0]}] amplitudes $amplitudes \
         fourier_pct [fourier_pct $log] seconds $seconds]
