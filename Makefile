@@ -151,7 +151,7 @@ THD_STEP_POINTS := "tt 27 1.8 25 100" "tt 27 1.8 50 100" "tt 27 1.8 100 100" "tt
 	"ss_hot -40 1.62 50 100" "ss_hot -40 1.62 200 100" "ss_hot -40 1.62 800 100" \
 	"ss_hot -40 1.62 200 200" "ss_hot -40 1.62 200 400"
 
-.PHONY: thd-step thd-run
+.PHONY: thd-step thd-run thd-fund
 thd-step:
 	@mkdir -p build/probe doc/runs
 	@(echo "# tclsh rfia/benches/thd.tcl study build/probe/thd_step $(JOBS) ... (make thd-step)"; \
@@ -170,6 +170,20 @@ thd-run:
 		echo; echo "# spec/values.csv"; cat build/signoff/rfia.sim.thd/spec/values.csv) > build/probe/thd_run.txt
 	@test "$$(cat build/probe/thd_run.status)" = 0
 	cp build/probe/thd_run.txt doc/runs/thd_schematic.txt
+
+# The fundamental of every corner point of the kept run against 2/pi of the
+# tone times the gain that the ac bench reads at the same point
+thd-fund:
+	@mkdir -p build/probe doc/runs
+	signoff sim signoff/rfia.toml ac --schematic > build/probe/thd_ac.txt
+	@(echo "# tclsh rfia/benches/thd.tcl fundamental doc/runs/thd_schematic.txt build/probe/thd_ac.txt"; \
+		echo "# (make thd-fund) of $$(date +%F) at commit $$(git rev-parse --short HEAD), the gain from"; \
+		echo "# signoff sim signoff/rfia.toml ac --schematic"; \
+		tclsh rfia/benches/thd.tcl fundamental doc/runs/thd_schematic.txt build/probe/thd_ac.txt; \
+		echo $$? > build/probe/thd_fund.status) > build/probe/thd_fund.txt
+	@cat build/probe/thd_fund.txt
+	@test "$$(cat build/probe/thd_fund.status)" = 0
+	cp build/probe/thd_fund.txt doc/runs/thd_fund.txt
 
 .PHONY: review check-load-shift check-card-tc record-review
 

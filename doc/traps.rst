@@ -103,6 +103,21 @@ same solution, so the benches switch phases with ``alter``. Source stepping
 0.10 V, and the loop bench refuses an operating point off the rails or more
 than 0.25 V from ``vocm`` (doc/loop.rst).
 
+The block also has stable states with both outputs at a rail, and the first
+solution of a transient can land on one with no error. Under the usual
+``.nodeset``, mismatch sample 21 at tt, 27 degC and 1.8 V, with both inputs at
+0.30 V and ``chop`` low, converged with both outputs at 1.795 V, ``dp`` and
+``dn`` at 1.1 mV and ``cmfb`` at 1.18 V. Sample 17, with 10 mV across the
+inputs (0.295 and 0.305 V), converged with both outputs at 1.3 mV and the tail
+at 1.76 V. In both the transient stayed there for 1.1 ms with the chopper
+running, and sample 17 read 0.00004 % of distortion on a 0.6 uV fundamental.
+Sample 17 stayed latched after its inputs were brought back to 0.30 V. With
+``chop`` high, sample 21 starts at its normal operating point, as do both
+samples when the node set also holds ``tail`` (1.22 V), ``dp`` and ``dn``
+(0.62 V) and ``cmfb`` (0.52 V). The distortion bench sets those, starts its
+tone at zero phase and fails when the outputs sit more than 0.25 V from
+``vocm``.
+
 Under signoff's start-up file (``ngbehavior=hsa``) the supply transient of the
 block at ff, res high, cap high, -40 degC and 1.98 V stopped with "Timestep too
 small" at an inner node of an R2 unit on the first chopper edge, with 10 ns or
@@ -177,6 +192,12 @@ accepts ``Inf``, ``NaN``, ``0x10`` and ``0b11``, ``expr`` reads ``010`` as octal
 ``Value is not numeric!`` and still exit 0 with a malformed ``rfia_res``, and
 ``0x10`` drew a 16 um unit. The sizes reader, the limits reader and the lookup
 match the decimal form first (``outlay/number.tcl``) and check the value after.
+
+A time computed in Tcl as a sum can lie past the same time printed into a
+deck. The distortion record stops at ``tran ... 0.0012``, while 0.2e-3 + 1e-3
+is 0.0012000000000000001 in Tcl, so a window to that sum lay outside the
+record and was refused. The distortion bench ends its window at the record's
+last point when the two differ by less than 1 ps.
 
 A Tcl script that writes to a closed pipe (``bin/outlay sizes | head -1``) gets
 an error on ``puts`` and prints a stack trace. The front end ends quietly with

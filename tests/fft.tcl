@@ -145,10 +145,12 @@ test fft-ngspice-record "an ngspice record reads the hand amplitudes and agrees 
 } -result {{50.0000 0.0000 0.2500 0.0000 0.0000 0.0000 0.0000} 0.5000 1}
 
 # The deck drives 20 mVpp across the inputs at 51 kHz, half on each
-test fft-deck-tone "the bench deck drives 5 mV a side at 51 kHz and records 1.1 ms" -body {
+test fft-deck-tone "the bench deck drives 5 mV a side at 51 kHz, records 1.1 ms and sets the usual node set" -body {
     set deck [split [rfia::thd::deck header.spice cells.spice 1.8 100e-9 0.1e-3] \n]
-    list [lsearch -inline $deck "vinp *"] [lsearch -inline $deck "vinn *"] [lsearch -inline $deck "tran *"]
-} -result {{vinp inp 0 dc 0.3 sin(0.3 0.005 51000)} {vinn inn 0 dc 0.3 sin(0.3 -0.005 51000)} {tran 10n 0.0011 0 1e-07}}
+    list [lsearch -inline $deck "vinp *"] [lsearch -inline $deck "vinn *"] [lsearch -inline $deck "tran *"] \
+        [llength [lsearch -all -glob $deck ".nodeset v(outp)=0.9 v(outn)=0.9 v(xdut.sp)=0.35\
+            v(xdut.sn)=0.35 v(xdut.ca)=0.3 v(xdut.cb)=0.3 v(xdut.tail)=*"]]
+} -result {{vinp inp 0 dc 0.3 sin(0.3 0.005 51000)} {vinn inn 0 dc 0.3 sin(0.3 -0.005 51000)} {tran 10n 0.0011 0 1e-07} 1}
 
 test fft-fourier-missing "a log without ngspice's fourier line fails" -body {
     expect_error {rfia::thd::fourier_pct "no fourier here"}
@@ -183,3 +185,22 @@ test fft-bench-latched "outputs latched near ground or just past 0.25 V from voc
             [expect_error {rfia::thd::check $times [list $level $level $level] 0.1e-3 63.5e-3}]
     }
 } -result {1 1 0 0 1}
+
+# 19.98 dB is a gain of 9.9770, so 2/pi x 10 mV x 9.9770 = 63.5156 mV;
+# 63.5 mV reads 0.99976 of it and 31.75 mV half
+test fft-fundamental-check "the fundamental check reads the hand ratios" -body {
+    set output [exec tclsh rfia/benches/thd.tcl fundamental tests/cases/fft_sim_thd.txt \
+        tests/cases/fft_sim_ac.txt]
+    lmap line [lrange [split $output \n] 1 end] {lindex $line end}
+} -result {0.99976 0.49988 0.99976}
+
+test fft-fundamental-inputs "a garbled, repeated, missing or short run fails the fundamental check" -body {
+    lmap pair {{fft_sim_garbled.txt fft_sim_ac.txt} {fft_sim_twice.txt fft_sim_ac.txt}
+            {no_such.txt fft_sim_ac.txt} {fft_sim_thd.txt fft_sim_ac_short.txt}} {
+        lassign $pair thd ac
+        catch {exec tclsh rfia/benches/thd.tcl fundamental tests/cases/$thd tests/cases/$ac 2>@1} message
+        lsearch -inline -glob [split $message \n] "thd: *"
+    }
+} -match glob -result [list "*gives no fund_mv for thd at tt temp=27 vdd=1.8" \
+    "*gives thd at tt temp=27 vdd=1.8 twice" "*cannot read tests/cases/no_such.txt" \
+    "*has no gain at ss_hot temp=-40 vdd=1.62"]

@@ -43,9 +43,10 @@ proc rfia::thd::deck {header netlist vdd step settle} {
     set stop [format %g [expr {$settle + $window}]]
     set frequency [format %g [expr {$chopper + $tone}]]
 
-    # Start both inputs at the common mode. With 10 mV across them at the
-    # first solution, mismatch sample 17 at tt settled with both outputs
-    # latched near ground, where it then stayed.
+    # Start both inputs at the common mode, and guess the first stage and
+    # the CMFB as well. With the outputs and summing nodes alone, two
+    # mismatch samples at tt found a state with both outputs at a rail,
+    # where the chopper then left them.
     set half [format %g [expr {$amplitude / 2}]]
     return [join [list "rfia distortion, chopper running" \
         ".include \"$header\"" ".include \"$netlist\"" \
@@ -56,7 +57,8 @@ proc rfia::thd::deck {header netlist vdd step settle} {
         "vchop chop 0 pulse(0 $vdd 0 10n 10n $high [format %g $period])" \
         "vchopb chopb 0 pulse($vdd 0 0 10n 10n $high [format %g $period])" \
         "cloadp outp 0 2p" "cloadn outn 0 2p" \
-        ".nodeset v(outp)=0.9 v(outn)=0.9 v(xdut.sp)=0.35 v(xdut.sn)=0.35 v(xdut.ca)=0.3 v(xdut.cb)=0.3" \
+        [join {".nodeset v(outp)=0.9 v(outn)=0.9 v(xdut.sp)=0.35 v(xdut.sn)=0.35 v(xdut.ca)=0.3 v(xdut.cb)=0.3"
+            "v(xdut.tail)=1.22 v(xdut.dp)=0.62 v(xdut.dn)=0.62 v(xdut.cmfb)=0.52"}] \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "tran 10n $stop 0 [format %g $step]" "let vo = v(outp) - v(outn)" \
         "let cm = (v(outp) + v(outn)) / 2" "wrdata thd.dat vo cm" \
@@ -95,11 +97,11 @@ proc rfia::thd::check {times common_mode settle fundamental} {
     set end [expr {min($settle + $window, [lindex $times end])}]
     set mean [outlay::waveform::average $times $common_mode $settle $end]
     if {abs($mean - $vocm) > $cm_band} {
-        error [format "thd: the outputs sit at %.4f V, more than %g V from vocm" $mean $cm_band]
+        error [format "the outputs sit at %.4f V, more than %g V from vocm" $mean $cm_band]
     }
     set expected [expr {2.0 / acos(-1) * $amplitude * $gain}]
     if {abs($fundamental / $expected - 1) > $band} {
-        error [format "thd: the fundamental is %.4f mV, not within %g %% of %.4f mV" \
+        error [format "the fundamental is %.4f mV, not within %g %% of %.4f mV" \
             [expr {1e3 * $fundamental}] [expr {100 * $band}] [expr {1e3 * $expected}]]
     }
 }
@@ -108,7 +110,7 @@ proc rfia::thd::check {times common_mode settle fundamental} {
 proc rfia::thd::fourier_pct {log} {
     set found [regexp -all -inline -line {THD:\s*(\S+)\s*%} $log]
     if {[llength $found] != 2 || ![outlay::bench::is_number [lindex $found 1]]} {
-        error "thd: the log holds no single fourier THD"
+        error "the log holds no single fourier THD"
     }
     return [lindex $found 1]
 }
@@ -144,7 +146,7 @@ proc rfia::thd::study {folder jobs points} {
     variable script
     variable cells
     if {[auto_execok ngspice] eq ""} {
-        error "thd: ngspice is not on the PATH"
+        error "ngspice is not on the PATH"
     }
     set limits [outlay::limits::read [file join $root signoff rfia.limits.toml]]
     set folder [file normalize $folder]
@@ -189,6 +191,56 @@ proc rfia::thd::study {folder jobs points} {
     }
 }
 
+# Read the lines that signoff sim prints for a bench into a dict of point
+# to figure; a point given twice or a garbled figure fails
+proc rfia::thd::sim_figures {path bench figure} {
+    if {[catch {open $path r} channel]} {
+        error "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    set figures {}
+    foreach line [split $text \n] {
+        if {![regexp "^$bench (\\S+ temp=\\S+ vdd=\\S+): (.*)\$" $line -> where values]} {
+            continue
+        }
+        if {![regexp "(?:^|, )$figure=(\[^,\\s\]+)" $values -> value]
+                || ![outlay::bench::is_number $value]} {
+            error "$path gives no $figure for $bench at $where"
+        }
+        if {[dict exists $figures $where]} {
+            error "$path gives $bench at $where twice"
+        }
+        dict set figures $where $value
+    }
+    if {[dict size $figures] == 0} {
+        error "$path holds no $figure of $bench"
+    }
+    return $figures
+}
+
+# Print the fundamental of every point of a distortion run beside 2/pi of
+# the tone times the gain that the ac bench read at the same point
+proc rfia::thd::fundamental_check {thd_path ac_path} {
+    variable amplitude
+    set fundamentals [sim_figures $thd_path thd fund_mv]
+    set gains [sim_figures $ac_path ac gain_db]
+    puts [format "%-28s %10s %9s %11s %8s" point fund_mv gain_db expected_mv ratio]
+    set ratios {}
+    dict for {where fundamental} $fundamentals {
+        if {![dict exists $gains $where]} {
+            error "$ac_path has no gain at $where"
+        }
+        set gain [dict get $gains $where]
+        set expected [expr {2.0 / acos(-1) * $amplitude * pow(10, $gain / 20.0) * 1e3}]
+        set ratio [expr {$fundamental / $expected}]
+        lappend ratios $ratio
+        puts [format "%-28s %10.4f %9.4f %11.4f %8.5f" $where $fundamental $gain $expected $ratio]
+    }
+    puts [format "%d points, fund_mv over 2/pi x 10 mV x gain from %.5f to %.5f" \
+        [llength $ratios] [tcl::mathfunc::min {*}$ratios] [tcl::mathfunc::max {*}$ratios]]
+}
+
 # Print the figures for signoff, or run a study point or a study
 outlay::bench::main thd {
     set mode [lindex $argv 0]
@@ -204,9 +256,12 @@ outlay::bench::main thd {
             [dict get $run netlist] [dict get $run vdd] [lindex $argv 1] [lindex $argv 2]]
         puts "study [dict get $figures thd_pct] [dict get $figures fund_mv]\
             [dict get $figures fourier_pct] [dict get $figures seconds]"
+    } elseif {$mode eq "fundamental" && $argc == 3} {
+        rfia::thd::fundamental_check [lindex $argv 1] [lindex $argv 2]
     } elseif {$mode eq "study" && $argc >= 4} {
         rfia::thd::study [lindex $argv 1] [lindex $argv 2] [lrange $argv 3 end]
     } else {
-        error "usage: thd.tcl | thd.tcl point STEP SETTLE | thd.tcl study FOLDER JOBS POINT..."
+        error "usage: thd.tcl | thd.tcl point STEP SETTLE | thd.tcl study FOLDER JOBS POINT...\
+            | thd.tcl fundamental THD_RUN AC_RUN"
     }
 }
