@@ -81,6 +81,105 @@ run, the bias stayed dead at tt, 27 degC, 1.62 V (``vres`` ended at 0.78 uV)
 and at ss_hot, -40 degC, 1.62 V (4.9 nV), and at ff_cold, 125 degC, 1.98 V it
 crept up from leakage in 78 us.
 
+Distortion
+----------
+
+``rfia/benches/thd.tcl`` runs the block with the chopper at 50 kHz and one
+tone of 20 mVpp across the inputs (5 mV a side about 0.30 V) at 51 kHz. The
+input chopper brings the tone down to 1 kHz, where the gain network sets the
+differential output. A tone at 1 kHz itself would be moved up to the carrier
+instead. The output also carries the chopper products at 49, 99, 101 kHz and
+so on, which all lie on multiples of 1 kHz and on none of the second to
+seventh harmonics. The tone starts at zero phase, so the first solution has
+both inputs at 0.30 V.
+
+The record runs 1.1 ms with a maximum step of 200 ns. The first 0.1 ms is
+left to settle, and the window of the last 1 ms holds 50 chopper periods and
+one period of 1 kHz, so every product falls on a bin. ``outlay/fft.tcl``
+resamples ``v(outp) - v(outn)`` by linear interpolation onto 20000 evenly
+spaced points of the window and takes the DFT at the first seven multiples of
+1 kHz. The bench prints the distortion and the fundamental:
+
+============ ===========================================================
+Figure       Meaning
+============ ===========================================================
+``thd_pct``  harmonics 2 to 7 over the fundamental, rms sum, in percent
+``fund_mv``  fundamental peak in mV, about 2/pi x 10 mV x R2/R1 = 63.7 mV
+============ ===========================================================
+
+The reading fails on a window that does not hold a whole number of periods of
+1 kHz and of 50 kHz, on a record that does not cover the window or whose time
+does not rise, and on fewer than 1000 simulator points in the window. The
+bench also fails when the mean output common mode over the window is more
+than 0.25 V from ``vocm``, or when the fundamental is more than 10 % from
+63.66 mV. Either means that the block is not amplifying the tone, and its
+distortion figure would mean nothing (see the Traps chapter, Kit models in
+ngspice, on the states with both outputs at a rail). Besides the usual node
+set, the deck guesses ``tail`` (1.22 V), ``dp`` and ``dn`` (0.62 V) and
+``cmfb`` (0.52 V) for the first solution. ngspice's ``fourier`` command
+prints its own reading of the same window into ``ngspice.log`` for
+comparison.
+
+The step and the settling time were chosen by ``make thd-step`` of 2026-12-21
+at commit 3ca65c2 (``doc/runs/thd_step.txt``). The rule takes the coarsest
+maximum step whose distortion agrees with a step a quarter as long within
+0.01 % absolute and whose fundamental agrees within 0.1 %, at tt, 27 degC,
+1.8 V and at the corner with the most distortion (ss_hot, -40 degC, 1.62 V):
+
+========== ====== ========== ========== ======= ===================================
+Point      Step   thd_pct    fund_mv    Against Result
+========== ====== ========== ========== ======= ===================================
+tt         800 ns 0.00180    63.1818    200 ns  fails, fundamental 0.51 % low
+tt         400 ns 0.00314    63.4382    100 ns  fails, fundamental 0.13 % low
+tt         200 ns 0.00323    63.5041    50 ns   passes, 0.00029 % and 0.03 % apart
+tt         100 ns 0.00340    63.5207    25 ns   passes, 0.0034 % and 0.01 % apart
+ss_hot     800 ns 0.00478    63.1800    200 ns  fails, fundamental 0.51 % low
+ss_hot     200 ns 0.00689    63.5035    50 ns   passes, 0.00032 % and 0.03 % apart
+========== ====== ========== ========== ======= ===================================
+
+At 50 ns the figures were 0.00352 % and 63.5248 mV at tt and 0.00721 % and
+63.5243 mV at ss_hot, and at 25 ns 0.00677 % and 63.5272 mV at tt. The
+distortion moves by a few thousandths of a percent between steps, because
+each harmonic is only a few microvolts, so the figure can be trusted to about
+0.005 %. The step is 200 ns. A settling time of 0.2 ms or 0.4 ms in place of
+0.1 ms gave the same figures to the last digit at both points. One run takes
+about 30 s alone on one core.
+
+The run ``make thd-run`` (``signoff sim signoff/rfia.toml thd --schematic``)
+of 2026-12-21 at commit 83ee04d judged both rows on the schematic
+(``doc/runs/thd_schematic.txt``):
+
+============ ============ ==================================== ==================
+Row          Worst        Point                                Range
+============ ============ ==================================== ==================
+thd          0.00366 %    tt, mismatch sample 9                0.00289 to 0.00366
+thd_corners  0.00689 %    ss_hot, -40 degC, 1.62 V             0.00112 to 0.00689
+============ ============ ==================================== ==================
+
+Both rows are met, with the distortion some 150 times under the 1 % row. The
+fundamental lay between 63.451 mV (ss_cold, 125 degC, 1.62 V) and 63.524 mV
+(ff_hot, -40 degC, 1.98 V) at the corner points, and between 63.353 mV
+(sample 29) and 63.652 mV (sample 28) in the mismatch samples.
+
+``make thd-fund`` sets each corner point's fundamental beside 2/pi x 10 mV
+times the gain that the ac bench reads at the same point
+(``doc/runs/thd_fund.txt``). At every one of the 42 points the fundamental is 0.99958 to
+0.99971 of that product, with the gain from ``signoff sim signoff/rfia.toml ac
+--schematic`` of the same date and commit.
+
+``tests/fft.tcl`` checks the reading on records written by the tests. A
+50 mV fundamental with 0.25 mV of third harmonic reads 0.5000 % with an
+offset and chopper products beside it, harmonics of 1.00499 % and 0.99840 %
+read on either side of the row, and 0.3 mV on the second or on the seventh
+harmonic read the same. A window of 0.95 periods of 1 kHz or 50.5 periods of
+the chopper, a record that stops at 0.7 ms, a record of 51 points, a time that
+repeats, and a garbled or missing file all fail. Linear interpolation of a
+63.5 mV sine at 1 kHz with steps of up to 600 ns stays within the hand bound
+of A w^2 h^2 / 8 = 0.113 uV. An ngspice record of 50 mV at 1 kHz, 0.25 mV at
+3 kHz and a 10 mV chopper square wave reads the hand amplitudes, and
+ngspice's ``fourier`` agrees within 0.001 %. The guards of the bench are
+checked just inside and just outside their bands, on both sides.
+
 Results
 -------
 
