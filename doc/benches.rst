@@ -142,12 +142,16 @@ At 50 ns the figures were 0.00352 % and 63.5248 mV at tt and 0.00721 % and
 distortion moves by a few thousandths of a percent between steps, because
 each harmonic is only a few microvolts, so the figure can be trusted to about
 0.005 %. The step is 200 ns. A settling time of 0.2 ms or 0.4 ms in place of
-0.1 ms gave the same figures to the last digit at both points. One run takes
-about 30 s alone on one core.
+0.1 ms gave the same figures to the last digit at both points. The node set
+was extended after the study, and the run below reads the same figures at
+ss_hot, -40 degC, 1.62 V.
 
 The run ``make thd-run`` (``signoff sim signoff/rfia.toml thd --schematic``)
 of 2026-12-21 at commit 83ee04d judged both rows on the schematic
-(``doc/runs/thd_schematic.txt``):
+(``doc/runs/thd_schematic.txt``). Its 72 runs, 30 samples and 42 corner points
+that both rows share, took 867 s on 3 cores, or 36 s a run. An earlier run of
+the same bench took 44 s a run, so on the 2 cores of CI the rows add about 22
+to 27 minutes.
 
 ============ ============ ==================================== ==================
 Row          Worst        Point                                Range
@@ -163,9 +167,9 @@ fundamental lay between 63.451 mV (ss_cold, 125 degC, 1.62 V) and 63.524 mV
 
 ``make thd-fund`` sets each corner point's fundamental beside 2/pi x 10 mV
 times the gain that the ac bench reads at the same point
-(``doc/runs/thd_fund.txt``). At every one of the 42 points the fundamental is 0.99958 to
-0.99971 of that product, with the gain from ``signoff sim signoff/rfia.toml ac
---schematic`` of the same date and commit.
+(``doc/runs/thd_fund.txt``). At every one of the 42 points the fundamental
+is 0.99958 to 0.99971 of that product, with the gain from ``signoff sim
+signoff/rfia.toml ac --schematic`` of the same date and commit.
 
 ``tests/fft.tcl`` checks the reading on records written by the tests. A
 50 mV fundamental with 0.25 mV of third harmonic reads 0.5000 % with an
