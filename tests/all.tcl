@@ -409,6 +409,7 @@ source tests/review.tcl
 source tests/prediction.tcl
 source tests/noise.tcl
 source tests/cmrr.tcl
+source tests/fft.tcl
 
 # Report
 set passed $tcltest::numTests(Passed)
