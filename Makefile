@@ -208,6 +208,15 @@ thd-fund:
 	@test "$$(cat build/probe/thd_fund.status)" = 0
 	cp build/probe/thd_fund.txt doc/runs/thd_fund.txt
 
+# The block started in a latched state: a listed miss while it stays there
+.PHONY: check-latch
+check-latch:
+	@mkdir -p build/probe doc/runs
+	@(tclsh rfia/benches/latch.tcl build/probe/latch; echo $$? > build/probe/latch.status) \
+		| tee build/probe/latch.txt
+	cp build/probe/latch.txt doc/runs/latch.txt
+	@test "$$(cat build/probe/latch.status)" = 0
+
 .PHONY: review check-load-shift check-card-tc record-review
 
 # Both design-review checks into build/review; CI runs them with make

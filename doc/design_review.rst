@@ -289,6 +289,46 @@ Release 2 work orders".
        offset cancel (tests/cmrr.tcl). Not covered yet: the demod bench on a
        netlist with a planted 1 mV offset (the next release of benches).
 
+Findings of the Release 2 benches
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - The block has stable states with both outputs at a rail. Under the
+       usual ``.nodeset``, the distortion bench's first solution at tt
+       mismatch sample 17 (10 mV across the inputs, chopper held) put both
+       outputs at 1.3 mV, and the transient stayed there with the chopper
+       running and read a false pass. Sample 21 started with both outputs at
+       1.795 V. Once there, the common-mode amplifier's sensing devices are
+       out of their range and the loop does not pull the outputs back.
+     - major
+     - Not mended yet. The benches that run mismatch samples (distortion and
+       CMRR) set the first-stage outputs, the tail and the CMFB output in
+       their node set and fail when the outputs sit more than 0.25 V from
+       ``vocm``. The startup bench now also fails when the outputs end the
+       record more than 0.25 V from ``vocm``, and all 42 points pass it
+       (``signoff sim signoff/rfia.toml startup --schematic`` of 2026-12-21
+       at commit 8f25b09 with that check). A mend of the common-mode
+       amplifier's range waits for its own work order.
+     - ``make check-latch`` (``rfia/benches/latch.tcl``, doc/runs/latch.txt)
+       starts sample 17 in the latched state and runs the chopper for
+       200 us with the inputs at 0.30 V. It ends latched at 1.3 mV and is
+       listed as ``outlay:miss:output_latch``.
+
+With the 30 mismatch samples of each CMRR corner, the output common mode
+spreads from 0.765 V to 1.006 V about the 0.9 V of ``vocm`` (standard
+deviation 52 mV, ``make cmrr-schematic`` of 2026-12-21 at commit 6b9e59e).
+No row judges it, and at 3 sigma it reaches the 0.25 V window that the
+benches accept.
+
 The pair probe
 --------------
 

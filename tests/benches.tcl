@@ -94,6 +94,33 @@ test startup-op-garbled "a garbled operating-point line fails" -body {
     expect_error {rfia::startup::operating "startup_op 0.O5"}
 } -match glob -result "*is not a number"
 
+test startup-outputs-window "outputs ending 0.26 V off vocm fail and 0.24 V off pass, above and below" -body {
+    set results {}
+    foreach offset {0.26 0.24 -0.26 -0.24} {
+        set level [expr {0.9 + $offset}]
+        lappend results [catch {rfia::startup::outputs [list 0.0 $level] [list 0.0 $level]}]
+    }
+    set results
+} -result {1 0 1 0}
+
+test startup-outputs-latched "outputs latched at 1.3 mV fail with the common mode in the message" -body {
+    expect_error {rfia::startup::outputs {0.9 0.0013} {0.9 0.0013}}
+} -match glob -result "*common mode of 0.001 V*latched"
+
+test startup-outputs-split "outputs apart at 0.6 and 1.2 V pass on their common mode" -body {
+    format %.3f [rfia::startup::outputs {0.6} {1.2}]
+} -result 0.900
+
+source rfia/benches/latch.tcl
+
+test latch-verdict "a latched start that ends 0.26 V off vocm stays latched and 0.24 V off recovers, both sides" -body {
+    lmap end {1.16 1.14 0.64 0.66} {rfia::latch::verdict 0.0013 $end}
+} -result {latched recovered latched recovered}
+
+test latch-normal-start "a case that starts at its operating point fails" -body {
+    expect_error {rfia::latch::verdict 0.91 0.9}
+} -match glob -result "*started at its normal operating point*"
+
 # Write the schematic of the block less the lines that a pattern matches,
 # with the header of a corner as signoff writes it, into a folder
 proc block_copy {folder drop process temp vdd} {

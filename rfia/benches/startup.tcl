@@ -12,6 +12,10 @@ namespace eval rfia::startup {
     # The bias resistor carries about 50 mV at 1 uA; under 5 mV the bias
     # counts as dead
     variable floor 5e-3
+
+    # The outputs must end at their common mode, not latched at a rail
+    variable vocm 0.9
+    variable window 0.25
 }
 
 # Write the deck: an operating point at full supply for the known current,
@@ -31,7 +35,7 @@ proc rfia::startup::deck {header netlist vdd} {
         ".nodeset v(outp)=0.9 v(outn)=0.9 v(xdut.sp)=0.35 v(xdut.sn)=0.35 v(xdut.ca)=0.3 v(xdut.cb)=0.3" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "op" "let vres = v(xdut.vres)" "echo \"startup_op $&vres\"" \
-        "tran 20n $stop 0 $step uic" "wrdata startup.dat v(xdut.vres)" \
+        "tran 20n $stop 0 $step uic" "wrdata startup.dat v(xdut.vres) v(outp) v(outn)" \
         "quit" ".endc" ".end"
     return [join $lines \n]\n
 }
@@ -59,6 +63,18 @@ proc rfia::startup::reading {times values target} {
     return [expr {$last - $ramp}]
 }
 
+# Check that the outputs end the record at their common mode
+proc rfia::startup::outputs {outp outn} {
+    variable vocm
+    variable window
+    set common [expr {([lindex $outp end] + [lindex $outn end]) / 2.0}]
+    if {abs($common - $vocm) > $window} {
+        error [format "startup: the outputs end at a common mode of %.3f V, more than %g V from\
+            vocm, so the block started latched" $common $window]
+    }
+    return $common
+}
+
 # Run the deck in a folder and return the start-up time in s
 proc rfia::startup::measure {folder header netlist vdd} {
     file mkdir $folder
@@ -68,8 +84,10 @@ proc rfia::startup::measure {folder header netlist vdd} {
     file delete [file join $folder startup.dat]
     set log [outlay::bench::run_ngspice $folder startup.sp startup]
     set target [operating $log]
-    set wave [outlay::waveform::read [file join $folder startup.dat] {time vres}]
-    return [reading [dict get $wave time] [dict get $wave vres] $target]
+    set wave [outlay::waveform::read [file join $folder startup.dat] {time vres outp outn}]
+    set time [reading [dict get $wave time] [dict get $wave vres] $target]
+    outputs [dict get $wave outp] [dict get $wave outn]
+    return $time
 }
 
 # Print the figure for signoff
