@@ -83,12 +83,14 @@ size-check: tables
 # measured on the netlist with the card's resistor coefficient.
 .PHONY: measured
 VALUES ?= build/signoff/rfia/spec/values.csv
-MEASURED_ROWS ?= gain supply_current phase_margin cm_phase_margin startup
+MEASURED_ROWS ?= gain supply_current noise cmrr phase_margin cm_phase_margin startup
+NOISE_RUNS ?= build/signoff/rfia/spec/noise
 
 measured: tables
 	@test -n "$(LABEL)" || { echo "measured: give LABEL, the run that wrote $(VALUES)"; exit 1; }
 	tclsh rfia/measured.tcl -label "$(LABEL)" -rows "$(MEASURED_ROWS)" \
-		$(if $(CARD),-card $(CARD) -card-label "$(CARD_LABEL)") $(VALUES)
+		$(if $(CARD),-card $(CARD) -card-label "$(CARD_LABEL)") \
+		$(if $(filter noise,$(MEASURED_ROWS)),-noise-runs $(NOISE_RUNS)) $(VALUES)
 
 # Schematics of the cells from the sizes
 netlist:
