@@ -91,7 +91,13 @@ The lower ends are the kit's least drawn sizes. The reader refuses any other val
 | `make loop-run` | runs the loop bench at every point on the schematic, into doc/runs/loop.txt (outside CI) |
 | `make review` | both design-review checks into build/review, and fails if either fails: `check-load-shift` (finding 1, an operating point with the first-stage loads 5 % wider and narrower at every point) and `check-card-tc` (finding 4, the supply bench on a copy with the card's resistor coefficient) |
 | `make record-review` | runs `make review` and keeps its reports in doc/runs/load_shift.txt, card_tc_supply.txt and card_tc_supply.csv |
-| `make measured LABEL=...` | writes doc/measured.rst from the values of a sign-off run and the closed-loop model (`VALUES`, `CARD` and `CARD_LABEL` name the inputs) |
+| `make noise-run` | runs the noise bench at every point on the schematic, into doc/runs/noise_schematic.txt (outside CI) |
+| `make check-noise-prediction` | runs the noise bench at every point and holds each against the Noise table of the committed doc/sizing.rst within 0.5 dB; the fault `pair_width_prediction` runs it |
+| `make cmrr-schematic` | runs the cmrr bench over its 210 samples on the schematic, into doc/runs/cmrr_schematic.txt (outside CI) |
+| `make cmrr-inband` | the in-band CMRR from running-chopper transients at the tt samples, into doc/runs/cmrr_inband.txt (outside CI, after `make cmrr-schematic`; `CMRR_SAMPLES=30` runs all) |
+| `make thd-step`, `make thd-run`, `make thd-fund` | the distortion bench's step and settling study, its run of both rows on the schematic, and its fundamental against the ac gain, into doc/runs/thd_*.txt (outside CI) |
+| `make check-latch` | starts the block in a latched state and fails while it stays there, into doc/runs/latch.txt (outside CI; a listed miss) |
+| `make measured LABEL=...` | writes doc/measured.rst from the values of a sign-off run and the closed-loop model (`VALUES`, `CARD`, `CARD_LABEL` and `NOISE_RUNS` name the inputs) |
 | `make signoff` | builds the layouts and tables and runs the sign-off |
 | `make test` | builds the layouts and every table and runs the own tests |
 
@@ -110,5 +116,5 @@ The lower ends are the kit's least drawn sizes. The reader refuses any other val
 | `rfia/benches/` | the benches that signoff runs, and probes |
 | `rfia/measured.tcl` | the writer of doc/measured.rst |
 | `signoff/` | rfia.toml, the locked limits and the pending list |
-| `tests/` | own tests, inputs in tests/cases, fault patches in tests/faults |
+| `tests/` | own tests, inputs written here in tests/cases, files taken from runs in tests/fixtures, fault patches in tests/faults |
 | `doc/` | the design review, the sizing report, the traps met on this machine and run records |
