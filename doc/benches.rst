@@ -27,6 +27,8 @@ Bench        Analysis                       Figure    Row
              phase held
 ``cmrr``     AC at 50 kHz, each phase held, cmrr_db   cmrr, min 60 dB, 30 samples at
              differential and common mode             each of 7 corners
+``thd``      transient, chopper running,    thd_pct   thd (30 samples) and thd_corners,
+             one tone at 51 kHz                       max 1 %
 ============ ============================== ========= ==========================================
 
 Operating point
@@ -395,25 +397,30 @@ Results
 -------
 
 The run ``signoff run signoff/rfia.toml --only spec`` of 2026-12-21 at commit
-4589e0a judged every row at all 42 points on the schematic, and each met its
-limit:
+e764c67 judged every row at all its points and samples on the schematic, and
+each met its limit. It took 590 s on 8 cores (76 minutes of CPU).
 
-=================== ============ ======================================== ================
-Row                 Worst        Point                                    Range
-=================== ============ ======================================== ================
+=================== ============ ======================================== ==================
+Row                 Worst        Point or sample                          Range
+=================== ============ ======================================== ==================
 gain                19.974 dB    ss_cold, 125 degC, 1.62 V                19.974 to 19.984
-supply_current      38.98 uA     ff_cold, 125 degC, 1.98 V                15.97 to 38.98
+supply_current      38.98 uA     ff_cold, 125 degC, 1.98 V                15.98 to 38.98
+noise               5.99 uVrms   ss_hot, 125 degC, 1.62 V                 5.28 to 5.99
+cmrr                66.05 dB     ff_hot, sample 20                        66.05 to 104.63
+thd                 0.00366 %    tt, sample 9                             0.00289 to 0.00366
+thd_corners         0.00689 %    ss_hot, -40 degC, 1.62 V                 0.00112 to 0.00689
 phase_margin        86.42 deg    ss_cold, -40 degC, 1.62 V                86.42 to 94.81
 cm_phase_margin     70.10 deg    ss_cold, -40 degC, 1.62 V                70.10 to 76.60
 startup             0 us         every point                              0
-=================== ============ ======================================== ================
+=================== ============ ======================================== ==================
 
 The start-up reads 0 us because at every point the bias current enters its
 band before the ramp ends and stays in it (at ss_hot, -40 degC and 1.62 V it
-overshoots by 6 % at 9.2 us and is back in the band by 9.8 us). Both chopper
-phases gave the same gain and margins at every point, and signoff keeps one
-value where both print the same number. ``doc/measured.rst`` sets each figure
-beside the closed-loop model's prediction.
+overshoots by 6 % at 9.2 us and is back in the band by 9.8 us), and the
+outputs end within 0.25 V of ``vocm``. Both chopper phases gave the same
+gain, noise and margins at every point, and signoff keeps one value where
+both print the same number. ``doc/measured.rst`` sets each figure beside the
+closed-loop model's prediction.
 
 Tests
 -----

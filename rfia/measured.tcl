@@ -490,7 +490,10 @@ proc rfia::measured::parts_section {parts figures wheres} {
     set lines [list "Noise by part" "~~~~~~~~~~~~~" "" \
         "Each part is referred to the input over 1 Hz to 1 kHz in uVrms, predicted / measured, in the" \
         "phase that the bench reports. The noise bench also reads the tail, bias and common-mode" \
-        "amplifier, which the model leaves out as common mode, in its own column." ""]
+        "amplifier, which the model leaves out as common mode, in its own column. The model takes" \
+        "R1 and R2 at the worse of the card's temperature coefficient and ngspice's flat body, which" \
+        "at -40 degC is the card's, about 17 % higher, while the bench injects the flat body's" \
+        "noise. The network part therefore reads some 0.7 dB under the model at -40 degC." ""]
     set header [list Point]
     foreach {part title} $part_names {
         lappend header $title
