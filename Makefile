@@ -214,7 +214,8 @@ thd-fund:
 .PHONY: check-latch
 check-latch:
 	@mkdir -p build/probe doc/runs
-	@(tclsh rfia/benches/latch.tcl build/probe/latch; echo $$? > build/probe/latch.status) \
+	@(echo "# make check-latch of $$(date -u +%F) at commit $$(git rev-parse --short HEAD)"; \
+		tclsh rfia/benches/latch.tcl build/probe/latch; echo $$? > build/probe/latch.status) \
 		| tee build/probe/latch.txt
 	cp build/probe/latch.txt doc/runs/latch.txt
 	@test "$$(cat build/probe/latch.status)" = 0
