@@ -210,7 +210,7 @@ thd-fund:
 	@test "$$(cat build/probe/thd_fund.status)" = 0
 	cp build/probe/thd_fund.txt doc/runs/thd_fund.txt
 
-# The block started in a latched state: a listed miss while it stays there
+# A latched first solution: outside the rails, and left from a physical start
 .PHONY: check-latch
 check-latch:
 	@mkdir -p build/probe doc/runs

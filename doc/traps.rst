@@ -111,8 +111,11 @@ same solution, so the benches switch phases with ``alter``. Source stepping
 0.10 V, and the loop bench refuses an operating point off the rails or more
 than 0.25 V from ``vocm`` (doc/loop.rst).
 
-The block also has stable states with both outputs at a rail, and the first
-solution of a transient can land on one with no error. Under the usual
+The block also has first solutions with both outputs at a rail, and a
+transient that starts from one stays there with no error. They are of the
+same non-physical kind: at tt mismatch sample 17 below, the nodes of the CMFB
+degeneration resistor ``XCDP`` sit between -1.3e15 V and 591 V
+(``make check-latch``). Under the usual
 ``.nodeset``, mismatch sample 21 at tt, 27 degC and 1.8 V, with both inputs at
 0.30 V and ``chop`` low, converged with both outputs at 1.795 V, ``dp`` and
 ``dn`` at 1.1 mV and ``cmfb`` at 1.18 V. Sample 17, with 10 mV across the
@@ -124,7 +127,10 @@ Sample 17 stayed latched after its inputs were brought back to 0.30 V. With
 samples when the node set also holds ``tail`` (1.22 V), ``dp`` and ``dn``
 (0.62 V) and ``cmfb`` (0.52 V). The distortion bench sets those, starts its
 tone at zero phase and fails when the outputs sit more than 0.25 V from
-``vocm``.
+``vocm``. Started from the same outputs, first-stage drains, tail and CMFB
+output with every node outside the rails at 0.3 V, sample 17 recovers, and
+its output common mode is back within 0.25 V of ``vocm`` in 12 us, so the
+circuit itself does not latch there.
 
 Under signoff's start-up file (``ngbehavior=hsa``) the supply transient of the
 block at ff, res high, cap high, -40 degC and 1.98 V stopped with "Timestep too

@@ -113,13 +113,25 @@ test startup-outputs-split "outputs apart at 0.6 and 1.2 V pass on their common 
 
 source rfia/benches/latch.tcl
 
-test latch-verdict "a latched start that ends 0.26 V off vocm stays latched and 0.24 V off recovers, both sides" -body {
-    lmap end {1.16 1.14 0.64 0.66} {rfia::latch::verdict 0.0013 $end}
-} -result {latched recovered latched recovered}
+test latch-verdict "a start from outside the rails that ends 0.26 V off vocm stays latched and 0.24 V off recovers, both sides" -body {
+    lmap end {1.16 1.14 0.64 0.66} {rfia::latch::verdict 0.0013 3 $end}
+} -result {{latched from a physical start} recovered {latched from a physical start} recovered}
+
+test latch-inside-rails "a latched first solution with every node inside the rails is a latch" -body {
+    rfia::latch::verdict 1.795 0 0.9
+} -result {latched inside the rails}
 
 test latch-normal-start "a case that starts at its operating point fails" -body {
-    expect_error {rfia::latch::verdict 0.91 0.9}
+    expect_error {rfia::latch::verdict 0.91 0 0.9}
 } -match glob -result "*started at its normal operating point*"
+
+test latch-outside "nodes at 1.95 V and -0.15 V lie outside the rails and 1.85 V and -0.05 V do not" -body {
+    lsort [rfia::latch::outside {a 1.95 b -0.15 c 1.85 d -0.05 e 0.9}]
+} -result {a b}
+
+test latch-nodes "an operating point without outp or with a garbled node fails" -body {
+    list [expect_error {rfia::latch::nodes "outn = 0.9"}] [expect_error {rfia::latch::nodes "outp = 0.9\nxa = 1.2O"}]
+} -match glob -result {{*has no outp} {*gives xa as '1.2O'}}
 
 # Write the schematic of the block less the lines that a pattern matches,
 # with the header of a corner as signoff writes it, into a folder

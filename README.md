@@ -96,7 +96,7 @@ The lower ends are the kit's least drawn sizes. The reader refuses any other val
 | `make cmrr-schematic` | runs the cmrr bench over its 210 samples on the schematic, into doc/runs/cmrr_schematic.txt (outside CI) |
 | `make cmrr-inband` | the in-band CMRR from running-chopper transients at the tt samples, into doc/runs/cmrr_inband.txt (outside CI, after `make cmrr-schematic`; `CMRR_SAMPLES=30` runs all) |
 | `make thd-step`, `make thd-run`, `make thd-fund` | the distortion bench's step and settling study, its run of both rows on the schematic, and its fundamental against the ac gain, into doc/runs/thd_*.txt (outside CI) |
-| `make check-latch` | starts the block in a latched state and fails while it stays there, into doc/runs/latch.txt (outside CI; a listed miss) |
+| `make check-latch` | finds the latched first solution of a mismatch sample, and fails unless it has nodes outside the rails and the block recovers from a physical start near it, into doc/runs/latch.txt (outside CI) |
 | `make measured LABEL=...` | writes doc/measured.rst from the values of a sign-off run and the closed-loop model (`VALUES`, `CARD`, `CARD_LABEL` and `NOISE_RUNS` name the inputs) |
 | `make signoff` | builds the layouts and tables and runs the sign-off |
 | `make test` | builds the layouts and every table and runs the own tests |
