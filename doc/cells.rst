@@ -141,7 +141,11 @@ rfia_res
 
 The array holds R1 and R2 of both halves as 28 res_xhigh_po units of
 1.41/175.4 um in one row, with a dummy unit at each end. R1 of each half is
-two strings of two units in parallel, and R2 is ten units in series. The order
+two strings of two units in parallel, and R2 is ten units in series. The sizes
+give each half's R2 count on its own (``res.r2_series_p`` and
+``res.r2_series_n``), and the generator and the netlist writer draw each half
+from its own count. The sizer writes both equal, and the model refuses halves
+of different counts. The feedback-resistor fault sets half n to seven. The order
 is mirror-symmetric about the centre, so the centroid of each of the four
 resistors falls on it, and the two halves alternate everywhere but beside the
 centre. Each net runs on its own metal2 track above or below the row. The
