@@ -4,6 +4,7 @@ set rfia_root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $rfia_root outlay number.tcl]
 source [file join $rfia_root outlay sizefile.tcl]
 source [file join $rfia_root outlay table.tcl]
+source [file join $rfia_root outlay cmrr.tcl]
 source [file join $rfia_root rfia sizing.tcl]
 
 namespace eval rfia::measured {
@@ -400,11 +401,7 @@ proc rfia::measured::three_sigma_db {values} {
     if {[llength $values] < 2} {
         error "measured: a 3 sigma figure needs at least two samples"
     }
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + pow(10, -$value / 10.0)}]
-    }
-    return [expr {-20 * log10(3 * sqrt($sum / [llength $values]))}]
+    return [expr {[outlay::cmrr::rms_db $values] - 20 * log10(3)}]
 }
 
 # Table of a row of mismatch samples: the model's 3 sigma figure against the
