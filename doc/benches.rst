@@ -422,6 +422,59 @@ gain, noise and margins at every point, and signoff keeps one value where
 both print the same number. ``doc/measured.rst`` sets each figure beside the
 closed-loop model's prediction.
 
+Time budget
+-----------
+
+The rows and faults run as many ngspice runs as the table below gives. A run
+of each held-phase or short bench was timed alone on one core with ``signoff
+sim signoff/rfia.toml BENCH --schematic --corner tt --at temp=27`` (two runs
+each, commit c5c2d51), the cmrr run from ``make cmrr-schematic`` (210 runs in
+117 s on two cores, commit 6b9e59e) and the distortion run from ``make
+thd-run`` (72 runs in 867 s on three cores, commit 83ee04d). A distortion run
+alone took 32 to 38 s. The seconds hold signoff's own start of each run.
+
+=================  =======================================  ====  =============  ===========
+Bench or fault     What runs                                Runs  Seconds a run  CPU seconds
+=================  =======================================  ====  =============  ===========
+``supply``         every corner, temperature and supply     42    6.1            256
+``ac``             every corner, temperature and supply     42    1.4            59
+``startup``        every corner, temperature and supply     42    7.5            315
+``loop``           every corner, temperature and supply     42    1.9            80
+``noise``          every corner, temperature and supply     42    3.2            134
+``cmrr``           30 samples at each of 7 corners          210   1.1            231
+``thd``            30 samples and every corner point        72    36             2592
+feedback fault     the gain row on the patched block        42    1.4            59
+pair-width faults  the noise row, and the prediction check  126   3.2            403
+                   on the clean and the patched block
+table-axes fault   the proof on the clean and patched copy  2     about 70       about 140
+=================  =======================================  ====  =============  ===========
+
+The distortion bench takes 60 % of the CPU time. Its 1.1 ms record at a
+200 ns maximum step comes from the step and settling study
+(``doc/runs/thd_step.txt``), and neither is shortened to fit the budget.
+
+CI on a clean clone held to two cores (``taskset -c 0,1``) of 2026-12-21 at
+commit 375abdb took 2517 s in all, inside the 60 minutes:
+
+================================ ============
+Step                             Seconds
+================================ ============
+layout                           5
+tables                           161
+size check                       164
+netlist check                    0
+proof                            68
+check-load-shift                 60
+check-card-tc                    17
+sign-off (spec 1534, faults 234) 1769
+own tests                        273
+================================ ============
+
+``make test`` runs after ``make`` in the same clone and finds its tables and
+layouts built. That run failed four own tests, because the noise fixtures had
+not been committed (``.gitignore`` hid their ``.log`` names); the steps' times
+stand.
+
 Tests
 -----
 

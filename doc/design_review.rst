@@ -108,9 +108,12 @@ Findings of the first review
        held to 2 cores (``taskset -c 0,1``) on 2026-12-21 at commit fc537a5,
        with the supply, ac, startup and loop benches at all 42 points, took
        1463 s in all (tables 199 s, size check 202 s, proof 75 s,
-       design-review checks 86 s, sign-off 443 s, own tests 264 s). Release
-       2, not covered yet: the same run with the noise, CMRR and THD
-       benches.
+       design-review checks 86 s, sign-off 443 s, own tests 264 s). With
+       the noise, CMRR and distortion benches and the pair-width and
+       feedback-resistor faults, the same 2-core run of 2026-12-21 at
+       commit 375abdb took 2517 s (sign-off 1769 s, of which the rows
+       took 1534 s). The budget, each bench's runs times seconds, is in
+       doc/benches.rst, section Time budget.
    * - 6
      - The square-wave bound (pi^2/8) R1 assumes that the summing node holds
        only at baseband. The loop still has a gain of about 4 at 100 kHz, and
@@ -246,8 +249,15 @@ Release 2 work orders".
      - One tone at fc + fm with fm = 1 kHz over 1 ms of whole chopper
        periods after settling. One whole-block THD run is timed first, and
        the budget is kept as runs times seconds.
-     - Release 2, not covered yet: the THD bench's own FFT tests and the
-       budget table with each bench's runs and seconds.
+     - This release: one tone at 51 kHz over a 1 ms record of whole chopper
+       periods after 0.1 ms (doc/benches.rst, section Distortion). The first
+       whole-block run at tt took 32 s at a 200 ns step, 63 s at 100 ns and
+       111 s at 50 ns. The step and settling study (``make thd-step``,
+       ``doc/runs/thd_step.txt``) keeps 200 ns, within 0.0003 % of THD and
+       0.03 % of the fundamental of the 50 ns run at tt and at ss_hot,
+       -40 degC, 1.62 V. The FFT's own tests are in tests/fft.tcl, and the
+       budget of 72 runs at about 36 s is in doc/benches.rst, section Time
+       budget.
    * - R4
      - The model applies the card's coefficient to the bias resistor and
        ngspice drops it, so the supply bench reads about 33 % under the
