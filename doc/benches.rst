@@ -454,26 +454,31 @@ The distortion bench takes 60 % of the CPU time. Its 1.1 ms record at a
 (``doc/runs/thd_step.txt``), and neither is shortened to fit the budget.
 
 CI on a clean clone held to two cores (``taskset -c 0,1``) of 2026-12-21 at
-commit 375abdb took 2517 s in all, inside the 60 minutes:
+commit 375abdb took 2517 s in all, inside the 60 minutes, and the same on all
+eight cores at commit 3fd24cf took 1813 s. Between the two commits only the
+latch check, the measured page's CMRR arithmetic, the fixtures and the
+documents changed.
 
-================================ ============
-Step                             Seconds
-================================ ============
-layout                           5
-tables                           161
-size check                       164
-netlist check                    0
-proof                            68
-check-load-shift                 60
-check-card-tc                    17
-sign-off (spec 1534, faults 234) 1769
-own tests                        273
-================================ ============
+================================ ============ =============
+Step                             Two cores s  Eight cores s
+================================ ============ =============
+layout                           5            7
+tables                           161          77
+size check                       164          193
+netlist check                    0            0
+proof                            68           40
+check-load-shift                 60           40
+check-card-tc                    17           9
+sign-off                         1769         995
+of which the rows                1534         706
+of which the faults              234          287
+own tests                        273          452
+================================ ============ =============
 
 ``make test`` runs after ``make`` in the same clone and finds its tables and
-layouts built. That run failed four own tests, because the noise fixtures had
-not been committed (``.gitignore`` hid their ``.log`` names); the steps' times
-stand.
+layouts built. The two-core run failed four own tests, because the noise
+fixtures had not been committed (``.gitignore`` hid their ``.log`` names).
+The steps' times stand, and the eight-core run passed all 488 tests.
 
 Tests
 -----
