@@ -431,7 +431,8 @@ sim signoff/rfia.toml BENCH --schematic --corner tt --at temp=27`` (two runs
 each, commit c5c2d51), the cmrr run from ``make cmrr-schematic`` (210 runs in
 117 s on two cores, commit 6b9e59e) and the distortion run from ``make
 thd-run`` (72 runs in 867 s on three cores, commit 83ee04d). A distortion run
-alone took 32 to 38 s. The seconds hold signoff's own start of each run.
+at tt took 37.7 s in the step study (``doc/runs/thd_step.txt``). The seconds
+hold signoff's own start of each run.
 
 =================  =======================================  ====  =============  ===========
 Bench or fault     What runs                                Runs  Seconds a run  CPU seconds

@@ -250,10 +250,10 @@ Release 2 work orders".
        periods after settling. One whole-block THD run is timed first, and
        the budget is kept as runs times seconds.
      - This release: one tone at 51 kHz over a 1 ms record of whole chopper
-       periods after 0.1 ms (doc/benches.rst, section Distortion). The first
-       whole-block run at tt took 32 s at a 200 ns step, 63 s at 100 ns and
-       111 s at 50 ns. The step and settling study (``make thd-step``,
-       ``doc/runs/thd_step.txt``) keeps 200 ns, within 0.0004 % of THD and
+       periods after 0.1 ms (doc/benches.rst, section Distortion). In the step
+       and settling study (``make thd-step``, ``doc/runs/thd_step.txt``) a
+       whole-block run at tt took 37.7 s at a 200 ns step, 57.4 s at
+       100 ns and 119.8 s at 50 ns. The study keeps 200 ns, within 0.0004 % of THD and
        0.03 % of the fundamental of the 50 ns run at tt and at ss_hot,
        -40 degC, 1.62 V. The FFT's own tests are in tests/fft.tcl, and the
        budget of 72 runs at about 36 s is in doc/benches.rst, section Time

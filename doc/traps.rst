@@ -129,8 +129,8 @@ samples when the node set also holds ``tail`` (1.22 V), ``dp`` and ``dn``
 tone at zero phase and fails when the outputs sit more than 0.25 V from
 ``vocm``. Started from the same outputs, first-stage drains, tail and CMFB
 output with every node outside the rails at 0.3 V, sample 17 recovers, and
-its output common mode is back within 0.25 V of ``vocm`` in 12 us, so the
-circuit itself does not latch there.
+its output common mode ends 200 us later at 0.81 V (``make check-latch``,
+doc/runs/latch.txt), so the circuit itself does not latch there.
 
 Under signoff's start-up file (``ngbehavior=hsa``) the supply transient of the
 block at ff, res high, cap high, -40 degC and 1.98 V stopped with "Timestep too
