@@ -454,32 +454,38 @@ The distortion bench takes 60 % of the CPU time. Its 1.1 ms record at a
 200 ns maximum step comes from the step and settling study
 (``doc/runs/thd_step.txt``), and neither is shortened to fit the budget.
 
-CI on a clean clone held to two cores (``taskset -c 0,1``) of 2026-12-21 at
-commit 375abdb took 2517 s in all, inside the 60 minutes, and the same on all
-eight cores at commit 3fd24cf took 1813 s. Between the two commits only the
+CI on clean clones of 2026-12-21 took these times. Two runs were held to two
+cores (``taskset -c 0,1``), at commit 375abdb and at commit 7792d2d, and one
+ran on all eight cores at commit 3fd24cf. Between those commits only the
 latch check, the measured page's CMRR arithmetic, the fixtures and the
 documents changed.
 
-================================ ============ =============
-Step                             Two cores s  Eight cores s
-================================ ============ =============
-layout                           5            7
-tables                           161          77
-size check                       164          193
-netlist check                    0            0
-proof                            68           40
-check-load-shift                 60           40
-check-card-tc                    17           9
-sign-off                         1769         995
-of which the rows                1534         706
-of which the faults              234          287
-own tests                        273          452
-================================ ============ =============
+================================ ============= ============= =============
+Step                             2 cores s     2 cores s     8 cores s
+                                 (375abdb)     (7792d2d)     (3fd24cf)
+================================ ============= ============= =============
+layout                           5             8             7
+tables                           161           240           77
+size check                       164           246           193
+netlist check                    0             0             0
+proof                            68            111           40
+check-load-shift                 60            101           40
+check-card-tc                    17            28            9
+sign-off                         1769          2464          995
+of which the rows                1534          2101          706
+of which the faults              234           353           287
+own tests                        273           397           452
+total                            2517          3595          1813
+================================ ============= ============= =============
 
+The second two-core run took 3595 s, 5 s inside the 60 minutes. Every step,
+the unchanged tables among them, took about 1.4 times as long as in the
+first, so the difference lies in the host's speed, not in the work, and the
+two-core margin is thin. The distortion bench is the step to look at first.
 ``make test`` runs after ``make`` in the same clone and finds its tables and
-layouts built. The two-core run failed four own tests, because the noise
-fixtures had not been committed (``.gitignore`` hid their ``.log`` names).
-The steps' times stand, and the eight-core run passed all 488 tests.
+layouts built. The first two-core run failed four own tests, because the
+noise fixtures had not been committed (``.gitignore`` hid their ``.log``
+names). The other two runs passed all 488 tests.
 
 Tests
 -----

@@ -112,7 +112,9 @@ Findings of the first review
        the noise, CMRR and distortion benches and the pair-width and
        feedback-resistor faults, the same 2-core run of 2026-12-21 at
        commit 375abdb took 2517 s (sign-off 1769 s, of which the rows
-       took 1534 s), and on all eight cores at commit 3fd24cf 1813 s. The budget, each bench's runs times seconds, is in
+       took 1534 s), and on all eight cores at commit 3fd24cf 1813 s. A
+       second 2-core run at commit 7792d2d took 3595 s, 5 s inside the
+       60 minutes, with every step about 1.4 times slower on the host. The budget, each bench's runs times seconds, is in
        doc/benches.rst, section Time budget.
    * - 6
      - The square-wave bound (pi^2/8) R1 assumes that the summing node holds
