@@ -266,12 +266,20 @@ proc measured_noise_page {runs} {
     return [list $code [lindex [split $output \n] end] $text]
 }
 
-# Copy the tt noise runs with one command.log changed by a string map
-proc measured_noise_runs {name point map} {
+# Copy the tt noise runs into run folders as signoff leaves them, each
+# command.txt of the fixture as command.log, with the log of one point
+# changed by a string map
+proc measured_noise_runs {name {point ""} {map {}}} {
     global measured_scratch
     set folder [file join $measured_scratch $name]
     file delete -force $folder
-    file copy tests/fixtures/noise_runs_tt $folder
+    foreach run [glob -type d -directory tests/fixtures/noise_runs_tt *] {
+        file mkdir [file join $folder [file tail $run]]
+        file copy [file join $run command.txt] [file join $folder [file tail $run] command.log]
+    }
+    if {$point eq ""} {
+        return $folder
+    }
     set log [file join $folder $point command.log]
     set channel [open $log r]
     set text [read $channel]
@@ -297,7 +305,7 @@ test measured-noise-page "the tt noise page compares 5.7656 uVrms with the model
     dict set limits specs noise corners tt
     set predicted [dict get [rfia::network::evaluate $measured_sizes $limits noise] \
         figures "tt, res typ, cap typ, 27 degC, 1.62 V" noise]
-    lassign [measured_noise_page tests/fixtures/noise_runs_tt] code message text
+    lassign [measured_noise_page [measured_noise_runs whole]] code message text
     set lines [split $text \n]
     set row [lsearch -inline -glob $lines "tt, res typ, cap typ, 27 degC, 1.62 V  *5.77 *"]
     set difference [format %+.2f [expr {20 * log10(5.7656e-6 / $predicted)}]]
