@@ -7,6 +7,10 @@ CELLS := rfia_pair rfia_res
 HELPERS := outlay/sizefile.tcl outlay/number.tcl outlay/layout.tcl outlay/run_magic.tcl outlay/magic.sh
 JOBS ?= $(shell nproc)
 
+# Header of each step, which .ci/run times; the checks run their parts side
+# by side and mark them with -- instead
+MARK ?= ==
+
 # Device tables, one for each set, corner and temperature
 TABLE_SETS := $(shell tclsh bin/outlay table-sets)
 CORNERS := $(shell echo 'source outlay/sweep.tcl; puts $$outlay::sweep::corners' | tclsh)
@@ -14,10 +18,18 @@ TEMPS := $(shell echo 'source outlay/sweep.tcl; puts $$outlay::sweep::temps' | t
 TABLES := $(foreach set,$(TABLE_SETS),$(foreach corner,$(CORNERS),$(foreach temp,$(TEMPS),build/tables/$(set)/$(corner)_$(temp).tbl)))
 TABLE_CODE := outlay/sweep.tcl outlay/raw.tcl
 
-.PHONY: all layout tables tables-bench charts lookup-error size size-check netlist netlist-check proof signoff test guard-ring probe-pair probe-length probe-load-noise probe-mismatch cell-figures clean
+.PHONY: all layout tables tables-bench charts lookup-error size size-check netlist netlist-check proof checks signoff test guard-ring probe-pair probe-length probe-load-noise probe-mismatch cell-figures clean
 
 # Everything that the sign-off reads is built and checked first
-all: layout tables size-check netlist-check proof review signoff
+all: layout tables checks signoff
+
+# Run the size, netlist, proof and review checks side by side. The size
+# check is one process, so on two cores it would otherwise leave one idle.
+# Each part's lines are printed together when it ends.
+checks: tables
+	@echo "$(MARK) checks"
+	@echo "checks: size-check, netlist-check, proof, check-load-shift and check-card-tc at once on $(JOBS) cores"
+	@$(MAKE) --no-print-directory -j5 -Otarget MARK=-- size-check netlist-check proof check-load-shift check-card-tc
 
 layout: $(CELLS:%=build/gds/%.gds)
 
@@ -27,7 +39,7 @@ build/gds/%.gds: rfia/layout/%.tcl $(SIZES) $(HELPERS)
 	@bash outlay/magic.sh build/runs/layout_$* $< OUTLAY_SIZES=$(SIZES)
 
 tables:
-	@echo "== tables"
+	@echo "$(MARK) tables"
 	@test -n "$(TABLE_SETS)" || { echo "tables: bin/outlay table-sets gave no table set"; exit 1; }
 	@test -n "$(CORNERS)" -a -n "$(TEMPS)" || { echo "tables: outlay/sweep.tcl gave no corners or temperatures"; exit 1; }
 	@echo "tables: $(words $(TABLES)) tables of $(TABLE_SETS) on $(JOBS) jobs"
@@ -70,12 +82,13 @@ size: tables
 
 # Size into build/ and compare with the committed sizes and sizing report
 size-check: tables
-	@echo "== size-check"
+	@echo "$(MARK) size-check"
 	@mkdir -p build/size
+	@date +%s > build/size/start
 	tclsh bin/outlay size -out build/size/sizes.tcl -report build/size/sizing.rst > build/size/report.txt
 	diff rfia/sizes.tcl build/size/sizes.tcl
 	diff doc/sizing.rst build/size/sizing.rst
-	@echo "size-check: rfia/sizes.tcl and doc/sizing.rst are what the sizer writes"
+	@echo "size-check: rfia/sizes.tcl and doc/sizing.rst are what the sizer writes ($$(( $$(date +%s) - $$(cat build/size/start) )) s)"
 
 # Measured rows against the model, doc/measured.rst, from the values that
 # signoff leaves in its run folder. LABEL names the run, for example
@@ -97,7 +110,7 @@ netlist:
 	tclsh rfia/schematic/netlist.tcl $(SIZES) rfia/schematic
 
 netlist-check:
-	@echo "== netlist-check"
+	@echo "$(MARK) netlist-check"
 	tclsh rfia/schematic/netlist.tcl rfia/sizes.tcl build/netlist
 	diff -r -x templates rfia/schematic build/netlist -x netlist.tcl
 	@echo "netlist-check: the schematics are what rfia/sizes.tcl gives"
@@ -105,10 +118,12 @@ netlist-check:
 # Direct .op of every sized device against its prediction. It reads the
 # tables that make tables builds and does not rebuild them.
 proof:
-	@echo "== proof"
+	@echo "$(MARK) proof"
 	@mkdir -p build
+	@date +%s > build/proof.start
 	@(tclsh bin/outlay proof -jobs $(JOBS); echo $$? > build/proof.status) | tee build/proof.txt
 	@test "$$(cat build/proof.status)" = 0
+	@echo "proof: done in $$(( $$(date +%s) - $$(cat build/proof.start) )) s"
 
 guard-ring: build/gds/rfia_pair.gds
 	@bash outlay/magic.sh build/runs/guard_ring rfia/layout/guard_ring_rule.tcl OUTLAY_GDS=$<
@@ -227,19 +242,23 @@ review: check-load-shift check-card-tc
 
 # Finding 1: the first-stage loads 5 % wider and narrower at every corner
 check-load-shift: tables
-	@echo "== check-load-shift"
+	@echo "$(MARK) check-load-shift"
 	@mkdir -p build/review
+	@date +%s > build/review/load_shift.start
 	@(tclsh rfia/benches/load_shift.tcl build/review/load_shift $(JOBS); echo $$? > build/review/load_shift.status) \
 		| tee build/review/load_shift.txt
 	@test "$$(cat build/review/load_shift.status)" = 0
+	@echo "check-load-shift: done in $$(( $$(date +%s) - $$(cat build/review/load_shift.start) )) s"
 
 # Finding 4: the supply bench with the card's resistor coefficient
 check-card-tc: tables
-	@echo "== check-card-tc"
+	@echo "$(MARK) check-card-tc"
 	@mkdir -p build/review
+	@date +%s > build/review/card_tc.start
 	@(tclsh rfia/benches/card_tc.tcl build/review/card_tc build/review/card_tc_supply.csv $(JOBS); \
 		echo $$? > build/review/card_tc.status) | tee build/review/card_tc_supply.txt
 	@test "$$(cat build/review/card_tc.status)" = 0
+	@echo "check-card-tc: done in $$(( $$(date +%s) - $$(cat build/review/card_tc.start) )) s"
 
 # Keep both runs in doc/runs
 record-review: review
@@ -255,13 +274,13 @@ cell-figures: layout
 	tclsh rfia/benches/res_values.tcl build/extracted/rfia_res.spice build/probe/res
 
 signoff: layout tables
-	@echo "== signoff"
+	@echo "$(MARK) signoff"
 	@echo "signoff: prints each check as it ends; the faults check runs the proof twice and takes minutes"
 	signoff run signoff/rfia.toml
 
 # The sizer and network tests read every corner and temperature
 test: layout tables
-	@echo "== own tests"
+	@echo "$(MARK) own tests"
 	tclsh tests/all.tcl
 
 clean:

@@ -226,26 +226,33 @@ proc outlay::noise::read_spectrum {path} {
         error "noise: $path holds $points frequencies"
     }
     set spectrum [dict create devices {}]
-    foreach name $names column [lsearch -all $names *] {
+    set column -1
+    foreach name $names {
+        incr column
+
+        # Name the vector first, so the generators' vectors are never copied
+        switch -regexp -matchvar match -- $name {
+            {^frequency$} { set key frequency }
+            {^onoise_spectrum$} { set key output }
+            {^inoise_spectrum$} { set key input }
+            {^onoise\.(m(\.x[^.]+)+\.m[^.]+)$} { set key [list devices [lindex $match 1]] }
+            {^onoise\.m(\.x[^.]+)+\.m[^.]+\.[^.]+$} { continue }
+            {^onoise_(r\.[^.]+(\.[^.]+)*?)(_thermal|_1overf)$} { continue }
+            {^onoise_(r\.[^.]+(\.[^.]+)*)$} { set key [list devices [lindex $match 1]] }
+            default { error "noise: cannot read the vector '$name' in $path" }
+        }
+
+        # Take the vector's column and check it
         set values {}
-        for {set point 0} {$point < $points} {incr point} {
-            lappend values [lindex $data [expr {$point * $stride + $column}]]
+        for {set index $column} {$index < $points * $stride} {incr index $stride} {
+            lappend values [lindex $data $index]
         }
         foreach value $values {
             if {![outlay::bench::is_number $value]} {
                 error "noise: $name in $path holds '$value'"
             }
         }
-        switch -regexp -matchvar match -- $name {
-            {^frequency$} { dict set spectrum frequency $values }
-            {^onoise_spectrum$} { dict set spectrum output $values }
-            {^inoise_spectrum$} { dict set spectrum input $values }
-            {^onoise\.(m(\.x[^.]+)+\.m[^.]+)$} { dict set spectrum devices [lindex $match 1] $values }
-            {^onoise\.m(\.x[^.]+)+\.m[^.]+\.[^.]+$} {}
-            {^onoise_(r\.[^.]+(\.[^.]+)*?)(_thermal|_1overf)$} {}
-            {^onoise_(r\.[^.]+(\.[^.]+)*)$} { dict set spectrum devices [lindex $match 1] $values }
-            default { error "noise: cannot read the vector '$name' in $path" }
-        }
+        dict set spectrum {*}$key $values
     }
     foreach key {frequency output input} {
         if {![dict exists $spectrum $key]} {
