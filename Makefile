@@ -295,3 +295,23 @@ cmrr-inband:
 		echo $$? > build/probe/cmrr_inband.status) | tee build/probe/cmrr_inband.txt
 	@test "$$(cat build/probe/cmrr_inband.status)" = 0
 	cp build/probe/cmrr_inband.txt doc/runs/cmrr_inband.txt
+
+# Time budget of the sign-off: one run of every bench alone on core CORE,
+# at tt and at the slowest point of the full run in RUNS, with the step
+# times of the .ci/run log CI_LOG and the stand-in STANDIN, kept in
+# doc/runs/budget.txt. budget-table writes its table into doc/benches.rst.
+.PHONY: budget budget-table
+CORE ?= 1
+RUNS ?= build/signoff/rfia/spec
+CI_LOG ?=
+STANDIN ?= build/standin/rfia.toml
+
+budget:
+	@mkdir -p build/budget doc/runs
+	tclsh rfia/budget.tcl measure -core $(CORE) -runs $(RUNS) -ci-log "$(CI_LOG)" -standin $(STANDIN) \
+		-out build/budget/budget.txt \
+		-command "make budget CORE=$(CORE) RUNS=$(RUNS) CI_LOG=$(CI_LOG) STANDIN=$(STANDIN)"
+	cp build/budget/budget.txt doc/runs/budget.txt
+
+budget-table:
+	tclsh rfia/budget.tcl table doc/runs/budget.txt doc/benches.rst
