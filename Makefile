@@ -299,17 +299,19 @@ cmrr-inband:
 # Time budget of the sign-off: one run of every bench alone on core CORE,
 # at tt and at the slowest point of the full run in RUNS, with the step
 # times of the .ci/run log CI_LOG and the stand-in STANDIN, kept in
-# doc/runs/budget.txt. budget-table writes its table into doc/benches.rst.
+# doc/runs/budget.txt. RUNS_FROM says which run left RUNS.
+# budget-table writes its table into doc/benches.rst.
 .PHONY: budget budget-table
 CORE ?= 1
 RUNS ?= build/signoff/rfia/spec
+RUNS_FROM ?= signoff run signoff/rfia.toml in this clone
 CI_LOG ?=
 STANDIN ?= build/standin/rfia.toml
 
 budget:
 	@mkdir -p build/budget doc/runs
 	tclsh rfia/budget.tcl measure -core $(CORE) -runs $(RUNS) -ci-log "$(CI_LOG)" -standin $(STANDIN) \
-		-out build/budget/budget.txt \
+		-out build/budget/budget.txt -runs-from "$(RUNS_FROM)" \
 		-command "make budget CORE=$(CORE) RUNS=$(RUNS) CI_LOG=$(CI_LOG) STANDIN=$(STANDIN)"
 	cp build/budget/budget.txt doc/runs/budget.txt
 

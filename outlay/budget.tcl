@@ -236,11 +236,11 @@ proc outlay::budget::fault_plan {limits config makefile plan} {
                 error "budget: make $target runs the bench $bench, which no row reads"
             }
             dict set faults $name [dict create \
-                what "make $target, the $bench bench on the clean and the patched block" \
+                what "the $bench bench of make $target, clean and patched" \
                 bench $bench target {} runs [expr {2 * [llength [dict get $plan $bench points]]}]]
         } else {
             dict set faults $name [dict create \
-                what "make $target on the clean and the patched copy" \
+                what "make $target, clean and patched" \
                 bench {} target $target runs 2]
         }
     }

@@ -228,7 +228,8 @@ proc rfia::budget::measure {arguments} {
     variable makefile
     variable work
     set options [options $arguments {-core 1 -runs build/signoff/rfia/spec -ci-log {} \
-        -standin build/standin/rfia.toml -out build/budget/budget.txt -command {make budget}}]
+        -standin build/standin/rfia.toml -out build/budget/budget.txt -command {make budget} \
+        -runs-from {signoff run signoff/rfia.toml in this clone}}]
     dict with options {}
 
     # read the plan and the CI log first
@@ -291,7 +292,8 @@ proc rfia::budget::measure {arguments} {
         "Each run was timed alone on core ${-core} as signoff sim $config BENCH --schematic --corner C" \
         "--at temp=T --at vdd=V -j 1, with --samples 0 for a bench with sampled rows, so a sampled point" \
         "runs without mismatch. The seconds run from the command's start to its end and hold signoff's own start." \
-        "Slowest points: the longest run folder of each bench in ${-runs}, from its cells.spice to its last file." \
+        "Slowest points: the longest run folder of each bench in ${-runs} (${-runs-from})," \
+        "from its cells.spice to its last file." \
         "CPU seconds are the runs times the larger of the seconds at tt and at the slowest point." \
         "A fault's seconds leave out its build and the copy of the project. A make target was timed with JOBS=1." \
         "The area row reads the layout's bounding box and runs no simulation." \
