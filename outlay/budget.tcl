@@ -5,14 +5,14 @@ source [file join [file dirname [info script]] limits.tcl]
 namespace eval outlay::budget {
     variable logs {command.log run.log}
     variable sections {
-        benches {bench rows {what runs} runs {tt s} {slowest point} {slowest s} {s a run} {cpu s} {extracted s}}
+        benches {bench rows {what runs} runs {tt s} {slowest point} {slowest s} {s a run} {start s} {cpu s} {extracted s}}
         faults {fault {what runs} runs {s a run} {cpu s} {extracted s}}
         planned {bench rows {what runs} runs {s a run} basis {cpu s} {extracted s}}
         steps {step s}
         checks {check s}
         total {part s}
     }
-    variable positive {runs {tt s} {slowest s} {s a run} {cpu s}}
+    variable positive {runs {tt s} {slowest s} {s a run} {start s} {cpu s}}
 }
 
 # Read the [[bench]], [[fault]] and [[cell]] tables of a signoff

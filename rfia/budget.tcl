@@ -142,6 +142,7 @@ proc rfia::budget::bench_records {limits plan slowest times standin_times} {
             [seconds [dict get $time tt]] \
             "[point_label [dict get $found point]] ([dict get $found folder], [seconds [dict get $found seconds]] s in the run)" \
             [seconds [dict get $time slowest]] [seconds [dict get $time run]] \
+            [seconds [expr {[dict get $time run] - [dict get $time span]}]] \
             [format %.0f [expr {$runs * [dict get $time run]}]] [seconds $extracted]]
     }
     return $records
@@ -198,12 +199,32 @@ proc rfia::budget::cpu_total {records column} {
     return $total
 }
 
-proc rfia::budget::total_records {steps checks cpu} {
+# CPU seconds of signoff's own start over every timed run of a bench, in
+# the rows and in the faults
+proc rfia::budget::start_total {benches faults} {
+    set starts [dict create]
+    set total 0
+    foreach record $benches {
+        lassign $record bench rows what runs tt point slowest run start
+        dict set starts $bench $start
+        set total [expr {$total + $runs * $start}]
+    }
+    dict for {name fault} $faults {
+        set bench [dict get $fault bench]
+        if {$bench ne ""} {
+            set total [expr {$total + [dict get $fault runs] * [dict get $starts $bench]}]
+        }
+    }
+    return $total
+}
+
+proc rfia::budget::total_records {steps checks cpu start} {
     lassign [outlay::budget::predict $steps $checks $cpu] outside other shared total
     return [list \
         [list "CI steps outside make: signoff" $outside] \
         [list "signoff checks other than spec and faults" $other] \
         [list "rows and faults, CPU seconds" [format %.0f $cpu]] \
+        [list "of which signoff's start of each run" [format %.0f $start]] \
         [list "rows and faults on 2 cores" [format %.0f $shared]] \
         [list "predicted total on 2 cores" [format %.0f $total]] \
         [list "CI total in the log" [lindex $steps end 1]]]
@@ -282,9 +303,10 @@ proc rfia::budget::measure {arguments} {
     set benches [bench_records $limits $plan $slowest $times $standin_times]
     set fault_table [fault_records $faults $times $standin_times $target_times]
     set planned_table [planned_records $limits $plan $times $standin_times]
-    set cpu [expr {[cpu_total $benches 8] + [cpu_total $fault_table 4]}]
+    set cpu [expr {[cpu_total $benches 9] + [cpu_total $fault_table 4]}]
+    set start [start_total $benches $faults]
     set tables [dict create benches $benches faults $fault_table planned $planned_table \
-        steps $steps checks $checks total [total_records $steps $checks $cpu]]
+        steps $steps checks $checks total [total_records $steps $checks $cpu $start]]
     set commit [exec git rev-parse --short HEAD]
     set notes [list \
         "Time budget of the rfia sign-off, written by rfia/budget.tcl" \
@@ -295,6 +317,7 @@ proc rfia::budget::measure {arguments} {
         "Slowest points: the longest run folder of each bench in ${-runs} (${-runs-from})," \
         "from its cells.spice to its last file." \
         "CPU seconds are the runs times the larger of the seconds at tt and at the slowest point." \
+        "Start: signoff's own start in that run, the command's seconds less its run folder's." \
         "A fault's seconds leave out its build and the copy of the project. A make target was timed with JOBS=1." \
         "The area row reads the layout's bounding box and runs no simulation." \
         $standin_note \
@@ -334,7 +357,7 @@ proc rfia::budget::rst_table {header records} {
 proc rfia::budget::run_rows {tables} {
     set rows {}
     foreach record [dict get $tables benches] {
-        lassign $record bench rows_read what runs tt point slowest run cpu extracted
+        lassign $record bench rows_read what runs tt point slowest run start cpu extracted
         lappend rows [list "``$bench``" $what $runs $run $cpu $extracted]
     }
     foreach record [dict get $tables faults] {
