@@ -562,6 +562,15 @@ layouts built. The first two-core run failed four own tests, because the
 noise fixtures had not been committed (``.gitignore`` hid their ``.log``
 names). The other two runs passed all 488 tests.
 
+``tests/budget.tcl`` checks the budget code. The gain row counts 42 runs
+(7 corners, 3 temperatures and 2 supplies) and the cmrr row 210 (30 samples
+at 7 corners), as counted by hand. Of two run folders of 9 s and 5 s the
+slower is picked in either order. A run folder without its ``cells.spice`` or
+its log, a missing CI log or one without its step table, its total or its
+tables step, and a missing or garbled budget file all fail, as does a zero in
+the extracted column. The committed tables must equal what the writer gives
+from the committed ``doc/runs/budget.txt``.
+
 Tests
 -----
 

@@ -77,7 +77,7 @@ proc rfia::budget::point_label {point} {
 }
 
 # Time every built bench at the typical point and at its slowest point,
-# on one configuration; return a dict of bench to {tt slowest span}
+# on one configuration; return a dict of bench to {tt slowest run span}
 proc rfia::budget::time_benches {config plan slowest typical core schematic tag} {
     variable work
     set times [dict create]
