@@ -259,10 +259,11 @@ signoff: layout tables
 	@echo "signoff: prints each check as it ends; the faults check runs the proof twice and takes minutes"
 	signoff run signoff/rfia.toml
 
-# The sizer and network tests read every corner and temperature
+# The sizer and network tests read every corner and temperature. The test
+# files are dealt to JOBS processes.
 test: layout tables
 	@echo "== own tests"
-	tclsh tests/all.tcl
+	tclsh tests/run.tcl -jobs $(JOBS)
 
 clean:
 	rm -rf build

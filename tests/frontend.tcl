@@ -254,7 +254,7 @@ close $handle
 puts "    direct .op of nfet_01v8 w=4 l=4 at vgs 0.8 V, vds 0.9 V"
 set figure_failed [catch {
     dict get [outlay::bench::parse_op \
-        [outlay::bench::run_ngspice $figure_folder op.sp "derived figures"] \
+        [with_fixture frontend_figures {outlay::bench::run_ngspice $figure_folder op.sp "derived figures"}] \
         1 {id gm gds cgg vth vdsat} "derived figures" device] 1
 } figure_op]
 

@@ -68,7 +68,7 @@ test lookup-error-parse-empty "the op reader fails on an op line without a value
 
 # Command line
 test lookup-error-no-tables "the report fails when a table is missing" -body {
-    list [catch {exec env OUTLAY_TABLES=build/tests/no_such_tables \
-        tclsh outlay/lookup_error.tcl build/tests/lookup_error 2>@1} output] \
+    list [catch {exec env OUTLAY_TABLES=[file join [temporaryDirectory] no_such_tables] \
+        tclsh outlay/lookup_error.tcl [file join [temporaryDirectory] lookup_error] 2>@1} output] \
         [string match "*no device table for*" $output]
 } -result {1 1}

@@ -231,7 +231,9 @@ test measured-flat-ngspice "the flat supply figure matches an ngspice .op of the
     set channel [open [file join $folder supply.sp] w]
     puts $channel [join $lines \n]
     close $channel
-    set log [outlay::bench::run_ngspice $folder supply.sp measured-flat-ngspice]
+    set log [with_fixture measured_flat_ngspice {
+        outlay::bench::run_ngspice $folder supply.sp measured-flat-ngspice
+    }]
 
     # Model and ngspice at each temperature
     set devices [rfia::sizing::devices $measured_sizes]

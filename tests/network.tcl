@@ -1,7 +1,9 @@
 # Closed-loop model tests
 
 source outlay/bench.tcl
+source rfia/sizing.tcl
 
+set committed [outlay::sizefile::read rfia/sizes.tcl]
 set network_scratch [file join $scratch network]
 file mkdir $network_scratch
 set pi [expr {acos(-1)}]
@@ -247,7 +249,7 @@ test network-mim-kit "a 10 x 10 um MIM reads the model's value in ngspice at tt,
         set handle [open [file join $folder $section.sp] w]
         puts $handle [join $deck \n]
         close $handle
-        set log [outlay::bench::run_ngspice $folder $section.sp mim]
+        set log [with_fixture network_mim_kit {outlay::bench::run_ngspice $folder $section.sp mim}]
         if {![regexp -line {^farad = (\S+)$} $log -> value]} {
             error "mim: ngspice printed no capacitance at $section"
         }
@@ -363,8 +365,9 @@ test network-mismatch-kit "the threshold sigma matches the spread of 200 samples
     # 200 samples estimate a sigma within about 5 % (one sigma)
     set results {}
     foreach {model w l current} {pfet_01v8 12.5 1 0.125u nfet_01v8 4 8 0.09u nfet_01v8 4 0.5 0.5u} {
-        set spread [outlay::mismatch::spread [file join $network_scratch mismatch_$model] \
-            $model $w $l $current 200 7]
+        set spread [with_fixture network_mismatch_kit {
+            outlay::mismatch::spread [file join $network_scratch mismatch_$model] $model $w $l $current 200 7
+        }]
         lappend results [expr {abs($spread / [outlay::mismatch::sigma_vth $model $w $l 1] - 1) < 0.15}]
     }
     set results

@@ -267,8 +267,9 @@ test proof-direct "a direct op of both devices gives id, gm, gds and cgg" -body 
         [proof_predicted $proof_nfet {id 1 gm 1 gds 1 cgg 1} 1.0]]
     outlay::proof::write_deck [file join $folder op.sp] \
         [list corner tt temp 27 devices $devices]
-    set proof_truth [outlay::proof::parse \
-        [outlay::bench::run_ngspice $folder op.sp proof] $devices]
+    set proof_truth [outlay::proof::parse [with_fixture proof_direct {
+        outlay::bench::run_ngspice $folder op.sp proof
+    }] $devices]
     list [dict keys $proof_truth] [dict keys [dict get $proof_truth mp]] \
         [dict keys [dict get $proof_truth mn]]
 } -result {{mp mn} {id gm gds cgg} {id gm gds cgg}}
@@ -305,8 +306,10 @@ test proof-direct-6 "predictions 6 % above the direct op fail" -body {
 
 # Full runs with ngspice
 test proof-run-pass "a run of predictions 3 % above the direct op passes" -body {
-    set result [outlay::proof::run [list [list corner tt temp 27 devices [proof_devices 1.03]]] \
-        [file join $proof_scratch pass]]
+    set result [with_fixture proof_run_pass {
+        outlay::proof::run [list [list corner tt temp 27 devices [proof_devices 1.03]]] \
+            [file join $proof_scratch pass]
+    }]
     list [dict get $result rows] [dict get $result failures] [dict get $result unsimulated] \
         [format %.3f [dict get $result worst error]] [dict get $result worst corner] \
         [dict get $result worst temp]
@@ -315,8 +318,10 @@ test proof-run-pass "a run of predictions 3 % above the direct op passes" -body 
 test proof-run-nokit "an ngspice failure fails every device of its point" -body {
     lassign [proof_devices 1.03] good
     set bad [dict replace $good name mk model nokit_fet]
-    outlay::proof::run [list [list corner tt temp 27 devices [list $good $bad]]] \
-        [file join $proof_scratch nokit]
+    with_fixture proof_run_nokit {
+        outlay::proof::run [list [list corner tt temp 27 devices [list $good $bad]]] \
+            [file join $proof_scratch nokit]
+    }
 } -result {rows 8 failures 8 unsimulated 8 worst {}}
 
 test proof-run-jobs-forms "a job count written 010 or 0x2 fails" -body {

@@ -8,34 +8,6 @@ set committed [outlay::sizefile::read rfia/sizes.tcl]
 set typical [dict create process tt res typ cap typ temp 27 vdd 1.8]
 set limits [outlay::limits::read signoff/rfia.limits.toml]
 
-# Copy the table folder into a scratch folder as links, leaving out or
-# replacing some files
-proc table_copy {name skip} {
-    global sizer_scratch
-    set folder [file join $sizer_scratch $name]
-    file delete -force $folder
-    foreach set_folder [glob -directory [outlay::table::folder] -type d *] {
-        set target [file join $folder [file tail $set_folder]]
-        file mkdir $target
-        foreach path [glob -directory $set_folder *] {
-            if {[file join [file tail $set_folder] [file tail $path]] ni $skip} {
-                file link -symbolic [file join $target [file tail $path]] [file normalize $path]
-            }
-        }
-    }
-    return $folder
-}
-
-# Run a script with the tables taken from another folder
-proc with_tables {folder script} {
-    set saved [array get ::env OUTLAY_TABLES]
-    set ::env(OUTLAY_TABLES) $folder
-    set code [catch {uplevel 1 $script} result]
-    unset ::env(OUTLAY_TABLES)
-    array set ::env $saved
-    return -code $code $result
-}
-
 # Common-source stage
 test sizer-cs-stage "a common-source stage's width from gm/ID matches the table rows by hand" -body {
     # nfet at a grid length, drain voltage and body voltage, so only the
@@ -198,8 +170,10 @@ test sizer-switch-ron "the switch on-resistance matches 1/gds of a direct .op" -
     set fingers [dict get $committed switch.fingers]
     # Gate at 1.8 V, channel at the 0.3 V input common mode, 0.1 V across
     set gds {@m.x1.msky130_fd_pr__nfet_01v8[gds]}
-    set op [direct_op switch tt 27 [list "vg g 0 1.8" "vd d 0 0.4" "vs s 0 0.3" "vb b 0 0" \
-        "x1 d g s b sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=$fingers"] [list $gds]]
+    set op [with_fixture sizer_switch_ron {
+        direct_op switch tt 27 [list "vg g 0 1.8" "vd d 0 0.4" "vs s 0 0.3" "vb b 0 0" \
+            "x1 d g s b sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=$fingers"] [list $gds]
+    }]
     set direct [expr {1.0 / [dict get $op $gds]}]
     format %.1f [expr {100 * ([dict get $solution ron] / $direct - 1)}]
 } -match regexp -result {^-?[0-4]\.\d$}

@@ -37,37 +37,6 @@ proc damaged_table {name command} {
     return [file join $folder tt_27.tbl]
 }
 
-# Run one direct .op with the whole kit library and return the printed
-# values; extra lines run after the .op
-proc direct_op {name corner temp lines saves {extra {}}} {
-    global table_scratch
-    set folder [file join $table_scratch $name]
-    file mkdir $folder
-    set deck [list "* direct op $name" \
-        ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $corner" \
-        ".temp $temp" {*}$lines ".control" "set num_threads=1" "op"]
-    foreach save $saves {
-        lappend deck "print $save"
-    }
-    lappend deck {*}$extra "quit" ".endc" ".end"
-    set handle [open [file join $folder op.sp] w]
-    puts $handle [join $deck \n]
-    close $handle
-    set output [exec ngspice -b [file join $folder op.sp] 2>@1]
-    set values {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\S+) = (\S+)$} [string trim $line] -> name value]} {
-            dict set values $name $value
-        }
-    }
-    foreach save $saves {
-        if {![dict exists $values $save]} {
-            error "direct op $name printed no $save"
-        }
-    }
-    return $values
-}
-
 # Grid points
 test table-grid-row "a lookup on a grid point returns the stored row" -body {
     set stored [outlay::table::row $pfet {1 0 0.9} 0.8]
@@ -119,8 +88,8 @@ foreach {device model} {xp pfet_01v8 xn nfet_01v8 xq pfet_01v8} {
 }
 set op_noise {"noise v(oq) vgq dec 3 1 1k" "setplot noise1"
     "print inoise_spectrum[0]" "print inoise_spectrum[9]"}
-set op [direct_op interpolated tt 27 $op_lines \
-    [concat $op_saves {inoise_spectrum[0] inoise_spectrum[9]}] $op_noise]
+set op_saves [concat $op_saves {inoise_spectrum[0] inoise_spectrum[9]}]
+set op [with_fixture table_direct_op {direct_op interpolated tt 27 $op_lines $op_saves $op_noise}]
 proc op_value {device model quantity} {
     global op
     return [dict get $op "@m.$device.msky130_fd_pr__$model\[$quantity\]"]
