@@ -52,6 +52,20 @@ test fixture-round-trip "a recorded run is given back in another folder, with it
         [lsort [lmap path [glob -directory $fixture *] {file tail $path}]]
 } -result {0 1 {0 1.0} {run01.files run01.out run01.sp run01.status}}
 
+test fixture-once "a deck recorded twice is kept once" -body {
+    set fixture [fixture_recorded twice]
+    fixture_run record $fixture [fixture_folder twice.again]
+    lsort [lmap path [glob -directory $fixture *] {file tail $path}]
+} -result {run01.files run01.out run01.sp run01.status}
+
+test fixture-garbled-file "a written file that is not gzip fails" -body {
+    set fixture [fixture_recorded garbled_file]
+    set channel [open [file join $fixture run01.files wave.txt.gz] w]
+    puts $channel "0 1.0"
+    close $channel
+    fixture_run replay $fixture [fixture_folder garbled_file.replayed]
+} -match glob -result {1 {ngspice replay: */run01.files/wave.txt.gz is not a gzip file: *}}
+
 test fixture-status "a run that exited 3 is given back with exit status 3" -body {
     set fixture [fixture_recorded failing 3]
     fixture_run replay $fixture [fixture_folder failing.replayed]

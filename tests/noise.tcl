@@ -285,7 +285,7 @@ test noise-bench-no-resistor "the bench fails on a netlist with no res_xhigh_po"
 test noise-bench-block "the bench prints every figure on the block" -body {
     set folder [noise_folder bench_block 27]
     outlay::study::write $folder/cells.spice [block_text]
-    lassign [with_fixture noise_bench_block {noise_bench $folder $folder/cells.spice}] code output
+    lassign [with_fixture noise_block {noise_bench $folder $folder/cells.spice}] code output
     set names {}
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [outlay::bench::is_number $value]} {
