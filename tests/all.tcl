@@ -14,11 +14,13 @@ source outlay/study.tcl
 # Test files in the order they run
 set test_files {sizes.tcl cells.tcl make.tcl tables.tcl charts.tcl lookup_error.tcl limits.tcl
     resistor.tcl proof.tcl sizer.tcl network.tcl loop.tcl frontend.tcl benches.tcl measured.tcl
-    review.tcl prediction.tcl noise.tcl cmrr.tcl fft.tcl fixture.tcl}
+    review.tcl prediction.tcl noise.tcl cmrr.tcl fft.tcl fixture.tcl runner.tcl}
 if {$argv eq "-list"} {
     puts $test_files
     exit 0
 }
+
+set command_line $argv
 
 # Take -files from the command line, keeping the run order, and hand the
 # other options to tcltest
@@ -164,7 +166,7 @@ proc direct_op {name corner temp lines saves {extra {}}} {
 
 # Write the note of a fixture being recorded
 proc fixture_note {name} {
-    global argv root
+    global command_line env root
     set commit [exec git -C $root rev-parse --short HEAD]
     set changed [exec git -C $root status --porcelain -- . :!tests/fixtures]
     set version [lindex [regexp -inline {ngspice-\S+} [exec ngspice -v 2>@1]] 0]
@@ -172,7 +174,7 @@ proc fixture_note {name} {
         "$name holds the ngspice runs of the own tests that read it: each deck with its" \
         "places as tokens (runNN.sp), its output (runNN.out), its exit status" \
         "(runNN.status) and the files that it writes (runNN.files). tests/replay/ngspice" \
-        "recorded them with \"env OUTLAY_RECORD=$name tclsh tests/all.tcl $argv\"" \
+        "recorded them with \"env OUTLAY_RECORD=$env(OUTLAY_RECORD) tclsh tests/all.tcl $command_line\"" \
         "on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] at commit $commit[expr {$changed eq "" ? "" : " with uncommitted changes"}],\
             with $version and the kit under PDK_ROOT."]
     set channel [open [file join $root tests fixtures $name.txt] w]

@@ -4,62 +4,94 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 fconfigure stdout -buffering line
 
-# Seconds of each file on one process, from tclsh tests/all.tcl under
-# taskset -c 4 of 2026-12-21 at commit 7ddc1e7, with the fixtures in place
+# Seconds of each file on one process, from the end of the file before it
+# to the end of its last test, in taskset -c 4 tclsh tests/all.tcl of
+# 2026-12-21 at commit 655df52
 set seconds {
-    sizes.tcl 5 cells.tcl 80 make.tcl 8 tables.tcl 12 charts.tcl 1 lookup_error.tcl 1
-    limits.tcl 1 resistor.tcl 2 proof.tcl 27 sizer.tcl 53 network.tcl 81 loop.tcl 4
-    frontend.tcl 13 benches.tcl 6 measured.tcl 72 review.tcl 1 prediction.tcl 1
-    noise.tcl 41 cmrr.tcl 1 fft.tcl 7
+    sizes.tcl 3.9 cells.tcl 12.9 make.tcl 5.6 tables.tcl 5.3 charts.tcl 0.4
+    lookup_error.tcl 0.1 limits.tcl 0.1 resistor.tcl 1.2 proof.tcl 0.1 sizer.tcl 41.8
+    network.tcl 16.1 loop.tcl 3.6 frontend.tcl 5.4 benches.tcl 5.6 measured.tcl 56.0
+    review.tcl 0.1 prediction.tcl 0.2 noise.tcl 33.5 cmrr.tcl 1.2 fft.tcl 7.6 fixture.tcl 0.3
 }
 
-# Split the options: -jobs for this runner, the rest for every group
-set jobs 1
-set options {}
-for {set index 0} {$index < [llength $argv]} {incr index} {
-    set word [lindex $argv $index]
-    if {$word eq "-jobs"} {
-        set jobs [lindex $argv [incr index]]
-        if {![regexp {^[1-9][0-9]*$} $jobs]} {
-            puts "run: the job count '$jobs' is not a positive integer"
-            exit 1
-        }
-    } else {
-        lappend options $word
-    }
-}
-
-# Deal the files to the groups, longest first, each to the group with the
-# least time so far
-if {[catch {exec [info nameofexecutable] tests/all.tcl -list} files]} {
-    puts "run: tests/all.tcl gave no file list: $files"
+proc refuse {message} {
+    puts "run: $message"
     exit 1
 }
-set weighted {}
-foreach file $files {
-    if {![dict exists $seconds $file]} {
-        puts "run: no measured time for $file, taken as 10 s"
-        dict set seconds $file 10
+
+# Split the command line into the runner's options and those that every
+# group passes to tcltest. -script runs another suite in place of
+# tests/all.tcl, for the runner's own tests.
+proc read_options {arguments} {
+    set settings [dict create jobs 1 script tests/all.tcl files {} options {}]
+    for {set index 0} {$index < [llength $arguments]} {incr index} {
+        set word [lindex $arguments $index]
+        if {$word in {-jobs -script -files}} {
+            if {$index + 1 >= [llength $arguments]} {
+                refuse "$word takes a value"
+            }
+            dict set settings [string range $word 1 end] [lindex $arguments [incr index]]
+        } else {
+            dict lappend settings options $word
+        }
     }
-    lappend weighted [list $file [dict get $seconds $file]]
-}
-set count [expr {min($jobs, [llength $files])}]
-set groups [lrepeat $count {}]
-set loads [lrepeat $count 0]
-foreach pair [lsort -real -decreasing -index 1 $weighted] {
-    lassign $pair file time
-    set least [lsearch -exact $loads [tcl::mathfunc::min {*}$loads]]
-    lset groups $least [list {*}[lindex $groups $least] $file]
-    lset loads $least [expr {[lindex $loads $least] + $time}]
+    if {![regexp {^[1-9][0-9]*$} [dict get $settings jobs]]} {
+        refuse "the job count '[dict get $settings jobs]' is not a positive integer"
+    }
+    return $settings
 }
 
-# Start every group, each with its own temporary folder
-set running 0
-for {set group 1} {$group <= $count} {incr group} {
-    set chosen [lindex $groups $group-1]
-    set command [list [info nameofexecutable] tests/all.tcl -files $chosen \
+# Return the suite's files in their run order, less those that -files
+# leaves out
+proc suite_files {script chosen} {
+    if {[catch {exec [info nameofexecutable] $script -list 2>@1} files] || [llength $files] == 0} {
+        refuse "$script gave no file list: $files"
+    }
+    if {$chosen eq ""} {
+        return $files
+    }
+    foreach file $chosen {
+        if {$file ni $files} {
+            refuse "'$file' is not one of the test files ($files)"
+        }
+    }
+    return [lmap file $files {expr {$file in $chosen ? $file : [continue]}}]
+}
+
+# Deal the files to at most jobs groups, longest first, each to the group
+# with the least time so far; each group keeps the run order
+proc deal {files jobs} {
+    global seconds
+    set weighted {}
+    foreach file $files {
+        set time 10
+        if {[dict exists $seconds $file]} {
+            set time [dict get $seconds $file]
+        } else {
+            puts "run: no measured time for $file, taken as $time s"
+        }
+        lappend weighted [list $file $time]
+    }
+    set count [expr {min($jobs, [llength $files])}]
+    set groups [lrepeat $count {}]
+    set loads [lrepeat $count 0]
+    foreach pair [lsort -real -decreasing -index 1 $weighted] {
+        lassign $pair file time
+        set least [lsearch -exact $loads [tcl::mathfunc::min {*}$loads]]
+        lset groups $least [list {*}[lindex $groups $least] $file]
+        lset loads $least [expr {[lindex $loads $least] + $time}]
+    }
+    return [lmap group $groups {
+        lmap file $files {expr {$file in $group ? $file : [continue]}}
+    }]
+}
+
+# Start a group in its own temporary folder, merging its stderr
+proc start {group script files options} {
+    global state
+    set command [list [info nameofexecutable] $script -files $files \
         -tmpdir [file join build tests group$group] {*}$options]
-    puts "g$group: [join $chosen " "]"
+    puts "g$group: [join $files " "]"
     set channel [open |[concat $command [list 2>@1]] r]
     fconfigure $channel -buffering line -blocking 0
     set state($group,start) [clock milliseconds]
@@ -67,10 +99,10 @@ for {set group 1} {$group <= $count} {incr group} {
     set state($group,failed) 0
     set state($group,count) ""
     fileevent $channel readable [list take $group $channel]
-    incr running
 }
 
-# Print a group's lines as they come, keeping its count line back
+# Print a group's lines as they come, keeping back its count line, and
+# note how it ends
 proc take {group channel} {
     global running state
     while {[gets $channel line] >= 0} {
@@ -92,38 +124,59 @@ proc take {group channel} {
     set status 0
     if {[catch {close $channel} message options]} {
         set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "'$message'"}]
     }
     set state($group,status) $status
     set state($group,seconds) [expr {([clock milliseconds] - $state($group,start)) / 1000.0}]
     incr running -1
 }
 
+# Return {passed failed} of a group. A group that stops without its count
+# line, or exits with an error and no failed test, is one failure more
+# than it printed.
+proc group_count {group} {
+    global state
+    set status $state($group,status)
+    if {$state($group,count) eq ""} {
+        puts "g$group stopped without its count (exit status $status), which is a failure"
+        return [list $state($group,passed) [expr {$state($group,failed) + 1}]]
+    }
+    lassign $state($group,count) passed failed
+    if {$status ne "0" && $failed == 0} {
+        puts "g$group exited with status $status and no failed test, which is a failure"
+        incr failed
+    }
+    return [list $passed $failed]
+}
+
+# Print each group's time and count, then the suite's count line
+proc summary {groups} {
+    global state
+    set passed 0
+    set failed 0
+    set rows {}
+    for {set group 1} {$group <= [llength $groups]} {incr group} {
+        lassign [group_count $group] group_passed group_failed
+        lappend rows [format "%-6s %8.1f %7d %7d  %s" g$group $state($group,seconds) \
+            $group_passed $group_failed [join [lindex $groups $group-1] " "]]
+        incr passed $group_passed
+        incr failed $group_failed
+    }
+    puts [format "%-6s %8s %7s %7s  %s" group seconds passed failed files]
+    puts [join $rows \n]
+    puts "$passed passed, $failed failed"
+    return $failed
+}
+
+set settings [read_options $argv]
+set groups [deal [suite_files [dict get $settings script] [dict get $settings files]] \
+    [dict get $settings jobs]]
+set running [llength $groups]
+set group 0
+foreach files $groups {
+    start [incr group] [dict get $settings script] $files [dict get $settings options]
+}
 while {$running > 0} {
     vwait running
 }
-
-# Sum the groups. A group that stops without its count or exits with an
-# error is one more failure, with the tests that it printed.
-set passed 0
-set failed 0
-puts [format "%-6s %8s %7s %7s  %s" group seconds passed failed files]
-for {set group 1} {$group <= $count} {incr group} {
-    if {$state($group,count) ne "" && $state($group,status) in {0 1}} {
-        lassign $state($group,count) group_passed group_failed
-        if {$state($group,status) == 1 && $group_failed == 0} {
-            puts "g$group exited 1 with no failed test"
-            incr group_failed
-        }
-    } else {
-        puts "g$group stopped without its count (exit status $state($group,status)), so it is one failure"
-        set group_passed $state($group,passed)
-        set group_failed [expr {$state($group,failed) + 1}]
-    }
-    puts [format "%-6s %8.1f %7d %7d  %s" g$group $state($group,seconds) $group_passed $group_failed \
-        [join [lindex $groups $group-1] " "]]
-    incr passed $group_passed
-    incr failed $group_failed
-}
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+exit [expr {[summary $groups] > 0}]
