@@ -6,12 +6,13 @@ fconfigure stdout -buffering line
 
 # Seconds of each file on one process, from the end of the file before it
 # to the end of its last test, in taskset -c 4 tclsh tests/all.tcl of
-# 2026-12-21 at commit 655df52
+# 2026-12-21 at commit 3603ddb
 set seconds {
-    sizes.tcl 3.9 cells.tcl 12.9 make.tcl 5.6 tables.tcl 5.3 charts.tcl 0.4
-    lookup_error.tcl 0.1 limits.tcl 0.1 resistor.tcl 1.2 proof.tcl 0.1 sizer.tcl 41.8
-    network.tcl 16.1 loop.tcl 3.6 frontend.tcl 5.4 benches.tcl 5.6 measured.tcl 56.0
-    review.tcl 0.1 prediction.tcl 0.2 noise.tcl 33.5 cmrr.tcl 1.2 fft.tcl 7.6 fixture.tcl 0.3
+    sizes.tcl 3.3 cells.tcl 13.5 make.tcl 8.3 tables.tcl 5.3 charts.tcl 0.3
+    lookup_error.tcl 0.1 limits.tcl 0.1 resistor.tcl 1.1 proof.tcl 0.1 sizer.tcl 45.3
+    network.tcl 17.5 loop.tcl 4.6 frontend.tcl 7.8 benches.tcl 7.9 measured.tcl 69.3
+    review.tcl 0.1 prediction.tcl 0.2 noise.tcl 33.5 cmrr.tcl 1.1 fft.tcl 6.5
+    fixture.tcl 0.3 runner.tcl 0.3
 }
 
 proc refuse {message} {
