@@ -26,9 +26,9 @@ make        # build the layouts and tables, check the sizes, prove the devices, 
 make test   # build the layouts and tables and run the own tests
 ```
 
-`make` draws both cells with Magic, builds all 60 device and noise tables, compares the committed sizes, sizing report and schematics with what the sizer and the netlist writer give, runs the proof and then `signoff run signoff/rfia.toml`. `make test` builds the same layouts and tables and runs `tclsh tests/run.tcl -jobs JOBS`, which deals the test files to JOBS tclsh processes by the time that each file takes on one process. Each of these groups runs the shared set-up of `tests/all.tcl` and its own files in its own temporary folder (`build/tests/groupN`). Every line of a group is printed as it comes, prefixed with the group (`g1`, `g2`), and the run closes with the time and counts of each group and one `N passed, N failed` line for the whole suite. A group that stops without its count is counted as a failure. `tclsh tests/all.tcl` still runs every test in one process, `-files 'noise.tcl fft.tcl'` limits it to those files, and `-match 'sizes-*'` (also taken by `tests/run.tcl`) runs only the tests whose names match. Each long step prints a line as each part of it ends. Magic's own output goes to `magic.log` in the run folder of each drawing (`build/runs/layout_CELL/`), and only the generator's lines, the DRC count and any warning or error are printed.
+`make` draws both cells with Magic, builds all 60 device and noise tables, compares the committed sizes, sizing report and schematics with what the sizer and the netlist writer give, runs the proof and then `signoff run signoff/rfia.toml`. `make test` builds the same layouts and tables and runs `tclsh tests/run.tcl -jobs JOBS`, which deals the test files to JOBS tclsh processes by the time that each file takes on one process (the table in `tests/run.tcl`, where a new file counts as 10 s). Each of these groups runs the shared set-up of `tests/all.tcl` and its own files in its own temporary folder (`build/tests/groupN`). Every line of a group is printed as it comes, prefixed with the group (`g1`, `g2`), and the run closes with the time and counts of each group and one `N passed, N failed` line for the whole suite. A group that stops without its count is counted as a failure. `tclsh tests/all.tcl` runs every test in one process, `-files 'noise.tcl fft.tcl'` limits it to those files, and `-match 'sizes-*'` (also taken by `tests/run.tcl`) runs only the tests whose names match. Each long step prints a line as each part of it ends. Magic's own output goes to `magic.log` in the run folder of each drawing (`build/runs/layout_CELL/`), and only the generator's lines, the DRC count and any warning or error are printed.
 
-Tests that read, add up or judge the output of ngspice without being about the simulation itself take it from a recorded run in `tests/fixtures` (`with_fixture` in `tests/all.tcl` puts `tests/replay/ngspice` first on the PATH). The stand-in gives back the recorded output, exit status and written files of the run whose deck, included netlists and `.spiceinit` are the same, and fails when none is. When you change a deck or a netlist that such a test reads, record its fixture again with `env OUTLAY_RECORD=NAME tclsh tests/all.tcl -match 'TESTS'`, which runs the real ngspice and rewrites the fixture's note (`tests/fixtures/NAME.txt`).
+Tests that read, add up or judge the output of ngspice without being about the simulation itself take it from a recorded run in `tests/fixtures` (`with_fixture` in `tests/all.tcl` puts `tests/replay/ngspice` first on the PATH). The stand-in gives back the recorded output, exit status and written files of the run whose deck, included netlists and `.spiceinit` are the same, and fails when none is. When you change a deck or a netlist that such a test reads, record its fixture again with `env OUTLAY_RECORD=NAME tclsh tests/all.tcl -match 'TESTS'` (a comma list of names records several), which runs the real ngspice and rewrites the fixture's note (`tests/fixtures/NAME.txt`).
 
 `.ci/run` runs these two commands one after the other from an empty build folder, so `make test` finds the tables and layouts that `make` built, prints the time of each step and the pending list, and fails when either command fails. The own test `make-test-builds-first` checks that `make test` would build them itself.
 
