@@ -20,11 +20,12 @@ proc fixture_folder {name {netlist "r1 a 0 1k"} {title "replay case"}} {
 }
 
 # Run the stand-in in a folder, against a fixture; return {exit-code output}
-proc fixture_run {mode fixture folder {status 0}} {
+proc fixture_run {mode fixture folder {status 0} {version 0}} {
     global root
     set path [join [list [file join $root tests replay] [file join $root tests cases replay_bin] $::env(PATH)] :]
     set code [catch {exec env PATH=$path OUTLAY_FIXTURE=$fixture OUTLAY_FIXTURE_MODE=$mode \
-        OUTLAY_FIXTURE_ROOT=$root OUTLAY_FIXTURE_TMP=[temporaryDirectory] STAND_IN_STATUS=$status \
+        OUTLAY_FIXTURE_ROOT=$root OUTLAY_FIXTURE_TMP=[temporaryDirectory] \
+        STAND_IN_STATUS=$status STAND_IN_VERSION=$version \
         sh -c "cd '$folder' && ngspice -b deck.sp" 2>@1} output options]
     regsub {\nchild process exited abnormally$} $output {} output
     if {$code} {
@@ -78,6 +79,12 @@ test fixture-other-deck "a deck with one line changed matches no run and fails" 
     list $code [string match "ngspice replay: no run in $fixture has this deck*" $output] \
         [file exists [file join $folder replay_key.sp]]
 } -result {1 1 1}
+
+test fixture-other-ngspice "a run recorded with another ngspice version matches no run and fails" -body {
+    set fixture [fixture_recorded other_ngspice]
+    lassign [fixture_run replay $fixture [fixture_folder other_ngspice.replayed] 0 1] code output
+    list $code [string match "ngspice replay: no run in * has this deck*" $output]
+} -result {1 1}
 
 test fixture-included-netlist "a change in an included netlist matches no run and fails" -body {
     set fixture [fixture_recorded included]
