@@ -295,3 +295,9 @@ cmrr-inband:
 		echo $$? > build/probe/cmrr_inband.status) | tee build/probe/cmrr_inband.txt
 	@test "$$(cat build/probe/cmrr_inband.status)" = 0
 	cp build/probe/cmrr_inband.txt doc/runs/cmrr_inband.txt
+
+# The extracted stand-in of rfia: the drawn cells as signoff extracts them
+# and the other cells finger by finger, for signoff sim build/standin/rfia.toml
+.PHONY: standin
+standin: layout
+	tclsh rfia/standin.tcl build/standin
