@@ -1,0 +1,10 @@
+include = "signoff/rfia.limits.toml"
+name = "rfia"
+
+[[cell]]
+name = "rfia"
+layout = ""
+
+[[bench]]
+name = "ac"
+deck = "rfia/benches/ac.sp"
