@@ -30,7 +30,7 @@ proc rfia::standin::write_file {path text} {
     close $channel
 }
 
-# Split a TOML file into {header lines} blocks; the top keys have header ""
+# Split a TOML file into {header lines} blocks, with "" as the top keys' header
 proc rfia::standin::toml_blocks {text} {
     set blocks {}
     set header ""
@@ -40,6 +40,8 @@ proc rfia::standin::toml_blocks {text} {
             lappend blocks $header $lines
             set header $next
             set lines {}
+        } elseif {[regexp {^\s*\[} $line]} {
+            error "standin: cannot read the table header '[string trim $line]'"
         } else {
             lappend lines $line
         }
@@ -145,7 +147,8 @@ proc rfia::standin::config {source_text folder} {
             "schematic = \"$folder/schematic/$cell.spice\""
     }
 
-    # Copy the benches and any other table; the faults patch the project itself
+    # Copy the benches and any other table, but not the faults, which patch
+    # the project itself
     foreach {header block} $blocks {
         if {$header in {"" {[library]} {[[cell]]} {[[fault]]}}} {
             continue
@@ -158,7 +161,7 @@ proc rfia::standin::config {source_text folder} {
     return [list [join $lines \n]\n $drawn $undrawn $pattern]
 }
 
-# Split one instance line into its fingers; a line without m > 1 is kept
+# Split one instance line into its fingers, or keep a line without m over 1
 proc rfia::standin::fingers {line} {
     set words [regexp -all -inline {\S+} $line]
     set name [lindex $words 0]
@@ -194,8 +197,8 @@ proc rfia::standin::fingers {line} {
         }
     }
 
-    # A finger is one device, and the kit takes its mismatch from mult, so
-    # every finger carries mult=1; mult that is neither m nor 1 has no meaning
+    # Every finger is one device with its own mismatch draw, so it carries
+    # mult=1. A mult that is neither m nor 1 is refused.
     if {$mult ne "" && $mult != $m && $mult != 1} {
         error "mult=$mult with m=$m in '$line'"
     }
@@ -210,7 +213,7 @@ proc rfia::standin::fingers {line} {
     return $lines
 }
 
-# Write one cell's schematic finger by finger; return {text devices}
+# Write one cell's schematic finger by finger and return {text devices}
 proc rfia::standin::cell_text {text path} {
     set lines {}
     set inside ""
@@ -260,7 +263,7 @@ proc rfia::standin::cell_text {text path} {
     return [list [join $lines \n] $devices]
 }
 
-# Check a netlist that signoff extracted; return {devices resistors capacitors}
+# Check a netlist that signoff extracted and return {devices resistors capacitors}
 proc rfia::standin::check_extracted {path cell} {
     set text [read_file $path]
     if {![string match "* $cell, extracted by *" [lindex [split $text \n] 0]]} {

@@ -133,3 +133,7 @@ test standin-config-missing "a missing configuration fails" -body {
 test standin-absolute-folder "an absolute folder fails, because signoff reads the paths from the root" -body {
     expect_error {rfia::standin::main /tmp/standin}
 } -result "standin: give the folder relative to the project's root, as signoff reads it"
+
+test standin-config-header "a table header that the writer cannot read fails" -body {
+    expect_error {rfia::standin::config [rfia::standin::read_file tests/cases/standin_header_comment.toml] build/standin}
+} -result "standin: cannot read the table header '\[library\]  # the drawn cells'"
