@@ -102,7 +102,7 @@ proc rfia::standin::source_cells {blocks} {
 }
 
 # Return the stand-in configuration. The drawn cells' schematics are their
-# extracted netlists, so that --schematic simulates those; the extraction
+# extracted netlists, so that --schematic simulates those. The extraction
 # itself runs with -D drawn set to the real schematics.
 proc rfia::standin::config {source_text folder} {
     variable parasitics
@@ -313,7 +313,7 @@ proc rfia::standin::main {folder} {
         set text [join [linsert $lines 1 \
             "* Every finger its own device. Written by rfia/standin.tcl (make standin) from $path; do not edit."] \n]
         write_file $folder/schematic/$cell.spice $text
-        puts "standin: $cell, $devices devices from $path"
+        puts "standin: $cell, $devices instances from $path"
     }
 
     # Extract the drawn cells
