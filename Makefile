@@ -337,3 +337,9 @@ budget:
 
 budget-table:
 	tclsh rfia/budget.tcl table doc/runs/budget.txt doc/benches.rst
+
+# The extracted stand-in of rfia: the drawn cells as signoff extracts them
+# and the other cells finger by finger, for signoff sim build/standin/rfia.toml
+.PHONY: standin
+standin: layout
+	tclsh rfia/standin.tcl build/standin
