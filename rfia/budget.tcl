@@ -9,8 +9,8 @@ namespace eval rfia::budget {
     variable makefile Makefile
     variable work build/budget
 
-    # Planned benches, each estimated from a timed bench: the whole run of
-    # the basis plus, for a second transient, the span of its run folder
+    # Planned benches, each estimated from the run folder of a timed bench,
+    # once more for a second transient
     variable planned {
         zin {
             basis supply extra 0
@@ -78,7 +78,7 @@ proc rfia::budget::point_label {point} {
 
 # Time every built bench at the typical point and at its slowest point,
 # on one configuration; return a dict of bench to {tt slowest run span}
-proc rfia::budget::time_benches {config plan slowest typical core schematic tag} {
+proc rfia::budget::time_benches {config plan slowest typical core schematic tag {tolerate 0}} {
     variable work
     set times [dict create]
     dict for {bench entry} $plan {
@@ -91,10 +91,25 @@ proc rfia::budget::time_benches {config plan slowest typical core schematic tag}
         foreach which {tt slowest} point [list $typical [dict get $slowest $bench point]] {
             set out [file join $work $tag ${bench}_$which]
             puts "budget: $tag $bench at [point_label $point]"
-            lassign [time_run $config $bench $point $core $sampled $schematic $out] wall span
+            set start [clock milliseconds]
+            if {[catch {time_run $config $bench $point $core $sampled $schematic $out} timed]} {
+                if {!$tolerate} {
+                    error $timed
+                }
+
+                # A bench that fails on the stand-in is recorded as failing
+                set wall [expr {([clock milliseconds] - $start) / 1000.0}]
+                puts [format "budget: $tag $bench at [point_label $point] failed after %.1f s" $wall]
+                dict set times $bench [dict create failed $wall]
+                break
+            }
+            lassign $timed wall span
             puts [format "budget: $tag $bench at [point_label $point] took %.1f s (run folder %.1f s)" $wall $span]
             lappend seconds $wall
             lappend spans $span
+        }
+        if {[dict exists $times $bench failed]} {
+            continue
         }
         set larger [expr {[lindex $seconds 1] > [lindex $seconds 0]}]
         dict set times $bench [dict create tt [lindex $seconds 0] slowest [lindex $seconds 1] \
@@ -107,12 +122,10 @@ proc rfia::budget::time_benches {config plan slowest typical core schematic tag}
 proc rfia::budget::estimate {name times} {
     variable planned
     set basis [dict get $planned $name basis]
-    if {![dict exists $times $basis]} {
+    if {![dict exists $times $basis span]} {
         return {}
     }
-    set run [dict get $times $basis run]
-    set span [dict get $times $basis span]
-    return [expr {$run + [dict get $planned $name extra] * $span}]
+    return [expr {(1 + [dict get $planned $name extra]) * [dict get $times $basis span]}]
 }
 
 # Budget tables
@@ -124,6 +137,18 @@ proc rfia::budget::seconds {value} {
     return [format %.1f $value]
 }
 
+# Return the stand-in's seconds a run of a bench, or how it failed
+proc rfia::budget::extracted {standin_times bench} {
+    if {![dict exists $standin_times $bench]} {
+        return "not run"
+    }
+    set time [dict get $standin_times $bench]
+    if {[dict exists $time failed]} {
+        return [format "fails after %.1f s" [dict get $time failed]]
+    }
+    return [seconds [dict get $time span]]
+}
+
 proc rfia::budget::bench_records {limits plan slowest times standin_times} {
     set records {}
     dict for {bench entry} $plan {
@@ -132,10 +157,6 @@ proc rfia::budget::bench_records {limits plan slowest times standin_times} {
         }
         set runs [llength [dict get $entry points]]
         set time [dict get $times $bench]
-        set extracted {}
-        if {[dict exists $standin_times $bench]} {
-            set extracted [dict get $standin_times $bench run]
-        }
         set found [dict get $slowest $bench]
         lappend records [list $bench [join [dict get $entry rows] ", "] \
             [outlay::budget::describe $limits [dict get $entry rows]] $runs \
@@ -143,7 +164,7 @@ proc rfia::budget::bench_records {limits plan slowest times standin_times} {
             "[point_label [dict get $found point]] ([dict get $found folder], [seconds [dict get $found seconds]] s in the run)" \
             [seconds [dict get $time slowest]] [seconds [dict get $time run]] \
             [seconds [expr {[dict get $time run] - [dict get $time span]}]] \
-            [format %.0f [expr {$runs * [dict get $time run]}]] [seconds $extracted]]
+            [format %.0f [expr {$runs * [dict get $time span]}]] [extracted $standin_times $bench]]
     }
     return $records
 }
@@ -153,13 +174,8 @@ proc rfia::budget::fault_records {faults times standin_times target_times} {
     dict for {name fault} $faults {
         set bench [dict get $fault bench]
         if {$bench ne ""} {
-            set run [dict get $times $bench run]
-            set extracted {}
-            if {[dict exists $standin_times $bench]} {
-                set extracted [seconds [dict get $standin_times $bench run]]
-            } else {
-                set extracted "not run"
-            }
+            set run [dict get $times $bench span]
+            set extracted [extracted $standin_times $bench]
         } else {
             set run [dict get $target_times [dict get $fault target]]
             set extracted "no netlist"
@@ -224,7 +240,7 @@ proc rfia::budget::total_records {steps checks cpu start} {
         [list "CI steps outside make: signoff" $outside] \
         [list "signoff checks other than spec and faults" $other] \
         [list "rows and faults, CPU seconds" [format %.0f $cpu]] \
-        [list "of which signoff's start of each run" [format %.0f $start]] \
+        [list "signoff's start of each timed run, not in the CPU seconds" [format %.0f $start]] \
         [list "rows and faults on 2 cores" [format %.0f $shared]] \
         [list "predicted total on 2 cores" [format %.0f $total]] \
         [list "CI total in the log" [lindex $steps end 1]]]
@@ -283,8 +299,8 @@ proc rfia::budget::measure {arguments} {
     set times [time_benches $config $plan $slowest $typical ${-core} 1 schematic]
     set standin_times [dict create]
     if {[file isfile ${-standin}]} {
-        set standin_times [time_benches ${-standin} $plan $slowest $typical ${-core} 0 standin]
-        set standin_note "Extracted: the same runs on ${-standin}, without --schematic."
+        set standin_times [time_benches ${-standin} $plan $slowest $typical ${-core} 1 standin 1]
+        set standin_note "Extracted: the run folder's seconds of the same runs on the stand-in ${-standin} (make standin), whose schematic is the extracted pair and array with the other cells finger by finger."
     } else {
         puts "budget: no stand-in configuration ${-standin}, so the extracted column reads 'not run'"
         set standin_note "Extracted: not run, because there was no stand-in configuration ${-standin}."
@@ -316,8 +332,9 @@ proc rfia::budget::measure {arguments} {
         "runs without mismatch. The seconds run from the command's start to its end and hold signoff's own start." \
         "Slowest points: the longest run folder of each bench in ${-runs} (${-runs-from})," \
         "from its cells.spice to its last file." \
-        "CPU seconds are the runs times the larger of the seconds at tt and at the slowest point." \
-        "Start: signoff's own start in that run, the command's seconds less its run folder's." \
+        "Start: signoff's own start in that run, the command's seconds less its run folder's. A full" \
+        "sign-off starts once, so the CPU seconds are the runs times the run folder's seconds (the larger" \
+        "of tt and the slowest point less its start)." \
         "A fault's seconds leave out its build and the copy of the project. A make target was timed with JOBS=1." \
         "The area row reads the layout's bounding box and runs no simulation." \
         $standin_note \

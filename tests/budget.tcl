@@ -118,6 +118,18 @@ test budget-folder-point "a folder names its point, a sample its corner's own" -
 } -result {{ss_hot -40 1.98} {fs_cold -40 1.62} {budget: run folder nokit_temp_27_vdd_1.8 names no corner of the limits} {budget: run folder ss_warm_sample_3 names no corner of the limits}}
 
 # CI log
+test budget-extracted "the stand-in column gives a run folder's seconds, a failure or not run" -body {
+    set times [dict create ac [dict create tt 3.1 slowest 3.4 run 3.4 span 2.2] loop [dict create failed 1.7]]
+    list [rfia::budget::extracted $times ac] [rfia::budget::extracted $times loop] \
+        [rfia::budget::extracted $times noise]
+} -result {2.2 {fails after 1.7 s} {not run}}
+
+test budget-estimate "a planned bench counts its basis's run folder once for each transient" -body {
+    set times [dict create supply [dict create run 5.0 span 3.7] ac [dict create failed 2.0]]
+    list [rfia::budget::estimate demod $times] [rfia::budget::estimate zin $times] \
+        [rfia::budget::estimate offset $times]
+} -result {7.4 3.7 {}}
+
 test budget-ci-steps "the closing table gives each step, the total last" -body {
     set steps [outlay::budget::ci_steps tests/cases/budget_ci_ok.txt]
     list [llength $steps] [lindex $steps 2] [lindex $steps end]
