@@ -26,7 +26,7 @@ make        # build the layouts and tables, check the sizes, prove the devices, 
 make test   # build the layouts and tables and run the own tests
 ```
 
-`make` draws both cells with Magic, builds all 60 device and noise tables, compares the committed sizes, sizing report and schematics with what the sizer and the netlist writer give, runs the proof and then `signoff run signoff/rfia.toml`. `make test` builds the same layouts and tables and runs `tclsh tests/run.tcl -jobs JOBS`, which deals the test files to JOBS tclsh processes by the time that each file takes on one process (the table in `tests/run.tcl`, where a new file counts as 10 s). Each of these groups runs the shared set-up of `tests/all.tcl` and its own files in its own temporary folder (`build/tests/groupN`). Every line of a group is printed as it comes, prefixed with the group (`g1`, `g2`), and the run closes with the time and counts of each group and one `N passed, N failed` line for the whole suite. A group that stops without its count is counted as a failure. `tclsh tests/all.tcl` runs every test in one process, `-files 'noise.tcl fft.tcl'` limits it to those files, and `-match 'sizes-*'` (also taken by `tests/run.tcl`) runs only the tests whose names match. Each long step prints a line as each part of it ends. Magic's own output goes to `magic.log` in the run folder of each drawing (`build/runs/layout_CELL/`), and only the generator's lines, the DRC count and any warning or error are printed.
+`make` draws both cells with Magic, builds all 60 device and noise tables, and then runs the checks side by side (`make checks`): it compares the committed sizes, sizing report and schematics with what the sizer and the netlist writer give, runs the proof and both design-review checks, and prints each part's lines together when the part ends. It closes with `signoff run signoff/rfia.toml`. `make test` builds the same layouts and tables and runs `tclsh tests/run.tcl -jobs JOBS`, which deals the test files to JOBS tclsh processes by the time that each file takes on one process (the table in `tests/run.tcl`, where a new file counts as 10 s). Each of these groups runs the shared set-up of `tests/all.tcl` and its own files in its own temporary folder (`build/tests/groupN`). Every line of a group is printed as it comes, prefixed with the group (`g1`, `g2`), and the run closes with the time and counts of each group and one `N passed, N failed` line for the whole suite. A group that stops without its count is counted as a failure. `tclsh tests/all.tcl` runs every test in one process, `-files 'noise.tcl fft.tcl'` limits it to those files, and `-match 'sizes-*'` (also taken by `tests/run.tcl`) runs only the tests whose names match. Each long step prints a line as each part of it ends. Magic's own output goes to `magic.log` in the run folder of each drawing (`build/runs/layout_CELL/`), and only the generator's lines, the DRC count and any warning or error are printed.
 
 Tests that read, add up or judge the output of ngspice without being about the simulation itself take it from a recorded run in `tests/fixtures` (`with_fixture` in `tests/all.tcl` puts `tests/replay/ngspice` first on the PATH). The stand-in gives back the recorded output, exit status and written files of the run whose deck, included netlists and `.spiceinit` are the same, and fails when none is. When you change a deck or a netlist that such a test reads, record its fixture again with `env OUTLAY_RECORD=NAME tclsh tests/all.tcl -match 'TESTS'` (a comma list of names records several), which runs the real ngspice and rewrites the fixture's note (`tests/fixtures/NAME.txt`).
 
@@ -75,7 +75,8 @@ The lower ends are the kit's least drawn sizes. The reader refuses any other val
 
 | Target | What it does |
 |---|---|
-| `make` | builds the layouts and tables, runs the size and netlist checks, the proof and the design-review checks, then the sign-off |
+| `make` | builds the layouts and tables, runs the size and netlist checks, the proof and the design-review checks side by side (`make checks`), then the sign-off |
+| `make checks` | the size check, the netlist check, the proof and both design-review checks at once, each part's lines printed when it ends |
 | `make layout` | builds build/gds/rfia_pair.gds and build/gds/rfia_res.gds |
 | `make tables` | builds every device and noise table (`JOBS` sets the parallel runs) |
 | `make charts L=1` | draws ID/W, gm/gds and fT against gm/ID at one L for every corner and temperature, under build/charts |
@@ -101,6 +102,9 @@ The lower ends are the kit's least drawn sizes. The reader refuses any other val
 | `make check-latch` | finds the latched first solution of a mismatch sample, and fails unless it has nodes outside the rails and the block recovers from a physical start near it, into doc/runs/latch.txt (outside CI) |
 | `make measured LABEL=...` | writes doc/measured.rst from the values of a sign-off run and the closed-loop model (`VALUES`, `CARD`, `CARD_LABEL` and `NOISE_RUNS` name the inputs) |
 | `make signoff` | builds the layouts and tables and runs the sign-off |
+| `make budget CI_LOG=...` | times one run of every bench alone on core `CORE` at tt and at its slowest point in the full run `RUNS`, the stand-in's runs and the faults' make targets, with the step times of a `.ci/run` log, into doc/runs/budget.txt (outside CI) |
+| `make budget-table` | writes the budget table of doc/benches.rst from doc/runs/budget.txt |
+| `make standin` | writes the extracted stand-in of rfia under build/standin: the drawn pair extracted with RC and the resistor array with C by `signoff extract`, the other cells finger by finger, and a configuration for `signoff sim build/standin/rfia.toml BENCH --schematic` (outside CI) |
 | `make test` | builds the layouts and every table and runs the own tests |
 
 ## Layout of the repository
@@ -117,6 +121,8 @@ The lower ends are the kit's least drawn sizes. The reader refuses any other val
 | `rfia/layout/` | Magic Tcl generators, one a cell, and the guard-ring rule |
 | `rfia/benches/` | the benches that signoff runs, and probes |
 | `rfia/measured.tcl` | the writer of doc/measured.rst |
+| `rfia/budget.tcl`, `outlay/budget.tcl` | the time budget: bench timing, run counts from the limits and the configuration, budget.txt and its table |
+| `rfia/standin.tcl` | the writer of the extracted stand-in under build/standin |
 | `signoff/` | rfia.toml, the locked limits and the pending list |
-| `tests/` | own tests, inputs written here in tests/cases, files taken from runs in tests/fixtures, fault patches in tests/faults |
+| `tests/` | own tests and their runner (`tests/run.tcl`), inputs written here in tests/cases, files taken from runs in tests/fixtures with the recorded-run stand-in `tests/replay/ngspice`, fault patches in tests/faults |
 | `doc/` | the design review, the sizing report, the traps met on this machine and run records |
