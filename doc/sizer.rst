@@ -334,12 +334,51 @@ each point is predicted, then one row for each device, point and quantity
 (id, gm, gds and cgg) and the run's time as each point's run finishes, and it
 fails when an error is over 5 % or a prediction fails. Its rows name a point
 by process and temperature alone, because the resistor and capacitor corners
-and the supply are the same at every point and are given in its first line. The last ``make proof`` gave 1020 rows
+and the supply are the same at every point and are given in its first line.
+With more than one job, the points are predicted on that many workers, each
+in its own folder (``build/runs/proof/predict_tt_27``), and the lines of the
+prediction are printed in the order of the points once every point is done. The last ``make proof`` gave 1020 rows
 with a worst error of -1.053 % (``cmfb_in``, sf, -40 degC, gds).
 
 The fault ``table_axes`` (``tests/faults/table_axes.patch``) exchanges the
 gm/ID and ID/W axes of the lookup. Every prediction then fails, and the proof
 prints ``proof: FAIL``, which signoff's faults check expects.
+
+Caches
+------
+
+The sizer asks the same questions many times. Each solve of the bias chain
+steps every diode to its gate voltage, the bias core is solved again for
+each solve of the points with the same bias devices, and every trial of the
+compensation solves the network at the same points and frequencies. The
+answers are kept in memory for the rest of the run:
+
+======================= ============================ ==============================================
+Cache                   Variable                     Key
+======================= ============================ ==============================================
+table lookups           ``outlay::table::lookups``   the table's load and the options
+device points           ``outlay::sizer::points``    at_vgs, at_id or diode, the table's load, the
+                                                     device and its bias
+bias cores              ``rfia::sizing::cores``      the resistance, the point, and the three bias
+                                                     devices with their tables' loads
+ladder admittances      ``outlay::network::ladders`` the unit, its body capacitance, the counts and
+                                                     the angular frequency
+node numbers and stamps ``outlay::network::layouts`` the elements and the driven voltages
+======================= ============================ ==============================================
+
+Every argument is part of the key exactly as written, so ``0.9`` and ``0.90``
+are two entries with the same answer. Each load of a table file takes a new
+number, so a table read from another folder (``OUTLAY_TABLES``), or read
+again under the same path, never answers from the entries of the one before.
+A lookup that fails is not kept, and a garbled or outside value fails on
+every call. The network solve leaves zero entries out of its elimination,
+which gives the same bits as the full elimination, because no entry is ever
+-0.0. ``tests/memo.tcl`` checks each cache against the answer found afresh,
+and the block's network against a full elimination.
+
+The caches change no figure: ``make size-check`` still finds the committed
+``rfia/sizes.tcl`` and ``doc/sizing.rst``, and the proof and the review
+checks print the same rows.
 
 Files
 -----

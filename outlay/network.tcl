@@ -3,6 +3,13 @@
 namespace eval outlay::network {
     variable pi [expr {acos(-1)}]
     variable boltzmann 1.380649e-23
+
+    # Node numbers and stamps of the networks solved, and the ladder
+    # admittances by their arguments
+    variable layouts
+    variable ladders
+    array set layouts {}
+    array set ladders {}
 }
 
 # Complex helpers, on lists {re im}
@@ -42,8 +49,20 @@ proc outlay::network::cangle {a} {
 
 # Return the Y parameters {y11 y12 y21 y22} of a resistor string at an
 # angular frequency: count units of ohm in series, each with farad of body
-# capacitance split between its two ends, and parallel such strings
+# capacitance split between its two ends, and parallel such strings. Both
+# halves of the block and every trial at a point share their ladders, so
+# the result is kept by its arguments.
 proc outlay::network::ladder_y {ohm farad count parallel omega} {
+    variable ladders
+    set key [list $ohm $farad $count $parallel $omega]
+    if {[info exists ladders($key)]} {
+        return $ladders($key)
+    }
+    set ladders($key) [ladder_chain $ohm $farad $count $parallel $omega]
+}
+
+# Chain the units of a ladder
+proc outlay::network::ladder_chain {ohm farad count parallel omega} {
     set h [expr {$omega * $farad / 2.0}]
 
     # One unit is shunt h, series ohm, shunt h: [[a, ohm], [c, a]] with
@@ -83,9 +102,177 @@ proc outlay::network::ladder_y {ohm farad count parallel omega} {
 # result is a dict of every node's voltage.
 proc outlay::network::solve {elements frequency driven} {
     variable pi
+    variable layouts
     set omega [expr {2 * $pi * $frequency}]
 
-    # Number the unknown nodes
+    # Number the unknown nodes once for each network and drive
+    set layout_key [list $elements $driven]
+    if {![info exists layouts($layout_key)]} {
+        set layouts($layout_key) [layout $elements $driven]
+    }
+    lassign $layouts($layout_key) index size stamps
+
+    # Rows of the matrix as lists of real and imaginary parts
+    set zeros [lrepeat $size 0.0]
+    for {set row 0} {$row < $size} {incr row} {
+        set rhs_re($row) 0.0
+        set rhs_im($row) 0.0
+        set m_re($row) $zeros
+        set m_im($row) $zeros
+    }
+
+    # Stamp every element in the order of the list, so that each entry is
+    # summed in the same order
+    foreach {kind values targets} $stamps {
+        switch -- $kind {
+            g - G {
+                set ys $values
+            }
+            c {
+                set susceptance [expr {$omega * $values}]
+                set ys [list [list 0.0 $susceptance] [list 0.0 [expr {-$susceptance}]]]
+            }
+            ladder {
+                set ys [ladder_y {*}$values $omega]
+            }
+        }
+        foreach {row place column which} $targets {
+            lassign [lindex $ys $which] y_re y_im
+            if {$place eq "driven"} {
+                lassign $column v_re v_im
+                set rhs_re($row) [expr {$rhs_re($row) - ($y_re * $v_re - $y_im * $v_im)}]
+                set rhs_im($row) [expr {$rhs_im($row) - ($y_re * $v_im + $y_im * $v_re)}]
+            } else {
+                lset m_re($row) $column [expr {[lindex $m_re($row) $column] + $y_re}]
+                lset m_im($row) $column [expr {[lindex $m_im($row) $column] + $y_im}]
+            }
+        }
+    }
+
+    # Eliminate with partial pivoting. No entry is ever -0.0, so a column
+    # whose pivot-row entry is zero can be left out of the update with the
+    # same bits as a result, as long as the factor is finite. Only the rows
+    # with a nonzero entry under the pivot are searched and updated, in the
+    # same order. Entries left of the pivot are never read again, so whole
+    # rows are swapped and those entries are not updated.
+    for {set k 0} {$k < $size} {incr k} {
+        set pivot $k
+        set best [expr {hypot([lindex $m_re($k) $k], [lindex $m_im($k) $k])}]
+        set rows {}
+        for {set row [expr {$k + 1}]} {$row < $size} {incr row} {
+            set a_re [lindex $m_re($row) $k]
+            set a_im [lindex $m_im($row) $k]
+            if {$a_re == 0 && $a_im == 0} {
+                continue
+            }
+            lappend rows $row
+            if {hypot($a_re, $a_im) > $best} {
+                set best [expr {hypot($a_re, $a_im)}]
+                set pivot $row
+            }
+        }
+        if {$best == 0} {
+            error "network: the network is singular at [format %.4g $frequency] Hz"
+        }
+        if {$pivot != $k} {
+
+            # The old pivot row takes the place of the chosen one
+            if {[lindex $m_re($k) $k] == 0 && [lindex $m_im($k) $k] == 0} {
+                set rows [lsearch -all -inline -exact -integer -not $rows $pivot]
+            }
+            foreach name {m_re m_im rhs_re rhs_im} {
+                set swap [set ${name}($k)]
+                set ${name}($k) [set ${name}($pivot)]
+                set ${name}($pivot) $swap
+            }
+        }
+        set pivot_re $m_re($k)
+        set pivot_im $m_im($k)
+        set sparse {}
+        for {set column [expr {$k + 1}]} {$column < $size} {incr column} {
+            set b_re [lindex $pivot_re $column]
+            set b_im [lindex $pivot_im $column]
+            if {$b_re != 0 || $b_im != 0} {
+                lappend sparse $column $b_re $b_im
+            }
+        }
+        set upper($k) $sparse
+        if {[llength $rows] == 0} {
+            continue
+        }
+        set p_re [lindex $pivot_re $k]
+        set p_im [lindex $pivot_im $k]
+        set den [expr {$p_re * $p_re + $p_im * $p_im}]
+        set r_re $rhs_re($k)
+        set r_im $rhs_im($k)
+        foreach row $rows {
+            set a_re [lindex $m_re($row) $k]
+            set a_im [lindex $m_im($row) $k]
+            set f_re [expr {($a_re * $p_re + $a_im * $p_im) / $den}]
+            set f_im [expr {($a_im * $p_re - $a_re * $p_im) / $den}]
+            set entries $sparse
+            if {!(abs($f_re) < Inf && abs($f_im) < Inf)} {
+                set entries {}
+                for {set column [expr {$k + 1}]} {$column < $size} {incr column} {
+                    lappend entries $column [lindex $pivot_re $column] [lindex $pivot_im $column]
+                }
+            }
+            set target_re $m_re($row)
+            set target_im $m_im($row)
+            unset m_re($row) m_im($row)
+            foreach {column b_re b_im} $entries {
+                lset target_re $column [expr {[lindex $target_re $column] - ($f_re * $b_re - $f_im * $b_im)}]
+                lset target_im $column [expr {[lindex $target_im $column] - ($f_re * $b_im + $f_im * $b_re)}]
+            }
+            set m_re($row) $target_re
+            set m_im($row) $target_im
+            set rhs_re($row) [expr {$rhs_re($row) - ($f_re * $r_re - $f_im * $r_im)}]
+            set rhs_im($row) [expr {$rhs_im($row) - ($f_re * $r_im + $f_im * $r_re)}]
+        }
+    }
+
+    # Substitute back over the nonzero entries of each row, or over every
+    # entry once a value found is not finite
+    set finite 1
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set s_re $rhs_re($row)
+        set s_im $rhs_im($row)
+        set entries $upper($row)
+        if {!$finite} {
+            set entries {}
+            for {set column [expr {$row + 1}]} {$column < $size} {incr column} {
+                lappend entries $column [lindex $m_re($row) $column] [lindex $m_im($row) $column]
+            }
+        }
+        foreach {column a_re a_im} $entries {
+            set s_re [expr {$s_re - ($a_re * $x_re($column) - $a_im * $x_im($column))}]
+            set s_im [expr {$s_im - ($a_re * $x_im($column) + $a_im * $x_re($column))}]
+        }
+        set p_re [lindex $m_re($row) $row]
+        set p_im [lindex $m_im($row) $row]
+        set den [expr {$p_re * $p_re + $p_im * $p_im}]
+        set x_re($row) [expr {($s_re * $p_re + $s_im * $p_im) / $den}]
+        set x_im($row) [expr {($s_im * $p_re - $s_re * $p_im) / $den}]
+        if {!(abs($x_re($row)) < Inf && abs($x_im($row)) < Inf)} {
+            set finite 0
+        }
+    }
+
+    set result $driven
+    dict set result 0 {0.0 0.0}
+    dict for {node row} $index {
+        dict set result $node [list $x_re($row) $x_im($row)]
+    }
+    return $result
+}
+
+# Return the node numbers, their count and the stamps of a network with
+# some nodes driven. Each element gives its kind, its admittances where
+# they do not hang on the frequency, and its stamps as row, place (matrix
+# or driven), column or driven voltage, and which admittance. The layout
+# holds the driven voltages, so it is kept by the elements and the driven
+# dict together.
+proc outlay::network::layout {elements driven} {
     set index [dict create]
     foreach element $elements {
         set kind [lindex $element 0]
@@ -110,135 +297,46 @@ proc outlay::network::solve {elements frequency driven} {
     if {$size == 0} {
         error "network: no unknown node"
     }
-    for {set row 0} {$row < $size} {incr row} {
-        set rhs_re($row) 0.0
-        set rhs_im($row) 0.0
-        for {set column 0} {$column < $size} {incr column} {
-            set m_re($row,$column) 0.0
-            set m_im($row,$column) 0.0
-        }
-    }
 
-    # Stamp every element
+    # Admittances are numbered 0 and 1 (y and -y), or 0 to 3 (y11 to y22)
+    set stamps {}
     foreach element $elements {
-        set stamps {}
         switch -- [lindex $element 0] {
             g {
                 lassign $element kind a b value
-                set y [list $value 0.0]
-                set stamps [list $a $a $y $b $b $y $a $b [list [expr {-$value}] 0.0] \
-                    $b $a [list [expr {-$value}] 0.0]]
+                set values [list [list $value 0.0] [list [expr {-$value}] 0.0]]
+                set places [list $a $a 0 $b $b 0 $a $b 1 $b $a 1]
             }
             c {
                 lassign $element kind a b value
-                set susceptance [expr {$omega * $value}]
-                set y [list 0.0 $susceptance]
-                set stamps [list $a $a $y $b $b $y $a $b [list 0.0 [expr {-$susceptance}]] \
-                    $b $a [list 0.0 [expr {-$susceptance}]]]
+                set values $value
+                set places [list $a $a 0 $b $b 0 $a $b 1 $b $a 1]
             }
             G {
                 lassign $element kind p n cp cn value
-                set plus [list $value 0.0]
-                set minus [list [expr {-$value}] 0.0]
-                set stamps [list $p $cp $plus $p $cn $minus $n $cp $minus $n $cn $plus]
+                set values [list [list $value 0.0] [list [expr {-$value}] 0.0]]
+                set places [list $p $cp 0 $p $cn 1 $n $cp 1 $n $cn 0]
             }
             ladder {
                 lassign $element kind a b ohm farad count parallel
-                lassign [ladder_y $ohm $farad $count $parallel $omega] y11 y12 y21 y22
-                set stamps [list $a $a $y11 $a $b $y12 $b $a $y21 $b $b $y22]
+                set values [list $ohm $farad $count $parallel]
+                set places [list $a $a 0 $a $b 1 $b $a 2 $b $b 3]
             }
         }
-        foreach {row_node column_node y} $stamps {
+        set targets {}
+        foreach {row_node column_node which} $places {
             if {![dict exists $index $row_node] || $column_node eq "0"} {
                 continue
             }
-            set row [dict get $index $row_node]
-            lassign $y y_re y_im
             if {[dict exists $driven $column_node]} {
-                lassign [dict get $driven $column_node] v_re v_im
-                set rhs_re($row) [expr {$rhs_re($row) - ($y_re * $v_re - $y_im * $v_im)}]
-                set rhs_im($row) [expr {$rhs_im($row) - ($y_re * $v_im + $y_im * $v_re)}]
+                lappend targets [dict get $index $row_node] driven [dict get $driven $column_node] $which
             } else {
-                set column [dict get $index $column_node]
-                set m_re($row,$column) [expr {$m_re($row,$column) + $y_re}]
-                set m_im($row,$column) [expr {$m_im($row,$column) + $y_im}]
+                lappend targets [dict get $index $row_node] matrix [dict get $index $column_node] $which
             }
         }
+        lappend stamps [lindex $element 0] $values $targets
     }
-
-    # Eliminate with partial pivoting
-    for {set k 0} {$k < $size} {incr k} {
-        set pivot $k
-        set best [expr {hypot($m_re($k,$k), $m_im($k,$k))}]
-        for {set row [expr {$k + 1}]} {$row < $size} {incr row} {
-            set magnitude [expr {hypot($m_re($row,$k), $m_im($row,$k))}]
-            if {$magnitude > $best} {
-                set best $magnitude
-                set pivot $row
-            }
-        }
-        if {$best == 0} {
-            error "network: the network is singular at [format %.4g $frequency] Hz"
-        }
-        if {$pivot != $k} {
-            for {set column $k} {$column < $size} {incr column} {
-                set swap $m_re($k,$column)
-                set m_re($k,$column) $m_re($pivot,$column)
-                set m_re($pivot,$column) $swap
-                set swap $m_im($k,$column)
-                set m_im($k,$column) $m_im($pivot,$column)
-                set m_im($pivot,$column) $swap
-            }
-            set swap $rhs_re($k)
-            set rhs_re($k) $rhs_re($pivot)
-            set rhs_re($pivot) $swap
-            set swap $rhs_im($k)
-            set rhs_im($k) $rhs_im($pivot)
-            set rhs_im($pivot) $swap
-        }
-        set p_re $m_re($k,$k)
-        set p_im $m_im($k,$k)
-        set den [expr {$p_re * $p_re + $p_im * $p_im}]
-        for {set row [expr {$k + 1}]} {$row < $size} {incr row} {
-            set a_re $m_re($row,$k)
-            set a_im $m_im($row,$k)
-            if {$a_re == 0 && $a_im == 0} {
-                continue
-            }
-            set f_re [expr {($a_re * $p_re + $a_im * $p_im) / $den}]
-            set f_im [expr {($a_im * $p_re - $a_re * $p_im) / $den}]
-            for {set column $k} {$column < $size} {incr column} {
-                set b_re $m_re($k,$column)
-                set b_im $m_im($k,$column)
-                set m_re($row,$column) [expr {$m_re($row,$column) - ($f_re * $b_re - $f_im * $b_im)}]
-                set m_im($row,$column) [expr {$m_im($row,$column) - ($f_re * $b_im + $f_im * $b_re)}]
-            }
-            set rhs_re($row) [expr {$rhs_re($row) - ($f_re * $rhs_re($k) - $f_im * $rhs_im($k))}]
-            set rhs_im($row) [expr {$rhs_im($row) - ($f_re * $rhs_im($k) + $f_im * $rhs_re($k))}]
-        }
-    }
-
-    # Substitute back
-    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
-        set s_re $rhs_re($row)
-        set s_im $rhs_im($row)
-        for {set column [expr {$row + 1}]} {$column < $size} {incr column} {
-            set s_re [expr {$s_re - ($m_re($row,$column) * $x_re($column) - $m_im($row,$column) * $x_im($column))}]
-            set s_im [expr {$s_im - ($m_re($row,$column) * $x_im($column) + $m_im($row,$column) * $x_re($column))}]
-        }
-        set p_re $m_re($row,$row)
-        set p_im $m_im($row,$row)
-        set den [expr {$p_re * $p_re + $p_im * $p_im}]
-        set x_re($row) [expr {($s_re * $p_re + $s_im * $p_im) / $den}]
-        set x_im($row) [expr {($s_im * $p_re - $s_re * $p_im) / $den}]
-    }
-
-    set result $driven
-    dict set result 0 {0.0 0.0}
-    dict for {node row} $index {
-        dict set result $node [list $x_re($row) $x_im($row)]
-    }
-    return $result
+    return [list $index $size $stamps]
 }
 
 # Return the phase margin of a loop gain: the command is called with a

@@ -8,6 +8,10 @@ namespace eval outlay::sizer {
     # Boltzmann constant and electron charge
     variable boltzmann 1.380649e-23
     variable charge 1.602176634e-19
+
+    # Device points already found, by table load and arguments
+    variable points
+    array set points {}
 }
 
 # Return the device and finger width of a table set such as pfet_01v8_w12.5
@@ -22,24 +26,40 @@ proc outlay::sizer::set_parts {set_name} {
 # set, l and fingers; the result holds the table columns scaled to the
 # device (id, gm, gds, gmb, cgg and the ratios).
 proc outlay::sizer::at_vgs {device corner temp vgs vds vsb} {
+    variable points
     set handle [outlay::table::load [dict get $device set] $corner $temp]
+    set key [list at_vgs [outlay::table::identity $handle] $device $vgs $vds $vsb]
+    if {[info exists points($key)]} {
+        return $points($key)
+    }
     set point [outlay::table::lookup $handle -l [dict get $device l] \
         -vsb $vsb -vds $vds -vgs $vgs]
-    return [scaled $handle $device $point $vds $vsb]
+    set points($key) [scaled $handle $device $point $vds $vsb]
 }
 
 # Return the point of a device carrying a drain current
 proc outlay::sizer::at_id {device corner temp id vds vsb} {
+    variable points
     set handle [outlay::table::load [dict get $device set] $corner $temp]
+    set key [list at_id [outlay::table::identity $handle] $device $id $vds $vsb]
+    if {[info exists points($key)]} {
+        return $points($key)
+    }
     lassign [set_parts [dict get $device set]] model finger_w
     set width [expr {$finger_w * [dict get $device fingers]}]
     set point [outlay::table::lookup $handle -l [dict get $device l] \
         -vsb $vsb -vds $vds -id_w [expr {$id / $width}]]
-    return [scaled $handle $device $point $vds $vsb]
+    set points($key) [scaled $handle $device $point $vds $vsb]
 }
 
 # Return the point of a diode-connected device, whose drain sits at its gate
 proc outlay::sizer::diode {device corner temp id vsb} {
+    variable points
+    set handle [outlay::table::load [dict get $device set] $corner $temp]
+    set key [list diode [outlay::table::identity $handle] $device $id $vsb]
+    if {[info exists points($key)]} {
+        return $points($key)
+    }
     set vds 0.9
     for {set step 0} {$step < 20} {incr step} {
         set point [at_id $device $corner $temp $id [clamp_vds $vds] $vsb]
@@ -53,7 +73,7 @@ proc outlay::sizer::diode {device corner temp id vsb} {
         error "sizer: a diode at [format %.3g $id] A needs VGS [format %.3f $vgs] V,\
             outside the table's drain axis"
     }
-    return $point
+    set points($key) $point
 }
 
 # Keep a drain voltage inside the table's drain axis

@@ -7,8 +7,19 @@ namespace eval outlay::table {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable tables
     variable blocks
+    variable lookups
+    variable sweeps
     array set tables {}
     array set blocks {}
+    array set lookups {}
+    array set sweeps {}
+
+    # Count of table loads; a second source of this file keeps it, because
+    # the loaded tables stay too
+    variable loads
+    if {![info exists loads]} {
+        set loads 0
+    }
     variable log_columns {id_w gds_id thermal_w flicker_w}
     variable block_axes [dict create device {l vsb vds} noise {l vsb}]
     variable suffixes [dict create device tbl noise noise]
@@ -65,6 +76,7 @@ proc outlay::table::missing {set_name corner temp kind path} {
 proc outlay::table::load_file {path} {
     variable tables
     variable block_axes
+    variable loads
     set handle [file normalize $path]
     if {[info exists tables($handle)]} {
         return $handle
@@ -89,12 +101,20 @@ proc outlay::table::load_file {path} {
     if {[format %08x [zlib crc32 $body]] ne $crc} {
         error "table: $path is garbled (its checksum does not match)"
     }
-    set text [encoding convertfrom iso8859-1 $body]
+
+    # Search the byte array with byte needles. A search of the whole text
+    # as a string would first convert all of it, which costs more than the
+    # rest of the load. The encoding is one byte a character, so the byte
+    # offsets are the character offsets.
+    set block_mark [encoding convertto iso8859-1 "\nblock "]
+    set newline [encoding convertto iso8859-1 \n]
+    set first_block [string first $block_mark $body]
 
     # Header
     set info [dict create path $path rows $rows]
     set axes {}
-    foreach line [split [string range $text 0 [string first "\nblock " $text]] \n] {
+    set text [encoding convertfrom iso8859-1 [string range $body 0 $first_block]]
+    foreach line [split $text \n] {
         if {[regexp {^# outlay (device|noise) table$} $line -> kind]} {
             dict set info kind $kind
         } elseif {[regexp {^# axis (\w+) (.+)$} $line -> axis values]} {
@@ -141,12 +161,14 @@ proc outlay::table::load_file {path} {
 
     # Blocks
     set index {}
-    set start [string first "\nblock " $text]
+    set start $first_block
+    set length [string length $body]
     while {$start >= 0} {
-        set line_end [string first \n $text [expr {$start + 1}]]
-        set next [string first "\nblock " $text $line_end]
-        set stop [expr {$next < 0 ? [string length $text] - 1 : $next}]
-        set header [string range $text [expr {$start + 1}] [expr {$line_end - 1}]]
+        set line_end [string first $newline $body [expr {$start + 1}]]
+        set next [string first $block_mark $body $line_end]
+        set stop [expr {$next < 0 ? $length - 1 : $next}]
+        set header [encoding convertfrom iso8859-1 \
+            [string range $body [expr {$start + 1}] [expr {$line_end - 1}]]]
         set key {}
         foreach part [lrange $header 1 end] {
             lappend key [lindex [split $part =] 1]
@@ -164,8 +186,16 @@ proc outlay::table::load_file {path} {
     }
     dict set info index $index
     dict set info bytes $body
+    dict set info serial [incr loads]
     set tables($handle) $info
     return $handle
+}
+
+# Return the number of a table's load. Caches key on it rather than on the
+# handle, because a table read again under the same path is a new table.
+proc outlay::table::identity {handle} {
+    variable tables
+    return [dict get $tables($handle) serial]
 }
 
 # Return a header field of a loaded table
@@ -178,10 +208,11 @@ proc outlay::table::field {handle key} {
 proc outlay::table::block {handle key} {
     variable tables
     variable blocks
-    if {[info exists blocks($handle,$key)]} {
-        return $blocks($handle,$key)
-    }
     set info $tables($handle)
+    set cached [dict get $info serial],$key
+    if {[info exists blocks($cached)]} {
+        return $blocks($cached)
+    }
     set path [dict get $info path]
     if {![dict exists $info index $key]} {
         error "table: $path has no block at [join $key {, }]"
@@ -209,8 +240,8 @@ proc outlay::table::block {handle key} {
             lappend data($column) $field
         }
     }
-    set blocks($handle,$key) [array get data]
-    return $blocks($handle,$key)
+    set blocks($cached) [array get data]
+    return $blocks($cached)
 }
 
 # Return the stored row at a grid point as a dict
@@ -347,8 +378,22 @@ proc outlay::table::at_position {handle data index fraction} {
 # Find a target along one block's gate sweep. The search runs down from
 # the strong-inversion end and takes the first crossing. In weak inversion
 # gm/ID is nearly flat and can rise again (pfet_01v8 at -40 degC), so a
-# gm/ID met twice is taken at the higher current.
+# gm/ID met twice is taken at the higher current. A lookup between grid
+# points searches up to 27 blocks, and the steps of a diode or a mirror
+# search the same blocks for the same target, so each result is kept by the
+# table's load, the block, the quantity and the target.
 proc outlay::table::along_vgs {handle key by target} {
+    variable tables
+    variable sweeps
+    set cached [list [dict get $tables($handle) serial] $key $by $target]
+    if {[info exists sweeps($cached)]} {
+        return $sweeps($cached)
+    }
+    set sweeps($cached) [gate_search $handle $key $by $target]
+}
+
+# Find a target along one block's gate sweep without the cache
+proc outlay::table::gate_search {handle key by target} {
     set data [block $handle $key]
     if {$by eq "vgs"} {
         lassign [gate_position $handle $target] index fraction
@@ -383,7 +428,21 @@ proc outlay::table::along_vgs {handle key by target} {
 # Look up a table. Options: -l, -vsb and, in a device table, -vds give the
 # block; exactly one of -gm_id, -id_w or -vgs gives the point along the gate
 # sweep. Returns a dict of every column, interpolated along each axis.
+# Each result is kept under the table's load and the options exactly as
+# written, so a repeated lookup is not interpolated again. A lookup that
+# fails is not kept.
 proc outlay::table::lookup {handle args} {
+    variable tables
+    variable lookups
+    set key [list [dict get $tables($handle) serial] {*}$args]
+    if {[info exists lookups($key)]} {
+        return $lookups($key)
+    }
+    set lookups($key) [interpolate $handle {*}$args]
+}
+
+# Look up a table without the cache
+proc outlay::table::interpolate {handle args} {
     variable block_axes
     variable log_columns
     set kind [field $handle kind]

@@ -5,6 +5,7 @@ source [file join $rfia_root outlay sizer.tcl]
 source [file join $rfia_root outlay limits.tcl]
 source [file join $rfia_root outlay resistor.tcl]
 source [file join $rfia_root outlay sizefile.tcl]
+source [file join $rfia_root outlay study.tcl]
 source [file join $rfia_root rfia network.tcl]
 
 namespace eval rfia::sizing {
@@ -54,6 +55,10 @@ namespace eval rfia::sizing {
     variable proof_vdd 1.62
     variable proof_res typ
     variable proof_cap typ
+
+    # Solved bias cores
+    variable cores
+    array set cores {}
 }
 
 # Return a point of a corner at a temperature and supply
@@ -177,11 +182,25 @@ proc rfia::sizing::resistances {sizes point {tc card}} {
 }
 
 # Solve the beta multiplier. Branch A holds the PMOS mirror and the NMOS
-# diode, branch B the PMOS diode, the wide NMOS and R in its source.
+# diode, branch B the PMOS diode, the wide NMOS and R in its source. The
+# solved core is kept by its three devices, their table loads, the
+# resistance and the point, because every solve of the block's points with
+# the same bias devices finds the same core.
 proc rfia::sizing::bias_core {devices resistance point} {
+    variable cores
+    set key [list $resistance $point]
+    foreach name {bias_p bias_n bias_nk} {
+        set device [dict get $devices $name]
+        set handle [outlay::table::load [dict get $device set] [dict get $point process] \
+            [dict get $point temp]]
+        lappend key $device [outlay::table::identity $handle]
+    }
+    if {[info exists cores($key)]} {
+        return $cores($key)
+    }
     set state [dict create devices $devices r $resistance point $point ia {}]
     set ib [outlay::sizer::root [list rfia::sizing::core_mismatch $state] 1e-8 3e-5 log 1e-5]
-    return [core_state $devices $resistance $point $ib]
+    set cores($key) [core_state $devices $resistance $point $ib]
 }
 
 proc rfia::sizing::core_mismatch {state ib} {
@@ -1044,8 +1063,10 @@ proc rfia::sizing::relative {path} {
 
 # Return the proof's points: every table corner and temperature, each with
 # every device at the bias that the sizer predicts there. A line is printed
-# as each point is predicted.
-proc rfia::sizing::proof_points {sizes {corners {}} {temps {}}} {
+# as each point is predicted, in the order of the points. With more than
+# one job the points are predicted on that many workers, each in its own
+# folder under the proof's folder.
+proc rfia::sizing::proof_points {sizes {corners {}} {temps {}} {jobs 1} {folder {}}} {
     variable proof_corners
     variable proof_temps
     variable proof_vdd
@@ -1057,41 +1078,109 @@ proc rfia::sizing::proof_points {sizes {corners {}} {temps {}}} {
     if {$temps eq ""} {
         set temps $proof_temps
     }
-    set devices [devices $sizes]
-    set entries [dict merge $devices [dict create bias_p_mirror [dict get $devices bias_p]]]
-    set points {}
-    set count [expr {[llength $corners] * [llength $temps]}]
+    set wanted {}
     foreach corner $corners {
         foreach temp $temps {
-            set point [dict create process $corner res $proof_res cap $proof_cap temp $temp vdd $proof_vdd]
-            set failure ""
-            set result predicted
-            if {[catch {solve_point $sizes $devices $point} solution]} {
-                set failure $solution
-                set result "prediction failed"
-            }
-            puts "proof: $result [expr {[llength $points] + 1}]/$count, [describe $point]"
-            flush stdout
-            set list {}
-            dict for {name device} $entries {
-                lassign [outlay::sizer::set_parts [dict get $device set]] model finger_w
-                set entry [dict create name $name model sky130_fd_pr__$model \
-                    polarity [string index $model 0] finger_w $finger_w \
-                    fingers [dict get $device fingers] l [dict get $device l]]
-                if {$failure ne ""} {
-                    dict set entry failed $failure
-                } else {
-                    set op [dict get $solution ops $name]
-                    foreach key {vgs vds vsb id gm gds cgg} {
-                        dict set entry $key [dict get $op $key]
-                    }
-                }
-                lappend list $entry
-            }
-            lappend points [dict create corner $corner temp $temp devices $list]
+            lappend wanted [dict create process $corner res $proof_res cap $proof_cap temp $temp vdd $proof_vdd]
         }
     }
+
+    # A garbled job count is left to the proof's own check
+    set workers [expr {[string is integer -strict $jobs] && $jobs > 1 && $folder ne ""}]
+    if {$workers} {
+        set predictions [predict_all $sizes $wanted $jobs $folder]
+    }
+    set devices [devices $sizes]
+    set points {}
+    set count [llength $wanted]
+    foreach point $wanted {
+        if {$workers} {
+            lassign [lindex $predictions [llength $points]] result list
+        } else {
+            lassign [proof_entries $sizes $devices $point] result list
+        }
+        puts "proof: $result [expr {[llength $points] + 1}]/$count, [describe $point]"
+        flush stdout
+        lappend points [dict create corner [dict get $point process] temp [dict get $point temp] \
+            devices $list]
+    }
     return $points
+}
+
+# Return the prediction of a proof point as {result devices}: result is
+# predicted or "prediction failed", and each device holds its bias or the
+# failure
+proc rfia::sizing::proof_entries {sizes devices point} {
+    if {[catch {solve_point $sizes $devices $point} solution]} {
+        return [list "prediction failed" [proof_devices $devices {} $solution]]
+    }
+    return [list predicted [proof_devices $devices $solution ""]]
+}
+
+# Return the device entries of a proof point from a solution, or each
+# marked with a failure
+proc rfia::sizing::proof_devices {devices solution failure} {
+    set entries [dict merge $devices [dict create bias_p_mirror [dict get $devices bias_p]]]
+    set list {}
+    dict for {name device} $entries {
+        lassign [outlay::sizer::set_parts [dict get $device set]] model finger_w
+        set entry [dict create name $name model sky130_fd_pr__$model \
+            polarity [string index $model 0] finger_w $finger_w \
+            fingers [dict get $device fingers] l [dict get $device l]]
+        if {$failure ne ""} {
+            dict set entry failed $failure
+        } else {
+            set op [dict get $solution ops $name]
+            foreach key {vgs vds vsb id gm gds cgg} {
+                dict set entry $key [dict get $op $key]
+            }
+        }
+        lappend list $entry
+    }
+    return $list
+}
+
+# Predict proof points on workers; return {result devices} of each point in
+# order. A worker that fails, or leaves no prediction, fails its point.
+proc rfia::sizing::predict_all {sizes points jobs folder} {
+    variable root
+    set tasks {}
+    foreach point $points {
+        set run [file join [file normalize $folder] predict_[dict get $point process]_[dict get $point temp]]
+        file delete -force $run
+        file mkdir $run
+        set channel [open [file join $run request.txt] w]
+        puts $channel [list sizes $sizes point $point]
+        close $channel
+        lappend tasks [dict create name [describe $point] folder $run \
+            command [list [info nameofexecutable] [file join $root rfia sizing.tcl] -predict]]
+    }
+    set results [outlay::study::run_all proof $jobs $tasks]
+
+    # Read each prediction
+    set devices [devices $sizes]
+    set predictions {}
+    foreach task $tasks {
+        set run [dict get $task folder]
+        lassign [dict get $results [dict get $task name]] code output
+        if {[catch {
+            if {$code} {
+                error "exit code $code"
+            }
+            set channel [open [file join $run prediction.txt] r]
+            set prediction [read $channel]
+            close $channel
+            if {[catch {llength $prediction} length] || $length != 2
+                    || [lindex $prediction 0] ni {predicted "prediction failed"}} {
+                error "the prediction is garbled"
+            }
+        } message]} {
+            set prediction [list "prediction failed" [proof_devices $devices {} \
+                "the prediction worker failed in $run ($message): [string trim $output]"]]
+        }
+        lappend predictions $prediction
+    }
+    return $predictions
 }
 
 # Command line: proof ?-sizes FILE? ?-jobs N? ?-folder DIR?; returns the exit code
@@ -1109,7 +1198,26 @@ proc rfia::sizing::proof {arguments} {
     puts "proof: predicting every device at [llength $proof_corners] process corners and\
         [llength $proof_temps] temperatures, with res $proof_res, cap $proof_cap and $proof_vdd V"
     flush stdout
-    set points [proof_points $sizes]
+    set points [proof_points $sizes {} {} [dict get $options -jobs] [dict get $options -folder]]
     file mkdir [dict get $options -folder]
     return [outlay::proof::main $points [dict get $options -folder] [dict get $options -jobs]]
+}
+
+# Predict one proof point in a worker's folder: request.txt holds the sizes
+# and the point, and prediction.txt takes the result
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {$argv ne "-predict"} {
+        puts stderr "usage: tclsh rfia/sizing.tcl -predict, in a folder that holds request.txt"
+        exit 2
+    }
+    set channel [open request.txt r]
+    set request [read $channel]
+    close $channel
+    set sizes [dict get $request sizes]
+    set prediction [rfia::sizing::proof_entries $sizes [rfia::sizing::devices $sizes] \
+        [dict get $request point]]
+    set channel [open prediction.txt w]
+    puts $channel $prediction
+    close $channel
+    exit 0
 }

@@ -401,6 +401,7 @@ source tests/resistor.tcl
 source tests/proof.tcl
 source tests/sizer.tcl
 source tests/network.tcl
+source tests/memo.tcl
 source tests/loop.tcl
 source tests/frontend.tcl
 source tests/benches.tcl

@@ -92,6 +92,91 @@ proc rfia::load_shift::design {sizes devices corner temp vdd} {
         [expr {$vdd - [dict get $load2 vdsat] - $margin}]]]
 }
 
+# Return the model tasks: one for each process and temperature, its
+# request.txt holding the sizes and the points of every corner of that
+# process at every supply
+proc rfia::load_shift::model_tasks {folder sizes corners temps vdds} {
+    variable root
+    set groups {}
+    foreach corner $corners {
+        foreach temp $temps {
+            foreach vdd $vdds {
+                dict lappend groups [list [dict get $corner process] $temp] [list $corner $temp $vdd]
+            }
+        }
+    }
+    set tasks {}
+    dict for {group points} $groups {
+        lassign $group process temp
+        set run [file join $folder model_${process}_$temp]
+        outlay::study::write $run/request.txt [list sizes $sizes points $points]\n
+        lappend tasks [dict create name "model $process temp=$temp" folder $run \
+            command [list [info nameofexecutable] [file join $root rfia benches load_shift.tcl] -design]]
+    }
+    return $tasks
+}
+
+# Solve the points of a request in a model task's folder into design.txt:
+# for each point its key (corner name, temperature and supply), then ok with
+# the design current and the window, or error with the message
+proc rfia::load_shift::design_all {} {
+    set channel [open request.txt r]
+    set request [read $channel]
+    close $channel
+    set sizes [dict get $request sizes]
+    set devices [rfia::sizing::devices $sizes]
+    set results {}
+    foreach point [dict get $request points] {
+        lassign $point corner temp vdd
+        lappend results [list [dict get $corner name] $temp $vdd] \
+            [design_entry $sizes $devices $corner $temp $vdd]
+    }
+    outlay::study::write design.txt $results\n
+}
+
+# Return the design of a point as {ok current window}, or {error message}
+proc rfia::load_shift::design_entry {sizes devices corner temp vdd} {
+    if {[catch {design $sizes $devices $corner $temp $vdd} found]} {
+        return [list error $found]
+    }
+    return [list ok {*}$found]
+}
+
+# Return the designs of every model task as a key and {status design
+# window} list; a task that failed or wrote no designs gives the error to
+# each of its points
+proc rfia::load_shift::model_results {models results} {
+    set designs {}
+    foreach task $models {
+        set run [dict get $task folder]
+        lassign [dict get $results [dict get $task name]] code output
+        set channel [open $run/request.txt r]
+        set request [read $channel]
+        close $channel
+        if {[catch {
+            if {$code} {
+                error "exit code $code"
+            }
+            set channel [open $run/design.txt r]
+            set found [read $channel]
+            close $channel
+            if {[llength $found] != 2 * [llength [dict get $request points]]} {
+                error "design.txt is garbled"
+            }
+            set found
+        } found]} {
+            set found {}
+            foreach point [dict get $request points] {
+                lassign $point corner temp vdd
+                lappend found [list [dict get $corner name] $temp $vdd] [list error \
+                    "the model task failed in $run ($found): [string trim $output]"]
+            }
+        }
+        lappend designs {*}$found
+    }
+    return $designs
+}
+
 proc rfia::load_shift::main {folder jobs} {
     variable root
     variable cells
@@ -105,7 +190,6 @@ proc rfia::load_shift::main {folder jobs} {
     }
     set limits [outlay::limits::read [file join $root signoff rfia.limits.toml]]
     set sizes [outlay::sizefile::read [file join $root rfia sizes.tcl]]
-    set devices [rfia::sizing::devices $sizes]
     set text [outlay::study::cells [lmap cell $cells {file join $root rfia schematic $cell.spice}]]
     set spec [dict get $limits specs supply_current]
     set temps [dict get $spec at temp]
@@ -148,8 +232,27 @@ proc rfia::load_shift::main {folder jobs} {
             }
         }
     }
-    puts stderr "load shift: [llength $tasks] op runs on $jobs jobs in $folder"
-    set results [outlay::study::run_all "load shift" $jobs $tasks]
+    # Solve the model beside the runs on more than one job, one task for
+    # each process and temperature, which share their tables
+    set models {}
+    if {[string is integer -strict $jobs] && $jobs > 1} {
+        set models [model_tasks $folder $sizes [dict get $limits corners] $temps $vdds]
+    }
+    puts stderr "load shift: [llength $tasks] op runs and [llength $models] model tasks on $jobs jobs in $folder"
+    set results [outlay::study::run_all "load shift" $jobs [concat $models $tasks]]
+    if {[llength $models]} {
+        array set design_of [model_results $models $results]
+    } else {
+        set devices [rfia::sizing::devices $sizes]
+        foreach corner [dict get $limits corners] {
+            foreach temp $temps {
+                foreach vdd $vdds {
+                    set design_of([list [dict get $corner name] $temp $vdd]) \
+                        [design_entry $sizes $devices $corner $temp $vdd]
+                }
+            }
+        }
+    }
 
     # Read each point and compare with the model
     puts [format "%-8s %5s %5s %6s %9s %9s %9s %8s %7s %8s %8s %8s  %s" corner temp vdd width \
@@ -170,11 +273,10 @@ proc rfia::load_shift::main {folder jobs} {
                     error "ngspice reported '[string trim $line]' in $run"
                 }
             }
-            set key [list [dict get $corner name] $temp $vdd]
-            if {![info exists design_of($key)]} {
-                set design_of($key) [design $sizes $devices $corner $temp $vdd]
+            lassign $design_of([list [dict get $corner name] $temp $vdd]) status design window
+            if {$status ne "ok"} {
+                error $design
             }
-            lassign $design_of($key) design window
             row [values $log] $design $window
         } row]} {
             puts [format "%-8s %5s %5s %6s  FAIL %s" [dict get $corner name] $temp $vdd $factor $row]
@@ -244,6 +346,10 @@ proc rfia::load_shift::main {folder jobs} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[lindex $argv 0] eq "-design"} {
+        rfia::load_shift::design_all
+        exit 0
+    }
     set folder [expr {$argc > 0 ? [lindex $argv 0] : "build/review/load_shift"}]
     set jobs [expr {$argc > 1 ? [lindex $argv 1] : 2}]
     if {[catch {rfia::load_shift::main $folder $jobs} code]} {
