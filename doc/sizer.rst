@@ -350,13 +350,15 @@ Caches
 The sizer asks the same questions many times. Each solve of the bias chain
 steps every diode to its gate voltage, the bias core is solved again for
 each solve of the points with the same bias devices, and every trial of the
-compensation solves the network at the same points and frequencies. The
-answers are kept in memory for the rest of the run:
+compensation meets the same gain-network ladders at the same frequencies.
+The answers are kept in memory for the rest of the run:
 
 ======================= ============================ ==============================================
 Cache                   Variable                     Key
 ======================= ============================ ==============================================
 table lookups           ``outlay::table::lookups``   the table's load and the options
+gate searches           ``outlay::table::sweeps``    the table's load, the block, the quantity
+                                                     searched and its target
 device points           ``outlay::sizer::points``    at_vgs, at_id or diode, the table's load, the
                                                      device and its bias
 bias cores              ``rfia::sizing::cores``      the resistance, the point, and the three bias
@@ -371,10 +373,15 @@ are two entries with the same answer. Each load of a table file takes a new
 number, so a table read from another folder (``OUTLAY_TABLES``), or read
 again under the same path, never answers from the entries of the one before.
 A lookup that fails is not kept, and a garbled or outside value fails on
-every call. The network solve leaves zero entries out of its elimination,
-which gives the same bits as the full elimination, because no entry is ever
--0.0. ``tests/memo.tcl`` checks each cache against the answer found afresh,
-and the block's network against a full elimination.
+every call.
+
+The network solve sums the parts of each entry in the order of the
+elements, as a full stamp would, and leaves zero entries out of its
+elimination and back substitution. That gives the same bits as the full
+elimination, because no entry is ever -0.0, and it falls back to every
+entry when a factor or a value found is not finite. ``tests/memo.tcl``
+checks each cache against the answer found afresh, and the block's network
+against a full elimination.
 
 The caches change no figure: ``make size-check`` still finds the committed
 ``rfia/sizes.tcl`` and ``doc/sizing.rst``, and the proof and the review

@@ -110,43 +110,83 @@ proc outlay::network::solve {elements frequency driven} {
     if {![info exists layouts($layout_key)]} {
         set layouts($layout_key) [layout $elements $driven]
     }
-    lassign $layouts($layout_key) index size stamps
+    lassign $layouts($layout_key) index size base caps ordered rhs ladders
+    set ys {}
+    foreach parameters $ladders {
+        lappend ys [ladder_y {*}$parameters $omega]
+    }
 
-    # Rows of the matrix as lists of real and imaginary parts
+    # Rows of the matrix as lists of real and imaginary parts, the real
+    # parts that hang on no ladder already summed
     set zeros [lrepeat $size 0.0]
     for {set row 0} {$row < $size} {incr row} {
         set rhs_re($row) 0.0
         set rhs_im($row) 0.0
-        set m_re($row) $zeros
+        set m_re($row) [lindex $base $row]
         set m_im($row) $zeros
     }
 
-    # Stamp every element in the order of the list, so that each entry is
-    # summed in the same order
-    foreach {kind values targets} $stamps {
-        switch -- $kind {
-            g - G {
-                set ys $values
+    # Sum the capacitors into entries without a ladder, in element order
+    foreach {row column terms} $caps {
+        set im 0.0
+        foreach {sign value} $terms {
+            if {$sign eq "+"} {
+                set im [expr {$im + $omega * $value}]
+            } else {
+                set im [expr {$im + -($omega * $value)}]
             }
-            c {
-                set susceptance [expr {$omega * $values}]
-                set ys [list [list 0.0 $susceptance] [list 0.0 [expr {-$susceptance}]]]
+        }
+        lset m_im($row) $column $im
+    }
+
+    # Sum every part of the entries with a ladder, in element order
+    foreach {row column terms} $ordered {
+        set re 0.0
+        set im 0.0
+        foreach {kind first second} $terms {
+            switch -- $kind {
+                const {
+                    set re [expr {$re + $first}]
+                }
+                + {
+                    set im [expr {$im + $omega * $second}]
+                }
+                - {
+                    set im [expr {$im + -($omega * $second)}]
+                }
+                ladder {
+                    lassign [lindex $ys $first $second] y_re y_im
+                    set re [expr {$re + $y_re}]
+                    set im [expr {$im + $y_im}]
+                }
+            }
+        }
+        lset m_re($row) $column $re
+        lset m_im($row) $column $im
+    }
+
+    # Move the driven nodes to the right-hand side
+    foreach {row kind first second voltage} $rhs {
+        switch -- $kind {
+            const {
+                set y_re $first
+                set y_im 0.0
+            }
+            + {
+                set y_re 0.0
+                set y_im [expr {$omega * $second}]
+            }
+            - {
+                set y_re 0.0
+                set y_im [expr {-($omega * $second)}]
             }
             ladder {
-                set ys [ladder_y {*}$values $omega]
+                lassign [lindex $ys $first $second] y_re y_im
             }
         }
-        foreach {row place column which} $targets {
-            lassign [lindex $ys $which] y_re y_im
-            if {$place eq "driven"} {
-                lassign $column v_re v_im
-                set rhs_re($row) [expr {$rhs_re($row) - ($y_re * $v_re - $y_im * $v_im)}]
-                set rhs_im($row) [expr {$rhs_im($row) - ($y_re * $v_im + $y_im * $v_re)}]
-            } else {
-                lset m_re($row) $column [expr {[lindex $m_re($row) $column] + $y_re}]
-                lset m_im($row) $column [expr {[lindex $m_im($row) $column] + $y_im}]
-            }
-        }
+        lassign $voltage v_re v_im
+        set rhs_re($row) [expr {$rhs_re($row) - ($y_re * $v_re - $y_im * $v_im)}]
+        set rhs_im($row) [expr {$rhs_im($row) - ($y_re * $v_im + $y_im * $v_re)}]
     }
 
     # Eliminate with partial pivoting. No entry is ever -0.0, so a column
@@ -266,12 +306,11 @@ proc outlay::network::solve {elements frequency driven} {
     return $result
 }
 
-# Return the node numbers, their count and the stamps of a network with
-# some nodes driven. Each element gives its kind, its admittances where
-# they do not hang on the frequency, and its stamps as row, place (matrix
-# or driven), column or driven voltage, and which admittance. The layout
-# holds the driven voltages, so it is kept by the elements and the driven
-# dict together.
+# Return the node numbers and the stamps of a network with some nodes
+# driven: the count of unknowns, the real parts that hang on no ladder, the
+# capacitors of those entries, the parts of the entries with a ladder, the
+# parts of the right-hand side and the ladders. The layout holds the driven
+# voltages, so it is kept by the elements and the driven dict together.
 proc outlay::network::layout {elements driven} {
     set index [dict create]
     foreach element $elements {
@@ -298,45 +337,81 @@ proc outlay::network::layout {elements driven} {
         error "network: no unknown node"
     }
 
-    # Admittances are numbered 0 and 1 (y and -y), or 0 to 3 (y11 to y22)
-    set stamps {}
+    # Gather the parts of every entry and of the right-hand side in element
+    # order. A part is const (a conductance), + or - (a capacitor) or ladder
+    # (an admittance of a ladder by its number).
+    set ladders {}
+    set rhs {}
+    set entries [dict create]
     foreach element $elements {
         switch -- [lindex $element 0] {
             g {
                 lassign $element kind a b value
-                set values [list [list $value 0.0] [list [expr {-$value}] 0.0]]
-                set places [list $a $a 0 $b $b 0 $a $b 1 $b $a 1]
+                set negative [expr {-$value}]
+                set parts [list $a $a const $value {} $b $b const $value {} \
+                    $a $b const $negative {} $b $a const $negative {}]
             }
             c {
                 lassign $element kind a b value
-                set values $value
-                set places [list $a $a 0 $b $b 0 $a $b 1 $b $a 1]
+                set parts [list $a $a + {} $value $b $b + {} $value $a $b - {} $value $b $a - {} $value]
             }
             G {
                 lassign $element kind p n cp cn value
-                set values [list [list $value 0.0] [list [expr {-$value}] 0.0]]
-                set places [list $p $cp 0 $p $cn 1 $n $cp 1 $n $cn 0]
+                set negative [expr {-$value}]
+                set parts [list $p $cp const $value {} $p $cn const $negative {} \
+                    $n $cp const $negative {} $n $cn const $value {}]
             }
             ladder {
                 lassign $element kind a b ohm farad count parallel
-                set values [list $ohm $farad $count $parallel]
-                set places [list $a $a 0 $a $b 1 $b $a 2 $b $b 3]
+                set number [llength $ladders]
+                lappend ladders [list $ohm $farad $count $parallel]
+                set parts [list $a $a ladder $number 0 $a $b ladder $number 1 \
+                    $b $a ladder $number 2 $b $b ladder $number 3]
             }
         }
-        set targets {}
-        foreach {row_node column_node which} $places {
+        foreach {row_node column_node kind first second} $parts {
             if {![dict exists $index $row_node] || $column_node eq "0"} {
                 continue
             }
+            set row [dict get $index $row_node]
             if {[dict exists $driven $column_node]} {
-                lappend targets [dict get $index $row_node] driven [dict get $driven $column_node] $which
+                lappend rhs $row $kind $first $second [dict get $driven $column_node]
             } else {
-                lappend targets [dict get $index $row_node] matrix [dict get $index $column_node] $which
+                dict lappend entries [list $row [dict get $index $column_node]] $kind $first $second
             }
         }
-        lappend stamps [lindex $element 0] $values $targets
     }
-    return [list $index $size $stamps]
+
+    # Sum the real parts of the entries without a ladder now. A capacitor
+    # adds 0.0 to a real part and a conductance 0.0 to an imaginary part,
+    # which changes no bits, because no entry is ever -0.0.
+    set base {}
+    for {set row 0} {$row < $size} {incr row} {
+        lappend base [lrepeat $size 0.0]
+    }
+    set caps {}
+    set ordered {}
+    dict for {place terms} $entries {
+        lassign $place row column
+        if {"ladder" in [lmap {kind first second} $terms {set kind}]} {
+            lappend ordered $row $column $terms
+            continue
+        }
+        set re 0.0
+        set signs {}
+        foreach {kind first second} $terms {
+            if {$kind eq "const"} {
+                set re [expr {$re + $first}]
+            } else {
+                lappend signs $kind $second
+            }
+        }
+        lset base $row $column $re
+        if {[llength $signs]} {
+            lappend caps $row $column $signs
+        }
+    }
+    return [list $index $size $base $caps $ordered $rhs $ladders]
 }
 
 # Return the phase margin of a loop gain: the command is called with a

@@ -84,20 +84,24 @@ proc outlay::table::load_file {path} {
     if {[catch {open $path rb} channel]} {
         error "table: cannot read $path"
     }
-    set bytes [read $channel]
-    close $channel
 
-    # Trailer; the bytes stay a byte array, which keeps the checksum and the
-    # block reads fast
-    set size [string length $bytes]
-    set tail [string range $bytes [expr {max(0, $size - 200)}] end]
+    # Trailer, then the body up to it, read straight into a byte array of
+    # its length, which saves a copy of the whole file. The bytes stay a
+    # byte array, which keeps the checksum and the block reads fast.
+    chan configure $channel -buffersize 1048576
+    seek $channel 0 end
+    set size [tell $channel]
+    seek $channel [expr {max(0, $size - 200)}]
+    set tail [read $channel]
     set cut [string last "\nend " $tail]
     if {$cut < 0 || ![regexp {^end (\d+) crc32 ([0-9a-f]{8})\n?$} \
             [string range $tail [expr {$cut + 1}] end] -> rows crc]} {
+        close $channel
         error "table: $path is truncated (it has no end line)"
     }
-    set body [string range $bytes 0 [expr {$size - [string length $tail] + $cut}]]
-    unset bytes
+    seek $channel 0
+    set body [read $channel [expr {$size - [string length $tail] + $cut + 1}]]
+    close $channel
     if {[format %08x [zlib crc32 $body]] ne $crc} {
         error "table: $path is garbled (its checksum does not match)"
     }
