@@ -133,6 +133,18 @@ The bias is solved for each width of the bias PMOS that is tried, again once
 the loads are chosen, and once more with the final sizes. Each solve reports
 the number of points done out of all.
 
+The sizer runs on ``JOBS`` processes when ``JOBS`` is set (``make size-check
+JOBS=2``), or else on as many as the cores that it may use (``nproc``). The
+extra processes are helpers (``tclsh rfia/sizing.tcl -serve``) that solve the
+bias points, the loop margins and the common-mode shifts of the trials, and
+the predicted rows. Each process and temperature always goes to the same
+process, so each table is loaded once. The helpers read the tables from the
+same folder, and the results are put together in the order of the points,
+so the sizes, the report and the log are the same on any number of
+processes. On a machine under load with other runs, ``bin/outlay size`` on
+cores 2 and 3 took 71 s, and 118 s on core 3 alone (runs of 2026-12-21 at
+the commit that added the helpers).
+
 Width trade of the input pair
 -----------------------------
 

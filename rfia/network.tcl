@@ -352,11 +352,33 @@ namespace eval rfia::network {
 # Return the worst phase margin of a loop over the solutions
 proc rfia::network::worst_margin {sizes solutions loop} {
     set records {}
-    foreach solution $solutions {
-        lappend records [dict create value [dict get [loops $sizes $solution $loop] ${loop}_pm] \
+    foreach solution $solutions result [each $solutions [list rfia::network::loops $sizes] $loop] {
+        lappend records [dict create value [dict get $result ${loop}_pm] \
             where [rfia::sizing::describe [dict get $solution point]]]
     }
     return [outlay::sizer::worst $records value min]
+}
+
+# Return the result of a command on every solution, the solution put after
+# the command's words and before the rest. On helpers the solutions are
+# shared by their points' places; the first call that fails, in order,
+# raises its error.
+proc rfia::network::each {solutions command args} {
+    variable ::rfia::sizing::helpers
+    if {[llength $helpers] == 0} {
+        return [lmap solution $solutions {{*}$command $solution {*}$args}]
+    }
+    set outcomes [rfia::sizing::share [lmap solution $solutions {list {*}$command $solution {*}$args}] \
+        [lmap solution $solutions {rfia::sizing::point_place [dict get $solution point]}]]
+    set results {}
+    foreach outcome $outcomes {
+        lassign $outcome code result errorcode
+        if {$code} {
+            return -code error -errorcode $errorcode $result
+        }
+        lappend results $result
+    }
+    return $results
 }
 
 # Return the move of the output common mode in V when both first-stage
@@ -387,8 +409,8 @@ proc rfia::network::shift_holds {shift} {
 proc rfia::network::worst_shift {sizes solutions} {
     variable shift_share
     set records {}
-    foreach solution $solutions {
-        lappend records [dict create value [cm_shift $sizes $solution $shift_share] \
+    foreach solution $solutions shift [each $solutions [list rfia::network::cm_shift $sizes] $shift_share] {
+        lappend records [dict create value $shift \
             where [rfia::sizing::describe [dict get $solution point]]]
     }
     return [outlay::sizer::worst $records value max]
@@ -619,7 +641,6 @@ proc rfia::network::margin {limits row value} {
 # figures of each point by its description.
 proc rfia::network::evaluate {sizes limits {only {}}} {
     variable predicted
-    variable ::rfia::sizing::f_chop
     set devices [rfia::sizing::devices $sizes]
     set half [expr {[dict get $devices pair fingers] / 2}]
     set figures [dict create]
@@ -627,6 +648,30 @@ proc rfia::network::evaluate {sizes limits {only {}}} {
     foreach row $only {
         if {$row ni [lmap {name figure scale form} $predicted {set name}]} {
             error "network: the model does not predict the row $row"
+        }
+    }
+
+    # Solve every point of the rows at once on the helpers, where there are
+    # any; the rows below then take each point's record in turn
+    set shared [dict create]
+    if {[llength $::rfia::sizing::helpers]} {
+        set wanted [dict create]
+        foreach {row figure scale form} $predicted {
+            if {($only ne "" && $row ni $only) || ![dict exists $limits specs $row]} {
+                continue
+            }
+            foreach point [rfia::sizing::row_points $limits $row] {
+                set where [rfia::sizing::describe $point]
+                if {![dict exists $wanted $where]} {
+                    dict set wanted $where $point
+                }
+            }
+        }
+        set outcomes [rfia::sizing::share \
+            [lmap point [dict values $wanted] {list rfia::network::point_record $sizes $devices $point $half}] \
+            [lmap point [dict values $wanted] {rfia::sizing::point_place $point}]]
+        foreach where [dict keys $wanted] outcome $outcomes {
+            dict set shared $where $outcome
         }
     }
     foreach {row figure scale form} $predicted {
@@ -643,20 +688,14 @@ proc rfia::network::evaluate {sizes limits {only {}}} {
             set where [rfia::sizing::describe $point]
             if {![dict exists $figures $where]} {
                 incr solved
-                set solution [rfia::sizing::solve_point $sizes $devices $point]
-                set noise [noise $sizes $solution]
-                set record [dict merge [loops $sizes $solution] [closed_figures $sizes $solution]]
-                set elements [elements $sizes $solution -break dm]
-                dict set record dm_harmonic [outlay::network::cabs [dm_loop $elements [expr {2 * $f_chop}]]]
-                dict set record r1_bound [expr {2 * ([dict get $solution r1_value] + [dict get $solution ron])}]
-                dict set record supply [dict get $solution supply]
-                dict set record supply_flat [rfia::sizing::flat_supply $sizes $devices $point]
-                dict set record noise [expr {sqrt([dict get $noise total])}]
-                dict set record noise_half [expr {sqrt([dict get [noise $sizes $solution $half] total])}]
-                dict set record noise_parts $noise
-                set offset [offset $sizes $solution]
-                dict set record offset [dict get $offset total]
-                dict set record offset_parts $offset
+                if {[dict exists $shared $where]} {
+                    lassign [dict get $shared $where] code record errorcode
+                    if {$code} {
+                        return -code error -errorcode $errorcode $record
+                    }
+                } else {
+                    set record [point_record $sizes $devices $point $half]
+                }
                 dict set figures $where $record
             }
             set value [expr {$scale * [dict get $figures $where $figure]}]
@@ -673,6 +712,27 @@ proc rfia::network::evaluate {sizes limits {only {}}} {
         dict set rows $row $entries
     }
     return [dict create rows $rows figures $figures]
+}
+
+# Return the figures of one point: loops, closed-loop figures, supply
+# with both resistor models, noise and offset
+proc rfia::network::point_record {sizes devices point half} {
+    variable ::rfia::sizing::f_chop
+    set solution [rfia::sizing::solve_point $sizes $devices $point]
+    set noise [noise $sizes $solution]
+    set record [dict merge [loops $sizes $solution] [closed_figures $sizes $solution]]
+    set elements [elements $sizes $solution -break dm]
+    dict set record dm_harmonic [outlay::network::cabs [dm_loop $elements [expr {2 * $f_chop}]]]
+    dict set record r1_bound [expr {2 * ([dict get $solution r1_value] + [dict get $solution ron])}]
+    dict set record supply [dict get $solution supply]
+    dict set record supply_flat [rfia::sizing::flat_supply $sizes $devices $point]
+    dict set record noise [expr {sqrt([dict get $noise total])}]
+    dict set record noise_half [expr {sqrt([dict get [noise $sizes $solution $half] total])}]
+    dict set record noise_parts $noise
+    set offset [offset $sizes $solution]
+    dict set record offset [dict get $offset total]
+    dict set record offset_parts $offset
+    return $record
 }
 
 # Return the entry of a row with the least margin

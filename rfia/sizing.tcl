@@ -59,6 +59,11 @@ namespace eval rfia::sizing {
     # Solved bias cores
     variable cores
     array set cores {}
+
+    # Helper processes of a sizer run, and the place of each process and
+    # temperature among them
+    variable helpers {}
+    variable places [dict create]
 }
 
 # Return a point of a corner at a temperature and supply
@@ -394,11 +399,22 @@ proc rfia::sizing::solve_point {sizes devices point} {
 # Solve every point; return the solutions in point order. A line of
 # progress follows each corner's points.
 proc rfia::sizing::solve_all {sizes points {stage ""}} {
+    variable helpers
     set devices [devices $sizes]
     set solutions {}
     set count [llength $points]
+    if {[llength $helpers]} {
+        set outcomes [share [lmap point $points {list rfia::sizing::solve_point $sizes $devices $point}] \
+            [lmap point $points {point_place $point}]]
+    }
     foreach point $points next [lrange $points 1 end] {
-        if {[catch {solve_point $sizes $devices $point} solution]} {
+        if {[llength $helpers]} {
+            set outcomes [lassign $outcomes outcome]
+            lassign $outcome code solution
+        } else {
+            set code [catch {solve_point $sizes $devices $point} solution]
+        }
+        if {$code} {
             outlay::sizer::infeasible "the operating point" [describe $point] $solution
         }
         lappend solutions $solution
@@ -1002,6 +1018,135 @@ proc rfia::sizing::options {defaults arguments usage} {
     return $defaults
 }
 
+# Return the number of helper processes for a run: one less than JOBS, or
+# than the cores that the process may use, as make counts them
+proc rfia::sizing::helper_count {} {
+    global env
+    if {[info exists env(JOBS)] && [string is integer -strict $env(JOBS)] && $env(JOBS) >= 1} {
+        return [expr {$env(JOBS) - 1}]
+    }
+    if {[catch {exec nproc} cores] || ![string is integer -strict $cores] || $cores < 1} {
+        return 0
+    }
+    return [expr {$cores - 1}]
+}
+
+# Start helper processes, each a tclsh that runs the calls sent to it
+proc rfia::sizing::start_helpers {count} {
+    variable helpers
+    variable root
+    for {set index 0} {$index < $count} {incr index} {
+        set channel [open |[list [info nameofexecutable] [file join $root rfia sizing.tcl] -serve \
+            2>@stderr] r+]
+        fconfigure $channel -translation binary -buffering full
+        lappend helpers $channel
+    }
+}
+
+proc rfia::sizing::stop_helpers {} {
+    variable helpers
+    foreach channel $helpers {
+        catch {close $channel}
+    }
+    set helpers {}
+}
+
+# Send a message as its length in bytes on a line, then its bytes
+proc rfia::sizing::send {channel message} {
+    set bytes [encoding convertto utf-8 $message]
+    puts $channel [string length $bytes]
+    puts -nonewline $channel $bytes
+    flush $channel
+}
+
+# Receive a message; a helper that has gone fails the run
+proc rfia::sizing::receive {channel} {
+    if {[gets $channel length] < 0 || ![string is integer -strict $length]} {
+        error "sizer: a helper process ended"
+    }
+    set bytes [read $channel $length]
+    if {[string length $bytes] != $length} {
+        error "sizer: a helper process ended"
+    }
+    return [encoding convertfrom utf-8 $bytes]
+}
+
+# Return the place of a point: processes and temperatures are numbered as
+# they are first met, so the points that share tables always go to the
+# same process and meet its loaded tables and caches
+proc rfia::sizing::point_place {point} {
+    variable places
+    set key [list [dict get $point process] [dict get $point temp]]
+    if {![dict exists $places $key]} {
+        dict set places $key [dict size $places]
+    }
+    return [dict get $places $key]
+}
+
+# Run a call at the global level; return {code result errorcode}
+proc rfia::sizing::run_call {call} {
+    set code [catch {uplevel #0 $call} result options]
+    return [list $code $result [expr {$code ? [dict get $options -errorcode] : ""}]]
+}
+
+# Run calls on the helpers and in this process, each on the process that
+# its place picks; return {code result errorcode} of each call in order.
+# The helpers read the tables from the same folder as this process.
+proc rfia::sizing::share {calls places} {
+    variable helpers
+    set count [expr {[llength $helpers] + 1}]
+    set index 0
+    foreach call $calls place $places {
+        lappend batch([expr {$place % $count}]) $index $call
+        incr index
+    }
+    set tables [array get ::env OUTLAY_TABLES]
+    for {set who 1} {$who < $count} {incr who} {
+        if {[info exists batch($who)]} {
+            send [lindex $helpers [expr {$who - 1}]] [list $tables $batch($who)]
+        }
+    }
+    if {[info exists batch(0)]} {
+        foreach {index call} $batch(0) {
+            set outcome($index) [run_call $call]
+        }
+    }
+    for {set who 1} {$who < $count} {incr who} {
+        if {[info exists batch($who)]} {
+            array set outcome [receive [lindex $helpers [expr {$who - 1}]]]
+        }
+    }
+    set outcomes {}
+    for {set index 0} {$index < [llength $calls]} {incr index} {
+        lappend outcomes $outcome($index)
+    }
+    return $outcomes
+}
+
+# Run the calls sent on stdin until it closes
+proc rfia::sizing::serve {} {
+    fconfigure stdin -translation binary
+    fconfigure stdout -translation binary -buffering full
+    while {1} {
+        if {[catch {receive stdin} request]} {
+            return
+        }
+        if {[catch {llength $request} length] || $length != 2
+                || [catch {dict size [lindex $request 0]}] || [llength [lindex $request 1]] % 2} {
+            puts stderr "sizer: a helper got a garbled request"
+            exit 1
+        }
+        lassign $request tables batch
+        unset -nocomplain ::env(OUTLAY_TABLES)
+        array set ::env $tables
+        set reply {}
+        foreach {index call} $batch {
+            lappend reply $index [run_call $call]
+        }
+        send stdout $reply
+    }
+}
+
 # Command line: size ?-limits FILE? ?-out FILE?
 proc rfia::sizing::main {arguments} {
     variable root
@@ -1009,6 +1154,7 @@ proc rfia::sizing::main {arguments} {
         -out [file join $root rfia sizes.tcl] -report [file join $root doc sizing.rst]] $arguments \
         "outlay size ?-limits FILE? ?-out FILE? ?-report FILE?"]
     set limits [outlay::limits::read [dict get $options -limits]]
+    start_helpers [helper_count]
     lassign [size $limits] sizes report
     print_report $sizes $report
 
@@ -1017,6 +1163,7 @@ proc rfia::sizing::main {arguments} {
     puts "size: predicting every row at its points"
     flush stdout
     set evaluation [rfia::network::evaluate $sizes $limits]
+    stop_helpers
     print_rows $limits $evaluation
     set text [rfia::network::report_text $sizes $limits $evaluation [dict get $report passives]]
 
@@ -1203,9 +1350,14 @@ proc rfia::sizing::proof {arguments} {
     return [outlay::proof::main $points [dict get $options -folder] [dict get $options -jobs]]
 }
 
-# Predict one proof point in a worker's folder: request.txt holds the sizes
-# and the point, and prediction.txt takes the result
+# Serve a sizer run as a helper (-serve), or predict one proof point in a
+# worker's folder (-predict): request.txt holds the sizes and the point, and
+# prediction.txt takes the result
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {$argv eq "-serve"} {
+        rfia::sizing::serve
+        exit 0
+    }
     if {$argv ne "-predict"} {
         puts stderr "usage: tclsh rfia/sizing.tcl -predict, in a folder that holds request.txt"
         exit 2

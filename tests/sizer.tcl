@@ -143,6 +143,54 @@ test sizer-garbled-table "a garbled table fails" -body {
     }
 } -match glob -result "table: * is garbled*"
 
+# Helper processes
+test sizer-helpers-same "points and loop margins found on a helper are those found here, in order" -body {
+    set points [lrange [lsearch -all -inline -regexp [rfia::sizing::points $limits] {temp 27 }] 0 3]
+    set alone [rfia::sizing::solve_all $committed $points]
+    set margin [rfia::network::worst_margin $committed $alone dm]
+    rfia::sizing::start_helpers 1
+    set shared [rfia::sizing::solve_all $committed $points]
+    set shared_margin [rfia::network::worst_margin $committed $shared dm]
+    rfia::sizing::stop_helpers
+    list [expr {$shared eq $alone}] [expr {$shared_margin eq $margin}] \
+        [llength [lsort -unique [lmap point $points {rfia::sizing::point_place $point}]]]
+} -result {1 1 2} -errorOutput {^(size: bias \d/4\n)+$} -match regexp
+
+test sizer-helpers-errors "a call that fails on a helper gives its message and error code in its place" -body {
+    rfia::sizing::start_helpers 1
+    set outcomes [rfia::sizing::share {{expr {1 + 1}} {error refused} {outlay::sizer::infeasible supply here "too much"}} {1 0 1}]
+    rfia::sizing::stop_helpers
+    set outcomes
+} -result {{0 2 {}} {1 refused NONE} {1 {sizer: supply cannot be met at here: too much} {OUTLAY INFEASIBLE}}}
+
+test sizer-helpers-tables "a helper reads the tables from the folder set when the calls are sent" -body {
+    set folder [table_copy helper_garbled {nfet_01v8_w4/tt_27.tbl}]
+    set source [file join [outlay::table::folder] nfet_01v8_w4 tt_27.tbl]
+    set channel [open $source rb]
+    set bytes [read $channel]
+    close $channel
+    set channel [open [file join $folder nfet_01v8_w4 tt_27.tbl] wb]
+    puts -nonewline $channel [string map {"block l=1 vsb=0 vds=0.9\n0 " "block l=1 vsb=0 vds=0.9\n0.0 "} $bytes]
+    close $channel
+    rfia::sizing::start_helpers 1
+    set call [list rfia::sizing::solve_point $committed [rfia::sizing::devices $committed] $typical]
+    set garbled [with_tables $folder {rfia::sizing::share [list $call] 1}]
+    set kept [rfia::sizing::share [list $call] 1]
+    rfia::sizing::stop_helpers
+    list [lindex $garbled 0 0] [string match "table: * is garbled*" [lindex $garbled 0 1]] \
+        [lindex $kept 0 0] [expr {[lindex $kept 0 1] eq [rfia::sizing::solve_point $committed \
+        [rfia::sizing::devices $committed] $typical]}]
+} -result {1 1 0 1}
+
+test sizer-helper-ended "a helper that has gone fails the call" -body {
+    rfia::sizing::start_helpers 1
+    set channel [lindex $rfia::sizing::helpers 0]
+    rfia::sizing::send $channel garbled
+    set message [expect_error {rfia::sizing::share {{expr 1}} {1}}]
+    rfia::sizing::stop_helpers
+    set message
+} -result {sizer: a helper process ended}
+
 # Infeasible target
 test sizer-infeasible-supply "a supply row of 5 uA fails with its corner and leaves the sizes alone" -body {
     set out [file join $sizer_scratch sizes_kept.tcl]
@@ -334,6 +382,33 @@ test sizer-progress-proof "the proof reports each point as it is predicted, or i
     list [llength $points] [dict exists [lindex [dict get [lindex $points 1] devices] 0] failed]
 } -match regexp -result {^2 1$} \
     -output {^proof: predicted 1/2, tt, res typ, cap typ, 27 degC, 1.62 V\nproof: prediction failed 2/2, nokit, res typ, cap typ, 27 degC, 1.62 V\n$}
+
+test sizer-proof-workers "proof points predicted on two workers are those predicted here, printed in order" -body {
+    set here [rfia::sizing::proof_points $committed {tt nokit} 27]
+    set folder [file join $sizer_scratch proof_workers]
+    set workers [rfia::sizing::proof_points $committed {tt nokit} 27 2 $folder]
+    list [expr {$workers eq $here}] [lsort [glob -tails -directory $folder predict_*]]
+} -result {1 {predict_nokit_27 predict_tt_27}} -match exact \
+    -output "[string repeat "proof: predicted 1/2, tt, res typ, cap typ, 27 degC, 1.62 V\nproof: prediction failed 2/2, nokit, res typ, cap typ, 27 degC, 1.62 V\n" 2]"
+
+test sizer-load-shift-model "model tasks of the load-shift check give the designs found here; a failed or garbled task fails its points" -body {
+    source rfia/benches/load_shift.tcl
+    set folder [file join $sizer_scratch load_shift_model]
+    file delete -force $folder
+    set corner [outlay::limits::corner $limits tt]
+    set tasks [rfia::load_shift::model_tasks $folder $committed [list $corner] {27} {1.62}]
+    set results [outlay::study::run_all "sizer test" 1 $tasks]
+    set found [rfia::load_shift::model_results $tasks $results]
+    set here [rfia::load_shift::design_entry $committed [rfia::sizing::devices $committed] $corner 27 1.62]
+    set name [dict get [lindex $tasks 0] name]
+    set failed [rfia::load_shift::model_results $tasks [dict create $name {1 "no tclsh"}]]
+    outlay::study::write [file join [dict get [lindex $tasks 0] folder] design.txt] "garbled\n"
+    set garbled [rfia::load_shift::model_results $tasks $results]
+    list [llength $tasks] [expr {[dict get $found {tt 27 1.62}] eq $here}] [lindex $here 0] \
+        [lindex [dict get $failed {tt 27 1.62}] 0] \
+        [string match "the model task failed in * (exit code 1): no tclsh" [lindex [dict get $failed {tt 27 1.62}] 1]] \
+        [string match "the model task failed in * (design.txt is garbled)*" [lindex [dict get $garbled {tt 27 1.62}] 1]]
+} -result {1 1 ok error 1 1}
 
 test sizer-whole-ratio "a finger count that the ratio divides is taken and one with a remainder fails" -body {
     list [rfia::sizing::whole_ratio 44 2 "the diode"] [expect_error {rfia::sizing::whole_ratio 45 2 "the diode"}]

@@ -165,11 +165,11 @@ proc rfia::load_shift::model_results {models results} {
             }
             set found
         } found]} {
+            set message "the model task failed in $run ($found): [string trim $output]"
             set found {}
             foreach point [dict get $request points] {
                 lassign $point corner temp vdd
-                lappend found [list [dict get $corner name] $temp $vdd] [list error \
-                    "the model task failed in $run ($found): [string trim $output]"]
+                lappend found [list [dict get $corner name] $temp $vdd] [list error $message]
             }
         }
         lappend designs {*}$found
