@@ -108,8 +108,9 @@ Log and progress
 
 ``make size`` writes its log on stdout, and the Makefile copies it to
 ``doc/runs/size.txt``, so the log holds only what the sizes decide and is the
-same from one run to the next. A run takes about two minutes, and while it
-runs you see a progress line on stderr as each part ends:
+same from one run to the next. A run takes about two minutes on one core and
+one on two, and while it runs you see a progress line on stderr as each part
+ends:
 
 =============================================== ===========================================
 Line (example)                                  Printed when
@@ -141,9 +142,10 @@ the predicted rows. Each process and temperature always goes to the same
 process, so each table is loaded once. The helpers read the tables from the
 same folder, and the results are put together in the order of the points,
 so the sizes, the report and the log are the same on any number of
-processes. On a machine under load with other runs, ``bin/outlay size`` on
-cores 2 and 3 took 71 s, and 118 s on core 3 alone (runs of 2026-12-21 at
-the commit that added the helpers).
+processes. With the other cores of the machine busy, ``taskset -c 3 tclsh
+bin/outlay size -out build/size/sizes.tcl -report build/size/sizing.rst``
+took 106 s and ``taskset -c 2,3 make size-check JOBS=2`` took 65 s (both on
+2026-12-21 at commit 36c5fa4).
 
 Width trade of the input pair
 -----------------------------
@@ -395,9 +397,11 @@ entry when a factor or a value found is not finite. ``tests/memo.tcl``
 checks each cache against the answer found afresh, and the block's network
 against a full elimination.
 
-The caches change no figure: ``make size-check`` still finds the committed
-``rfia/sizes.tcl`` and ``doc/sizing.rst``, and the proof and the review
-checks print the same rows.
+The caches change no figure. On 2026-12-21 at commit 36c5fa4, ``make
+size-check`` found the committed ``rfia/sizes.tcl`` and ``doc/sizing.rst``
+and the same log, and ``make proof``, ``make check-load-shift`` and ``make
+check-card-tc`` printed the same rows as at commit 7ddc1e7, on one job and
+on two.
 
 Files
 -----

@@ -14,8 +14,8 @@ namespace eval outlay::table {
     array set lookups {}
     array set sweeps {}
 
-    # Count of table loads; a second source of this file keeps it, because
-    # the loaded tables stay too
+    # Count of table loads. A second source of this file keeps it, because
+    # the loaded tables stay too.
     variable loads
     if {![info exists loads]} {
         set loads 0
@@ -106,10 +106,9 @@ proc outlay::table::load_file {path} {
         error "table: $path is garbled (its checksum does not match)"
     }
 
-    # Search the byte array with byte needles. A search of the whole text
-    # as a string would first convert all of it, which costs more than the
-    # rest of the load. The encoding is one byte a character, so the byte
-    # offsets are the character offsets.
+    # Search the bytes as they are, without a text copy of the whole file.
+    # The encoding is one byte a character, so the byte offsets are the
+    # character offsets.
     set block_mark [encoding convertto iso8859-1 "\nblock "]
     set newline [encoding convertto iso8859-1 \n]
     set first_block [string first $block_mark $body]

@@ -361,7 +361,7 @@ proc rfia::network::worst_margin {sizes solutions loop} {
 
 # Return the result of a command on every solution, the solution put after
 # the command's words and before the rest. On helpers the solutions are
-# shared by their points' places; the first call that fails, in order,
+# shared by their points' places, and the first call that fails, in order,
 # raises its error.
 proc rfia::network::each {solutions command args} {
     variable ::rfia::sizing::helpers
@@ -652,7 +652,7 @@ proc rfia::network::evaluate {sizes limits {only {}}} {
     }
 
     # Solve every point of the rows at once on the helpers, where there are
-    # any; the rows below then take each point's record in turn
+    # any, and let the rows below take each point's record in turn
     set shared [dict create]
     if {[llength $::rfia::sizing::helpers]} {
         set wanted [dict create]
@@ -714,8 +714,8 @@ proc rfia::network::evaluate {sizes limits {only {}}} {
     return [dict create rows $rows figures $figures]
 }
 
-# Return the figures of one point: loops, closed-loop figures, supply
-# with both resistor models, noise and offset
+# Return the figures of one point, which are the loops, the closed-loop
+# figures, the supply with both resistor models, the noise and the offset
 proc rfia::network::point_record {sizes devices point half} {
     variable ::rfia::sizing::f_chop
     set solution [rfia::sizing::solve_point $sizes $devices $point]

@@ -1043,6 +1043,7 @@ proc rfia::sizing::start_helpers {count} {
     }
 }
 
+# Close the helpers, which end when their input closes
 proc rfia::sizing::stop_helpers {} {
     variable helpers
     foreach channel $helpers {
@@ -1059,7 +1060,7 @@ proc rfia::sizing::send {channel message} {
     flush $channel
 }
 
-# Receive a message; a helper that has gone fails the run
+# Receive a message. A helper that has gone fails the run.
 proc rfia::sizing::receive {channel} {
     if {[gets $channel length] < 0 || ![string is integer -strict $length]} {
         error "sizer: a helper process ended"
@@ -1071,9 +1072,9 @@ proc rfia::sizing::receive {channel} {
     return [encoding convertfrom utf-8 $bytes]
 }
 
-# Return the place of a point: processes and temperatures are numbered as
+# Return the place of a point. Processes and temperatures are numbered as
 # they are first met, so the points that share tables always go to the
-# same process and meet its loaded tables and caches
+# same process and meet its loaded tables and caches.
 proc rfia::sizing::point_place {point} {
     variable places
     set key [list [dict get $point process] [dict get $point temp]]
@@ -1083,15 +1084,15 @@ proc rfia::sizing::point_place {point} {
     return [dict get $places $key]
 }
 
-# Run a call at the global level; return {code result errorcode}
+# Run a call at the global level and return {code result errorcode}
 proc rfia::sizing::run_call {call} {
     set code [catch {uplevel #0 $call} result options]
     return [list $code $result [expr {$code ? [dict get $options -errorcode] : ""}]]
 }
 
 # Run calls on the helpers and in this process, each on the process that
-# its place picks; return {code result errorcode} of each call in order.
-# The helpers read the tables from the same folder as this process.
+# its place picks, and return {code result errorcode} of each call in
+# order. The helpers read the tables from the same folder as this process.
 proc rfia::sizing::share {calls places} {
     variable helpers
     set count [expr {[llength $helpers] + 1}]
@@ -1254,8 +1255,8 @@ proc rfia::sizing::proof_points {sizes {corners {}} {temps {}} {jobs 1} {folder 
     return $points
 }
 
-# Return the prediction of a proof point as {result devices}: result is
-# predicted or "prediction failed", and each device holds its bias or the
+# Return the prediction of a proof point as {result devices}, where result
+# is predicted or "prediction failed" and each device holds its bias or the
 # failure
 proc rfia::sizing::proof_entries {sizes devices point} {
     if {[catch {solve_point $sizes $devices $point} solution]} {
@@ -1287,8 +1288,8 @@ proc rfia::sizing::proof_devices {devices solution failure} {
     return $list
 }
 
-# Predict proof points on workers; return {result devices} of each point in
-# order. A worker that fails, or leaves no prediction, fails its point.
+# Predict proof points on workers and return {result devices} of each point
+# in order. A worker that fails, or leaves no prediction, fails its point.
 proc rfia::sizing::predict_all {sizes points jobs folder} {
     variable root
     set tasks {}
@@ -1351,8 +1352,8 @@ proc rfia::sizing::proof {arguments} {
 }
 
 # Serve a sizer run as a helper (-serve), or predict one proof point in a
-# worker's folder (-predict): request.txt holds the sizes and the point, and
-# prediction.txt takes the result
+# worker's folder (-predict), where request.txt holds the sizes and the
+# point and prediction.txt takes the result
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {$argv eq "-serve"} {
         rfia::sizing::serve

@@ -92,9 +92,9 @@ proc rfia::load_shift::design {sizes devices corner temp vdd} {
         [expr {$vdd - [dict get $load2 vdsat] - $margin}]]]
 }
 
-# Return the model tasks: one for each process and temperature, its
-# request.txt holding the sizes and the points of every corner of that
-# process at every supply
+# Return the model tasks, one for each process and temperature. The
+# request.txt of each holds the sizes and the points of every corner of
+# that process at every supply.
 proc rfia::load_shift::model_tasks {folder sizes corners temps vdds} {
     variable root
     set groups {}
@@ -116,9 +116,9 @@ proc rfia::load_shift::model_tasks {folder sizes corners temps vdds} {
     return $tasks
 }
 
-# Solve the points of a request in a model task's folder into design.txt:
-# for each point its key (corner name, temperature and supply), then ok with
-# the design current and the window, or error with the message
+# Solve the points of a request in a model task's folder into design.txt,
+# which gives for each point its key (corner name, temperature and supply),
+# then ok with the design current and the window, or error with the message
 proc rfia::load_shift::design_all {} {
     set channel [open request.txt r]
     set request [read $channel]
@@ -143,8 +143,8 @@ proc rfia::load_shift::design_entry {sizes devices corner temp vdd} {
 }
 
 # Return the designs of every model task as a key and {status design
-# window} list; a task that failed or wrote no designs gives the error to
-# each of its points
+# window} list. A task that failed or wrote no designs gives the error to
+# each of its points.
 proc rfia::load_shift::model_results {models results} {
     set designs {}
     foreach task $models {
