@@ -108,8 +108,9 @@ Log and progress
 
 ``make size`` writes its log on stdout, and the Makefile copies it to
 ``doc/runs/size.txt``, so the log holds only what the sizes decide and is the
-same from one run to the next. A run takes about two minutes, and while it
-runs you see a progress line on stderr as each part ends:
+same from one run to the next. A run takes about two minutes on one core and
+one on two, and while it runs you see a progress line on stderr as each part
+ends:
 
 =============================================== ===========================================
 Line (example)                                  Printed when
@@ -132,6 +133,19 @@ Line (example)                                  Printed when
 The bias is solved for each width of the bias PMOS that is tried, again once
 the loads are chosen, and once more with the final sizes. Each solve reports
 the number of points done out of all.
+
+The sizer runs on ``JOBS`` processes when ``JOBS`` is set (``make size-check
+JOBS=2``), or else on as many as the cores that it may use (``nproc``). The
+extra processes are helpers (``tclsh rfia/sizing.tcl -serve``) that solve the
+bias points, the loop margins and the common-mode shifts of the trials, and
+the predicted rows. Each process and temperature always goes to the same
+process, so each table is loaded once. The helpers read the tables from the
+same folder, and the results are put together in the order of the points,
+so the sizes, the report and the log are the same on any number of
+processes. With the other cores of the machine busy, ``taskset -c 3 tclsh
+bin/outlay size -out build/size/sizes.tcl -report build/size/sizing.rst``
+took 106 s and ``taskset -c 2,3 make size-check JOBS=2`` took 65 s (both on
+2026-12-21 at commit 36c5fa4).
 
 Width trade of the input pair
 -----------------------------
@@ -334,12 +348,60 @@ each point is predicted, then one row for each device, point and quantity
 (id, gm, gds and cgg) and the run's time as each point's run finishes, and it
 fails when an error is over 5 % or a prediction fails. Its rows name a point
 by process and temperature alone, because the resistor and capacitor corners
-and the supply are the same at every point and are given in its first line. The last ``make proof`` gave 1020 rows
+and the supply are the same at every point and are given in its first line.
+With more than one job, the points are predicted on that many workers, each
+in its own folder (``build/runs/proof/predict_tt_27``), and the lines of the
+prediction are printed in the order of the points once every point is done. The last ``make proof`` gave 1020 rows
 with a worst error of -1.053 % (``cmfb_in``, sf, -40 degC, gds).
 
 The fault ``table_axes`` (``tests/faults/table_axes.patch``) exchanges the
 gm/ID and ID/W axes of the lookup. Every prediction then fails, and the proof
 prints ``proof: FAIL``, which signoff's faults check expects.
+
+Caches
+------
+
+The sizer asks the same questions many times. Each solve of the bias chain
+steps every diode to its gate voltage, the bias core is solved again for
+each solve of the points with the same bias devices, and every trial of the
+compensation meets the same gain-network ladders at the same frequencies.
+The answers are kept in memory for the rest of the run:
+
+======================= ============================ ==============================================
+Cache                   Variable                     Key
+======================= ============================ ==============================================
+table lookups           ``outlay::table::lookups``   the table's load and the options
+gate searches           ``outlay::table::sweeps``    the table's load, the block, the quantity
+                                                     searched and its target
+device points           ``outlay::sizer::points``    at_vgs, at_id or diode, the table's load, the
+                                                     device and its bias
+bias cores              ``rfia::sizing::cores``      the resistance, the point, and the three bias
+                                                     devices with their tables' loads
+ladder admittances      ``outlay::network::ladders`` the unit, its body capacitance, the counts and
+                                                     the angular frequency
+node numbers and stamps ``outlay::network::layouts`` the elements and the driven voltages
+======================= ============================ ==============================================
+
+Every argument is part of the key exactly as written, so ``0.9`` and ``0.90``
+are two entries with the same answer. Each load of a table file takes a new
+number, so a table read from another folder (``OUTLAY_TABLES``), or read
+again under the same path, never answers from the entries of the one before.
+A lookup that fails is not kept, and a garbled or outside value fails on
+every call.
+
+The network solve sums the parts of each entry in the order of the
+elements, as a full stamp would, and leaves zero entries out of its
+elimination and back substitution. That gives the same bits as the full
+elimination, because no entry is ever -0.0, and it falls back to every
+entry when a factor or a value found is not finite. ``tests/memo.tcl``
+checks each cache against the answer found afresh, and the block's network
+against a full elimination.
+
+The caches change no figure. On 2026-12-21 at commit 36c5fa4, ``make
+size-check`` found the committed ``rfia/sizes.tcl`` and ``doc/sizing.rst``
+and the same log, and ``make proof``, ``make check-load-shift`` and ``make
+check-card-tc`` printed the same rows as at commit 7ddc1e7, on one job and
+on two.
 
 Files
 -----

@@ -5,6 +5,7 @@ source [file join $rfia_root outlay sizer.tcl]
 source [file join $rfia_root outlay limits.tcl]
 source [file join $rfia_root outlay resistor.tcl]
 source [file join $rfia_root outlay sizefile.tcl]
+source [file join $rfia_root outlay study.tcl]
 source [file join $rfia_root rfia network.tcl]
 
 namespace eval rfia::sizing {
@@ -54,6 +55,15 @@ namespace eval rfia::sizing {
     variable proof_vdd 1.62
     variable proof_res typ
     variable proof_cap typ
+
+    # Solved bias cores
+    variable cores
+    array set cores {}
+
+    # Helper processes of a sizer run, and the place of each process and
+    # temperature among them
+    variable helpers {}
+    variable places [dict create]
 }
 
 # Return a point of a corner at a temperature and supply
@@ -177,11 +187,25 @@ proc rfia::sizing::resistances {sizes point {tc card}} {
 }
 
 # Solve the beta multiplier. Branch A holds the PMOS mirror and the NMOS
-# diode, branch B the PMOS diode, the wide NMOS and R in its source.
+# diode, branch B the PMOS diode, the wide NMOS and R in its source. The
+# solved core is kept by its three devices, their table loads, the
+# resistance and the point, because every solve of the block's points with
+# the same bias devices finds the same core.
 proc rfia::sizing::bias_core {devices resistance point} {
+    variable cores
+    set key [list $resistance $point]
+    foreach name {bias_p bias_n bias_nk} {
+        set device [dict get $devices $name]
+        set handle [outlay::table::load [dict get $device set] [dict get $point process] \
+            [dict get $point temp]]
+        lappend key $device [outlay::table::identity $handle]
+    }
+    if {[info exists cores($key)]} {
+        return $cores($key)
+    }
     set state [dict create devices $devices r $resistance point $point ia {}]
     set ib [outlay::sizer::root [list rfia::sizing::core_mismatch $state] 1e-8 3e-5 log 1e-5]
-    return [core_state $devices $resistance $point $ib]
+    set cores($key) [core_state $devices $resistance $point $ib]
 }
 
 proc rfia::sizing::core_mismatch {state ib} {
@@ -375,11 +399,22 @@ proc rfia::sizing::solve_point {sizes devices point} {
 # Solve every point; return the solutions in point order. A line of
 # progress follows each corner's points.
 proc rfia::sizing::solve_all {sizes points {stage ""}} {
+    variable helpers
     set devices [devices $sizes]
     set solutions {}
     set count [llength $points]
+    if {[llength $helpers]} {
+        set outcomes [share [lmap point $points {list rfia::sizing::solve_point $sizes $devices $point}] \
+            [lmap point $points {point_place $point}]]
+    }
     foreach point $points next [lrange $points 1 end] {
-        if {[catch {solve_point $sizes $devices $point} solution]} {
+        if {[llength $helpers]} {
+            set outcomes [lassign $outcomes outcome]
+            lassign $outcome code solution
+        } else {
+            set code [catch {solve_point $sizes $devices $point} solution]
+        }
+        if {$code} {
             outlay::sizer::infeasible "the operating point" [describe $point] $solution
         }
         lappend solutions $solution
@@ -983,6 +1018,136 @@ proc rfia::sizing::options {defaults arguments usage} {
     return $defaults
 }
 
+# Return the number of helper processes for a run: one less than JOBS, or
+# than the cores that the process may use, as make counts them
+proc rfia::sizing::helper_count {} {
+    global env
+    if {[info exists env(JOBS)] && [string is integer -strict $env(JOBS)] && $env(JOBS) >= 1} {
+        return [expr {$env(JOBS) - 1}]
+    }
+    if {[catch {exec nproc} cores] || ![string is integer -strict $cores] || $cores < 1} {
+        return 0
+    }
+    return [expr {$cores - 1}]
+}
+
+# Start helper processes, each a tclsh that runs the calls sent to it
+proc rfia::sizing::start_helpers {count} {
+    variable helpers
+    variable root
+    for {set index 0} {$index < $count} {incr index} {
+        set channel [open |[list [info nameofexecutable] [file join $root rfia sizing.tcl] -serve \
+            2>@stderr] r+]
+        fconfigure $channel -translation binary -buffering full
+        lappend helpers $channel
+    }
+}
+
+# Close the helpers, which end when their input closes
+proc rfia::sizing::stop_helpers {} {
+    variable helpers
+    foreach channel $helpers {
+        catch {close $channel}
+    }
+    set helpers {}
+}
+
+# Send a message as its length in bytes on a line, then its bytes
+proc rfia::sizing::send {channel message} {
+    set bytes [encoding convertto utf-8 $message]
+    puts $channel [string length $bytes]
+    puts -nonewline $channel $bytes
+    flush $channel
+}
+
+# Receive a message. A helper that has gone fails the run.
+proc rfia::sizing::receive {channel} {
+    if {[gets $channel length] < 0 || ![string is integer -strict $length]} {
+        error "sizer: a helper process ended"
+    }
+    set bytes [read $channel $length]
+    if {[string length $bytes] != $length} {
+        error "sizer: a helper process ended"
+    }
+    return [encoding convertfrom utf-8 $bytes]
+}
+
+# Return the place of a point. Processes and temperatures are numbered as
+# they are first met, so the points that share tables always go to the
+# same process and meet its loaded tables and caches.
+proc rfia::sizing::point_place {point} {
+    variable places
+    set key [list [dict get $point process] [dict get $point temp]]
+    if {![dict exists $places $key]} {
+        dict set places $key [dict size $places]
+    }
+    return [dict get $places $key]
+}
+
+# Run a call at the global level and return {code result errorcode}
+proc rfia::sizing::run_call {call} {
+    set code [catch {uplevel #0 $call} result options]
+    return [list $code $result [expr {$code ? [dict get $options -errorcode] : ""}]]
+}
+
+# Run calls on the helpers and in this process, each on the process that
+# its place picks, and return {code result errorcode} of each call in
+# order. The helpers read the tables from the same folder as this process.
+proc rfia::sizing::share {calls places} {
+    variable helpers
+    set count [expr {[llength $helpers] + 1}]
+    set index 0
+    foreach call $calls place $places {
+        lappend batch([expr {$place % $count}]) $index $call
+        incr index
+    }
+    set tables [array get ::env OUTLAY_TABLES]
+    for {set who 1} {$who < $count} {incr who} {
+        if {[info exists batch($who)]} {
+            send [lindex $helpers [expr {$who - 1}]] [list $tables $batch($who)]
+        }
+    }
+    if {[info exists batch(0)]} {
+        foreach {index call} $batch(0) {
+            set outcome($index) [run_call $call]
+        }
+    }
+    for {set who 1} {$who < $count} {incr who} {
+        if {[info exists batch($who)]} {
+            array set outcome [receive [lindex $helpers [expr {$who - 1}]]]
+        }
+    }
+    set outcomes {}
+    for {set index 0} {$index < [llength $calls]} {incr index} {
+        lappend outcomes $outcome($index)
+    }
+    return $outcomes
+}
+
+# Run the calls sent on stdin until it closes
+proc rfia::sizing::serve {} {
+    fconfigure stdin -translation binary
+    fconfigure stdout -translation binary -buffering full
+    while {1} {
+        if {[catch {receive stdin} request]} {
+            return
+        }
+        if {[catch {llength $request} length] || $length != 2
+                || [catch {dict size [lindex $request 0]}] || [llength [lindex $request 1]] % 2} {
+            puts stderr "sizer: a helper got a garbled request"
+            exit 1
+        }
+        lassign $request tables batch
+        unset -nocomplain ::env(OUTLAY_TABLES)
+        array set ::env $tables
+        set reply {}
+        foreach {index call} $batch {
+            lappend reply $index [run_call $call]
+        }
+        send stdout $reply
+    }
+}
+
 # Command line: size ?-limits FILE? ?-out FILE?
 proc rfia::sizing::main {arguments} {
     variable root
@@ -990,6 +1155,7 @@ proc rfia::sizing::main {arguments} {
         -out [file join $root rfia sizes.tcl] -report [file join $root doc sizing.rst]] $arguments \
         "outlay size ?-limits FILE? ?-out FILE? ?-report FILE?"]
     set limits [outlay::limits::read [dict get $options -limits]]
+    start_helpers [helper_count]
     lassign [size $limits] sizes report
     print_report $sizes $report
 
@@ -998,6 +1164,7 @@ proc rfia::sizing::main {arguments} {
     puts "size: predicting every row at its points"
     flush stdout
     set evaluation [rfia::network::evaluate $sizes $limits]
+    stop_helpers
     print_rows $limits $evaluation
     set text [rfia::network::report_text $sizes $limits $evaluation [dict get $report passives]]
 
@@ -1044,8 +1211,10 @@ proc rfia::sizing::relative {path} {
 
 # Return the proof's points: every table corner and temperature, each with
 # every device at the bias that the sizer predicts there. A line is printed
-# as each point is predicted.
-proc rfia::sizing::proof_points {sizes {corners {}} {temps {}}} {
+# as each point is predicted, in the order of the points. With more than
+# one job the points are predicted on that many workers, each in its own
+# folder under the proof's folder.
+proc rfia::sizing::proof_points {sizes {corners {}} {temps {}} {jobs 1} {folder {}}} {
     variable proof_corners
     variable proof_temps
     variable proof_vdd
@@ -1057,41 +1226,109 @@ proc rfia::sizing::proof_points {sizes {corners {}} {temps {}}} {
     if {$temps eq ""} {
         set temps $proof_temps
     }
-    set devices [devices $sizes]
-    set entries [dict merge $devices [dict create bias_p_mirror [dict get $devices bias_p]]]
-    set points {}
-    set count [expr {[llength $corners] * [llength $temps]}]
+    set wanted {}
     foreach corner $corners {
         foreach temp $temps {
-            set point [dict create process $corner res $proof_res cap $proof_cap temp $temp vdd $proof_vdd]
-            set failure ""
-            set result predicted
-            if {[catch {solve_point $sizes $devices $point} solution]} {
-                set failure $solution
-                set result "prediction failed"
-            }
-            puts "proof: $result [expr {[llength $points] + 1}]/$count, [describe $point]"
-            flush stdout
-            set list {}
-            dict for {name device} $entries {
-                lassign [outlay::sizer::set_parts [dict get $device set]] model finger_w
-                set entry [dict create name $name model sky130_fd_pr__$model \
-                    polarity [string index $model 0] finger_w $finger_w \
-                    fingers [dict get $device fingers] l [dict get $device l]]
-                if {$failure ne ""} {
-                    dict set entry failed $failure
-                } else {
-                    set op [dict get $solution ops $name]
-                    foreach key {vgs vds vsb id gm gds cgg} {
-                        dict set entry $key [dict get $op $key]
-                    }
-                }
-                lappend list $entry
-            }
-            lappend points [dict create corner $corner temp $temp devices $list]
+            lappend wanted [dict create process $corner res $proof_res cap $proof_cap temp $temp vdd $proof_vdd]
         }
     }
+
+    # A garbled job count is left to the proof's own check
+    set workers [expr {[string is integer -strict $jobs] && $jobs > 1 && $folder ne ""}]
+    if {$workers} {
+        set predictions [predict_all $sizes $wanted $jobs $folder]
+    }
+    set devices [devices $sizes]
+    set points {}
+    set count [llength $wanted]
+    foreach point $wanted {
+        if {$workers} {
+            lassign [lindex $predictions [llength $points]] result list
+        } else {
+            lassign [proof_entries $sizes $devices $point] result list
+        }
+        puts "proof: $result [expr {[llength $points] + 1}]/$count, [describe $point]"
+        flush stdout
+        lappend points [dict create corner [dict get $point process] temp [dict get $point temp] \
+            devices $list]
+    }
     return $points
+}
+
+# Return the prediction of a proof point as {result devices}, where result
+# is predicted or "prediction failed" and each device holds its bias or the
+# failure
+proc rfia::sizing::proof_entries {sizes devices point} {
+    if {[catch {solve_point $sizes $devices $point} solution]} {
+        return [list "prediction failed" [proof_devices $devices {} $solution]]
+    }
+    return [list predicted [proof_devices $devices $solution ""]]
+}
+
+# Return the device entries of a proof point from a solution, or each
+# marked with a failure
+proc rfia::sizing::proof_devices {devices solution failure} {
+    set entries [dict merge $devices [dict create bias_p_mirror [dict get $devices bias_p]]]
+    set list {}
+    dict for {name device} $entries {
+        lassign [outlay::sizer::set_parts [dict get $device set]] model finger_w
+        set entry [dict create name $name model sky130_fd_pr__$model \
+            polarity [string index $model 0] finger_w $finger_w \
+            fingers [dict get $device fingers] l [dict get $device l]]
+        if {$failure ne ""} {
+            dict set entry failed $failure
+        } else {
+            set op [dict get $solution ops $name]
+            foreach key {vgs vds vsb id gm gds cgg} {
+                dict set entry $key [dict get $op $key]
+            }
+        }
+        lappend list $entry
+    }
+    return $list
+}
+
+# Predict proof points on workers and return {result devices} of each point
+# in order. A worker that fails, or leaves no prediction, fails its point.
+proc rfia::sizing::predict_all {sizes points jobs folder} {
+    variable root
+    set tasks {}
+    foreach point $points {
+        set run [file join [file normalize $folder] predict_[dict get $point process]_[dict get $point temp]]
+        file delete -force $run
+        file mkdir $run
+        set channel [open [file join $run request.txt] w]
+        puts $channel [list sizes $sizes point $point]
+        close $channel
+        lappend tasks [dict create name [describe $point] folder $run \
+            command [list [info nameofexecutable] [file join $root rfia sizing.tcl] -predict]]
+    }
+    set results [outlay::study::run_all proof $jobs $tasks]
+
+    # Read each prediction
+    set devices [devices $sizes]
+    set predictions {}
+    foreach task $tasks {
+        set run [dict get $task folder]
+        lassign [dict get $results [dict get $task name]] code output
+        if {[catch {
+            if {$code} {
+                error "exit code $code"
+            }
+            set channel [open [file join $run prediction.txt] r]
+            set prediction [read $channel]
+            close $channel
+            if {[catch {llength $prediction} length] || $length != 2
+                    || [lindex $prediction 0] ni {predicted "prediction failed"}} {
+                error "the prediction is garbled"
+            }
+        } message]} {
+            set prediction [list "prediction failed" [proof_devices $devices {} \
+                "the prediction worker failed in $run ($message): [string trim $output]"]]
+        }
+        lappend predictions $prediction
+    }
+    return $predictions
 }
 
 # Command line: proof ?-sizes FILE? ?-jobs N? ?-folder DIR?; returns the exit code
@@ -1109,7 +1346,31 @@ proc rfia::sizing::proof {arguments} {
     puts "proof: predicting every device at [llength $proof_corners] process corners and\
         [llength $proof_temps] temperatures, with res $proof_res, cap $proof_cap and $proof_vdd V"
     flush stdout
-    set points [proof_points $sizes]
+    set points [proof_points $sizes {} {} [dict get $options -jobs] [dict get $options -folder]]
     file mkdir [dict get $options -folder]
     return [outlay::proof::main $points [dict get $options -folder] [dict get $options -jobs]]
+}
+
+# Serve a sizer run as a helper (-serve), or predict one proof point in a
+# worker's folder (-predict), where request.txt holds the sizes and the
+# point and prediction.txt takes the result
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {$argv eq "-serve"} {
+        rfia::sizing::serve
+        exit 0
+    }
+    if {$argv ne "-predict"} {
+        puts stderr "usage: tclsh rfia/sizing.tcl -predict, in a folder that holds request.txt"
+        exit 2
+    }
+    set channel [open request.txt r]
+    set request [read $channel]
+    close $channel
+    set sizes [dict get $request sizes]
+    set prediction [rfia::sizing::proof_entries $sizes [rfia::sizing::devices $sizes] \
+        [dict get $request point]]
+    set channel [open prediction.txt w]
+    puts $channel $prediction
+    close $channel
+    exit 0
 }
