@@ -169,19 +169,31 @@ noise-run:
 		done) > build/probe/noise.txt
 	cp build/probe/noise.txt doc/runs/noise_schematic.txt
 
-# Distortion bench: the step and settling study, and the run of both rows
-# on the schematic, each kept in doc/runs
-THD_STEP_POINTS := "tt 27 1.8 25 100" "tt 27 1.8 50 100" "tt 27 1.8 100 100" "tt 27 1.8 200 100" \
-	"tt 27 1.8 400 100" "tt 27 1.8 800 100" "tt 27 1.8 200 200" "tt 27 1.8 200 400" \
-	"ss_hot -40 1.62 50 100" "ss_hot -40 1.62 200 100" "ss_hot -40 1.62 800 100" \
-	"ss_hot -40 1.62 200 200" "ss_hot -40 1.62 200 400"
+# Distortion bench: the step study, and the run of both rows on the
+# schematic, each kept in doc/runs. Each point is {corner temp vdd step_ns
+# settle_us ?print_ns? ?sample?}. STUDY_CORES (for example 6,7) pins each
+# study run to a core of its own, so its time is that of one idle core.
+THD_STEP_POINTS := "tt 27 1.8 20 100" "tt 27 1.8 22.5 100" "tt 27 1.8 25 100" "tt 27 1.8 50 100" \
+	"tt 27 1.8 80 100" "tt 27 1.8 90 100" "tt 27 1.8 100 100" "tt 27 1.8 200 100" \
+	"ss_hot -40 1.62 20 100" "ss_hot -40 1.62 22.5 100" "ss_hot -40 1.62 25 100" \
+	"ss_hot -40 1.62 50 100" "ss_hot -40 1.62 80 100" "ss_hot -40 1.62 90 100" \
+	"ss_hot -40 1.62 100 100" "ss_hot -40 1.62 200 100" "tt 27 1.8 20 100 10 9" \
+	"tt 27 1.8 22.5 100 10 9" "tt 27 1.8 25 100 10 9" "tt 27 1.8 50 100 10 9" \
+	"tt 27 1.8 80 100 10 9" "tt 27 1.8 90 100 10 9" "tt 27 1.8 100 100 10 9" \
+	"tt 27 1.8 200 100 10 9"
+THD_PRINT_POINTS := "tt 27 1.8 90 100 40" "tt 27 1.8 90 100 90" "tt 27 1.8 90 100 22.5" \
+	"ss_hot -40 1.62 90 100 40" "ss_hot -40 1.62 90 100 90" "ss_hot -40 1.62 90 100 22.5" \
+	"tt 27 1.8 90 100 40 9" "tt 27 1.8 90 100 90 9" "tt 27 1.8 90 100 22.5 9" \
+	"ss_hot -40 1.62 90 200"
+STUDY_CORES ?=
 
 .PHONY: thd-step thd-run thd-fund
 thd-step:
 	@mkdir -p build/probe doc/runs
-	@(echo "# tclsh rfia/benches/thd.tcl study build/probe/thd_step $(JOBS) ... (make thd-step)"; \
-		echo "# of $$(date +%F) at commit $$(git rev-parse --short HEAD)"; \
-		tclsh rfia/benches/thd.tcl study build/probe/thd_step $(JOBS) $(THD_STEP_POINTS); \
+	@(echo "# tclsh rfia/benches/thd.tcl study build/probe/thd_step $(or $(STUDY_CORES),$(JOBS)) ... (make thd-step)"; \
+		echo "# of $$(date -u '+%F %H:%M UTC') at commit $$(git rev-parse --short HEAD)"; \
+		tclsh rfia/benches/thd.tcl study build/probe/thd_step $(or $(STUDY_CORES),$(JOBS)) \
+			$(THD_STEP_POINTS) $(THD_PRINT_POINTS); \
 		echo $$? > build/probe/thd_step.status) > build/probe/thd_step.txt
 	@cat build/probe/thd_step.txt
 	@test "$$(cat build/probe/thd_step.status)" = 0

@@ -73,6 +73,18 @@ proc outlay::study::write_header {run corner temp vdd} {
         [dict get $corner res] [dict get $corner cap] $temp $vdd] \n]\n]
 }
 
+# Write the header of a limits corner, or of one of its mismatch samples
+# when the sample is above 0, into a run folder; return its path
+proc outlay::study::write_point_header {run corner temp vdd sample} {
+    if {$sample == 0} {
+        return [write_header $run $corner $temp $vdd]
+    }
+    set where "[dict get $corner name] sample $sample temp=$temp vdd=$vdd"
+    return [write [file join $run header.spice] [join [sample_header $where \
+        [dict get $corner process] [dict get $corner res] [dict get $corner cap] \
+        $temp $vdd $sample] \n]\n]
+}
+
 # Return the header of one mismatch sample as signoff writes it: the kit's
 # mismatch section of the process, the sample's seed, the temperature and
 # the supply. Sample N of a row takes seed N.
@@ -290,12 +302,16 @@ proc outlay::study::worst {values {sense value}} {
 # environment; return a dict of name to {code output}. A task is a dict of
 # name, folder, command and env. Each prints a line on stderr as it ends,
 # so a report on stdout stays the same from run to run.
-proc outlay::study::run_all {who jobs tasks} {
+proc outlay::study::run_all {who jobs tasks {cores {}}} {
     variable finished
     variable output
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "$who: the job count '$jobs' is not a positive integer"
     }
+
+    # Pin each run to a free core of its own when cores are given, so the
+    # time of every run is that of one idle core
+    set free [pin_cores $who $jobs $cores]
     set pending $tasks
     set running 0
     set results {}
@@ -312,13 +328,22 @@ proc outlay::study::run_all {who jobs tasks} {
                     lappend environment $key=$value
                 }
             }
+            set pin {}
+            if {[llength $free]} {
+                set free [lassign $free core]
+                set held($name) $core
+                set pin [list taskset -c $core]
+            }
             set saved [pwd]
             cd [dict get $task folder]
-            set code [catch {open |[list env {*}$environment {*}[dict get $task command] 2>@1] r} channel]
+            set code [catch {open |[list {*}$pin env {*}$environment {*}[dict get $task command] 2>@1] r} channel]
             cd $saved
             if {$code} {
                 dict set results $name [list 1 "cannot start: $channel"]
                 puts stderr "$who: $name could not start"
+                if {[info exists held($name)]} {
+                    lappend free $held($name)
+                }
                 continue
             }
             set started($name) [clock milliseconds]
@@ -333,6 +358,9 @@ proc outlay::study::run_all {who jobs tasks} {
         vwait outlay::study::finished
         foreach {name code} $finished {
             incr running -1
+            if {[info exists held($name)]} {
+                lappend free $held($name)
+            }
             dict set results $name [list $code $output($name)]
             puts stderr [format "%s: %s %s in %.1f s" $who $name [expr {$code ? "failed" : "done"}] \
                 [expr {([clock milliseconds] - $started($name)) / 1000.0}]]
@@ -340,6 +368,29 @@ proc outlay::study::run_all {who jobs tasks} {
         set finished {}
     }
     return $results
+}
+
+# Check a list of cores for pinned runs: one a job, each a distinct
+# integer, or none at all
+proc outlay::study::pin_cores {who jobs cores} {
+    if {[llength $cores] == 0} {
+        return {}
+    }
+    if {[llength $cores] != $jobs} {
+        error "$who: [llength $cores] cores ($cores) for $jobs jobs"
+    }
+    foreach core $cores {
+        if {![string is integer -strict $core] || $core < 0} {
+            error "$who: '$core' is not a core number"
+        }
+    }
+    if {[llength [lsort -unique $cores]] != [llength $cores]} {
+        error "$who: a core is given twice in '$cores'"
+    }
+    if {[auto_execok taskset] eq ""} {
+        error "$who: taskset is not on the PATH"
+    }
+    return $cores
 }
 
 proc outlay::study::collect {name channel} {
@@ -352,4 +403,127 @@ proc outlay::study::collect {name channel} {
     fconfigure $channel -blocking 1
     set code [catch {close $channel}]
     lappend finished $name $code
+}
+
+# Return how far a figure moves from its reference: the difference for an
+# absolute bound, the ratio less one for a relative bound
+proc outlay::study::move {value reference kind} {
+    foreach number [list $value $reference] {
+        if {![outlay::bench::is_number $number]} {
+            error "study: '$number' is not a number"
+        }
+    }
+    switch -- $kind {
+        absolute {
+            return [expr {double($value) - $reference}]
+        }
+        relative {
+            if {$reference == 0} {
+                error "study: a relative move from a reference of zero"
+            }
+            return [expr {$value / double($reference) - 1}]
+        }
+        default {
+            error "study: unknown bound kind '$kind' (absolute or relative)"
+        }
+    }
+}
+
+# Judge every step of a series against the run at a quarter of it. Runs
+# is a list of {step figures}, figures a dict of name to value, and bounds
+# a dict of figure name to {kind bound}. A figure passes when its move is
+# strictly under its bound. Returns one dict a judged step, coarsest
+# first, with step, reference, moves and pass.
+proc outlay::study::judge {runs bounds} {
+    if {[dict size $bounds] == 0} {
+        error "study: no bounds to judge the steps by"
+    }
+    set steps {}
+    foreach run $runs {
+        lassign $run step figures
+        if {![outlay::bench::is_number $step] || $step <= 0} {
+            error "study: '$step' is not a step"
+        }
+        foreach name [dict keys $bounds] {
+            if {![dict exists $figures $name]} {
+                error "study: the run at step $step has no $name"
+            }
+            if {![outlay::bench::is_number [dict get $figures $name]]} {
+                error "study: the $name of the run at step $step is\
+                    '[dict get $figures $name]', not a number"
+            }
+        }
+        foreach seen $steps {
+            if {abs($seen / double($step) - 1) < 1e-9} {
+                error "study: two runs at step $step"
+            }
+        }
+        lappend steps $step
+        set table($step) $figures
+    }
+
+    # Find each step's quarter among the runs
+    set verdicts {}
+    foreach step [lsort -real -decreasing $steps] {
+        set reference ""
+        foreach other $steps {
+            if {abs(4.0 * $other / $step - 1) < 1e-9} {
+                set reference $other
+            }
+        }
+        if {$reference eq ""} {
+            continue
+        }
+        set moves {}
+        set pass 1
+        dict for {name rule} $bounds {
+            lassign $rule kind bound
+            if {![outlay::bench::is_number $bound] || $bound <= 0} {
+                error "study: the bound '$bound' of $name is not positive"
+            }
+            set moved [move [dict get $table($step) $name] [dict get $table($reference) $name] $kind]
+            dict set moves $name $moved
+            if {!(abs($moved) < $bound)} {
+                set pass 0
+            }
+        }
+        lappend verdicts [dict create step $step reference $reference moves $moves pass $pass]
+    }
+    if {[llength $verdicts] == 0} {
+        error "study: no step has a run at a quarter of it"
+    }
+    return $verdicts
+}
+
+# Return the largest step that passes at every point, from a dict of point
+# to its verdicts. A step must be judged at every point to be chosen.
+proc outlay::study::largest {verdicts} {
+    if {[dict size $verdicts] == 0} {
+        error "study: no point to choose a step from"
+    }
+    set steps {}
+    dict for {point list} $verdicts {
+        foreach verdict $list {
+            lappend steps [dict get $verdict step]
+        }
+    }
+    foreach step [lsort -real -decreasing -unique $steps] {
+        set passes 1
+        dict for {point list} $verdicts {
+            set found 0
+            foreach verdict $list {
+                if {[dict get $verdict step] == $step} {
+                    set found 1
+                    set passes [expr {$passes && [dict get $verdict pass]}]
+                }
+            }
+            if {!$found} {
+                set passes 0
+            }
+        }
+        if {$passes} {
+            return $step
+        }
+    }
+    error "study: no step passes at every point"
 }

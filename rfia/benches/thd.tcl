@@ -18,6 +18,7 @@ namespace eval rfia::thd {
     variable window 1e-3
     variable settle 0.1e-3
     variable step 200e-9
+    variable print 10e-9
     variable highest 7
     variable count 20000
 
@@ -32,12 +33,15 @@ namespace eval rfia::thd {
 # Write the deck: the chopper running and one tone at the carrier plus the
 # baseband frequency, so the chopper brings it down to the baseband
 # frequency. The amplitude is the differential peak, half on each input.
-proc rfia::thd::deck {header netlist vdd step settle} {
+proc rfia::thd::deck {header netlist vdd step settle {print {}}} {
     variable chopper
     variable tone
     variable amplitude
     variable common
     variable window
+    if {$print eq ""} {
+        set print $rfia::thd::print
+    }
     set period [expr {1.0 / $chopper}]
     set high [format %g [expr {$period / 2 - 10e-9}]]
     set stop [format %g [expr {$settle + $window}]]
@@ -60,7 +64,7 @@ proc rfia::thd::deck {header netlist vdd step settle} {
         [join {".nodeset v(outp)=0.9 v(outn)=0.9 v(xdut.sp)=0.35 v(xdut.sn)=0.35 v(xdut.ca)=0.3 v(xdut.cb)=0.3"
             "v(xdut.tail)=1.22 v(xdut.dp)=0.62 v(xdut.dn)=0.62 v(xdut.cmfb)=0.52"}] \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "tran 10n $stop 0 [format %g $step]" "let vo = v(outp) - v(outn)" \
+        "tran [format %g $print] $stop 0 [format %g $step]" "let vo = v(outp) - v(outn)" \
         "let cm = (v(outp) + v(outn)) / 2" "wrdata thd.dat vo cm" \
         "set nfreqs=8" "set fourgridsize=20000" "fourier [format %g $tone] vo" \
         "quit" ".endc" ".end"] \n]\n
@@ -116,7 +120,7 @@ proc rfia::thd::fourier_pct {log} {
 }
 
 # Run the deck in a folder; return the figures and the simulation time
-proc rfia::thd::measure {folder header netlist vdd {step {}} {settle {}}} {
+proc rfia::thd::measure {folder header netlist vdd {step {}} {settle {}} {print {}}} {
     if {$step eq ""} {
         set step $rfia::thd::step
     }
@@ -125,7 +129,7 @@ proc rfia::thd::measure {folder header netlist vdd {step {}} {settle {}}} {
     }
     file mkdir $folder
     set channel [open [file join $folder thd.sp] w]
-    puts -nonewline $channel [deck $header $netlist $vdd $step $settle]
+    puts -nonewline $channel [deck $header $netlist $vdd $step $settle $print]
     close $channel
     file delete [file join $folder thd.dat]
     set start [clock milliseconds]
@@ -139,8 +143,10 @@ proc rfia::thd::measure {folder header netlist vdd {step {}} {settle {}}} {
         fourier_pct [fourier_pct $log] seconds $seconds]
 }
 
-# Run the bench at study points, each {corner temp vdd step_ns settle_us},
-# on jobs at once, and print a line for each
+# Run the bench at study points, each {corner temp vdd step_ns settle_us
+# ?print_ns? ?sample?}, on jobs at once, print a line for each and judge
+# the steps. Jobs is a count, or a list of cores such as 6,7 to pin each
+# run to a core of its own.
 proc rfia::thd::study {folder jobs points} {
     variable root
     variable script
@@ -150,6 +156,12 @@ proc rfia::thd::study {folder jobs points} {
     }
     set limits [outlay::limits::read [file join $root signoff rfia.limits.toml]]
     set folder [file normalize $folder]
+    set cores {}
+    if {[string match *,* $jobs]} {
+        set cores [split $jobs ,]
+        set jobs [llength $cores]
+    }
+    set points [lmap point $points {study_point $point}]
     file delete -force $folder
     set netlist [outlay::study::write [file join $folder cells.spice] \
         [outlay::study::cells [lmap cell $cells {file join $root rfia schematic $cell.spice}]]]
@@ -158,37 +170,171 @@ proc rfia::thd::study {folder jobs points} {
     # Write the header of every point
     set tasks {}
     foreach point $points {
-        lassign $point name temp vdd step_ns settle_us
+        lassign $point name temp vdd step_ns settle_us print_ns sample
         set corner [outlay::limits::corner $limits $name]
-        set run [file join $folder "${name}_${temp}_${vdd}_${step_ns}ns_${settle_us}us"]
-        set header [outlay::study::write_header $run $corner $temp $vdd]
+        set run [file join $folder "${name}_s${sample}_${temp}_${vdd}_${step_ns}ns_${settle_us}us_p${print_ns}ns"]
+        set header [outlay::study::write_point_header $run $corner $temp $vdd $sample]
         lappend tasks [dict create name [file tail $run] folder $run \
-            command [list tclsh $script point [expr {$step_ns * 1e-9}] [expr {$settle_us * 1e-6}]] \
+            command [list tclsh $script point [expr {$step_ns * 1e-9}] [expr {$settle_us * 1e-6}] \
+                [expr {$print_ns * 1e-9}]] \
             env [list SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist SIGNOFF_DIR $run \
                 SIGNOFF_VDD $vdd SIGNOFF_TEMP $temp SIGNOFF_CORNER $name SPICE_USERINIT_DIR $init]]
     }
-    puts stderr "thd: [llength $tasks] runs on $jobs jobs in $folder"
-    set results [outlay::study::run_all thd $jobs $tasks]
+    set where [expr {[llength $cores] ? "cores [join $cores ,], one run a core" : "$jobs jobs"}]
+    puts stderr "thd: [llength $tasks] runs on $where in $folder, the finest steps first"
+    set longest [lsort -real -index 1 [lmap point $points task $tasks {
+        list $task [expr {[lindex $point 3] * min([lindex $point 5], [lindex $point 3])}]
+    }]]
+    set results [outlay::study::run_all thd $jobs [lmap pair $longest {lindex $pair 0}] $cores]
 
     # Print the figures of every point
     set failures 0
-    puts [format "%-9s %5s %5s %8s %9s %10s %10s %11s %8s" corner temp vdd step_ns settle_us \
-        thd_pct fund_mv fourier_pct seconds]
+    set runs {}
+    puts [format "%-9s %6s %5s %5s %8s %9s %8s %10s %10s %11s %8s" corner sample temp vdd step_ns \
+        settle_us print_ns thd_pct fund_mv fourier_pct seconds]
     foreach point $points task $tasks {
-        lassign $point name temp vdd step_ns settle_us
+        lassign $point name temp vdd step_ns settle_us print_ns sample
         lassign [dict get $results [dict get $task name]] code output
-        if {$code || ![regexp -line {^study (\S+) (\S+) (\S+) (\S+)$} $output -> pct mv fourier seconds]} {
-            puts [format "%-9s %5s %5s %8s %9s  FAIL %s" $name $temp $vdd $step_ns $settle_us \
-                [string trim $output]]
+        set head [format "%-9s %6s %5s %5s %8s %9s %8s" $name $sample $temp $vdd $step_ns $settle_us $print_ns]
+        if {$code || ![regexp -line {^study (\S+) (\S+) (\S+) (\S+)$} $output -> pct mv fourier seconds]
+                || ![outlay::bench::is_number $pct] || ![outlay::bench::is_number $mv]} {
+            puts "$head  FAIL [string trim $output]"
             incr failures
             continue
         }
-        puts [format "%-9s %5s %5s %8s %9s %10.5f %10.4f %11.5f %8.1f" $name $temp $vdd \
-            $step_ns $settle_us $pct $mv $fourier $seconds]
+        puts [format "%s %10.5f %10.4f %11.5f %8.1f" $head $pct $mv $fourier $seconds]
+        lappend runs [list $point [dict create thd_pct $pct fund_mv $mv seconds $seconds]]
     }
     if {$failures} {
         error "$failures of [llength $points] runs failed"
     }
+    puts ""
+    judge_study $runs
+}
+
+# Fill in a study point's print step (10 ns) and sample (0, the corner
+# itself) when they are left out
+proc rfia::thd::study_point {point} {
+    if {[llength $point] ni {5 6 7}} {
+        error "the study point '$point' is not {corner temp vdd step_ns settle_us ?print_ns? ?sample?}"
+    }
+    lassign $point name temp vdd step_ns settle_us print_ns sample
+    if {$print_ns eq ""} {
+        set print_ns [expr {$rfia::thd::print * 1e9}]
+        set print_ns [format %g $print_ns]
+    }
+    if {$sample eq ""} {
+        set sample 0
+    }
+    foreach value [list $temp $vdd $step_ns $settle_us $print_ns] {
+        if {![outlay::bench::is_number $value]} {
+            error "the study point '$point' holds '$value', not a number"
+        }
+    }
+    if {![string is integer -strict $sample] || $sample < 0} {
+        error "the study point '$point' has the sample '$sample'"
+    }
+    return [list $name $temp $vdd $step_ns $settle_us $print_ns $sample]
+}
+
+# Return the bounds of the step rule: a hundredth of the row's limit on
+# the distortion, in percentage points, and a tenth of the 0.1 % to which
+# the fundamental is held
+proc rfia::thd::bounds {} {
+    variable root
+    set limits [outlay::limits::read [file join $root signoff rfia.limits.toml]]
+    set maximum [outlay::limits::bound $limits thd max]
+    if {[outlay::limits::bound $limits thd_corners max] != $maximum} {
+        error "the rows thd and thd_corners have different limits"
+    }
+    return [dict create thd_pct [list absolute [expr {$maximum / 100.0}]] \
+        fund_mv [list relative 1e-4]]
+}
+
+# Group study runs into series that differ only in one key (step or
+# print) and return a dict of series label to {step figures} runs
+proc rfia::thd::series {runs vary} {
+    set groups {}
+    foreach run $runs {
+        lassign $run point figures
+        lassign $point name temp vdd step_ns settle_us print_ns sample
+        set where [expr {$sample ? "$name sample $sample" : "$name temp=$temp vdd=$vdd"}]
+        if {$vary eq "step"} {
+            set label "$where, settle $settle_us us, print $print_ns ns"
+            set step $step_ns
+        } else {
+            set label "$where, settle $settle_us us, step $step_ns ns"
+            set step $print_ns
+        }
+        dict lappend groups $label [list $step $figures]
+    }
+    return $groups
+}
+
+# Judge the maximum step at the default print step, then the print step at
+# the chosen maximum step, and print the verdicts and the choice
+proc rfia::thd::judge_study {runs} {
+    set bounds [bounds]
+    set resolution [lindex [dict get $bounds thd_pct] 1]
+    puts [format "Rule: against a quarter of the step, thd_pct moves less than %g %% and fund_mv\
+        less than %g %%" $resolution [expr {100 * [lindex [dict get $bounds fund_mv] 1]}]]
+    set print_ns [format %g [expr {$rfia::thd::print * 1e9}]]
+    set settle_us [format %g [expr {$rfia::thd::settle * 1e6}]]
+
+    # Judge the maximum step
+    set verdicts [judged [series $runs step] $bounds "print $print_ns ns" $settle_us]
+    set step [outlay::study::largest $verdicts]
+    puts "Chosen maximum step: $step ns"
+
+    # Judge the print step at the chosen maximum step
+    set chosen_print $print_ns
+    set prints [judged [series $runs print] $bounds "step $step ns" $settle_us]
+    if {[dict size $prints]} {
+        set chosen_print [outlay::study::largest $prints]
+    }
+    puts "Chosen print step: $chosen_print ns"
+
+    # Print the figures at the choice, as bounds under the resolution
+    foreach run $runs {
+        lassign $run point figures
+        lassign $point name temp vdd step_ns run_settle run_print sample
+        if {$step_ns != $step || $run_print != $chosen_print || $run_settle != $settle_us} {
+            continue
+        }
+        set where [expr {$sample ? "$name sample $sample" : "$name temp=$temp vdd=$vdd"}]
+        set pct [dict get $figures thd_pct]
+        set text [expr {$pct < $resolution ? "under $resolution %" : [format "%.5f %%" $pct]}]
+        puts [format "At %s: thd_pct %s (%.5f), fund_mv %.4f, %.1f s" $where $text $pct \
+            [dict get $figures fund_mv] [dict get $figures seconds]]
+    }
+    return [list $step $chosen_print]
+}
+
+# Judge every series whose label ends in a tail at the default settling
+# time and print one line a judged step; return a dict of series to
+# verdicts
+proc rfia::thd::judged {groups bounds tail settle_us} {
+    set verdicts {}
+    dict for {label runs} $groups {
+        if {![string match "*settle $settle_us us, $tail" $label]} {
+            continue
+        }
+        if {[catch {outlay::study::judge $runs $bounds} list]} {
+            if {[string match "*no step has a run at a quarter*" $list]} {
+                continue
+            }
+            error $list
+        }
+        dict set verdicts $label $list
+        foreach verdict $list {
+            set moves [dict get $verdict moves]
+            puts [format "%-46s %6s ns against %6s ns: thd_pct %+.5f, fund_mv %+.4f %%, %s" $label \
+                [dict get $verdict step] [dict get $verdict reference] [dict get $moves thd_pct] \
+                [expr {100 * [dict get $moves fund_mv]}] \
+                [expr {[dict get $verdict pass] ? "passes" : "fails"}]]
+        }
+    }
+    return $verdicts
 }
 
 # Read the lines that signoff sim prints for a bench into a dict of point
@@ -250,10 +396,10 @@ outlay::bench::main thd {
             [dict get $run netlist] [dict get $run vdd]]
         puts [format "thd_pct = %.5f" [dict get $figures thd_pct]]
         puts [format "fund_mv = %.4f" [dict get $figures fund_mv]]
-    } elseif {$mode eq "point" && $argc == 3} {
+    } elseif {$mode eq "point" && $argc in {3 4}} {
         set run [outlay::bench::signoff_run thd]
         set figures [rfia::thd::measure [dict get $run folder] [dict get $run header] \
-            [dict get $run netlist] [dict get $run vdd] [lindex $argv 1] [lindex $argv 2]]
+            [dict get $run netlist] [dict get $run vdd] [lindex $argv 1] [lindex $argv 2] [lindex $argv 3]]
         puts "study [dict get $figures thd_pct] [dict get $figures fund_mv]\
             [dict get $figures fourier_pct] [dict get $figures seconds]"
     } elseif {$mode eq "fundamental" && $argc == 3} {
@@ -261,7 +407,7 @@ outlay::bench::main thd {
     } elseif {$mode eq "study" && $argc >= 4} {
         rfia::thd::study [lindex $argv 1] [lindex $argv 2] [lrange $argv 3 end]
     } else {
-        error "usage: thd.tcl | thd.tcl point STEP SETTLE | thd.tcl study FOLDER JOBS POINT...\
+        error "usage: thd.tcl | thd.tcl point STEP SETTLE ?PRINT? | thd.tcl study FOLDER JOBS POINT...\
             | thd.tcl fundamental THD_RUN AC_RUN"
     }
 }
