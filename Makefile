@@ -187,6 +187,36 @@ THD_PRINT_POINTS := "tt 27 1.8 90 100 40" "tt 27 1.8 90 100 90" "tt 27 1.8 90 10
 	"ss_hot -40 1.62 90 200"
 STUDY_CORES ?=
 
+# Start-up bench: the step study at tt and at the row's worst point, which
+# a survey of every point finds first
+STARTUP_STEPS := 50 100 200 400 800 1600 3200 6400
+STARTUP_STEP_POINTS := $(foreach step,$(STARTUP_STEPS),"tt 27 1.8 $(step) 20" "worst $(step) 20")
+STARTUP_PRINT_POINTS :=
+
+.PHONY: startup-step supply-op
+startup-step:
+	@mkdir -p build/probe doc/runs
+	@(echo "# tclsh rfia/benches/startup.tcl study build/probe/startup_step $(or $(STUDY_CORES),$(JOBS)) ... (make startup-step)"; \
+		echo "# of $$(date -u '+%F %H:%M UTC') at commit $$(git rev-parse --short HEAD)"; \
+		tclsh rfia/benches/startup.tcl study build/probe/startup_step $(or $(STUDY_CORES),$(JOBS)) \
+			$(STARTUP_STEP_POINTS) $(STARTUP_PRINT_POINTS); \
+		echo $$? > build/probe/startup_step.status) > build/probe/startup_step.txt
+	@cat build/probe/startup_step.txt
+	@test "$$(cat build/probe/startup_step.status)" = 0
+	cp build/probe/startup_step.txt doc/runs/startup_step.txt
+
+# Supply bench: the held phases against the running chopper at every corner
+# at 27 degC
+supply-op:
+	@mkdir -p build/probe doc/runs
+	@(echo "# tclsh rfia/benches/supply.tcl study build/probe/supply_op $(or $(STUDY_CORES),$(JOBS)) (make supply-op)"; \
+		echo "# of $$(date -u '+%F %H:%M UTC') at commit $$(git rev-parse --short HEAD)"; \
+		tclsh rfia/benches/supply.tcl study build/probe/supply_op $(or $(STUDY_CORES),$(JOBS)); \
+		echo $$? > build/probe/supply_op.status) > build/probe/supply_op.txt
+	@cat build/probe/supply_op.txt
+	@test "$$(cat build/probe/supply_op.status)" = 0
+	cp build/probe/supply_op.txt doc/runs/supply_op.txt
+
 .PHONY: thd-step thd-run thd-fund
 thd-step:
 	@mkdir -p build/probe doc/runs

@@ -410,6 +410,7 @@ source tests/prediction.tcl
 source tests/noise.tcl
 source tests/cmrr.tcl
 source tests/fft.tcl
+source tests/study_steps.tcl
 
 # Report
 set passed $tcltest::numTests(Passed)

@@ -182,9 +182,7 @@ proc rfia::thd::study {folder jobs points} {
     }
     set where [expr {[llength $cores] ? "cores [join $cores ,], one run a core" : "$jobs jobs"}]
     puts stderr "thd: [llength $tasks] runs on $where in $folder, the finest steps first"
-    set longest [lsort -real -index 1 [lmap point $points task $tasks {
-        list $task [expr {[lindex $point 3] * min([lindex $point 5], [lindex $point 3])}]
-    }]]
+    set longest [lsort -real -index 1 [lmap point $points task $tasks {list $task [lindex $point 3]}]]
     set results [outlay::study::run_all thd $jobs [lmap pair $longest {lindex $pair 0}] $cores]
 
     # Print the figures of every point
@@ -196,20 +194,42 @@ proc rfia::thd::study {folder jobs points} {
         lassign $point name temp vdd step_ns settle_us print_ns sample
         lassign [dict get $results [dict get $task name]] code output
         set head [format "%-9s %6s %5s %5s %8s %9s %8s" $name $sample $temp $vdd $step_ns $settle_us $print_ns]
-        if {$code || ![regexp -line {^study (\S+) (\S+) (\S+) (\S+)$} $output -> pct mv fourier seconds]
-                || ![outlay::bench::is_number $pct] || ![outlay::bench::is_number $mv]} {
-            puts "$head  FAIL [string trim $output]"
+        if {[catch {study_figures $code $output} figures]} {
+            puts "$head  FAIL $figures"
             incr failures
             continue
         }
-        puts [format "%s %10.5f %10.4f %11.5f %8.1f" $head $pct $mv $fourier $seconds]
-        lappend runs [list $point [dict create thd_pct $pct fund_mv $mv seconds $seconds]]
+        puts [format "%s %10.5f %10.4f %11.5f %8.1f" $head {*}[dict values $figures]]
+        lappend runs [list $point $figures]
     }
     if {$failures} {
         error "$failures of [llength $points] runs failed"
     }
     puts ""
     judge_study $runs
+}
+
+# Read the figures of one study run from its exit code and output; a
+# failed, missing or garbled run fails
+proc rfia::thd::study_figures {code output} {
+    if {$code} {
+        error "the run failed: [string trim $output]"
+    }
+    set lines [regexp -all -inline -line {^study .*$} $output]
+    if {[llength $lines] != 1} {
+        error "the run printed [llength $lines] study lines"
+    }
+    set values [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 1 end]
+    if {[llength $values] != 4} {
+        error "the study line '[lindex $lines 0]' does not hold four figures"
+    }
+    foreach value $values {
+        if {![outlay::bench::is_number $value]} {
+            error "the study line '[lindex $lines 0]' holds '$value', not a number"
+        }
+    }
+    lassign $values pct mv fourier seconds
+    return [dict create thd_pct $pct fund_mv $mv fourier_pct $fourier seconds $seconds]
 }
 
 # Fill in a study point's print step (10 ns) and sample (0, the corner
