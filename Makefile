@@ -173,25 +173,24 @@ noise-run:
 # schematic, each kept in doc/runs. Each point is {corner temp vdd step_ns
 # settle_us ?print_ns? ?sample?}. STUDY_CORES (for example 6,7) pins each
 # study run to a core of its own, so its time is that of one idle core.
-THD_STEP_POINTS := "tt 27 1.8 20 100" "tt 27 1.8 22.5 100" "tt 27 1.8 25 100" "tt 27 1.8 50 100" \
-	"tt 27 1.8 80 100" "tt 27 1.8 90 100" "tt 27 1.8 100 100" "tt 27 1.8 200 100" \
-	"ss_hot -40 1.62 20 100" "ss_hot -40 1.62 22.5 100" "ss_hot -40 1.62 25 100" \
-	"ss_hot -40 1.62 50 100" "ss_hot -40 1.62 80 100" "ss_hot -40 1.62 90 100" \
-	"ss_hot -40 1.62 100 100" "ss_hot -40 1.62 200 100" "tt 27 1.8 20 100 10 9" \
-	"tt 27 1.8 22.5 100 10 9" "tt 27 1.8 25 100 10 9" "tt 27 1.8 50 100 10 9" \
-	"tt 27 1.8 80 100 10 9" "tt 27 1.8 90 100 10 9" "tt 27 1.8 100 100 10 9" \
-	"tt 27 1.8 200 100 10 9"
-THD_PRINT_POINTS := "tt 27 1.8 90 100 40" "tt 27 1.8 90 100 90" "tt 27 1.8 90 100 22.5" \
-	"ss_hot -40 1.62 90 100 40" "ss_hot -40 1.62 90 100 90" "ss_hot -40 1.62 90 100 22.5" \
-	"tt 27 1.8 90 100 40 9" "tt 27 1.8 90 100 90 9" "tt 27 1.8 90 100 22.5 9" \
-	"ss_hot -40 1.62 90 200"
+THD_STEP_POINTS := "tt 27 1.8 25 100" "tt 27 1.8 27.5 100" "tt 27 1.8 50 100" \
+	"tt 27 1.8 100 100" "tt 27 1.8 110 100" "tt 27 1.8 200 100" "ss_hot -40 1.62 25 100" \
+	"ss_hot -40 1.62 27.5 100" "ss_hot -40 1.62 50 100" "ss_hot -40 1.62 100 100" \
+	"ss_hot -40 1.62 110 100" "ss_hot -40 1.62 200 100" "tt 27 1.8 25 100 10 9" \
+	"tt 27 1.8 27.5 100 10 9" "tt 27 1.8 50 100 10 9" "tt 27 1.8 100 100 10 9" \
+	"tt 27 1.8 110 100 10 9" "tt 27 1.8 200 100 10 9"
+THD_PRINT_POINTS := "tt 27 1.8 100 100 40" "tt 27 1.8 100 100 25" "tt 27 1.8 100 100 100" \
+	"tt 27 1.8 100 100 400" "ss_hot -40 1.62 100 100 40" "ss_hot -40 1.62 100 100 25" \
+	"ss_hot -40 1.62 100 100 100" "ss_hot -40 1.62 100 100 400" "tt 27 1.8 100 100 40 9" \
+	"tt 27 1.8 100 100 25 9" "tt 27 1.8 100 100 100 9" "tt 27 1.8 100 100 400 9" \
+	"ss_hot -40 1.62 100 200"
 STUDY_CORES ?=
 
 # Start-up bench: the step study at tt and at the row's worst point, which
 # a survey of every point finds first
 STARTUP_STEPS := 50 100 200 400 800 1600 3200 6400
 STARTUP_STEP_POINTS := $(foreach step,$(STARTUP_STEPS),"tt 27 1.8 $(step) 20" "worst $(step) 20")
-STARTUP_PRINT_POINTS :=
+STARTUP_PRINT_POINTS := $(foreach print,80 320 1280 5120,"tt 27 1.8 6400 $(print)" "worst 6400 $(print)")
 
 .PHONY: startup-step supply-op
 startup-step:
