@@ -12,6 +12,9 @@ namespace eval rfia::startup {
     variable stop 310e-6
     variable step 200e-9
     variable print 20e-9
+
+    # The study judges the maximum step at this print step
+    variable study_print 20e-9
     variable band 0.05
 
     # The bias resistor carries about 50 mV at 1 uA; under 5 mV the bias
@@ -269,7 +272,7 @@ proc rfia::startup::judge_study {limits runs} {
     set bounds [bounds $limits]
     puts [format "Rule: against a quarter of the step, start_us moves less than %g us" \
         [lindex [dict get $bounds start_us] 1]]
-    set print_ns [format %g [expr {$rfia::startup::print * 1e9}]]
+    set print_ns [format %g [expr {$rfia::startup::study_print * 1e9}]]
     set steps [judged [series $runs step] $bounds "print $print_ns ns"]
     set step [outlay::study::largest $steps]
     puts "Chosen maximum step: $step ns"
@@ -279,6 +282,20 @@ proc rfia::startup::judge_study {limits runs} {
         set chosen_print [outlay::study::largest $prints]
     }
     puts "Chosen print step: $chosen_print ns"
+
+    # Print the figures at the choice, as bounds under the resolution
+    set resolution [lindex [dict get $bounds start_us] 1]
+    foreach run $runs {
+        lassign $run point figures
+        lassign $point name temp vdd step_ns run_print
+        if {$step_ns != $step || $run_print != $chosen_print} {
+            continue
+        }
+        set start [dict get $figures start_us]
+        set text [expr {$start < $resolution ? "under $resolution us" : [format "%.3f us" $start]}]
+        puts [format "At %s temp=%s vdd=%s: start_us %s (%.3f), %.2f s" $name $temp $vdd $text $start \
+            [dict get $figures seconds]]
+    }
     return [list $step $chosen_print]
 }
 

@@ -19,6 +19,9 @@ namespace eval rfia::thd {
     variable settle 0.1e-3
     variable step 200e-9
     variable print 10e-9
+
+    # The study judges the maximum step at this print step
+    variable study_print 10e-9
     variable highest 7
     variable count 20000
 
@@ -235,13 +238,13 @@ proc rfia::thd::study_figures {code output} {
 # Fill in a study point's print step (10 ns) and sample (0, the corner
 # itself) when they are left out
 proc rfia::thd::study_point {point} {
+    variable study_print
     if {[llength $point] ni {5 6 7}} {
         error "the study point '$point' is not {corner temp vdd step_ns settle_us ?print_ns? ?sample?}"
     }
     lassign $point name temp vdd step_ns settle_us print_ns sample
     if {$print_ns eq ""} {
-        set print_ns [expr {$rfia::thd::print * 1e9}]
-        set print_ns [format %g $print_ns]
+        set print_ns [format %g [expr {$study_print * 1e9}]]
     }
     if {$sample eq ""} {
         set sample 0
@@ -298,7 +301,7 @@ proc rfia::thd::judge_study {runs} {
     set resolution [lindex [dict get $bounds thd_pct] 1]
     puts [format "Rule: against a quarter of the step, thd_pct moves less than %g %% and fund_mv\
         less than %g %%" $resolution [expr {100 * [lindex [dict get $bounds fund_mv] 1]}]]
-    set print_ns [format %g [expr {$rfia::thd::print * 1e9}]]
+    set print_ns [format %g [expr {$rfia::thd::study_print * 1e9}]]
     set settle_us [format %g [expr {$rfia::thd::settle * 1e6}]]
 
     # Judge the maximum step
