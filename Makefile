@@ -173,17 +173,17 @@ noise-run:
 # schematic, each kept in doc/runs. Each point is {corner temp vdd step_ns
 # settle_us ?print_ns? ?sample?}. STUDY_CORES (for example 6,7) pins each
 # study run to a core of its own, so its time is that of one idle core.
-THD_STEP_POINTS := "tt 27 1.8 25 100" "tt 27 1.8 27.5 100" "tt 27 1.8 50 100" \
-	"tt 27 1.8 100 100" "tt 27 1.8 110 100" "tt 27 1.8 200 100" "ss_hot -40 1.62 25 100" \
-	"ss_hot -40 1.62 27.5 100" "ss_hot -40 1.62 50 100" "ss_hot -40 1.62 100 100" \
-	"ss_hot -40 1.62 110 100" "ss_hot -40 1.62 200 100" "tt 27 1.8 25 100 10 9" \
-	"tt 27 1.8 27.5 100 10 9" "tt 27 1.8 50 100 10 9" "tt 27 1.8 100 100 10 9" \
-	"tt 27 1.8 110 100 10 9" "tt 27 1.8 200 100 10 9"
-THD_PRINT_POINTS := "tt 27 1.8 100 100 40" "tt 27 1.8 100 100 25" "tt 27 1.8 100 100 100" \
-	"tt 27 1.8 100 100 400" "ss_hot -40 1.62 100 100 40" "ss_hot -40 1.62 100 100 25" \
-	"ss_hot -40 1.62 100 100 100" "ss_hot -40 1.62 100 100 400" "tt 27 1.8 100 100 40 9" \
-	"tt 27 1.8 100 100 25 9" "tt 27 1.8 100 100 100 9" "tt 27 1.8 100 100 400 9" \
-	"ss_hot -40 1.62 100 200"
+THD_STEP_POINTS := "tt 27 1.8 27.5 100" "tt 27 1.8 30 100" "tt 27 1.8 50 100" \
+	"tt 27 1.8 110 100" "tt 27 1.8 120 100" "tt 27 1.8 200 100" "ss_hot -40 1.62 27.5 100" \
+	"ss_hot -40 1.62 30 100" "ss_hot -40 1.62 50 100" "ss_hot -40 1.62 110 100" \
+	"ss_hot -40 1.62 120 100" "ss_hot -40 1.62 200 100" "tt 27 1.8 27.5 100 10 9" \
+	"tt 27 1.8 30 100 10 9" "tt 27 1.8 50 100 10 9" "tt 27 1.8 110 100 10 9" \
+	"tt 27 1.8 120 100 10 9" "tt 27 1.8 200 100 10 9"
+THD_PRINT_POINTS := "tt 27 1.8 110 100 40" "tt 27 1.8 110 100 27.5" "tt 27 1.8 110 100 110" \
+	"tt 27 1.8 110 100 440" "ss_hot -40 1.62 110 100 40" "ss_hot -40 1.62 110 100 27.5" \
+	"ss_hot -40 1.62 110 100 110" "ss_hot -40 1.62 110 100 440" "tt 27 1.8 110 100 40 9" \
+	"tt 27 1.8 110 100 27.5 9" "tt 27 1.8 110 100 110 9" "tt 27 1.8 110 100 440 9" \
+	"ss_hot -40 1.62 110 200"
 STUDY_CORES ?=
 
 # Start-up bench: the step study at tt and at the row's worst point, which
