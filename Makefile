@@ -184,19 +184,60 @@ noise-run:
 		done) > build/probe/noise.txt
 	cp build/probe/noise.txt doc/runs/noise_schematic.txt
 
-# Distortion bench: the step and settling study, and the run of both rows
-# on the schematic, each kept in doc/runs
-THD_STEP_POINTS := "tt 27 1.8 25 100" "tt 27 1.8 50 100" "tt 27 1.8 100 100" "tt 27 1.8 200 100" \
-	"tt 27 1.8 400 100" "tt 27 1.8 800 100" "tt 27 1.8 200 200" "tt 27 1.8 200 400" \
-	"ss_hot -40 1.62 50 100" "ss_hot -40 1.62 200 100" "ss_hot -40 1.62 800 100" \
-	"ss_hot -40 1.62 200 200" "ss_hot -40 1.62 200 400"
+# Distortion bench: the step study, and the run of both rows on the
+# schematic, each kept in doc/runs. Each point is {corner temp vdd step_ns
+# settle_us ?print_ns? ?sample?}. STUDY_CORES (for example 6,7) pins each
+# study run to a core of its own, so its time is that of one idle core.
+THD_STEP_POINTS := "tt 27 1.8 27.5 100" "tt 27 1.8 30 100" "tt 27 1.8 50 100" \
+	"tt 27 1.8 110 100" "tt 27 1.8 120 100" "tt 27 1.8 200 100" "ss_hot -40 1.62 27.5 100" \
+	"ss_hot -40 1.62 30 100" "ss_hot -40 1.62 50 100" "ss_hot -40 1.62 110 100" \
+	"ss_hot -40 1.62 120 100" "ss_hot -40 1.62 200 100" "tt 27 1.8 27.5 100 10 9" \
+	"tt 27 1.8 30 100 10 9" "tt 27 1.8 50 100 10 9" "tt 27 1.8 110 100 10 9" \
+	"tt 27 1.8 120 100 10 9" "tt 27 1.8 200 100 10 9"
+THD_PRINT_POINTS := "tt 27 1.8 110 100 40" "tt 27 1.8 110 100 27.5" "tt 27 1.8 110 100 110" \
+	"tt 27 1.8 110 100 440" "ss_hot -40 1.62 110 100 40" "ss_hot -40 1.62 110 100 27.5" \
+	"ss_hot -40 1.62 110 100 110" "ss_hot -40 1.62 110 100 440" "tt 27 1.8 110 100 40 9" \
+	"tt 27 1.8 110 100 27.5 9" "tt 27 1.8 110 100 110 9" "tt 27 1.8 110 100 440 9" \
+	"ss_hot -40 1.62 110 200"
+STUDY_CORES ?=
+
+# Start-up bench: the step study at tt and at the row's worst point, which
+# a survey of every point finds first
+STARTUP_STEPS := 50 100 200 400 800 1600 3200 6400
+STARTUP_STEP_POINTS := $(foreach step,$(STARTUP_STEPS),"tt 27 1.8 $(step) 20" "worst $(step) 20")
+STARTUP_PRINT_POINTS := $(foreach print,80 320 1280 5120,"tt 27 1.8 6400 $(print)" "worst 6400 $(print)")
+
+.PHONY: startup-step supply-op
+startup-step:
+	@mkdir -p build/probe doc/runs
+	@(echo "# tclsh rfia/benches/startup.tcl study build/probe/startup_step $(or $(STUDY_CORES),$(JOBS)) ... (make startup-step)"; \
+		echo "# of $$(date -u '+%F %H:%M UTC') at commit $$(git rev-parse --short HEAD)"; \
+		tclsh rfia/benches/startup.tcl study build/probe/startup_step $(or $(STUDY_CORES),$(JOBS)) \
+			$(STARTUP_STEP_POINTS) $(STARTUP_PRINT_POINTS); \
+		echo $$? > build/probe/startup_step.status) > build/probe/startup_step.txt
+	@cat build/probe/startup_step.txt
+	@test "$$(cat build/probe/startup_step.status)" = 0
+	cp build/probe/startup_step.txt doc/runs/startup_step.txt
+
+# Supply bench: the held phases against the running chopper at every corner
+# at 27 degC
+supply-op:
+	@mkdir -p build/probe doc/runs
+	@(echo "# tclsh rfia/benches/supply.tcl study build/probe/supply_op $(or $(STUDY_CORES),$(JOBS)) (make supply-op)"; \
+		echo "# of $$(date -u '+%F %H:%M UTC') at commit $$(git rev-parse --short HEAD)"; \
+		tclsh rfia/benches/supply.tcl study build/probe/supply_op $(or $(STUDY_CORES),$(JOBS)); \
+		echo $$? > build/probe/supply_op.status) > build/probe/supply_op.txt
+	@cat build/probe/supply_op.txt
+	@test "$$(cat build/probe/supply_op.status)" = 0
+	cp build/probe/supply_op.txt doc/runs/supply_op.txt
 
 .PHONY: thd-step thd-run thd-fund
 thd-step:
 	@mkdir -p build/probe doc/runs
-	@(echo "# tclsh rfia/benches/thd.tcl study build/probe/thd_step $(JOBS) ... (make thd-step)"; \
-		echo "# of $$(date +%F) at commit $$(git rev-parse --short HEAD)"; \
-		tclsh rfia/benches/thd.tcl study build/probe/thd_step $(JOBS) $(THD_STEP_POINTS); \
+	@(echo "# tclsh rfia/benches/thd.tcl study build/probe/thd_step $(or $(STUDY_CORES),$(JOBS)) ... (make thd-step)"; \
+		echo "# of $$(date -u '+%F %H:%M UTC') at commit $$(git rev-parse --short HEAD)"; \
+		tclsh rfia/benches/thd.tcl study build/probe/thd_step $(or $(STUDY_CORES),$(JOBS)) \
+			$(THD_STEP_POINTS) $(THD_PRINT_POINTS); \
 		echo $$? > build/probe/thd_step.status) > build/probe/thd_step.txt
 	@cat build/probe/thd_step.txt
 	@test "$$(cat build/probe/thd_step.status)" = 0
