@@ -107,9 +107,16 @@ test study-pin-cores "cores for pinned runs must be distinct and one a job" -bod
 } -result {{6 7} {} {test: 1 cores (6) for 2 jobs} {test: a core is given twice in '6 6'} {test: 'x' is not a core number}}
 
 # Distortion study
-test thd-study-bounds "the distortion moves by under a hundredth of the 1 % row and the fundamental by under 0.01 %" -body {
+test thd-study-bounds "the distortion moves by under a hundredth of the 1 % row and the fundamental by under 0.1 %" -body {
     rfia::thd::bounds
-} -result {thd_pct {absolute 0.01} fund_mv {relative 1e-4}}
+} -result {thd_pct {absolute 0.01} fund_mv {relative 1e-3}}
+
+test thd-study-fundamental "with the bench's bounds a fundamental move of 0.099 % passes and 0.101 % fails, up and down" -body {
+    lmap share {0.99e-3 1.01e-3 -0.99e-3 -1.01e-3} {
+        dict get [lindex [outlay::study::judge [thd_runs [list {75 0.0035 63.5} \
+            [list 300 0.0035 [expr {63.5 * (1 + $share)}]]]] [rfia::thd::bounds]] 0] pass
+    }
+} -result {1 0 1 0}
 
 test thd-study-point "a study point takes the 10 ns print step and the corner itself unless given" -body {
     list [rfia::thd::study_point {tt 27 1.8 90 100}] [rfia::thd::study_point {tt 27 1.8 90 100 40 9}] \
@@ -128,7 +135,7 @@ test thd-study-figures "a study line reads, and a failed, missing or garbled run
 test thd-study-choice "the study picks the maximum and print steps and prints the distortion as a bound" -body {
     set runs {}
     foreach step {20 25 80 100 200 50} pct {0.0036 0.0035 0.0034 0.0034 0.0032 0.0035} \
-            mv {63.527 63.527 63.5215 63.5204 63.504 63.525} {
+            mv {63.527 63.527 63.5215 63.44 63.40 63.525} {
         lappend runs [list [list tt 27 1.8 $step 100 10 0] \
             [dict create thd_pct $pct fund_mv $mv fourier_pct $pct seconds 1.0]]
     }

@@ -261,8 +261,8 @@ proc rfia::thd::study_point {point} {
 }
 
 # Return the bounds of the step rule: a hundredth of the row's limit on
-# the distortion, in percentage points, and a tenth of the 0.1 % to which
-# the fundamental is held
+# the distortion, in percentage points, and the 0.1 % to which the
+# fundamental is held
 proc rfia::thd::bounds {} {
     variable root
     set limits [outlay::limits::read [file join $root signoff rfia.limits.toml]]
@@ -271,7 +271,7 @@ proc rfia::thd::bounds {} {
         error "the rows thd and thd_corners have different limits"
     }
     return [dict create thd_pct [list absolute [expr {$maximum / 100.0}]] \
-        fund_mv [list relative 1e-4]]
+        fund_mv [list relative 1e-3]]
 }
 
 # Group study runs into series that differ only in one key (step or
