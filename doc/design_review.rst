@@ -342,6 +342,67 @@ deviation 52 mV, ``make cmrr-schematic`` of 2026-12-21 at commit 6b9e59e).
 No row judges it, and at 3 sigma it reaches the 0.25 V window that the
 benches accept.
 
+Findings of the Release 3 orders review
+---------------------------------------
+
+Two findings of this review bear on the time that CI takes. The other three
+(the loop cutter's piece names, the noise bench's reader of extracted
+resistors and the capacitance balance of the summing nodes) are fixed with
+the top cell in Release 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L4
+     - No order timed a run on an extracted netlist. signoff writes every
+       finger as its own device and keeps every RC piece, and the distortion
+       deck with every finger written out took 1.6 times as long before any
+       RC node was added.
+     - major
+     - The budget repair timed a stand-in of the extracted block before the
+       top cell is drawn. It does not fit, so the top-cell issue writes
+       Outlay's reduced extraction for signoff's ``extracted`` key, with
+       pieces joined by wire under 1 Ohm merged, equal fingers on the same
+       nets merged into m and every capacitance kept, held against signoff's
+       full extraction at one point of every row.
+     - ``make standin`` writes the stand-in: the drawn pair extracted by
+       ``signoff extract`` with RC, the resistor array with C, and the other
+       cells finger by finger (308 devices where the schematic has 123
+       device lines, and 2610 wire resistors in the pair). Its gain and
+       supply current equal the schematic's at tt, 27 degC and 1.8 V. Its
+       runs took 1.6 to 5.7 times as long as the schematic's, the distortion
+       run 139 to 155 s, and the rows on it would take 117 to 132 minutes on
+       two cores against the 16 of the plan (``doc/runs/standin_budget.txt``,
+       runs of 2026-12-21 at commit d2307e5). The loop and noise benches fail
+       on it until the fixes of L1 and L2. ``make budget`` times the same
+       runs for the extracted column of ``doc/runs/budget.txt``.
+   * - L5
+     - "A hundredth of the limit" let the distortion read 30 to 45 % low at
+       800 ns and allowed 0.17 dB on the conversion gain, and the studies ran
+       on the schematic only.
+     - major
+     - The step of each transient is the largest whose figure, against a run
+       at a quarter of the step, moves by less than a hundredth of the row's
+       band and less than a tenth of the tolerance of any comparison that
+       reads it. The distortion bench's fundamental and the demodulated gain
+       are held to 0.1 %. A figure under the study's resolution is printed as
+       a bound.
+     - ``make thd-step`` (``doc/runs/thd_step.txt``) sets the distortion
+       bench's step and print step at tt, at ss_hot, -40 degC, 1.62 V and at
+       tt mismatch sample 9. ``make startup-step``
+       (``doc/runs/startup_step.txt``) sets the start-up bench's step after a
+       survey of every point of its row. ``make supply-op``
+       (``doc/runs/supply_op.txt``) shows that the held phases give the
+       running chopper's supply current within 0.0004 % at every corner, so
+       the supply bench reads the held phases. The studies on the extracted
+       netlist at each row's worst point wait for the top cell (Release 3).
+
 The pair probe
 --------------
 
