@@ -198,9 +198,9 @@ test memo-lookup-orders "two lookups give their own results in either order" -bo
     foreach order [list [list $memo_first $memo_second] [list $memo_second $memo_first]] {
         memo_forget
         foreach options $order {
-            set found([lindex $options 1]) [outlay::table::lookup $memo_handle {*}$options]
+            set memo_found([lindex $options 1]) [outlay::table::lookup $memo_handle {*}$options]
         }
-        lappend results [expr {$found(1.3) eq $first}] [expr {$found(2.6) eq $second}]
+        lappend results [expr {$memo_found(1.3) eq $first}] [expr {$memo_found(2.6) eq $second}]
     }
     lappend results [expr {$first ne $second}]
 } -result {1 1 1 1 1}
