@@ -399,9 +399,10 @@ against a full elimination.
 
 The caches change no figure. On 2026-12-21 at commit 36c5fa4, ``make
 size-check`` found the committed ``rfia/sizes.tcl`` and ``doc/sizing.rst``
-and the same log, and ``make proof``, ``make check-load-shift`` and ``make
-check-card-tc`` printed the same rows as at commit 7ddc1e7, on one job and
-on two.
+and the same log, and the proof and both review checks printed the same
+rows as at commit 7ddc1e7, on one job (the scripts run directly) and on two
+(``make proof``, ``make check-load-shift`` and ``make check-card-tc`` with
+``JOBS=2``).
 
 Files
 -----
