@@ -106,12 +106,14 @@ proc outlay::table::load_file {path} {
         error "table: $path is garbled (its checksum does not match)"
     }
 
-    # Search the bytes as they are, without a text copy of the whole file.
-    # The encoding is one byte a character, so the byte offsets are the
-    # character offsets.
+    # Search a copy of the bytes. A search turns what it searches into a
+    # string three times the size, so the body that is kept must not be
+    # searched. The encoding is one byte a character, so the byte offsets
+    # are the character offsets.
+    set search [string range $body 0 end]
     set block_mark [encoding convertto iso8859-1 "\nblock "]
     set newline [encoding convertto iso8859-1 \n]
-    set first_block [string first $block_mark $body]
+    set first_block [string first $block_mark $search]
 
     # Header
     set info [dict create path $path rows $rows]
@@ -167,8 +169,8 @@ proc outlay::table::load_file {path} {
     set start $first_block
     set length [string length $body]
     while {$start >= 0} {
-        set line_end [string first $newline $body [expr {$start + 1}]]
-        set next [string first $block_mark $body $line_end]
+        set line_end [string first $newline $search [expr {$start + 1}]]
+        set next [string first $block_mark $search $line_end]
         set stop [expr {$next < 0 ? $length - 1 : $next}]
         set header [encoding convertfrom iso8859-1 \
             [string range $body [expr {$start + 1}] [expr {$line_end - 1}]]]
@@ -179,6 +181,7 @@ proc outlay::table::load_file {path} {
         dict set index $key [list [expr {$line_end + 1}] $stop]
         set start $next
     }
+    unset search
     set expected 1
     foreach axis [dict get $block_axes $kind] {
         set expected [expr {$expected * [llength [dict get $axes $axis]]}]
