@@ -45,19 +45,68 @@ extracted netlist.
 Supply
 ------
 
-``rfia/benches/supply.tcl`` starts the block from its operating point with
-the chopper running at 50 kHz (10 ns edges) and records the supply current.
-It lets one chopper period settle and averages over the next three whole
-periods (20 us to 80 us) by the trapezoid rule on ngspice's own time points,
-with the window's ends interpolated. The maximum time step is 100 ns. The
-deck sets ``.option gmin=1e-15``, because at ff, res high, cap high, -40 degC
-and 1.98 V the run otherwise stops at the first chopper edge under signoff's
-``hsa`` mode.
+``rfia/benches/supply.tcl`` holds the chopper in each phase and takes an
+operating point in each, phase a with ``chop`` at the supply and ``chopb`` at
+0, then phase b the reverse. The figure ``idd_ua`` is the mean of the two
+currents drawn from ``vdd``, which is what a running chopper with a 50 % clock
+draws. The clock crosses mid-supply exactly half a period apart, so each
+10 ns edge is split at its midpoint, half to each phase, and the current that
+flows while both switch pairs are partly on is left out. The bench also
+prints each phase's current (``idd_a_ua`` and ``idd_b_ua``), and it fails when
+either phase leaves the outputs more than 0.25 V from ``vocm`` or when a phase
+line is missing or garbled. The deck sets ``.option gmin=1e-15``, because at
+ff, res high, cap high, -40 degC and 1.98 V the transient that the bench used
+to run stopped at the first chopper edge under signoff's ``hsa`` mode.
+
+``make supply-op`` holds the operating points against the running chopper
+and keeps its output in ``doc/runs/supply_op.txt``. At every corner at
+27 degC and at both supplies, the same deck also runs the chopper at 50 kHz
+(10 ns edges) from its operating point to 80 us, and the supply current is
+averaged over the three whole periods after the first by the trapezoid rule
+on ngspice's own time points, with a maximum step of 100 ns and of 25 ns. The
+target fails when the held figure misses the 25 ns transient by 0.1 % or more
+at any point. In its run of 2026-12-21 at commit 2dddff8 the largest
+difference was -0.0004 % (fs_cold, 1.62 V, 23.6609 uA held against
+23.6610 uA running), and the 100 ns transient agreed with the 25 ns one
+within 0.0001 % at every point:
+
+========= =========== =========== =========== ===========
+Corner    Held,       Running,    Held,       Running,
+          1.62 V      1.62 V      1.98 V      1.98 V
+========= =========== =========== =========== ===========
+tt        23.6045 uA  23.6045 uA  24.9733 uA  24.9733 uA
+ss_hot    20.3451 uA  20.3451 uA  21.5352 uA  21.5352 uA
+ss_cold   27.9077 uA  27.9077 uA  29.5170 uA  29.5170 uA
+ff_cold   28.0628 uA  28.0628 uA  29.6733 uA  29.6733 uA
+ff_hot    20.4747 uA  20.4747 uA  21.6667 uA  21.6668 uA
+sf_cold   23.5457 uA  23.5457 uA  24.9312 uA  24.9312 uA
+fs_cold   23.6609 uA  23.6610 uA  25.0156 uA  25.0156 uA
+========= =========== =========== =========== ===========
+
+The rule for a transient's step allows a hundredth of the row's 60 uA
+(0.6 uA) and a tenth of the 5 % to which ``doc/measured.rst`` holds the
+supply against the model (0.5 %), and the held figure stays within 0.0004 %
+of the running chopper, so the bench runs no transient. Both phases draw the
+same current to four decimals at every point, so the figure does not hang on
+the split of the edges. One run of the bench at tt, 27 degC and 1.8 V took
+0.5 to 0.6 s alone on one core, against 2.2 to 2.5 s for the former
+transient bench, in two rounds of each on 2026-12-21 at commit 6838f47. Both
+read 24.3093 uA.
+
+``tests/study_steps.tcl`` runs the deck once at tt, 27 degC, 1.8 V with both
+the held phases and the running chopper and holds the two within 0.1 %. It
+also checks the reading of the phase lines (a missing, doubled, garbled or
+unparsed line fails), the common-mode guard just inside and just outside
+0.25 V on both sides, and the agreement just inside and just outside 0.1 %
+in both directions.
 
 The bias resistor keeps its 25 degC value in ngspice, so this bench reads the
 current that a flat resistor gives. The design-review check of finding 4 runs
 the same bench on a copy of the netlist with the card's coefficient (see
-``doc/design_review.rst``).
+``doc/design_review.rst``). Run with the held phases (``make check-card-tc``
+of 2026-12-21 at commit f99b34b), it gave the figures of its record in
+``doc/runs/card_tc_supply.txt``, made with the transient bench, within
+0.0001 uA at all 25 points, and it took 6.5 s on two cores.
 
 Gain
 ----
@@ -73,13 +122,38 @@ Start-up
 where the voltage on the bias resistor (``vres``) gives the known bias
 current. It then ramps ``vdd``, ``vocm``, the inputs and ``chop`` from zero
 over 10 us with no initial solution (``uic``) and runs to 310 us, 300 us past
-the end of the ramp, with the chopper held. The figure is the last time after
-the ramp at which ``vres`` lies outside 5 % of its operating value, with the
-crossing into the band interpolated, or 0 when it never leaves the band after
-the ramp. The bench fails when the record ends outside the band, so a bias
+the end of the ramp, with the chopper held, a maximum step of 6.4 us and a
+print step of 5.12 us. The figure is the last time after the ramp at which
+``vres`` lies outside 5 % of its operating value, with the crossing into the
+band interpolated, or 0 when it never leaves the band after the ramp. The bench fails when the record ends outside the band, so a bias
 that dies once the start-up circuit lets go cannot pass. It also fails when
 the operating value is under 5 mV (about 0.1 uA, where the design gives about
 1 uA), because a dead bias has no band to settle into.
+
+The steps come from ``make startup-step`` (``doc/runs/startup_step.txt``).
+The figure reads 0 at every point of the row, so the target first runs the
+bench at all 42 points and takes as the worst the one where ``vres`` enters
+its band last, counted from the start of the ramp. It then runs maximum steps
+from 50 ns to 6.4 us at tt, 27 degC, 1.8 V and at that point, at a 20 ns
+print step, and print steps from 20 ns to 5.12 us at the chosen maximum step.
+A step passes when the start-up time moves by less than 1 us (a hundredth of
+the 100 us row) against a run at a quarter of the step. No other check reads
+the figure.
+
+In the run of 2026-12-21 at commit df50872 the worst point was ss_hot,
+-40 degC, 1.62 V, where ``vres`` entered its band at 9.36 us, against 6.65 us
+at the earliest point (ff_hot, 125 degC, 1.62 V). The start-up time read 0 in
+every run, so every step passed and the largest of each ladder was taken: a maximum step of 6.4 us and
+a print step of 5.12 us. From 1.6 us up, the maximum step no longer binds,
+because ngspice's truncation-error control keeps the steps shorter, and the
+entry time and the run time stay the same. The entry time, which the rule
+does not judge, moved by at most 0.34 us between any two steps. At the chosen
+steps the figure is 0 at both points, under the study's 1 us resolution, so
+the row is quoted as under 1 us against its 100 us limit. One run at tt,
+27 degC and 1.8 V took 0.8 to 0.9 s alone on one core, against 3.7 to 4.0 s
+at the former 200 ns and 20 ns steps (two rounds each, commit 6838f47).
+The guards above stay, and ``tests/benches.tcl`` still finds the block
+without its pull device dead at the new steps.
 
 The start-up circuit is needed. On copies of the schematic without the pull
 device (``XN4``), run through the same bench with the headers of the sign-off
@@ -302,7 +376,8 @@ so on, which all lie on multiples of 1 kHz and on none of the second to
 seventh harmonics. The tone starts at zero phase, so the first solution has
 both inputs at 0.30 V.
 
-The record runs 1.1 ms with a maximum step of 200 ns. The first 0.1 ms is
+The record runs 1.1 ms with a maximum step of 110 ns and a print step of
+440 ns. The first 0.1 ms is
 left to settle, and the window of the last 1 ms holds 50 chopper periods and
 one period of 1 kHz, so every product falls on a bin. ``outlay/fft.tcl``
 resamples ``v(outp) - v(outn)`` by linear interpolation onto 20000 evenly
@@ -329,56 +404,93 @@ set, the deck guesses ``tail`` (1.22 V), ``dp`` and ``dn`` (0.62 V) and
 prints its own reading of the same window into ``ngspice.log`` for
 comparison.
 
-The step and the settling time were chosen by ``make thd-step`` of 2026-12-21
-at commit 3ca65c2 (``doc/runs/thd_step.txt``). The rule takes the coarsest
-maximum step whose distortion agrees with a step a quarter as long within
-0.01 % absolute and whose fundamental agrees within 0.1 %, at tt, 27 degC,
-1.8 V and at the corner with the most distortion (ss_hot, -40 degC, 1.62 V):
+Both steps come from ``make thd-step`` (``doc/runs/thd_step.txt``). It runs
+the bench at tt, 27 degC, 1.8 V, at the worst point of ``thd_corners``
+(ss_hot, -40 degC, 1.62 V) and at the worst sample of ``thd`` (tt, mismatch
+sample 9, with the kit's ``tt_mm`` section and seed 9 as signoff writes it).
+``STUDY_CORES=6,7`` pins each run to a core of its own, so every time in the
+record is that of one run on one core. A step passes when, against a run at
+a quarter of it, the distortion moves by less than 0.01 percentage points (a
+hundredth of the 1 % row) and the fundamental by less than 0.01 % (a tenth of
+the 0.1 % to which the fundamental is held against the gain). The bench's
+own 10 % guard on the fundamental is looser. The maximum step is judged at a
+10 ns print step, and the print step at the chosen maximum step, and the
+study takes the largest step that passes at all three points.
 
-========== ====== ========== ========== ======= ===================================
-Point      Step   thd_pct    fund_mv    Against Result
-========== ====== ========== ========== ======= ===================================
-tt         800 ns 0.00180    63.1818    200 ns  fails, fundamental 0.51 % low
-tt         400 ns 0.00314    63.4382    100 ns  fails, fundamental 0.13 % low
-tt         200 ns 0.00323    63.5041    50 ns   passes, 0.00029 % and 0.03 % apart
-tt         100 ns 0.00340    63.5207    25 ns   passes, 0.0034 % and 0.01 % apart
-ss_hot     800 ns 0.00478    63.1800    200 ns  fails, fundamental 0.51 % low
-ss_hot     200 ns 0.00689    63.5035    50 ns   passes, 0.00032 % and 0.03 % apart
-========== ====== ========== ========== ======= ===================================
+In the run of 2026-12-21 at commit 66a4156 the fundamental set the maximum
+step:
 
-At 50 ns the figures were 0.00352 % and 63.5248 mV at tt and 0.00721 % and
-63.5243 mV at ss_hot, and at 25 ns 0.00677 % and 63.5272 mV at tt. The
-distortion moves by a few thousandths of a percent between steps, because
-each harmonic is only a few microvolts, so the figure can be trusted to about
-0.005 %. The step is 200 ns. A settling time of 0.2 ms or 0.4 ms in place of
-0.1 ms gave the same figures to the last digit at both points. The node set
-was extended after the study, and the run below reads the same figures at
-ss_hot, -40 degC, 1.62 V.
+=========== ====== ======= ============= ============= =======
+Point       Step   Against thd_pct moves fund_mv moves Result
+=========== ====== ======= ============= ============= =======
+tt          200 ns 50 ns   -0.00029      -0.0327 %     fails
+tt          120 ns 30 ns   -0.00008      -0.0117 %     fails
+tt          110 ns 27.5 ns -0.00007      -0.0098 %     passes
+ss_hot      200 ns 50 ns   -0.00032      -0.0327 %     fails
+ss_hot      120 ns 30 ns   -0.00009      -0.0117 %     fails
+ss_hot      110 ns 27.5 ns -0.00006      -0.0098 %     passes
+sample 9    200 ns 50 ns   -0.00028      -0.0327 %     fails
+sample 9    120 ns 30 ns   -0.00009      -0.0118 %     fails
+sample 9    110 ns 27.5 ns -0.00007      -0.0098 %     passes
+=========== ====== ======= ============= ============= =======
 
-The run ``make thd-run`` (``signoff sim signoff/rfia.toml thd --schematic``)
-of 2026-12-21 at commit 83ee04d judged both rows on the schematic
-(``doc/runs/thd_schematic.txt``). Its 72 runs, 30 samples and 42 corner points
-that both rows share, took 867 s on 3 cores, or 36 s a run. An earlier run of
-the same bench took 44 s a run, so on the 2 cores of CI the rows add about 22
-to 27 minutes.
+The fundamental reads low by an amount that grows with the square of the
+step, and the former 200 ns step read it 0.033 % low, over three times what
+the rule allows. The distortion alone would have allowed 200 ns, because it
+moved by a thirtieth of its bound there. The maximum step is 110 ns, which
+leaves the fundamental 0.0098 % from the quarter step, just inside the bound,
+and 120 ns fails at all three points.
 
-============ ============ ==================================== ==================
-Row          Worst        Point                                Range
-============ ============ ==================================== ==================
-thd          0.00366 %    tt, mismatch sample 9                0.00289 to 0.00366
-thd_corners  0.00689 %    ss_hot, -40 degC, 1.62 V             0.00112 to 0.00689
-============ ============ ==================================== ==================
+The print step moves neither figure. At the 110 ns maximum step, print steps
+of 10, 27.5, 40, 110 and 440 ns gave the same figures to the last printed
+digit at all three points, because ngspice keeps every time point that it
+computes and the print step sets only its first step. The largest of those,
+440 ns, is taken. A settling time of 0.2 ms in place of 0.1 ms also gave the
+same figures at ss_hot.
 
-Both rows are met, with the distortion some 150 times under the 1 % row. The
-fundamental lay between 63.451 mV (ss_cold, 125 degC, 1.62 V) and 63.524 mV
-(ff_hot, -40 degC, 1.98 V) at the corner points, and between 63.353 mV
-(sample 29) and 63.652 mV (sample 28) in the mismatch samples.
+At the chosen steps the distortion reads 0.00344 % at tt, 0.00713 % at
+ss_hot and 0.00386 % at sample 9. Those are under the study's resolution of
+0.01 %, so the rows are quoted as a bound, under 0.01 %, a hundredth of the
+row or less. The fundamental is left within 0.01 % of a run at a quarter of
+the step. One run at tt, 27 degC and 1.8 V took 23.4 s alone on one core,
+against 14.5 to 14.6 s at the former 200 ns and 10 ns steps, in two rounds
+of each on 2026-12-21 at commit 6838f47.
+
+The run ``make thd-run`` (``signoff sim signoff/rfia.toml thd --schematic``
+under ``taskset -c 6,7``) of 2026-12-21 at commit f99b34b judged both rows on
+the schematic at the 110 ns step (``doc/runs/thd_schematic.txt``). Its 72
+runs, 30 samples and 42 corner points that both rows share, took 998 s on
+2 cores, or 28 s of one core a run. The rows read as follows, with the run of
+the former 200 ns step (commit 83ee04d) beside them:
+
+============ ============ ============ ==================================== ==================
+Row          Worst        At 200 ns    Point                                Range
+============ ============ ============ ==================================== ==================
+thd          0.00386 %    0.00366 %    tt, mismatch sample 9                0.00309 to 0.00386
+thd_corners  0.00713 %    0.00689 %    ss_hot, -40 degC, 1.62 V             0.00150 to 0.00713
+============ ============ ============ ==================================== ==================
+
+Both rows are met. Every figure lies under the study's 0.01 % resolution, so
+each row reads under 0.01 %, at least 100 times under its 1 % limit. The
+fundamental lay between 63.467 mV (ss_cold, 125 degC, 1.62 V) and 63.540 mV
+(ff_hot, -40 degC, 1.98 V) at the corner points, and between 63.369 mV
+(sample 29) and 63.668 mV (sample 28) in the mismatch samples.
 
 ``make thd-fund`` sets each corner point's fundamental beside 2/pi x 10 mV
 times the gain that the ac bench reads at the same point
-(``doc/runs/thd_fund.txt``). At every one of the 42 points the fundamental
-is 0.99958 to 0.99971 of that product, with the gain from ``signoff sim
-signoff/rfia.toml ac --schematic`` of the same date and commit.
+(``doc/runs/thd_fund.txt``). In its run of 2026-12-21 at commit f99b34b, with
+the gain from ``signoff sim signoff/rfia.toml ac --schematic`` of the same
+commit, the fundamental is 0.99983 to 0.99994 of that product at all
+42 points. At the 200 ns step it was 0.99958 to 0.99971, and most of that
+difference is the step's error in the fundamental.
+
+``tests/study_steps.tcl`` checks the step rule. A move of 0.0099 points in
+the distortion or 0.0099 % in the fundamental passes and 0.0101 fails, up and
+down. The largest step that passes at every point is chosen whatever the
+order of the runs and of the points, a step judged at one point only is not
+chosen, and a study in which no step passes fails. A garbled, missing or
+doubled run, a run without its quarter step, a failed run and a garbled study
+line all fail.
 
 ``tests/fft.tcl`` checks the reading on records written by the tests. A
 50 mV fundamental with 0.25 mV of third harmonic reads 0.5000 % with an
