@@ -86,7 +86,8 @@ fs_cold   23.6609 uA  23.6610 uA  25.0156 uA  25.0156 uA
 The rule for a transient's step allows a hundredth of the row's 60 uA
 (0.6 uA) and a tenth of the 5 % to which ``doc/measured.rst`` holds the
 supply against the model (0.5 %), and the held figure stays within 0.0004 %
-of the running chopper, so the bench runs no transient. Both phases draw the
+of the running chopper (0.0001 uA against the 60 uA row), so the bench runs
+no transient. Both phases draw the
 same current to four decimals at every point, so the figure does not hang on
 the split of the edges. One run of the bench at tt, 27 degC and 1.8 V took
 0.5 to 0.6 s alone on one core, against 2.2 to 2.5 s for the former
