@@ -6,6 +6,7 @@ SIZES ?= rfia/sizes.tcl
 CELLS := rfia_pair rfia_res
 HELPERS := outlay/sizefile.tcl outlay/number.tcl outlay/layout.tcl outlay/run_magic.tcl outlay/magic.sh
 JOBS ?= $(shell nproc)
+export JOBS
 
 # Header of each step, which .ci/run times; the checks run their parts side
 # by side and mark them with -- instead
@@ -193,13 +194,16 @@ THD_STEP_POINTS := "tt 27 1.8 50 100" "tt 27 1.8 62.5 100" "tt 27 1.8 75 100" \
 	"tt 27 1.8 350 100" "ss_hot -40 1.62 50 100" "ss_hot -40 1.62 62.5 100" \
 	"ss_hot -40 1.62 75 100" "ss_hot -40 1.62 87.5 100" "ss_hot -40 1.62 200 100" \
 	"ss_hot -40 1.62 250 100" "ss_hot -40 1.62 300 100" "ss_hot -40 1.62 350 100" \
+	"tt 27 1.98 50 100" "tt 27 1.98 62.5 100" "tt 27 1.98 75 100" "tt 27 1.98 87.5 100" \
+	"tt 27 1.98 200 100" "tt 27 1.98 250 100" "tt 27 1.98 300 100" "tt 27 1.98 350 100" \
 	"tt 27 1.8 50 100 10 9" "tt 27 1.8 62.5 100 10 9" "tt 27 1.8 75 100 10 9" \
 	"tt 27 1.8 87.5 100 10 9" "tt 27 1.8 200 100 10 9" "tt 27 1.8 250 100 10 9" \
 	"tt 27 1.8 300 100 10 9" "tt 27 1.8 350 100 10 9"
-THD_PRINT_POINTS := "tt 27 1.8 350 100 87.5" "tt 27 1.8 350 100 350" "tt 27 1.8 350 100 1400" \
-	"ss_hot -40 1.62 350 100 87.5" "ss_hot -40 1.62 350 100 350" "ss_hot -40 1.62 350 100 1400" \
-	"tt 27 1.8 350 100 87.5 9" "tt 27 1.8 350 100 350 9" "tt 27 1.8 350 100 1400 9" \
-	"ss_hot -40 1.62 350 200"
+THD_PRINT_POINTS := "tt 27 1.8 300 100 75" "tt 27 1.8 300 100 300" "tt 27 1.8 300 100 1200" \
+	"ss_hot -40 1.62 300 100 75" "ss_hot -40 1.62 300 100 300" "ss_hot -40 1.62 300 100 1200" \
+	"tt 27 1.98 300 100 75" "tt 27 1.98 300 100 300" "tt 27 1.98 300 100 1200" \
+	"tt 27 1.8 300 100 75 9" "tt 27 1.8 300 100 300 9" "tt 27 1.8 300 100 1200 9" \
+	"ss_hot -40 1.62 300 200"
 STUDY_CORES ?=
 
 # Start-up bench: the step study at tt and at the row's worst point, which

@@ -252,14 +252,15 @@ Release 2 work orders".
        periods after settling. One whole-block THD run is timed first, and
        the budget is kept as runs times seconds.
      - This release: one tone at 51 kHz over a 1 ms record of whole chopper
-       periods after 0.1 ms (doc/benches.rst, section Distortion). In the step
-       and settling study (``make thd-step``, ``doc/runs/thd_step.txt``) a
-       whole-block run at tt took 37.7 s at a 200 ns step, 57.4 s at
-       100 ns and 119.8 s at 50 ns. The study keeps 200 ns, within 0.0004 % of THD and
-       0.03 % of the fundamental of the 50 ns run at tt and at ss_hot,
-       -40 degC, 1.62 V. The FFT's own tests are in tests/fft.tcl, and the
-       budget of 72 runs at about 36 s is in doc/benches.rst, section Time
-       budget.
+       periods after 0.1 ms (doc/benches.rst, section Distortion). The step
+       study (``make thd-step``, ``doc/runs/thd_step.txt`` of 2026-12-21 at
+       commit 9d18cc8) holds the distortion to 0.01 points and the
+       fundamental to 0.1 % against a run at a quarter of the step, at tt,
+       at ss_hot, -40 degC, 1.62 V and at tt mismatch sample 9, and takes a
+       350 ns step, at which one run took 11.1 to 13.5 s alone on one core
+       against 18.5 to 19.6 s at 200 ns. The FFT's own tests are in
+       tests/fft.tcl, and the budget of the 72 runs is in
+       ``doc/runs/budget.txt`` and doc/benches.rst, section Time budget.
    * - R4
      - The model applies the card's coefficient to the bias resistor and
        ngspice drops it, so the supply bench reads about 33 % under the

@@ -99,6 +99,8 @@ The lower ends are the kit's least drawn sizes. The reader refuses any other val
 | `make cmrr-schematic` | runs the cmrr bench over its 210 samples on the schematic, into doc/runs/cmrr_schematic.txt (outside CI) |
 | `make cmrr-inband` | the in-band CMRR from running-chopper transients at the tt samples, into doc/runs/cmrr_inband.txt (outside CI, after `make cmrr-schematic`; `CMRR_SAMPLES=30` runs all) |
 | `make thd-step`, `make thd-run`, `make thd-fund` | the distortion bench's step and settling study, its run of both rows on the schematic, and its fundamental against the ac gain, into doc/runs/thd_*.txt (outside CI) |
+| `make startup-step` | the start-up bench's step study after a survey of every point of its row, into doc/runs/startup_step.txt (outside CI; `STUDY_CORES` pins each run to a core) |
+| `make supply-op` | the supply bench's held phases against the running chopper at every corner at 27 degC, into doc/runs/supply_op.txt (outside CI) |
 | `make check-latch` | finds the latched first solution of a mismatch sample, and fails unless it has nodes outside the rails and the block recovers from a physical start near it, into doc/runs/latch.txt (outside CI) |
 | `make measured LABEL=...` | writes doc/measured.rst from the values of a sign-off run and the closed-loop model (`VALUES`, `CARD`, `CARD_LABEL` and `NOISE_RUNS` name the inputs) |
 | `make signoff` | builds the layouts and tables and runs the sign-off |
