@@ -150,7 +150,7 @@ test fft-deck-tone "the bench deck drives 5 mV a side at 51 kHz, records 1.1 ms 
     list [lsearch -inline $deck "vinp *"] [lsearch -inline $deck "vinn *"] [lsearch -inline $deck "tran *"] \
         [llength [lsearch -all -glob $deck ".nodeset v(outp)=0.9 v(outn)=0.9 v(xdut.sp)=0.35\
             v(xdut.sn)=0.35 v(xdut.ca)=0.3 v(xdut.cb)=0.3 v(xdut.tail)=*"]]
-} -result {{vinp inp 0 dc 0.3 sin(0.3 0.005 51000)} {vinn inn 0 dc 0.3 sin(0.3 -0.005 51000)} {tran 1.4e-06 0.0011 0 1e-07} 1}
+} -result {{vinp inp 0 dc 0.3 sin(0.3 0.005 51000)} {vinn inn 0 dc 0.3 sin(0.3 -0.005 51000)} {tran 1.2e-06 0.0011 0 1e-07} 1}
 
 test fft-fourier-missing "a log without ngspice's fourier line fails" -body {
     expect_error {rfia::thd::fourier_pct "no fourier here"}

@@ -17,8 +17,8 @@ namespace eval rfia::thd {
     variable common 0.3
     variable window 1e-3
     variable settle 0.1e-3
-    variable step 350e-9
-    variable print 1400e-9
+    variable step 300e-9
+    variable print 1200e-9
 
     # The study judges the maximum step at this print step
     variable study_print 10e-9
