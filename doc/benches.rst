@@ -379,8 +379,8 @@ so on, which all lie on multiples of 1 kHz and on none of the second to
 seventh harmonics. The tone starts at zero phase, so the first solution has
 both inputs at 0.30 V.
 
-The record runs 1.1 ms with a maximum step of 350 ns and a print step of
-1.4 us. The first 0.1 ms is left to settle, and the window of the last 1 ms holds 50 chopper periods and
+The record runs 1.1 ms with a maximum step of 300 ns and a print step of
+1.2 us. The first 0.1 ms is left to settle, and the window of the last 1 ms holds 50 chopper periods and
 one period of 1 kHz, so every product falls on a bin. ``outlay/fft.tcl``
 resamples ``v(outp) - v(outn)`` by linear interpolation onto 20000 evenly
 spaced points of the window and takes the DFT at the first seven multiples of
@@ -407,21 +407,22 @@ prints its own reading of the same window into ``ngspice.log`` for
 comparison.
 
 Both steps come from ``make thd-step`` (``doc/runs/thd_step.txt``). It runs
-the bench at tt, 27 degC, 1.8 V, at the worst point of ``thd_corners``
-(ss_hot, -40 degC, 1.62 V) and at the worst sample of ``thd`` (tt, mismatch
-sample 9, with the kit's ``tt_mm`` section and seed 9 as signoff writes it).
-``STUDY_CORES`` pins each run to a core of its own, so every time in the
-record is that of one run on one core. A step passes when, against a run at
-a quarter of it, the distortion moves by less than 0.01 percentage points (a
-hundredth of the 1 % row) and the fundamental by less than 0.1 %, the
-accuracy to which the fundamental is held. No comparison reads either figure
-more tightly: the bench's own guard on the fundamental is 10 %, and ``make
-thd-fund`` prints its ratio to the gain without a bound. The maximum step is
-judged at a 10 ns print step, and the print step at the chosen maximum step,
-and the study takes the largest step that passes at all three points.
+the bench at tt, 27 degC, 1.8 V, at ss_hot, -40 degC, 1.62 V (the worst
+point of ``thd_corners`` at the former 200 ns step), at tt, 27 degC, 1.98 V
+(the worst point of the run at 350 ns below) and at the worst sample of
+``thd`` (tt, mismatch sample 9, with the kit's ``tt_mm`` section and seed 9
+as signoff writes it). ``STUDY_CORES`` pins each run to a core of its own. A
+step passes when, against a run at a quarter of it, the distortion moves by
+less than 0.01 percentage points (a hundredth of the 1 % row) and the
+fundamental by less than 0.1 %, the accuracy to which the fundamental is
+held. No comparison reads either figure more tightly: the bench's own guard
+on the fundamental is 10 %, and ``make thd-fund`` prints its ratio to the
+gain without a bound. The maximum step is judged at a 10 ns print step, and
+the print step at the chosen maximum step, and the study takes the largest
+step that passes at every point.
 
-In the run of 2026-12-21 at commit 9d18cc8 (cores 0, 1, 4 and 5) every step
-from 200 to 350 ns passed at all three points:
+In the run of 2026-12-21 at commit aa70f3b (all eight cores, one run a core)
+the fundamental set the step:
 
 =========== ====== ======= ============= ============= =======
 Point       Step   Against thd_pct moves fund_mv moves Result
@@ -429,36 +430,36 @@ Point       Step   Against thd_pct moves fund_mv moves Result
 tt          200 ns 50 ns   -0.00029      -0.0327 %     passes
 tt          300 ns 75 ns   -0.00042      -0.0734 %     passes
 tt          350 ns 87.5 ns -0.00027      -0.0995 %     passes
-ss_hot      200 ns 50 ns   -0.00032      -0.0327 %     passes
 ss_hot      300 ns 75 ns   -0.00061      -0.0735 %     passes
 ss_hot      350 ns 87.5 ns -0.00073      -0.0997 %     passes
-sample 9    200 ns 50 ns   -0.00028      -0.0327 %     passes
+tt, 1.98 V  300 ns 75 ns   +0.00011      -0.0729 %     passes
+tt, 1.98 V  350 ns 87.5 ns +0.00537      -0.1003 %     fails
 sample 9    300 ns 75 ns   -0.00044      -0.0734 %     passes
 sample 9    350 ns 87.5 ns -0.00037      -0.0996 %     passes
 =========== ====== ======= ============= ============= =======
 
 The fundamental reads low by an amount that grows with the square of the
-step, from the trapezoidal rule's error on the 51 kHz carrier, and it sets
-the step. The distortion moved by less than a tenth of its bound at every
-step. The maximum step is 350 ns, which leaves the fundamental 0.0995 to
-0.0997 % from the quarter step, just inside the bound. Because that margin is
-thin, a study point that fails at 350 ns later (on the extracted block, for
-example) should go back to 300 ns, which kept 0.073 % and ran at about the
-same speed (13 to 16 s against 11 to 14 s a run).
+step, from the trapezoidal rule's error on the 51 kHz carrier. The maximum
+step is 300 ns, which leaves the fundamental 0.073 % from the quarter step
+at every point. A first study without the 1.98 V point took 350 ns, and the
+run of both rows at that step then read 0.00867 % at tt, 27 degC, 1.98 V,
+where the 200 ns step had read 0.00314 %. That point fails at 350 ns, in the
+fundamental and with a distortion 0.0054 points off, so the point joined the
+study.
 
-The print step moves neither figure. At the 350 ns maximum step, print steps
-of 10, 87.5, 350 and 1400 ns gave the same figures to the last printed digit
-at all three points, because ngspice keeps every time point that it computes
-and the print step sets only its first step. The largest of those, 1.4 us, is
+The print step moves neither figure. At the 300 ns maximum step, print steps
+of 10, 75, 300 and 1200 ns gave the same figures to the last printed digit
+at every point, because ngspice keeps every time point that it computes and
+the print step sets only its first step. The largest of those, 1.2 us, is
 taken. A settling time of 0.2 ms in place of 0.1 ms also gave the same
 figures at ss_hot.
 
-At the chosen steps the distortion reads 0.00320 % at tt, 0.00644 % at
-ss_hot and 0.00352 % at sample 9. Those are under the study's resolution of
-0.01 %, so the rows are quoted as a bound, under 0.01 %, a hundredth of the
-row or less. The fundamental is left within 0.1 % of a run at a quarter of
-the step. One run took 11.1 to 13.5 s in the study, against 18.5 to 19.6 s at
-the former 200 ns step and 10 ns print step in the same study.
+At the chosen steps the distortion reads 0.00306 % at tt, 0.00657 % at
+ss_hot, 0.00346 % at 1.98 V and 0.00347 % at sample 9. Those are under the
+study's resolution of 0.01 %, so the rows are quoted as a bound, under
+0.01 %. The fundamental is left within 0.1 % of a run at a quarter of the
+step. In the study, with all eight cores busy, one run took 14 to 19 s at
+300 ns against 17 to 19 s at 200 ns.
 
 An earlier study of the same day (commit 66a4156) held the fundamental to a
 tenth of 0.1 % and chose 110 ns, which made each run about 1.6 times as long
@@ -467,32 +468,34 @@ that reads it is tighter, so that bound was a hundredth of the tolerance,
 not a tenth.
 
 The run ``make thd-run`` (``signoff sim signoff/rfia.toml thd --schematic``
-under ``taskset -c 6,7``) of 2026-12-21 at commit f99b34b judged both rows on
-the schematic at the 110 ns step (``doc/runs/thd_schematic.txt``). Its 72
-runs, 30 samples and 42 corner points that both rows share, took 998 s on
-2 cores, or 28 s of one core a run. The rows read as follows, with the run of
-the former 200 ns step (commit 83ee04d) beside them:
+on all eight cores) of 2026-12-21 at commit ebcfda0 judged both rows on the
+schematic at the 300 ns step (``doc/runs/thd_schematic.txt``), over the 72
+runs of the 30 samples and 42 corner points that both rows share. The rows
+read as follows, with the run at the former 200 ns step (commit 83ee04d)
+beside them:
 
 ============ ============ ============ ==================================== ==================
 Row          Worst        At 200 ns    Point                                Range
 ============ ============ ============ ==================================== ==================
-thd          0.00386 %    0.00366 %    tt, mismatch sample 9                0.00309 to 0.00386
-thd_corners  0.00713 %    0.00689 %    ss_hot, -40 degC, 1.62 V             0.00150 to 0.00713
+thd          0.00347 %    0.00366 %    tt, mismatch sample 9                0.00274 to 0.00347
+thd_corners  0.00657 %    0.00689 %    ss_hot, -40 degC, 1.62 V             0.00098 to 0.00657
 ============ ============ ============ ==================================== ==================
 
-Both rows are met. Every figure lies under the study's 0.01 % resolution, so
-each row reads under 0.01 %, at least 100 times under its 1 % limit. The
-fundamental lay between 63.467 mV (ss_cold, 125 degC, 1.62 V) and 63.540 mV
-(ff_hot, -40 degC, 1.98 V) at the corner points, and between 63.369 mV
-(sample 29) and 63.668 mV (sample 28) in the mismatch samples.
+Both rows are met, with the worst at the same sample and point as at 200 ns.
+Every figure lies under the study's 0.01 % resolution, so each row reads
+under 0.01 %, at least 100 times under its 1 % limit. The fundamental lay
+between 63.424 mV (ss_cold, 125 degC, 1.62 V) and 63.497 mV (ff_hot, -40
+degC, 1.98 V) at the corner points, and between 63.326 mV (sample 29) and
+63.625 mV (sample 28) in the mismatch samples.
 
 ``make thd-fund`` sets each corner point's fundamental beside 2/pi x 10 mV
 times the gain that the ac bench reads at the same point
-(``doc/runs/thd_fund.txt``). In its run of 2026-12-21 at commit f99b34b, with
+(``doc/runs/thd_fund.txt``). In its run of 2026-12-21 at commit ebcfda0, with
 the gain from ``signoff sim signoff/rfia.toml ac --schematic`` of the same
-commit, the fundamental is 0.99983 to 0.99994 of that product at all
-42 points. At the 200 ns step it was 0.99958 to 0.99971, and most of that
-difference is the step's error in the fundamental.
+commit, the fundamental is 0.99916 to 0.99927 of that product at all
+42 points. At the 200 ns step it was 0.99958 to 0.99971, and the difference
+is the step's error in the fundamental, under the 0.1 % that the study
+allows.
 
 ``tests/study_steps.tcl`` checks the step rule. A move of 0.0099 points in
 the distortion or 0.0099 % in the fundamental passes and 0.0101 fails, up and

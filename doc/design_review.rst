@@ -254,11 +254,10 @@ Release 2 work orders".
      - This release: one tone at 51 kHz over a 1 ms record of whole chopper
        periods after 0.1 ms (doc/benches.rst, section Distortion). The step
        study (``make thd-step``, ``doc/runs/thd_step.txt`` of 2026-12-21 at
-       commit 9d18cc8) holds the distortion to 0.01 points and the
+       commit aa70f3b) holds the distortion to 0.01 points and the
        fundamental to 0.1 % against a run at a quarter of the step, at tt,
-       at ss_hot, -40 degC, 1.62 V and at tt mismatch sample 9, and takes a
-       350 ns step, at which one run took 11.1 to 13.5 s alone on one core
-       against 18.5 to 19.6 s at 200 ns. The FFT's own tests are in
+       at ss_hot, -40 degC, 1.62 V, at tt, 27 degC, 1.98 V and at tt
+       mismatch sample 9, and takes a 300 ns step. The FFT's own tests are in
        tests/fft.tcl, and the budget of the 72 runs is in
        ``doc/runs/budget.txt`` and doc/benches.rst, section Time budget.
    * - R4
@@ -395,8 +394,8 @@ the top cell in Release 3.
        are held to 0.1 %. A figure under the study's resolution is printed as
        a bound.
      - ``make thd-step`` (``doc/runs/thd_step.txt``) sets the distortion
-       bench's step and print step at tt, at ss_hot, -40 degC, 1.62 V and at
-       tt mismatch sample 9. ``make startup-step``
+       bench's step (300 ns) and print step at four points, one of them the
+       worst point of a first run at 350 ns, which failed the rule there. ``make startup-step``
        (``doc/runs/startup_step.txt``) sets the start-up bench's step after a
        survey of every point of its row. ``make supply-op``
        (``doc/runs/supply_op.txt``) shows that the held phases give the
