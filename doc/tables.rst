@@ -253,6 +253,11 @@ against 2 ID/gm, and fT against gm/(2 pi cgg) of the .op all agree within
 0.001 %, because the point lies on the grid. fT is also checked by hand against
 the printed gm_w and cgg_w.
 
+Both comparisons read a recorded direct .op (``tests/fixtures``, played back
+by ``tests/replay/ngspice``), which was run on the whole kit library with the
+deck that the test writes. A test fails when its deck no longer matches the
+recording, and ``README.md`` gives the command that records it again.
+
 Build time
 ----------
 
