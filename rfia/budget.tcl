@@ -9,19 +9,22 @@ namespace eval rfia::budget {
     variable makefile Makefile
     variable work build/budget
 
-    # Planned benches, each estimated from the run folder of a timed bench,
-    # once more for a second transient
+    # Planned benches, each estimated as a share of the run folder of a
+    # timed bench. The zin and demod benches run about 120 us (two settling
+    # and four whole chopper periods) at a 100 ns step, about a third of the
+    # time points of a distortion run (1.1 ms at 300 ns), and demod runs it
+    # at +A and at -A.
     variable planned {
         zin {
-            basis supply extra 0
-            words "one supply run, a transient of the same length and step with the chopper running"
+            basis thd share 0.33
+            words "one 120 us transient at 100 ns with the chopper running, a third of a thd run's points"
         }
         demod {
-            basis supply extra 1
-            words "one supply run and a second transient of its length (+A and -A)"
+            basis thd share 0.67
+            words "two such transients, at +A and at -A"
         }
         offset {
-            basis ac extra 0
+            basis ac share 1
             words "one ac run, an operating point and an AC point in each phase, for one operating point"
         }
     }
@@ -125,7 +128,7 @@ proc rfia::budget::estimate {name times} {
     if {![dict exists $times $basis span]} {
         return {}
     }
-    return [expr {(1 + [dict get $planned $name extra]) * [dict get $times $basis span]}]
+    return [expr {[dict get $planned $name share] * [dict get $times $basis span]}]
 }
 
 # Budget tables

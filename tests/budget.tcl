@@ -124,11 +124,11 @@ test budget-extracted "the stand-in column gives a run folder's seconds, a failu
         [rfia::budget::extracted $times noise]
 } -result {2.2 {fails after 1.7 s} {not run}}
 
-test budget-estimate "a planned bench counts its basis's run folder once for each transient" -body {
-    set times [dict create supply [dict create run 5.0 span 3.7] ac [dict create failed 2.0]]
-    list [rfia::budget::estimate demod $times] [rfia::budget::estimate zin $times] \
-        [rfia::budget::estimate offset $times]
-} -result {7.4 3.7 {}}
+test budget-estimate "a planned bench takes its share of its basis's run folder" -body {
+    set times [dict create thd [dict create run 15.0 span 12.0] ac [dict create failed 2.0]]
+    list [format %.2f [rfia::budget::estimate demod $times]] \
+        [format %.2f [rfia::budget::estimate zin $times]] [rfia::budget::estimate offset $times]
+} -result {8.04 3.96 {}}
 
 test budget-ci-steps "the closing table gives each step, the total last" -body {
     set steps [outlay::budget::ci_steps tests/cases/budget_ci_ok.txt]
