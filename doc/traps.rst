@@ -180,6 +180,43 @@ broken the return at 10 Hz reads 185 with a phase of -179 degrees. Only above
 90 degrees, as ``outlay::network::phase_margin`` does, and read the margin at
 the first crossing of 1.
 
+Transient benches
+-----------------
+
+A tone demodulated by the chopper reads a fundamental that is low by an
+amount growing with the square of the maximum step, from the trapezoidal
+rule's error on the 51 kHz carrier. Against a run at a quarter of the step
+the fundamental moved 0.033 % at 200 ns, 0.073 % at 300 ns and 0.100 % at
+350 ns (``doc/runs/thd_step.txt``). The distortion figure hardly moves, so a
+study that judges the distortion alone would take too coarse a step.
+
+The distortion reading sits near its floor below 0.01 %. At 350 ns the bench
+read 0.00867 % at tt, 27 degC, 1.98 V, where 200 ns and 300 ns read 0.00314 %
+and 0.00346 %, and that point was then the worst of ``thd_corners``. A step
+study must include the worst point of a run at the chosen step, and such
+figures are quoted as a bound.
+
+A start-up figure of 0 cannot tell steps apart. Every start-up step from
+50 ns to 6.4 us read 0 us, while the time of a late exit from the band would
+only be known to about one step. The bench keeps 800 ns, under the 1 us that
+a hundredth of the row allows.
+
+signoff
+-------
+
+``signoff sim`` refuses an output folder that holds files it did not write
+(``build/signoff/rfia.sim.BENCH``), for example after a study wrote beside
+it. Remove the folder or give another ``--out``.
+
+Each ``signoff sim`` command spends about 1.3 s before its first run. A time
+of one run taken from a whole command holds that start, while a full sign-off
+pays it once, so ``make budget`` counts a run by its run folder.
+
+The cmrr bench needs mismatch. A run without it (``--samples 0``) at ff_cold
+stopped with "the halves' gains are equal". ``make budget`` times a sampled
+bench without mismatch, so it stops there if the slowest cmrr run of the full
+sign-off lies at ff_cold.
+
 Magic
 -----
 
