@@ -429,6 +429,31 @@ proc outlay::study::move {value reference kind} {
     }
 }
 
+# Read the figures of a study run from its exit code and output, which
+# holds one line "study" and count numbers; a failed, missing or garbled
+# run fails
+proc outlay::study::line_figures {code output count} {
+    if {$code} {
+        error "the run failed: [string trim $output]"
+    }
+    set lines [regexp -all -inline -line {^study .*$} $output]
+    if {[llength $lines] != 1} {
+        error "the run printed [llength $lines] study lines"
+    }
+    set line [lindex $lines 0]
+    set values [lrange [regexp -all -inline {\S+} $line] 1 end]
+    if {[llength $values] != $count} {
+        set words {zero one two three four five six seven eight nine}
+        error "the study line '$line' does not hold [lindex $words $count] figures"
+    }
+    foreach value $values {
+        if {![outlay::bench::is_number $value]} {
+            error "the study line '$line' holds '$value', not a number"
+        }
+    }
+    return $values
+}
+
 # Judge every step of a series against the run at a quarter of it. Runs
 # is a list of {step figures}, figures a dict of name to value, and bounds
 # a dict of figure name to {kind bound}. A figure passes when its move is

@@ -18,16 +18,6 @@ proc memo_tables {name target} {
     return $folder
 }
 
-# Run a script with the tables taken from another folder
-proc memo_with_tables {folder script} {
-    set saved [array get ::env OUTLAY_TABLES]
-    set ::env(OUTLAY_TABLES) $folder
-    set code [catch {uplevel 1 $script} result]
-    unset ::env(OUTLAY_TABLES)
-    array set ::env $saved
-    return -code $code $result
-}
-
 # Empty every cache of the tables, the sizer and the network
 proc memo_forget {} {
     foreach name {outlay::table::lookups outlay::table::sweeps outlay::sizer::points
@@ -208,7 +198,7 @@ test memo-lookup-orders "two lookups give their own results in either order" -bo
 test memo-lookup-other-file "a table from another folder is not served from the first one's entries" -body {
     set folder [memo_tables other tt_125.tbl]
     set cold [outlay::table::lookup $memo_handle {*}$memo_first]
-    set hot [memo_with_tables $folder {
+    set hot [with_tables $folder {
         set handle [outlay::table::load nfet_01v8_w4 tt 27]
         list $handle [outlay::table::lookup $handle {*}$memo_first]
     }]
@@ -221,7 +211,7 @@ test memo-lookup-other-file "a table from another folder is not served from the 
 test memo-lookup-reloaded "a table read again under the same path is a new table" -body {
     set folder [memo_tables reloaded tt_27.tbl]
     set path [file join $folder nfet_01v8_w4 tt_27.tbl]
-    set before [memo_with_tables $folder {
+    set before [with_tables $folder {
         set handle [outlay::table::load nfet_01v8_w4 tt 27]
         list $handle [outlay::table::identity $handle] [outlay::table::lookup $handle {*}$memo_first]
     }]
@@ -230,7 +220,7 @@ test memo-lookup-reloaded "a table read again under the same path is a new table
     file delete $path
     file link -symbolic $path [file normalize [file join [outlay::table::folder] nfet_01v8_w4 tt_125.tbl]]
     unset outlay::table::tables([lindex $before 0])
-    set after [memo_with_tables $folder {
+    set after [with_tables $folder {
         set handle [outlay::table::load nfet_01v8_w4 tt 27]
         list $handle [outlay::table::identity $handle] [outlay::table::lookup $handle {*}$memo_first]
     }]
@@ -279,7 +269,7 @@ test memo-device-fresh "kept device points are those found afresh, in either ord
 test memo-device-other-file "a device point under other tables is found in those tables" -body {
     set folder [memo_tables device tt_125.tbl]
     set cold [outlay::sizer::at_id $memo_device tt 27 2e-6 0.9 0]
-    set hot [memo_with_tables $folder {outlay::sizer::at_id $memo_device tt 27 2e-6 0.9 0}]
+    set hot [with_tables $folder {outlay::sizer::at_id $memo_device tt 27 2e-6 0.9 0}]
     memo_forget
     set reference [outlay::sizer::at_id $memo_device tt 125 2e-6 0.9 0]
     list [expr {$hot eq $reference}] [expr {$hot ne $cold}]

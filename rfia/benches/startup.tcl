@@ -192,22 +192,7 @@ proc rfia::startup::study {folder jobs points} {
 # Read the figures of one study run from its exit code and output, in us
 # and s; a failed, missing or garbled run fails
 proc rfia::startup::study_figures {code output} {
-    if {$code} {
-        error "the run failed: [string trim $output]"
-    }
-    set lines [regexp -all -inline -line {^study .*$} $output]
-    if {[llength $lines] != 1} {
-        error "the run printed [llength $lines] study lines"
-    }
-    set values [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 1 end]
-    if {[llength $values] != 3} {
-        error "the study line '[lindex $lines 0]' does not hold three figures"
-    }
-    foreach value $values {
-        if {![outlay::bench::is_number $value]} {
-            error "the study line '[lindex $lines 0]' holds '$value', not a number"
-        }
-    }
+    set values [outlay::study::line_figures $code $output 3]
     lassign $values start entry seconds
     return [dict create start_us [expr {1e6 * $start}] entry_us [expr {1e6 * $entry}] seconds $seconds]
 }

@@ -167,23 +167,7 @@ proc rfia::supply::disagreement {rows} {
 # {phase_a phase_b running op_seconds seconds}. A failed, missing or
 # garbled run fails.
 proc rfia::supply::study_figures {code output} {
-    if {$code} {
-        error "the run failed: [string trim $output]"
-    }
-    set lines [regexp -all -inline -line {^study .*$} $output]
-    if {[llength $lines] != 1} {
-        error "the run printed [llength $lines] study lines"
-    }
-    set values [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 1 end]
-    if {[llength $values] != 5} {
-        error "the study line '[lindex $lines 0]' does not hold five figures"
-    }
-    foreach value $values {
-        if {![outlay::bench::is_number $value]} {
-            error "the study line '[lindex $lines 0]' holds '$value', not a number"
-        }
-    }
-    return $values
+    return [outlay::study::line_figures $code $output 5]
 }
 
 # Run the held phases and the running chopper at the bench's step and at a

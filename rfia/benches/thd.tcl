@@ -215,22 +215,7 @@ proc rfia::thd::study {folder jobs points} {
 # Read the figures of one study run from its exit code and output; a
 # failed, missing or garbled run fails
 proc rfia::thd::study_figures {code output} {
-    if {$code} {
-        error "the run failed: [string trim $output]"
-    }
-    set lines [regexp -all -inline -line {^study .*$} $output]
-    if {[llength $lines] != 1} {
-        error "the run printed [llength $lines] study lines"
-    }
-    set values [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 1 end]
-    if {[llength $values] != 4} {
-        error "the study line '[lindex $lines 0]' does not hold four figures"
-    }
-    foreach value $values {
-        if {![outlay::bench::is_number $value]} {
-            error "the study line '[lindex $lines 0]' holds '$value', not a number"
-        }
-    }
+    set values [outlay::study::line_figures $code $output 4]
     lassign $values pct mv fourier seconds
     return [dict create thd_pct $pct fund_mv $mv fourier_pct $fourier seconds $seconds]
 }
