@@ -242,4 +242,4 @@ test startup-study-figures "a study line reads in us, and a failed, missing or g
 test startup-study-deck "the deck takes the maximum and print steps of the study" -body {
     list [lsearch -inline -glob [split [rfia::startup::deck h.spice c.spice 1.8] \n] "tran *"] \
         [lsearch -inline -glob [split [rfia::startup::deck h.spice c.spice 1.8 1600e-9 80e-9] \n] "tran *"]
-} -result {{tran 2e-08 310e-6 0 8e-07 uic} {tran 8e-08 310e-6 0 1.6e-06 uic}}
+} -result {{tran 2e-08 310e-6 0 2e-07 uic} {tran 8e-08 310e-6 0 1.6e-06 uic}}

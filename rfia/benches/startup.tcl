@@ -10,7 +10,7 @@ namespace eval rfia::startup {
     variable cells {rfia_chop rfia_res rfia_pair rfia_ota rfia_bias rfia}
     variable ramp 10e-6
     variable stop 310e-6
-    variable step 800e-9
+    variable step 200e-9
     variable print 20e-9
 
     # The study judges the maximum step at this print step
