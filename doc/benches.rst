@@ -123,7 +123,7 @@ Start-up
 where the voltage on the bias resistor (``vres``) gives the known bias
 current. It then ramps ``vdd``, ``vocm``, the inputs and ``chop`` from zero
 over 10 us with no initial solution (``uic``) and runs to 310 us, 300 us past
-the end of the ramp, with the chopper held, a maximum step of 800 ns and a
+the end of the ramp, with the chopper held, a maximum step of 200 ns and a
 print step of 20 ns. The figure is the last time after the ramp at which
 ``vres`` lies outside 5 % of its operating value, with the crossing into the
 band interpolated, or 0 when it never leaves the band after the ramp. The bench fails when the record ends outside the band, so a bias
@@ -141,22 +141,24 @@ A step passes when the start-up time moves by less than 1 us (a hundredth of
 the 100 us row) against a run at a quarter of the step. No other check reads
 the figure.
 
-In the run of 2026-12-21 at commit df50872 the worst point was ss_hot,
--40 degC, 1.62 V, where ``vres`` entered its band at 9.36 us, against 6.65 us
-at the earliest point (ff_hot, 125 degC, 1.62 V). The start-up time read 0 in
-every run, so every step passed, up to the largest tried (6.4 us, with print
-steps up to 5.12 us). The entry time, which the rule does not judge, moved by
-at most 0.34 us between any two steps. The bench still takes a maximum step
-of 800 ns and a print step of 20 ns, both of which passed. A late exit from
-the band is read from the simulator's points, so its time is only known to
-about one step, and 800 ns keeps that under the 1 us that the rule allows a
-figure to move. A step of 6.4 us would save about 0.6 s a run. At the chosen
-steps the figure is 0 at both points, under the study's 1 us resolution, so
-the row is quoted as under 1 us against its 100 us limit. One run at tt,
-27 degC and 1.8 V took 1.46 s at these steps in the study, against 3.7 to
-4.0 s at the former 200 ns and 20 ns steps (two rounds each alone on one
-core, commit 6838f47). The guards above stay, and ``tests/benches.tcl``
-still finds the block without its pull device dead at the new steps.
+In the run of 2026-12-21 at commit 67334c4 every point of the survey, at the
+bench's 200 ns step, read 0 us, and the worst point was ss_hot, -40 degC,
+1.62 V, where ``vres`` entered its band last. The start-up time read 0 in
+every run of the study, so every step passed, up to the largest tried
+(6.4 us, with print steps up to 5.12 us), and the entry time, which the rule
+does not judge, moved by less than 0.4 us between any two steps.
+
+The bench still keeps its 200 ns step and 20 ns print step, because the
+study's two points do not show how the ramp lands at the others. At 800 ns,
+which passed the study, the sign-off of ``.ci/run`` on clean clones of
+commit 9e7f7f5 (two runs, each held to two cores) found two points latched:
+at ff_cold, -40 degC, 1.98 V the outputs ended at a common mode of 2.715 V,
+and at fs_cold, -40 degC, 1.98 V at -0.650 V. Both lie outside the rails, the
+non-physical solution of the Traps chapter, and the bench's guard on the
+output common mode failed both runs. At 200 ns all 42 points start cleanly,
+in the survey above and in every sign-off so far. At the chosen steps the
+figure is 0 at every point, under the study's 1 us resolution, so the row is
+quoted as under 1 us against its 100 us limit.
 
 The start-up circuit is needed. On copies of the schematic without the pull
 device (``XN4``), run through the same bench with the headers of the sign-off

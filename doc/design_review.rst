@@ -396,8 +396,10 @@ the top cell in Release 3.
      - ``make thd-step`` (``doc/runs/thd_step.txt``) sets the distortion
        bench's step (300 ns) and print step at four points, one of them the
        worst point of a first run at 350 ns, which failed the rule there. ``make startup-step``
-       (``doc/runs/startup_step.txt``) sets the start-up bench's step after a
-       survey of every point of its row. ``make supply-op``
+       (``doc/runs/startup_step.txt``) studies the start-up bench's step
+       after a survey of every point of its row. Its figure is 0 at every
+       step, and the bench keeps 200 ns, because at 800 ns two points of a
+       full sign-off started latched outside the rails. ``make supply-op``
        (``doc/runs/supply_op.txt``) shows that the held phases give the
        running chopper's supply current within 0.0004 % at every corner, so
        the supply bench reads the held phases. The studies on the extracted

@@ -197,9 +197,12 @@ study must include the worst point of a run at the chosen step, and such
 figures are quoted as a bound.
 
 A start-up figure of 0 cannot tell steps apart. Every start-up step from
-50 ns to 6.4 us read 0 us, while the time of a late exit from the band would
-only be known to about one step. The bench keeps 800 ns, under the 1 us that
-a hundredth of the row allows.
+50 ns to 6.4 us read 0 us at the study's two points, yet at 800 ns the ramp
+landed in the non-physical latched solution at ff_cold and fs_cold, -40 degC,
+1.98 V, with the output common mode at 2.715 V and -0.650 V. The step of a
+bench that starts from no solution sets which solution it finds, so such a
+step must hold at every point of the row, not only at the study's points. The
+start-up bench keeps 200 ns.
 
 signoff
 -------
