@@ -562,23 +562,29 @@ tt (27 degC, 1.8 V) and at its slowest point, which is taken from the run
 folders of a full sign-off (``RUNS``, by default ``build/signoff/rfia/spec``
 after ``signoff run``) as the folder with the longest time from its
 ``cells.spice`` to its last file. A sampled folder is repeated at its corner
-without mismatch. The seconds of a run are those of the whole command, so
-signoff's own start is included. The number of runs is computed from the
-limits file and ``signoff/rfia.toml`` with the project's limits reader. A
-fault that names a row runs that row on the patched block, and a fault that
-runs a command runs it on a clean and on a patched copy. A command without a
-bench (``make proof``, ``make guard-ring``) is timed whole with ``JOBS=1``.
+without mismatch. Each ``signoff sim`` command spends about 1.3 s before its
+run, which a full sign-off spends once, so a run counts the seconds of its
+run folder, the larger of those at tt and at the slowest point. The start is
+given beside it. The number of runs is computed from the limits file and
+``signoff/rfia.toml`` with the project's limits reader. A fault that names a
+row runs that row on the patched block, and a fault that runs a command runs
+it on a clean and on a patched copy. A command without a bench (``make
+proof``, ``make guard-ring``) is timed whole with ``JOBS=1``.
 
 The target also reads the closing table of step times and signoff's check
 lines from the log of a ``.ci/run`` (``CI_LOG``), and it fails without one.
-The extracted column repeats the timing without ``--schematic`` on the
-stand-in configuration ``STANDIN`` (``build/standin/rfia.toml``). While that
-file does not exist, the column reads 'not run' and the target says so. The
-results are kept in ``doc/runs/budget.txt``, and ``make budget-table`` writes
-the tables below from that file:
+The extracted column repeats the timing on the stand-in ``STANDIN``
+(``build/standin/rfia.toml``, written by ``make standin``), the drawn pair
+extracted with RC and the resistor array with C by ``signoff extract`` and
+the other cells finger by finger. A bench that fails on the stand-in is
+given as failing, with the time that it took. While the stand-in does not
+exist, the column reads 'not run' and the target says so. The results are
+kept in ``doc/runs/budget.txt``, and ``make budget-table`` writes the tables
+below from that file:
 
 .. code-block:: sh
 
+   make standin
    taskset -c 1 make budget CORE=1 CI_LOG=ci.txt RUNS=build/signoff/rfia/spec
    make budget-table
 
