@@ -524,9 +524,14 @@ checked just inside and just outside their bands, on both sides.
 Results
 -------
 
-The run ``signoff run signoff/rfia.toml --only spec`` of 2026-12-21 at commit
-e764c67 judged every row at all its points and samples on the schematic, and
-each met its limit. It took 590 s on 8 cores (76 minutes of CPU).
+The sign-off of ``.ci/run`` on a clean clone of commit 5286ae6, held to two
+cores (``taskset -c 0,1``) on 2026-12-21, judged every row at all its points
+and samples on the schematic, and each met its limit. Its rows took 754 s.
+Against the run of commit e764c67, at the former steps and before the supply
+bench read the held phases, the gain, noise, CMRR and loop figures are the
+same at every point, the supply current moved by at most 0.0006 % at six of
+the 42 points, and only the distortion rows moved, as the distortion
+section gives.
 
 =================== ============ ======================================== ==================
 Row                 Worst        Point or sample                          Range
@@ -535,8 +540,8 @@ gain                19.974 dB    ss_cold, 125 degC, 1.62 V                19.974
 supply_current      38.98 uA     ff_cold, 125 degC, 1.98 V                15.98 to 38.98
 noise               5.99 uVrms   ss_hot, 125 degC, 1.62 V                 5.28 to 5.99
 cmrr                66.05 dB     ff_hot, sample 20                        66.05 to 104.63
-thd                 0.00366 %    tt, sample 9                             0.00289 to 0.00366
-thd_corners         0.00689 %    ss_hot, -40 degC, 1.62 V                 0.00112 to 0.00689
+thd                 0.00347 %    tt, sample 9                             0.00274 to 0.00347
+thd_corners         0.00657 %    ss_hot, -40 degC, 1.62 V                 0.00098 to 0.00657
 phase_margin        86.42 deg    ss_cold, -40 degC, 1.62 V                86.42 to 94.81
 cm_phase_margin     70.10 deg    ss_cold, -40 degC, 1.62 V                70.10 to 76.60
 startup             0 us         every point                              0

@@ -484,8 +484,11 @@ proc outlay::budget::check_record {where header record} {
             error "budget: $where gives $name = '$value', which is not a number of seconds"
         }
         if {$name eq "extracted s" && $value ni {{not run} {no netlist}}
-                && !([string is double -strict $value] && $value > 0)} {
-            error "budget: $where gives $name = '$value', which is neither seconds nor 'not run'"
+                && !([string is double -strict $value] && $value > 0)
+                && !([regexp {^fails after (\S+) s$} $value -> failed]
+                    && [string is double -strict $failed] && $failed > 0)} {
+            error "budget: $where gives $name = '$value', which is neither seconds,\
+                'fails after N s' nor 'not run'"
         }
     }
 }

@@ -162,16 +162,22 @@ test budget-file-read "a budget file reads back its notes and records" -body {
     list [llength $notes] [dict get $tables faults] [dict get $tables total]
 } -result {2 {{feedback_resistor {the gain row on the patched block} 42 1.5 63 {not run}} {table_axes {make proof on the clean and the patched copy} 2 100.0 200 {no netlist}}} {{{predicted total on 2 cores} 1285}}}
 
+test budget-file-failed "a bench that failed on the stand-in reads back with its time" -body {
+    lassign [outlay::budget::read_file tests/cases/budget_fails_extracted.txt] notes tables
+    lindex [dict get $tables faults] 0 end
+} -result {fails after 1.8 s}
+
 test budget-file-bad "a missing or garbled budget file fails" -body {
     budget_errors {
         {outlay::budget::read_file tests/cases/no_such_budget.txt}
         {outlay::budget::read_file tests/cases/budget_garbled_runs.txt}
         {outlay::budget::read_file tests/cases/budget_short_record.txt}
         {outlay::budget::read_file tests/cases/budget_zero_extracted.txt}
+        {outlay::budget::read_file tests/cases/budget_fails_garbled.txt}
         {outlay::budget::read_file tests/cases/budget_no_planned.txt}
         {outlay::budget::read_file tests/cases/budget_header.txt}
     }
-} -result {{budget: cannot read no_such_budget.txt} {budget: budget_garbled_runs.txt:6 gives runs = 'forty-two', which is not a number above zero} {budget: budget_short_record.txt:12 has 5 fields where faults has 6} {budget: budget_zero_extracted.txt:7 gives extracted s = '0', which is neither seconds nor 'not run'} {budget: budget_no_planned.txt has no planned} {budget: budget_header.txt:4 is not followed by the header of benches}}
+} -result {{budget: cannot read no_such_budget.txt} {budget: budget_garbled_runs.txt:6 gives runs = 'forty-two', which is not a number above zero} {budget: budget_short_record.txt:12 has 5 fields where faults has 6} {budget: budget_zero_extracted.txt:7 gives extracted s = '0', which is neither seconds, 'fails after N s' nor 'not run'} {budget: budget_fails_garbled.txt:11 gives extracted s = 'fails after soon s', which is neither seconds, 'fails after N s' nor 'not run'} {budget: budget_no_planned.txt has no planned} {budget: budget_header.txt:4 is not followed by the header of benches}}
 
 # Generated table
 test budget-table-committed "the committed table is what the writer gives from doc/runs/budget.txt" -body {
