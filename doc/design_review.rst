@@ -113,9 +113,19 @@ Findings of the first review
        feedback-resistor faults, the same 2-core run of 2026-12-21 at
        commit 375abdb took 2517 s (sign-off 1769 s, of which the rows
        took 1534 s), and on all eight cores at commit 3fd24cf 1813 s. A
-       second 2-core run at commit 7792d2d took 3595 s, 5 s inside the
-       60 minutes, with every step about 1.4 times slower on the host. The budget, each bench's runs times seconds, is in
-       doc/benches.rst, section Time budget.
+       second 2-core run at commit 7792d2d took 3595 s, with every step
+       about 1.4 times slower on the host. The budget repair brought the
+       2-core run down without cutting a point, sample, fault or test: the
+       checks before the sign-off run side by side, the sizer keeps the
+       lookups that it repeats, the supply bench reads the held phases, the
+       noise bench reads only the vectors that it keeps, the distortion step
+       comes from its study (300 ns), and the own tests run on both cores
+       with recorded ngspice runs where the case is the reading. Two runs
+       of ``.ci/run`` on clean clones of commit 5286ae6, each held to two
+       cores while the other ran, took 1379 s and 1368 s (tables 143 s and
+       141 s), where commit 7ddc1e7 had taken 2717 s with its tables at
+       223 s on the same machine. ``doc/runs/budget.txt`` and doc/benches.rst,
+       section Time budget, give each bench's runs times seconds.
    * - 6
      - The square-wave bound (pi^2/8) R1 assumes that the summing node holds
        only at baseband. The loop still has a gain of about 4 at 100 kHz, and
