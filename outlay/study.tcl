@@ -370,6 +370,16 @@ proc outlay::study::run_all {who jobs tasks {cores {}}} {
     return $results
 }
 
+# Split a study's jobs argument, a count or a comma list of cores such as
+# 6,7, into {count cores}
+proc outlay::study::jobs_cores {jobs} {
+    if {[string match *,* $jobs]} {
+        set cores [split $jobs ,]
+        return [list [llength $cores] $cores]
+    }
+    return [list $jobs {}]
+}
+
 # Check a list of cores for pinned runs: one a job, each a distinct
 # integer, or none at all
 proc outlay::study::pin_cores {who jobs cores} {

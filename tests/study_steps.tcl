@@ -243,3 +243,7 @@ test startup-study-deck "the deck takes the maximum and print steps of the study
     list [lsearch -inline -glob [split [rfia::startup::deck h.spice c.spice 1.8] \n] "tran *"] \
         [lsearch -inline -glob [split [rfia::startup::deck h.spice c.spice 1.8 1600e-9 80e-9] \n] "tran *"]
 } -result {{tran 2e-08 310e-6 0 2e-07 uic} {tran 8e-08 310e-6 0 1.6e-06 uic}}
+
+test study-jobs-cores "a count stays a count and a comma list gives its cores" -body {
+    list [outlay::study::jobs_cores 2] [outlay::study::jobs_cores 6,7] [outlay::study::jobs_cores 0,1,4,5]
+} -result {{2 {}} {2 {6 7}} {4 {0 1 4 5}}}

@@ -128,11 +128,7 @@ proc rfia::startup::study {folder jobs points} {
         error "ngspice is not on the PATH"
     }
     set limits [outlay::limits::read [file join $root signoff rfia.limits.toml]]
-    set cores {}
-    if {[string match *,* $jobs]} {
-        set cores [split $jobs ,]
-        set jobs [llength $cores]
-    }
+    lassign [outlay::study::jobs_cores $jobs] jobs cores
     foreach point $points {
         if {[llength $point] == 3 && [lindex $point 0] eq "worst"} {
             set point [list worst 0 0 {*}[lrange $point 1 end]]

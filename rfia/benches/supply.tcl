@@ -183,11 +183,7 @@ proc rfia::supply::study {folder jobs} {
         error "ngspice is not on the PATH"
     }
     set limits [outlay::limits::read [file join $root signoff rfia.limits.toml]]
-    set cores {}
-    if {[string match *,* $jobs]} {
-        set cores [split $jobs ,]
-        set jobs [llength $cores]
-    }
+    lassign [outlay::study::jobs_cores $jobs] jobs cores
     set folder [file normalize $folder]
     file delete -force $folder
     set netlist [outlay::study::write [file join $folder cells.spice] \

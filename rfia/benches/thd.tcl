@@ -159,11 +159,7 @@ proc rfia::thd::study {folder jobs points} {
     }
     set limits [outlay::limits::read [file join $root signoff rfia.limits.toml]]
     set folder [file normalize $folder]
-    set cores {}
-    if {[string match *,* $jobs]} {
-        set cores [split $jobs ,]
-        set jobs [llength $cores]
-    }
+    lassign [outlay::study::jobs_cores $jobs] jobs cores
     set points [lmap point $points {study_point $point}]
     file delete -force $folder
     set netlist [outlay::study::write [file join $folder cells.spice] \
