@@ -16,7 +16,9 @@ namespace eval outlay::sweep {
     variable vsb_axis {0 0.3 0.6 0.9}
     variable noise_vds 0.9
     variable frequencies {1 10 100 1000}
-    variable quantities {id gm gds gmbs cgg cgs cgd vth}
+    # cgg, cgs and cgd of ngspice's BSIM4 are the intrinsic charge's only;
+    # cgso, cgdo and cgbo are the overlap capacitances at the same bias
+    variable quantities {id gm gds gmbs cgg cgs cgd cgso cgdo cgbo vth}
 }
 
 # Return the values from first to last in steps, all in millivolts
@@ -194,9 +196,9 @@ proc outlay::sweep::write_deck {path device width corner temp} {
             "let gm_id = $at\[gm\] / abs($at\[id\])" \
             "let gds_id = $at\[gds\] / abs($at\[id\])" \
             "let gmb_id = $at\[gmbs\] / abs($at\[id\])" \
-            "let cgg_w = $at\[cgg\] / $width" \
-            "let cgs_w = -$at\[cgs\] / $width" \
-            "let cgd_w = -$at\[cgd\] / $width" \
+            "let cgg_w = ($at\[cgg\] + $at\[cgso\] + $at\[cgdo\] + $at\[cgbo\]) / $width" \
+            "let cgs_w = (-$at\[cgs\] + $at\[cgso\]) / $width" \
+            "let cgd_w = (-$at\[cgd\] + $at\[cgdo\]) / $width" \
             "let vth = abs($at\[vth\])" \
             "wrdata device$device_index.txt id_w gm_id gds_id gmb_id cgg_w cgs_w cgd_w vth"
     }
@@ -288,7 +290,9 @@ proc outlay::sweep::write_table {path devices device width corner temp bin} {
         "# axis vgs $vgs_axis" \
         "# columns vgs id_w gm_id gds_id gmb_id cgg_w cgs_w cgd_w vth" \
         "# units V A/um 1/V 1/V 1/V F/um F/um F/um V" \
-        "# voltages are magnitudes from the source; cgs and cgd are -dQg/dVs and -dQg/dVd"
+        "# capacitances intrinsic_and_overlap" \
+        "# voltages are magnitudes from the source; cgg is dQg/dVg, cgs and cgd are -dQg/dVs and -dQg/dVd" \
+        "# each capacitance is BSIM4's intrinsic one plus its overlap capacitances cgso, cgdo and cgbo"
     set per_vgs [llength $vgs_axis]
     set rows 0
     set index 0

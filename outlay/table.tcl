@@ -124,7 +124,7 @@ proc outlay::table::load_file {path} {
             dict set info kind $kind
         } elseif {[regexp {^# axis (\w+) (.+)$} $line -> axis values]} {
             dict set axes $axis $values
-        } elseif {[regexp {^# (kit|model|corner|temp|finger_w|polarity|vds|l_off_grid_from) (\S+)$} \
+        } elseif {[regexp {^# (kit|model|corner|temp|finger_w|polarity|vds|l_off_grid_from|capacitances) (\S+)$} \
                 $line -> key value]} {
             dict set info $key $value
         } elseif {[regexp {^# bin_w (\S+) (\S+)$} $line -> low high]} {
@@ -143,6 +143,13 @@ proc outlay::table::load_file {path} {
         }
     }
     set kind [dict get $info kind]
+
+    # A device table written before the capacitances took their overlap part
+    # would give cgd about 200 times low
+    if {$kind eq "device" && (![dict exists $info capacitances]
+            || [dict get $info capacitances] ne "intrinsic_and_overlap")} {
+        error "table: $path holds the intrinsic gate capacitances only; rebuild it with make tables"
+    }
     foreach axis [concat [dict get $block_axes $kind] vgs] {
         if {![dict exists $axes $axis]} {
             error "table: $path has no $axis axis"
