@@ -6,6 +6,7 @@ source [file join [file dirname [info script]] number.tcl]
 namespace eval outlay::proof {
     variable limit 5.0
     variable quantities {id gm gds cgg}
+    variable printed {id gm gds cgg cgso cgdo cgbo}
     variable keys {name model polarity finger_w fingers l vgs vds vsb id gm gds cgg}
     variable output
     variable finished {}
@@ -104,7 +105,7 @@ proc outlay::proof::simulated {devices} {
 # Write the .op deck of a point and return the devices placed in it;
 # devices that fail as given are left out
 proc outlay::proof::write_deck {path point} {
-    variable quantities
+    variable printed
     foreach key {corner temp devices} {
         if {![dict exists $point $key]} {
             error "proof: a point has no $key"
@@ -132,7 +133,7 @@ proc outlay::proof::write_deck {path point} {
 
     # Print the op values
     lappend lines ".control" "set num_threads=1" "op" \
-        {*}[outlay::bench::echo_op $placed $quantities] "quit" ".endc" ".end"
+        {*}[outlay::bench::echo_op $placed $printed] "quit" ".endc" ".end"
 
     set channel [open $path w]
     puts $channel [join $lines \n]
@@ -140,11 +141,19 @@ proc outlay::proof::write_deck {path point} {
     return $devices
 }
 
-# Read the echoed op values into a dict of device name to {id gm gds cgg}
+# Read the echoed op values into a dict of device name to {id gm gds cgg}.
+# BSIM4's cgg holds the intrinsic charge only, so the overlap capacitances
+# are added to it, as the tables do.
 proc outlay::proof::parse {log devices} {
-    variable quantities
-    return [outlay::bench::parse_op $log [lmap device $devices {dict get $device name}] \
-        $quantities proof]
+    variable printed
+    set values [outlay::bench::parse_op $log [lmap device $devices {dict get $device name}] \
+        $printed proof]
+    dict for {name op} $values {
+        dict set values $name [dict create id [dict get $op id] gm [dict get $op gm] \
+            gds [dict get $op gds] cgg [expr {[dict get $op cgg] + [dict get $op cgso]
+                + [dict get $op cgdo] + [dict get $op cgbo]}]]
+    }
+    return $values
 }
 
 # Return the errors 100 * (predicted / simulated - 1) in % of id, gm, gds

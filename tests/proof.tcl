@@ -129,10 +129,14 @@ test proof-worst-none "rows without an error give no worst" -body {
 } -result {{} {}}
 
 # Op reader
-test proof-parse-good "the reader takes all four values of every device" -body {
-    outlay::proof::parse [proof_case good] [list $proof_pfet $proof_nfet]
-} -result {mp {id 6.21581E-08 gm 1.25443E-06 gds 2.59278E-09 cgg 6.49389E-14}\
-    mn {id 9.9656E-07 gm 2.37307E-05 gds 2.09387E-07 cgg 2.26912E-14}}
+test proof-parse-good "the reader takes every value and adds the overlap capacitances to cgg" -body {
+    set values [outlay::proof::parse [proof_case good] [list $proof_pfet $proof_nfet]]
+    dict for {name op} $values {
+        dict set values $name cgg [format %.6e [dict get $op cgg]]
+    }
+    set values
+} -result {mp {id 6.21581E-08 gm 1.25443E-06 gds 2.59278E-09 cgg 6.858979e-14}\
+    mn {id 9.9656E-07 gm 2.37307E-05 gds 2.09387E-07 cgg 2.860286e-14}}
 
 test proof-parse-no-gm "a missing gm fails" -body {
     expect_error {outlay::proof::parse [proof_case no_gm] [list $proof_pfet $proof_nfet]}
@@ -145,6 +149,10 @@ test proof-parse-no-gds "a missing gds fails" -body {
 test proof-parse-no-cgg "a missing cgg fails" -body {
     expect_error {outlay::proof::parse [proof_case no_cgg] [list $proof_pfet $proof_nfet]}
 } -result "proof: ngspice printed no cgg for mn"
+
+test proof-parse-no-cgdo "a missing overlap capacitance fails" -body {
+    expect_error {outlay::proof::parse [proof_case no_cgdo] [list $proof_pfet $proof_nfet]}
+} -result "proof: ngspice printed no cgdo for mp"
 
 test proof-parse-twice "a value printed twice fails" -body {
     expect_error {outlay::proof::parse [proof_case twice] [list $proof_pfet $proof_nfet]}
@@ -183,14 +191,16 @@ test proof-deck-signs "the deck biases a pfet negative and leaves out a failed d
     {vg_mn g_mn 0 dc 0.6} {vd_mn d_mn 0 dc 0.5} {vb_mn b_mn 0 dc -0.3}\
     {xmn d_mn g_mn 0 b_mn sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=3}} 0}
 
-test proof-deck-echo "the deck prints all four values of every device" -body {
+test proof-deck-echo "the deck prints every value of every device with the overlap capacitances" -body {
     set channel [open [file join $proof_scratch deck.sp] r]
     set lines [split [read $channel] \n]
     close $channel
     lsearch -all -inline -glob $lines {echo *}
 } -result {{echo "op mp id $&id_mp"} {echo "op mp gm $&gm_mp"} {echo "op mp gds $&gds_mp"}\
-    {echo "op mp cgg $&cgg_mp"} {echo "op mn id $&id_mn"} {echo "op mn gm $&gm_mn"}\
-    {echo "op mn gds $&gds_mn"} {echo "op mn cgg $&cgg_mn"}}
+    {echo "op mp cgg $&cgg_mp"} {echo "op mp cgso $&cgso_mp"} {echo "op mp cgdo $&cgdo_mp"}\
+    {echo "op mp cgbo $&cgbo_mp"} {echo "op mn id $&id_mn"} {echo "op mn gm $&gm_mn"}\
+    {echo "op mn gds $&gds_mn"} {echo "op mn cgg $&cgg_mn"} {echo "op mn cgso $&cgso_mn"}\
+    {echo "op mn cgdo $&cgdo_mn"} {echo "op mn cgbo $&cgbo_mn"}}
 
 # Run log
 test proof-log-empty "an empty run log fails" -body {

@@ -82,7 +82,7 @@ set op_lines [list \
     "xq dq gq 0 0 sky130_fd_pr__pfet_01v8 w=12.5 l=4"]
 set op_saves {}
 foreach {device model} {xp pfet_01v8 xn nfet_01v8 xq pfet_01v8} {
-    foreach quantity {id gm gds gmbs cgg vdsat} {
+    foreach quantity {id gm gds gmbs cgg cgso cgdo cgbo vdsat} {
         lappend op_saves "@m.$device.msky130_fd_pr__$model\[$quantity\]"
     }
 }
@@ -95,13 +95,18 @@ proc op_value {device model quantity} {
     return [dict get $op "@m.$device.msky130_fd_pr__$model\[$quantity\]"]
 }
 
-# Return the errors in % of ID/W, gm/ID and cgg/W of a point against the op
+# Return the errors in % of ID/W, gm/ID and cgg/W of a point against the op;
+# the op's cgg is the intrinsic part, so its overlap capacitances are added
 proc point_errors {point device model width} {
     set id [expr {abs([op_value $device $model id])}]
+    set cgg 0.0
+    foreach part {cgg cgso cgdo cgbo} {
+        set cgg [expr {$cgg + [op_value $device $model $part]}]
+    }
     set errors [list \
         [percent [dict get $point id_w] [expr {$id / $width}]] \
         [percent [dict get $point gm_id] [expr {[op_value $device $model gm] / $id}]] \
-        [percent [dict get $point cgg_w] [expr {[op_value $device $model cgg] / $width}]]]
+        [percent [dict get $point cgg_w] [expr {$cgg / $width}]]]
     puts "    errors [lmap error $errors {format %.3f%% $error}]"
     return $errors
 }
@@ -237,7 +242,7 @@ test table-past-id-w "an ID/W just past the strong end fails" -body {
 } -match glob -result "table: id_w * is outside the table*"
 
 # Crossing of gm/ID, given in both orders
-proc synthetic_table {name gm_values {units {}}} {
+proc synthetic_table {name gm_values {units {}} {capacitances intrinsic_and_overlap}} {
     global table_scratch
     set lines [list "# outlay device table" "# kit sky130A" "# model sky130_fd_pr__nfet_01v8" \
         "# corner tt" "# temp 27" "# finger_w 4" "# bin_w 3 5" \
@@ -245,6 +250,9 @@ proc synthetic_table {name gm_values {units {}}} {
         "# axis l 1" "# axis vsb 0" "# axis vds 0.9" \
         "# axis vgs [lmap index [lsearch -all $gm_values *] {format %g [expr {0.1 * ($index + 1)}]}]" \
         "# columns vgs id_w gm_id gds_id gmb_id cgg_w cgs_w cgd_w vth"]
+    if {$capacitances ne ""} {
+        lappend lines "# capacitances $capacitances"
+    }
     if {$units ne ""} {
         lappend lines "# units $units"
     }
@@ -258,6 +266,12 @@ proc synthetic_table {name gm_values {units {}}} {
     outlay::sweep::write_file $path $lines [llength $gm_values]
     return [outlay::table::load_file $path]
 }
+
+test table-intrinsic-refused "a device table without the overlap capacitances is refused" -body {
+    list [expect_error {synthetic_table intrinsic_missing {12 14 16} {} {}}] \
+        [expect_error {synthetic_table intrinsic_only {12 14 16} {} intrinsic}]
+} -match glob -result "{table: * holds the intrinsic gate capacitances only; rebuild it with make tables}\
+    {table: * holds the intrinsic gate capacitances only; rebuild it with make tables}"
 
 test table-crossing-orders "the gm/ID crossing is found wherever the peak lies" -body {
     set early [synthetic_table peak_early {20 25 22 18 12}]
