@@ -102,8 +102,8 @@ size startup.r_series       4
 # Compensation, each side
 size cc.w                   44.58
 size cc.l                   44.58
-size c2.w                   10.15
-size c2.l                   10.15
+size c2.w                   10.37
+size c2.l                   10.37
 size rz.w                   1.41
 size rz.l                   6.71
 

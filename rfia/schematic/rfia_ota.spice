@@ -23,8 +23,8 @@ XCCP zp outp sky130_fd_pr__cap_mim_m3_1 w=44.58 l=44.58
 XCCN zn outn sky130_fd_pr__cap_mim_m3_1 w=44.58 l=44.58
 
 * Feedback capacitors across R2
-XC2P sp outn sky130_fd_pr__cap_mim_m3_1 w=10.15 l=10.15
-XC2N sn outp sky130_fd_pr__cap_mim_m3_1 w=10.15 l=10.15
+XC2P sp outn sky130_fd_pr__cap_mim_m3_1 w=10.37 l=10.37
+XC2N sn outp sky130_fd_pr__cap_mim_m3_1 w=10.37 l=10.37
 
 * CMFB pair on outp: split tails, degenerated between the sources
 XCIP cmo outp xp vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=1 mult=1
