@@ -57,7 +57,8 @@ Table format
 A table is plain text. The header names the kit, the model, the corner, the
 temperature, the finger width, the kit's W bin that holds it and the edges of
 its L bins, the shortest length that may lie between grid points, the
-polarity, the generator and the axes. A ``block l=L vsb=VSB vds=VDS`` line starts the
+polarity, the generator, the axes and, for a device table, that its gate
+capacitances hold their overlap part. A ``block l=L vsb=VSB vds=VDS`` line starts the
 181 rows of one gate sweep. The last line gives the row count and the CRC-32
 of everything above it, so a truncated or edited table is refused.
 
@@ -69,11 +70,35 @@ id_w    A/um   drain current over the finger width
 gm_id   1/V    gm/ID
 gds_id  1/V    gds/ID
 gmb_id  1/V    gmb/ID
-cgg_w   F/um   total gate capacitance over the finger width
-cgs_w   F/um   -dQg/dVs over the finger width
-cgd_w   F/um   -dQg/dVd over the finger width
+cgg_w   F/um   dQg/dVg over the finger width, overlap included
+cgs_w   F/um   -dQg/dVs over the finger width, overlap included
+cgd_w   F/um   -dQg/dVd over the finger width, overlap included
 vth     V      threshold voltage (magnitude)
 ======= ====== ==================================================
+
+Each capacitance is a derivative of the whole gate charge, so it is the
+small-signal capacitance that an AC analysis sees: the gate current is jw
+times the change of the gate charge. BSIM4 splits that charge into the
+intrinsic charge of the channel and the overlap charges to source, drain and
+body. Its operating-point values ``cgg``, ``cgs`` and ``cgd`` are derivatives
+of the intrinsic charge only, and ngspice gives the overlap part at the same
+bias point as ``cgso``, ``cgdo`` and ``cgbo`` (the derivatives of the overlap
+charges against VGS, VGD and VGB). The sweep saves all six at every point and
+writes
+
+* cgg_w = (cgg + cgso + cgdo + cgbo) / W
+* cgs_w = (cgso - cgs) / W
+* cgd_w = (cgdo - cgd) / W
+
+The overlap must be read at every point, not taken from the model card,
+because the card's capMod 2 makes the overlap of pfet_01v8 depend on VGD
+(CGDL and CGSL are not zero). In saturation the intrinsic -dQg/dVd is nearly
+zero, so cgd is almost all overlap. For nfet_01v8 at W 4 um, L 1 um, tt,
+27 degC, VGS 0.682 V and VDS 0.9 V, the gate current of an AC run at 1 MHz
+gives Cgg 22.51 fF and Cgd 0.990 fF. The table gives 22.54 fF and 0.990 fF,
+where the intrinsic values alone are 20.57 fF and 0.0047 fF. A table that was
+written with the intrinsic values alone has no ``# capacitances
+intrinsic_and_overlap`` line and is refused.
 
 The noise table has the same header, L and VSB blocks, gate voltages from 0.1
 to 1.8 V in 50 mV steps, and VDS fixed at 0.9 V. The noise is taken from a
@@ -122,13 +147,13 @@ read it as it is or split each line at its blanks. The first example prints::
     gm_id     15           1/V
     gds_id    0.0358349    1/V
     gmb_id    4.35348      1/V
-    cgg_w     3.44193e-15  F/um
-    cgs_w     2.43924e-15  F/um
-    cgd_w     2.35979e-19  F/um
+    cgg_w     3.58351e-15  F/um
+    cgs_w     2.51106e-15  F/um
+    cgd_w     6.99902e-17  F/um
     vth       0.890842     V
     gm_w      5.9617e-07   S/um
     gm_gds    418.586      1
-    ft        2.75669e+07  Hz
+    ft        2.64778e+07  Hz
     vstar     0.133333     V
 
 The first lines are the table's own columns with the units of its header (see
@@ -249,7 +274,8 @@ nokit and a finger width in another W bin.
 The front end's tests compare the four derived figures of one grid point
 (nfet_01v8_w4, tt, 27 degC, L = 4 um, VSB 0, VDS 0.9 V, VGS 0.8 V) with a
 direct .op of the same device on the whole kit library. gm/W, gm/gds, V*
-against 2 ID/gm, and fT against gm/(2 pi cgg) of the .op all agree within
+against 2 ID/gm, and fT against gm/(2 pi cgg) of the .op, with the .op's
+overlap capacitances added to its cgg, all agree within
 0.001 %, because the point lies on the grid. fT is also checked by hand against
 the printed gm_w and cgg_w.
 

@@ -248,14 +248,14 @@ puts $handle [join [list "* derived figures against a direct op" \
     ".lib [outlay::bench::kit_lib] tt" ".temp 27" \
     {*}[outlay::bench::biased_device 1 sky130_fd_pr__nfet_01v8 n 0.8 0.9 0 "w=4 l=4"] \
     ".control" "set num_threads=1" "op" \
-    {*}[outlay::bench::echo_op {{1 sky130_fd_pr__nfet_01v8}} {id gm gds cgg vth vdsat}] \
+    {*}[outlay::bench::echo_op {{1 sky130_fd_pr__nfet_01v8}} {id gm gds cgg cgso cgdo cgbo vth vdsat}] \
     "quit" ".endc" ".end"] \n]
 close $handle
 puts "    direct .op of nfet_01v8 w=4 l=4 at vgs 0.8 V, vds 0.9 V"
 set figure_failed [catch {
     dict get [outlay::bench::parse_op \
         [with_fixture frontend_figures {outlay::bench::run_ngspice $figure_folder op.sp "derived figures"}] \
-        1 {id gm gds cgg vth vdsat} "derived figures" device] 1
+        1 {id gm gds cgg cgso cgdo cgbo vth vdsat} "derived figures" device] 1
 } figure_op]
 
 # Return a printed figure of the direct-op lookup
@@ -292,9 +292,10 @@ test frontend-figure-gm-gds "gm_gds is the direct .op's gm/gds within 1 %" -body
     expr {abs($error) < 1.0}
 } -result 1
 
-test frontend-figure-ft "ft is gm/(2 pi cgg) of the direct .op and of the printed columns" -body {
+test frontend-figure-ft "ft is gm/(2 pi cgg) of the direct .op, overlap included, and of the printed columns" -body {
     set pi [expr {acos(-1)}]
-    set direct [front_percent [figure ft] [expr {[op_figure gm] / (2 * $pi * [op_figure cgg])}]]
+    set cgg [expr {[op_figure cgg] + [op_figure cgso] + [op_figure cgdo] + [op_figure cgbo]}]
+    set direct [front_percent [figure ft] [expr {[op_figure gm] / (2 * $pi * $cgg)}]]
     set printed [front_percent [figure ft] [expr {[figure gm_w] / (2 * $pi * [figure cgg_w])}]]
     puts "    ft [figure ft] Hz, error [format %.3f $direct] % to the .op,\
         [format %.5f $printed] % to the printed columns"
