@@ -19,7 +19,7 @@ TEMPS := $(shell echo 'source outlay/sweep.tcl; puts $$outlay::sweep::temps' | t
 TABLES := $(foreach set,$(TABLE_SETS),$(foreach corner,$(CORNERS),$(foreach temp,$(TEMPS),build/tables/$(set)/$(corner)_$(temp).tbl)))
 TABLE_CODE := outlay/sweep.tcl outlay/raw.tcl
 
-.PHONY: all layout tables tables-bench charts lookup-error size size-check netlist netlist-check proof checks signoff test guard-ring probe-pair probe-length probe-load-noise probe-mismatch cell-figures clean
+.PHONY: all layout tables tables-bench charts lookup-error cap-check size size-check netlist netlist-check proof checks signoff test guard-ring probe-pair probe-length probe-load-noise probe-mismatch cell-figures clean
 
 # Everything that the sign-off reads is built and checked first
 all: layout tables checks signoff
@@ -65,6 +65,16 @@ lookup-error: tables
 		| tee build/lookup_error.txt
 	@test "$$(cat build/lookup_error.status)" = 0
 	@cp build/lookup_error.txt doc/runs/lookup_error.txt
+
+# Gate capacitances of the tables against an AC run between grid points
+cap-check: tables
+	@echo "$(MARK) cap-check"
+	@mkdir -p build
+	@date +%s > build/cap_check.start
+	@(tclsh outlay/cap_check.tcl build/runs/cap_check; echo $$? > build/cap_check.status) \
+		| tee build/cap_check.txt
+	@test "$$(cat build/cap_check.status)" = 0
+	@echo "cap-check: done in $$(( $$(date +%s) - $$(cat build/cap_check.start) )) s"
 
 build/tables/%.tbl build/tables/%.noise: $(TABLE_CODE)
 	@tclsh outlay/sweep.tcl $(patsubst %/,%,$(dir $*)) $(subst _, ,$(notdir $*))
