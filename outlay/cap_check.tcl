@@ -167,7 +167,7 @@ proc outlay::cap_check::capacitances {currents frequency} {
 # Return the error in % of a measured value against its lookup
 proc outlay::cap_check::error_of {measured lookup} {
     foreach value [list $measured $lookup] {
-        if {![string is double -strict $value]} {
+        if {![outlay::bench::is_number $value]} {
             error "cap check: '$value' is not a number"
         }
     }

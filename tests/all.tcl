@@ -14,7 +14,8 @@ source outlay/study.tcl
 # Test files in the order they run
 set test_files {sizes.tcl cells.tcl make.tcl tables.tcl charts.tcl lookup_error.tcl limits.tcl
     resistor.tcl proof.tcl sizer.tcl network.tcl memo.tcl loop.tcl frontend.tcl benches.tcl measured.tcl
-    review.tcl prediction.tcl noise.tcl cmrr.tcl fft.tcl study_steps.tcl fixture.tcl runner.tcl budget.tcl standin.tcl}
+    review.tcl prediction.tcl noise.tcl cmrr.tcl fft.tcl study_steps.tcl fixture.tcl runner.tcl budget.tcl standin.tcl
+    cap_check.tcl}
 if {$argv eq "-list"} {
     puts $test_files
     exit 0
