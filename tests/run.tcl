@@ -6,13 +6,14 @@ fconfigure stdout -buffering line
 
 # Seconds of each file on one process, from the end of the file before it
 # to the end of its last test, in taskset -c 4 tclsh tests/all.tcl of
-# 2026-12-21 at commit 3603ddb
+# 2026-12-21 at commit 3603ddb. cap_check.tcl is the whole of taskset -c 6
+# tclsh tests/all.tcl -files cap_check.tcl of 2026-12-21 at commit b2a7aa2.
 set seconds {
     sizes.tcl 3.3 cells.tcl 13.5 make.tcl 8.3 tables.tcl 5.3 charts.tcl 0.3
     lookup_error.tcl 0.1 limits.tcl 0.1 resistor.tcl 1.1 proof.tcl 0.1 sizer.tcl 45.3
     network.tcl 17.5 loop.tcl 4.6 frontend.tcl 7.8 benches.tcl 7.9 measured.tcl 69.3
     review.tcl 0.1 prediction.tcl 0.2 noise.tcl 33.5 cmrr.tcl 1.1 fft.tcl 6.5
-    fixture.tcl 0.3 runner.tcl 0.3
+    fixture.tcl 0.3 runner.tcl 0.3 cap_check.tcl 0.8
 }
 
 proc refuse {message} {
