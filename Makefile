@@ -24,13 +24,14 @@ TABLE_CODE := outlay/sweep.tcl outlay/raw.tcl
 # Everything that the sign-off reads is built and checked first
 all: layout tables checks signoff
 
-# Run the size, netlist, proof and review checks side by side. The size
-# check is one process, so on two cores it would otherwise leave one idle.
-# Each part's lines are printed together when it ends.
+# Run the size, netlist, proof, review and capacitance checks side by side.
+# The size check is one process, so on two cores it would otherwise leave
+# one idle. Each part's lines are printed together when it ends.
 checks: tables
 	@echo "$(MARK) checks"
-	@echo "checks: size-check, netlist-check, proof, check-load-shift and check-card-tc at once on $(JOBS) cores"
-	@$(MAKE) --no-print-directory -j5 -Otarget MARK=-- size-check netlist-check proof check-load-shift check-card-tc
+	@echo "checks: size-check, netlist-check, proof, check-load-shift, check-card-tc and cap-check at once on $(JOBS) cores"
+	@$(MAKE) --no-print-directory -j6 -Otarget MARK=-- size-check netlist-check proof check-load-shift check-card-tc \
+		cap-check
 
 layout: $(CELLS:%=build/gds/%.gds)
 

@@ -67,3 +67,10 @@ test make-test-builds-first "make test builds every table that a test reads befo
     list [llength $sweeps] [expr {-1 ni $sweeps}] [llength $layouts] \
         [expr {$tests > 0 && [tcl::mathfunc::max {*}$sweeps {*}$layouts] < $tests}]
 } -result {30 1 2 1}
+
+test make-checks-cap-check "make checks runs the capacitance check after every table is built" -body {
+    lassign [make_plan checks] lines sweeps layouts
+    set check [lsearch -glob $lines "*tclsh outlay/cap_check.tcl build/runs/cap_check*"]
+    list [llength $sweeps] [expr {-1 ni $sweeps}] \
+        [expr {$check > 0 && [tcl::mathfunc::max {*}$sweeps] < $check}]
+} -result {30 1 1}
