@@ -258,6 +258,139 @@ by ``tests/replay/ngspice``), which was run on the whole kit library with the
 deck that the test writes. A test fails when its deck no longer matches the
 recording, and ``README.md`` gives the command that records it again.
 
+Checking the capacitances
+-------------------------
+
+``make cap-check`` measures the gate capacitances of both table devices with an
+AC analysis and holds each against the table lookup at the same bias. It is
+one of the checks that ``make checks`` runs, so CI runs it too.
+
+The check writes one deck for each table set at ss and ff and at -40 and
+125 degC, eight decks in all, and runs each in its own folder
+(``build/runs/cap_check/SET/CORNER_TEMP``) with one ngspice thread. The deck
+takes the same kit lines as the sweep. Every point is placed twice, each copy
+with its own gate, drain and body sources and its source at ground. The first
+copy has the AC source (1 V at 1 MHz) on its gate and the second on its drain,
+and ngspice writes the imaginary parts of both gate-source currents to
+``ac.txt``. ngspice gives the current into the positive node of a source, which
+is the gate current with its sign turned, so the figures are:
+
+=========== ================ ==========================================
+Quantity    Copy             Figure
+=========== ================ ==========================================
+Cgg         gate driven      -Im(i(vg)) / (2 pi f), which is dQg/dVg
+Cgd         drain driven     Im(i(vg)) / (2 pi f), which is -dQg/dVd
+=========== ================ ==========================================
+
+The table figure is cgg_w or cgd_w of
+``outlay::table::lookup HANDLE -l L -vsb VSB -vds VDS -vgs VGS`` times the
+finger width, for one finger. Both models set rgatemod, acnqsmod and trnqsmod
+to 0, so the gate has no series resistance, the charge is quasi-static and the
+frequency does not enter the figures. The own test
+``cap-check-measured-transient`` holds the AC figures of one point of each
+device (tt, 27 degC) within 0.5 % of a transient run, in which a 20 mV ramp over
+1 us on the gate or the drain draws a gate current of Cgg or Cgd times the
+slope. In its run recorded on 2026-12-21 at commit ded4261
+(``tests/fixtures/cap_check_measured.txt``) the two agree within 0.01 %.
+
+Points
+~~~~~~
+
+Each device is measured at the same six points in every table. Voltages are
+magnitudes from the source.
+
+========== ====== ======= ======= ============ ============
+Region     L (um) VSB (V) VDS (V) VGS nfet (V) VGS pfet (V)
+========== ====== ======= ======= ============ ============
+saturation 0.3    0       1.125   0.805        1.305
+saturation 1.2    0.45    0.925   0.905        1.405
+saturation 6.5    0.15    0.675   0.755        1.255
+triode     0.3    0.45    0.125   1.505        1.755
+triode     1.2    0       0.175   1.205        1.705
+triode     6.5    0.15    0.225   1.405        1.795
+========== ====== ======= ======= ============ ============
+
+The three lengths lie inside three of the kit's L bins (0.25 to 0.5, 1 to 2 and
+4 to 8 um), the shortest just above 0.25 um, below which the lookup takes grid
+lengths only. L (in log L), VDS and VGS lie about halfway between grid points,
+where the lookup is furthest from the stored rows, and VSB is 0 or halfway
+between grid points. The triode points sit at the low end of the VDS axis,
+where Cgd changes fastest with VDS. Each VGS keeps its point in its region by
+at least 100 mV in all four tables, judged by the threshold that the table
+gives at the point. VDS lies above VGS - VTH in saturation and below it in
+triode. The check refuses a point on a
+grid value, below 0.25 um or out of its region, so a change of the grid cannot
+turn a row into a comparison at a stored row.
+
+ss and ff are the corners at which the kit scales the overlap capacitances of
+the 1.8 V devices with their oxide thickness (3.5 % down at ss and 3.7 % up at
+ff), while tt, sf and fs keep them nominal. -40 and 125 degC are the ends of
+the temperature axis, where the threshold, and with it the inversion level at
+a fixed bias, moves most.
+
+Limit and output
+~~~~~~~~~~~~~~~~
+
+A row passes when the AC figure lies within 2 % of the table figure either
+way. The error is 100 (AC / lookup - 1) in %. The check exits with 1 when a row
+lies outside 2 % or a table cannot be checked, for example a missing table, an
+ngspice error, a missing, garbled or short ``ac.txt`` or a point refused as
+above.
+
+The check prints a line that names the sets, corners, temperatures, frequency
+and limit, then the column heads, then the 12 rows of each table as the table
+finishes, followed by ``cap check: SET CORNER TEMP done in N s``. A table that
+cannot be checked prints ``cap check: SET CORNER TEMP not checked: REASON`` in
+place of its rows.
+
+========== ====== ======================================================
+Column     Unit   Contents
+========== ====== ======================================================
+set               table set
+corner            process corner
+temp       degC   temperature
+region            saturation or triode
+l_um       um     channel length
+vsb_v      V      source-body voltage
+vds_v      V      drain-source voltage
+vgs_v      V      gate-source voltage
+quantity          cgg or cgd
+ac_fF      fF     AC figure of one finger
+lookup_fF  fF     table lookup times the finger width
+error_%    %      100 (ac / lookup - 1)
+result            PASS within 2 %, FAIL outside
+========== ====== ======================================================
+
+The last line reads ``cap check: PASS`` or ``cap check: FAIL`` with the count
+of rows outside 2 %, the count of tables not checked and the row of largest
+error.
+
+Results
+~~~~~~~
+
+The run of 2026-12-21 at commit 87c1b09 (``taskset -c 6,7 make cap-check
+JOBS=2``, 12 s on two cores with the tables built) failed one of its 96 rows.
+The largest error of each set, region and quantity was:
+
+=============== ========== ======== ======== =====================
+Set             Region     Quantity Error    Point
+=============== ========== ======== ======== =====================
+pfet_01v8_w12.5 saturation cgg      -1.45 %  ff, 125 degC, L 0.3
+pfet_01v8_w12.5 saturation cgd      +2.71 %  ff, 125 degC, L 0.3
+pfet_01v8_w12.5 triode     cgg      -0.26 %  ss, -40 degC, L 6.5
+pfet_01v8_w12.5 triode     cgd      +0.89 %  ff, -40 degC, L 0.3
+nfet_01v8_w4    saturation cgg      -0.47 %  ff, -40 degC, L 0.3
+nfet_01v8_w4    saturation cgd      +0.25 %  ff, 125 degC, L 0.3
+nfet_01v8_w4    triode     cgg      +0.26 %  ss, 125 degC, L 1.2
+nfet_01v8_w4    triode     cgd      +0.80 %  ff, -40 degC, L 0.3
+=============== ========== ======== ======== =====================
+
+The failing row is pfet_01v8_w12.5 in saturation at L = 0.3 um, ff and
+125 degC, where the AC Cgd is 0.9338 fF against 0.9091 fF from the table. At
+that point the Cgd error grows from +0.05 % at ss and -40 degC through +0.93 %
+(ss, 125 degC) and +1.68 % (ff, -40 degC) to +2.71 %, and the Cgg error lies
+between -0.87 % and -1.45 %, the AC figure below the table in every table.
+
 Build time
 ----------
 

@@ -26,7 +26,7 @@ make        # build the layouts and tables, check the sizes, prove the devices, 
 make test   # build the layouts and tables and run the own tests
 ```
 
-`make` draws both cells with Magic, builds all 60 device and noise tables, and then runs the checks side by side (`make checks`): it compares the committed sizes, sizing report and schematics with what the sizer and the netlist writer give, runs the proof and both design-review checks, and prints each part's lines together when the part ends. It closes with `signoff run signoff/rfia.toml`. `make test` builds the same layouts and tables and runs `tclsh tests/run.tcl -jobs JOBS`, which deals the test files to JOBS tclsh processes by the time that each file takes on one process (the table in `tests/run.tcl`, where a new file counts as 10 s). Each of these groups runs the shared set-up of `tests/all.tcl` and its own files in its own temporary folder (`build/tests/groupN`). Every line of a group is printed as it comes, prefixed with the group (`g1`, `g2`), and the run closes with the time and counts of each group and one `N passed, N failed` line for the whole suite. A group that stops without its count is counted as a failure. `tclsh tests/all.tcl` runs every test in one process, `-files 'noise.tcl fft.tcl'` limits it to those files, and `-match 'sizes-*'` (also taken by `tests/run.tcl`) runs only the tests whose names match. Each long step prints a line as each part of it ends. Magic's own output goes to `magic.log` in the run folder of each drawing (`build/runs/layout_CELL/`), and only the generator's lines, the DRC count and any warning or error are printed.
+`make` draws both cells with Magic, builds all 60 device and noise tables, and then runs the checks side by side (`make checks`): it compares the committed sizes, sizing report and schematics with what the sizer and the netlist writer give, runs the proof, both design-review checks and the capacitance check, and prints each part's lines together when the part ends. It closes with `signoff run signoff/rfia.toml`. `make test` builds the same layouts and tables and runs `tclsh tests/run.tcl -jobs JOBS`, which deals the test files to JOBS tclsh processes by the time that each file takes on one process (the table in `tests/run.tcl`, where a new file counts as 10 s). Each of these groups runs the shared set-up of `tests/all.tcl` and its own files in its own temporary folder (`build/tests/groupN`). Every line of a group is printed as it comes, prefixed with the group (`g1`, `g2`), and the run closes with the time and counts of each group and one `N passed, N failed` line for the whole suite. A group that stops without its count is counted as a failure. `tclsh tests/all.tcl` runs every test in one process, `-files 'noise.tcl fft.tcl'` limits it to those files, and `-match 'sizes-*'` (also taken by `tests/run.tcl`) runs only the tests whose names match. Each long step prints a line as each part of it ends. Magic's own output goes to `magic.log` in the run folder of each drawing (`build/runs/layout_CELL/`), and only the generator's lines, the DRC count and any warning or error are printed.
 
 Tests that read, add up or judge the output of ngspice without being about the simulation itself take it from a recorded run in `tests/fixtures` (`with_fixture` in `tests/all.tcl` puts `tests/replay/ngspice` first on the PATH). The stand-in gives back the recorded output, exit status and written files of the run whose deck, included netlists and `.spiceinit` are the same, and fails when none is. When you change a deck or a netlist that such a test reads, record its fixture again with `env OUTLAY_RECORD=NAME tclsh tests/all.tcl -match 'TESTS'` (a comma list of names records several), which runs the real ngspice and rewrites the fixture's note (`tests/fixtures/NAME.txt`).
 
@@ -75,12 +75,13 @@ The lower ends are the kit's least drawn sizes. The reader refuses any other val
 
 | Target | What it does |
 |---|---|
-| `make` | builds the layouts and tables, runs the size and netlist checks, the proof and the design-review checks side by side (`make checks`), then the sign-off |
-| `make checks` | the size check, the netlist check, the proof and both design-review checks at once, each part's lines printed when it ends |
+| `make` | builds the layouts and tables, runs the size and netlist checks, the proof, the design-review checks and the capacitance check side by side (`make checks`), then the sign-off |
+| `make checks` | the size check, the netlist check, the proof, both design-review checks and the capacitance check at once, each part's lines printed when it ends |
 | `make layout` | builds build/gds/rfia_pair.gds and build/gds/rfia_res.gds |
 | `make tables` | builds every device and noise table (`JOBS` sets the parallel runs) |
 | `make charts L=1` | draws ID/W, gm/gds and fT against gm/ID at one L for every corner and temperature, under build/charts |
 | `make lookup-error` | compares table lookups between grid points with a direct .op at tt, ss and ff, -40 and 125 °C, and writes doc/runs/lookup_error.txt |
+| `make cap-check` | measures Cgg and Cgd of both table devices with an AC run between grid points at ss and ff, -40 and 125 °C, and fails when one lies more than 2 % from the table lookup |
 | `make tables-bench` | rebuilds the tables from clean and writes their time and size to doc/runs/tables_bench.txt |
 | `make size` | sizes rfia from the tables into rfia/sizes.tcl and writes doc/runs/size.txt and doc/sizing.rst |
 | `make size-check` | sizes into build/size and compares with rfia/sizes.tcl and doc/sizing.rst |
