@@ -19,18 +19,19 @@ TEMPS := $(shell echo 'source outlay/sweep.tcl; puts $$outlay::sweep::temps' | t
 TABLES := $(foreach set,$(TABLE_SETS),$(foreach corner,$(CORNERS),$(foreach temp,$(TEMPS),build/tables/$(set)/$(corner)_$(temp).tbl)))
 TABLE_CODE := outlay/sweep.tcl outlay/raw.tcl
 
-.PHONY: all layout tables tables-bench charts lookup-error size size-check netlist netlist-check proof checks signoff test guard-ring probe-pair probe-length probe-load-noise probe-mismatch cell-figures clean
+.PHONY: all layout tables tables-bench charts lookup-error cap-check size size-check netlist netlist-check proof checks signoff test guard-ring probe-pair probe-length probe-load-noise probe-mismatch cell-figures clean
 
 # Everything that the sign-off reads is built and checked first
 all: layout tables checks signoff
 
-# Run the size, netlist, proof and review checks side by side. The size
-# check is one process, so on two cores it would otherwise leave one idle.
-# Each part's lines are printed together when it ends.
+# Run the size, netlist, proof, review and capacitance checks side by side.
+# The size check is one process, so on two cores it would otherwise leave
+# one idle. Each part's lines are printed together when it ends.
 checks: tables
 	@echo "$(MARK) checks"
-	@echo "checks: size-check, netlist-check, proof, check-load-shift and check-card-tc at once on $(JOBS) cores"
-	@$(MAKE) --no-print-directory -j5 -Otarget MARK=-- size-check netlist-check proof check-load-shift check-card-tc
+	@echo "checks: size-check, netlist-check, proof, check-load-shift, check-card-tc and cap-check at once on $(JOBS) cores"
+	@$(MAKE) --no-print-directory -j6 -Otarget MARK=-- size-check netlist-check proof check-load-shift check-card-tc \
+		cap-check
 
 layout: $(CELLS:%=build/gds/%.gds)
 
@@ -65,6 +66,16 @@ lookup-error: tables
 		| tee build/lookup_error.txt
 	@test "$$(cat build/lookup_error.status)" = 0
 	@cp build/lookup_error.txt doc/runs/lookup_error.txt
+
+# Gate capacitances of the tables against an AC run between grid points
+cap-check: tables
+	@echo "$(MARK) cap-check"
+	@mkdir -p build
+	@date +%s > build/cap_check.start
+	@(tclsh outlay/cap_check.tcl build/runs/cap_check; echo $$? > build/cap_check.status) \
+		| tee build/cap_check.txt
+	@test "$$(cat build/cap_check.status)" = 0
+	@echo "cap-check: done in $$(( $$(date +%s) - $$(cat build/cap_check.start) )) s"
 
 build/tables/%.tbl build/tables/%.noise: $(TABLE_CODE)
 	@tclsh outlay/sweep.tcl $(patsubst %/,%,$(dir $*)) $(subst _, ,$(notdir $*))
