@@ -11,6 +11,15 @@ namespace eval outlay::cap_check {
     variable limit 2.0
     variable region_margin 0.1
     variable quantities {cgg cgd}
+    variable pending [file join $root signoff pending]
+
+    # Rows that stay over the limit as listed misses, keyed by set, corner,
+    # temperature, region, L and quantity, each with its signoff/pending row
+    # outlay:miss:NAME. A listed row that comes back within the limit fails,
+    # so the list stays true.
+    variable misses {
+        {pfet_01v8_w12.5 ff 125 saturation 0.3 cgd} cap_series_resistance
+    }
 
     # Points as {region l vsb vds vgs}, with the voltages as magnitudes from
     # the source. L, VDS and VGS lie between grid points, and VSB is 0 or
@@ -194,19 +203,51 @@ proc outlay::cap_check::worst {rows} {
     return $found
 }
 
-# Return the rows of one table, a cgg and a cgd row a point
+# Return the rows of one table, a cgg and a cgd row a point. A listed miss
+# over the limit reads MISS.
 proc outlay::cap_check::rows {set_name corner temp points measured lookups width} {
     variable quantities
+    variable misses
     set rows {}
     foreach point $points pair $measured lookup $lookups {
         foreach quantity $quantities value $pair {
             set table [expr {[dict get $lookup ${quantity}_w] * $width}]
             set error [error_of $value $table]
-            lappend rows [dict merge $point [dict create set $set_name corner $corner temp $temp \
+            set row [dict merge $point [dict create set $set_name corner $corner temp $temp \
                 quantity $quantity ac $value lookup $table error $error result [verdict $error]]]
+            set key [list $set_name $corner $temp [dict get $point region] [dict get $point l] $quantity]
+            if {[dict exists $misses $key]} {
+                dict set row miss [dict get $misses $key]
+                if {[dict get $row result] eq "FAIL"} {
+                    dict set row result MISS
+                }
+            }
+            lappend rows $row
         }
     }
     return $rows
+}
+
+# Return the names of the listed misses that signoff/pending lacks
+proc outlay::cap_check::unlisted {rows path} {
+    if {[catch {open $path r} channel]} {
+        error "cap check: cannot read $path"
+    }
+    set listed {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^outlay:miss:(\S+)} $line -> name]} {
+            lappend listed $name
+        }
+    }
+    close $channel
+    set missing {}
+    foreach row $rows {
+        if {[dict get $row result] eq "MISS" && [dict get $row miss] ni $listed
+                && [dict get $row miss] ni $missing} {
+            lappend missing [dict get $row miss]
+        }
+    }
+    return $missing
 }
 
 # Return the column heads of the rows
@@ -252,25 +293,58 @@ proc outlay::cap_check::check_table {set_name corner temp folder} {
     return [rows $set_name $corner $temp $points [capacitances $currents $frequency] $lookups $width]
 }
 
-# Return the closing line from the rows and the count of table faults
-proc outlay::cap_check::summary {rows faults} {
+# Describe where a row lies
+proc outlay::cap_check::where {row} {
+    return [format "%s %s %s %s l=%s %s" [dict get $row set] [dict get $row corner] \
+        [dict get $row temp] [dict get $row region] [dict get $row l] [dict get $row quantity]]
+}
+
+# Return the closing line from the rows, the count of table faults and the
+# listed misses that signoff/pending lacks
+proc outlay::cap_check::summary {rows faults {unlisted {}}} {
     variable limit
+    set kept {}
+    set missed {}
+    set stale {}
+    foreach row $rows {
+        switch -- [dict get $row result] {
+            MISS { lappend missed $row }
+            PASS {
+                lappend kept $row
+                if {[dict exists $row miss]} {
+                    lappend stale $row
+                }
+            }
+            default { lappend kept $row }
+        }
+    }
     set failures [llength [lsearch -all -exact [lmap row $rows {dict get $row result}] FAIL]]
-    set found [worst $rows]
+    set found [worst $kept]
     set worst_text "no row"
     if {$found ne ""} {
-        set worst_text [format "worst %+.3f %% (%s %s %s %s l=%s %s)" [dict get $found error] \
-            [dict get $found set] [dict get $found corner] [dict get $found temp] \
-            [dict get $found region] [dict get $found l] [dict get $found quantity]]
+        set worst_text [format "worst %+.3f %% (%s)" [dict get $found error] [where $found]]
     }
-    if {$failures == 0 && $faults == 0 && [llength $rows] > 0} {
-        return "cap check: PASS, [llength $rows] rows within [format %g $limit] %, $worst_text"
+    set miss_text ""
+    foreach row $missed {
+        append miss_text [format ", listed miss outlay:miss:%s %+.3f %% (%s)" [dict get $row miss] \
+            [dict get $row error] [where $row]]
+    }
+    if {$failures == 0 && $faults == 0 && [llength $stale] == 0 && [llength $unlisted] == 0
+            && [llength $rows] > 0} {
+        return "cap check: PASS, [llength $kept] rows within [format %g $limit] %, $worst_text$miss_text"
     }
     set text "cap check: FAIL, $failures of [llength $rows] rows over [format %g $limit] %"
     if {$faults} {
         append text ", $faults [expr {$faults == 1 ? "table" : "tables"}] not checked"
     }
-    return "$text, $worst_text"
+    foreach row $stale {
+        append text ", [where $row] is listed as outlay:miss:[dict get $row miss] but within\
+            [format %g $limit] %"
+    }
+    foreach name $unlisted {
+        append text ", outlay:miss:$name is not in signoff/pending"
+    }
+    return "$text, $worst_text$miss_text"
 }
 
 # Check every table set at each corner and temperature; print the rows and
@@ -327,7 +401,13 @@ proc outlay::cap_check::main {folder} {
         return 1
     }
     lassign $result rows faults
-    set line [summary $rows $faults]
+    variable pending
+    if {[catch {unlisted $rows $pending} missing]} {
+        regsub {^cap check: } $missing {} missing
+        puts "cap check: FAIL, $missing"
+        return 1
+    }
+    set line [summary $rows $faults $missing]
     puts $line
     return [expr {![string match "cap check: PASS*" $line]}]
 }

@@ -90,6 +90,39 @@ test cap-check-summary "the closing line passes only with every row inside and n
         [outlay::cap_check::summary {} 0]
 } -result {{cap check: PASS, 2 rows within 2 %, worst +1.990 % (nfet_01v8_w4 ss -40 saturation l=1.2 cgd)} {cap check: FAIL, 1 of 2 rows over 2 %, worst +2.010 % (nfet_01v8_w4 ss -40 saturation l=1.2 cgd)} {cap check: FAIL, 0 of 1 rows over 2 %, 1 table not checked, worst +0.500 % (nfet_01v8_w4 ss -40 saturation l=1.2 cgd)} {cap check: FAIL, 0 of 0 rows over 2 %, no row}}
 
+# Listed misses
+proc cap_listed_row {error} {
+    set point [dict create region saturation l 0.3 vsb 0 vds 1.125 vgs 1.305]
+    set measured [list [list 20e-15 [expr {1e-15 * (1 + $error / 100.0)}]]]
+    return [lindex [outlay::cap_check::rows pfet_01v8_w12.5 ff 125 [list $point] $measured \
+        [list [dict create cgg_w 1.6e-15 cgd_w 8e-17]] 12.5] 1]
+}
+
+test cap-check-miss-row "a listed row over 2 % reads MISS and passes, while an unlisted one fails" -body {
+    set listed [cap_listed_row 2.714]
+    list [dict get $listed result] [dict get $listed miss] \
+        [outlay::cap_check::summary [list $listed [cap_row 0.5]] 0] \
+        [outlay::cap_check::summary [list $listed [cap_row 2.01]] 0]
+} -result {MISS cap_series_resistance {cap check: PASS, 1 rows within 2 %, worst +0.500 % (nfet_01v8_w4 ss -40 saturation l=1.2 cgd), listed miss outlay:miss:cap_series_resistance +2.714 % (pfet_01v8_w12.5 ff 125 saturation l=0.3 cgd)} {cap check: FAIL, 1 of 2 rows over 2 %, worst +2.010 % (nfet_01v8_w4 ss -40 saturation l=1.2 cgd), listed miss outlay:miss:cap_series_resistance +2.714 % (pfet_01v8_w12.5 ff 125 saturation l=0.3 cgd)}}
+
+test cap-check-miss-stale "a listed row back within 2 % fails, so the list stays true" -body {
+    set listed [cap_listed_row 1.99]
+    list [dict get $listed result] [outlay::cap_check::summary [list $listed] 0]
+} -result {PASS {cap check: FAIL, 0 of 1 rows over 2 %, pfet_01v8_w12.5 ff 125 saturation l=0.3 cgd is listed as outlay:miss:cap_series_resistance but within 2 %, worst +1.990 % (pfet_01v8_w12.5 ff 125 saturation l=0.3 cgd)}}
+
+test cap-check-miss-pending "a listed miss must have its row in signoff/pending" -body {
+    set listed [cap_listed_row 2.714]
+    file mkdir $cap_scratch
+    set without [file join $cap_scratch pending_without]
+    set channel [open $without w]
+    puts $channel "outlay:miss:noise_carrier  another miss"
+    close $channel
+    list [outlay::cap_check::unlisted [list $listed] signoff/pending] \
+        [outlay::cap_check::unlisted [list $listed] $without] \
+        [outlay::cap_check::summary [list $listed] 0 cap_series_resistance] \
+        [expect_error {outlay::cap_check::unlisted [list $listed] [file join $cap_scratch no_pending]}]
+} -match glob -result {{} cap_series_resistance {cap check: FAIL, 0 of 1 rows over 2 %, outlay:miss:cap_series_resistance is not in signoff/pending, no row, listed miss outlay:miss:cap_series_resistance +2.714 % (pfet_01v8_w12.5 ff 125 saturation l=0.3 cgd)} {cap check: cannot read */no_pending}}
+
 # Points
 test cap-check-region-margin "a point 99 mV inside its region fails and one 101 mV inside passes" -body {
     set triode [dict create region triode l 1.2 vsb 0 vds 0.175 vgs 1.205]
@@ -200,3 +233,23 @@ test cap-check-measured-transient "the AC cgg and cgd of each device agree with 
     }
     set result
 } -result {{nfet_01v8 cgg 22.512 fF agrees} {nfet_01v8 cgd 0.990 fF agrees} {pfet_01v8 cgg 23.988 fF agrees} {pfet_01v8 cgd 0.885 fF agrees}}
+
+# The point where the intrinsic values alone gave cgd 200 times low: nfet_01v8,
+# W 4 um, L 1 um, tt, 27 degC, VGS 0.682 V, VDS 0.9 V
+test cap-check-reference-point "the lookup's cgg and cgd at the reference point are within 1 % of the AC run" -body {
+    set point {region saturation l 1 vsb 0 vds 0.9 vgs 0.682}
+    lassign [with_fixture cap_check_reference {
+        cap_measured [file join $cap_scratch reference] nfet_01v8 4 tt $point
+    }] cgg cgd
+    set lookup [outlay::table::lookup [outlay::table::load nfet_01v8_w4 tt 27] -l 1 -vsb 0 \
+        -vds 0.9 -vgs 0.682]
+    set result {}
+    foreach name {cgg cgd} measured [list $cgg $cgd] {
+        set table [expr {[dict get $lookup ${name}_w] * 4}]
+        set error [outlay::cap_check::error_of $measured $table]
+        puts [format "    %s AC %.4f fF, lookup %.4f fF, error %+.3f %%" $name [expr {$measured * 1e15}] \
+            [expr {$table * 1e15}] $error]
+        lappend result [expr {abs($error) < 1.0}]
+    }
+    set result
+} -result {1 1}
