@@ -117,21 +117,22 @@ Results
 ``make loop-run`` runs ``signoff sim signoff/rfia.toml loop --schematic`` over
 the 7 corners at -40, 27 and 125 degC and at 1.62 and 1.98 V (42 points) and
 keeps its output and every run's log in ``doc/runs/loop.txt``. The run of
-2026-12-21 on the sizes of ``rfia/sizes.tcl`` gave the same margins in both
-chopper phases at every point:
+2026-12-21 at commit e515266, on the sizes from the tables with the overlap
+capacitances (C2 10.37 um square), gave the same margins in both chopper
+phases at every point:
 
 =============== ============ ====================================== ================
 Loop            Least margin Point                                  Crossover range
 =============== ============ ====================================== ================
-differential    86.42 deg    ss_cold (ss, res low, cap low), -40    176 to 405 kHz
+differential    87.61 deg    ss_cold (ss, res low, cap low), -40    179 to 414 kHz
                              degC, 1.62 V
 common mode     70.10 deg    the same point                         81 to 143 kHz
 =============== ============ ====================================== ================
 
-The model names the same worst point and predicts 86.9 and 66.2 deg there.
+The model names the same worst point and predicts 87.5 and 66.0 deg there.
 ``doc/measured.rst`` sets every measured margin beside its prediction. The
-differential margin lies within about 1 deg of the model at every point, and
-the common-mode margin reads up to 3.9 deg above it. The operating points of
+differential margin lies within 1.5 deg of the model at every point, and
+the common-mode margin reads up to 4.1 deg above it. The operating points of
 the run put the output common mode between 0.840 V and 0.912 V, against 0.90 V
 on ``vocm``.
 

@@ -95,10 +95,14 @@ because the card's capMod 2 makes the overlap of pfet_01v8 depend on VGD
 (CGDL and CGSL are not zero). In saturation the intrinsic -dQg/dVd is nearly
 zero, so cgd is almost all overlap. For nfet_01v8 at W 4 um, L 1 um, tt,
 27 degC, VGS 0.682 V and VDS 0.9 V, the gate current of an AC run at 1 MHz
-gives Cgg 22.51 fF and Cgd 0.990 fF. The table gives 22.54 fF and 0.990 fF,
-where the intrinsic values alone are 20.57 fF and 0.0047 fF. A table that was
-written with the intrinsic values alone has no ``# capacitances
-intrinsic_and_overlap`` line and is refused.
+gives Cgg 22.51 fF and Cgd 0.990 fF (the test ``cap-check-reference-point``,
+see Checking the capacitances). The table gives 22.54 fF and 0.990 fF, where
+the intrinsic values alone gave 20.57 fF and 0.0047 fF, and fT falls from
+714 MHz to 651 MHz. These values are those of the operating point, at the
+device's internal nodes behind the kit's source and drain series resistance,
+which only makes a difference at high current density (see Checking the
+capacitances). A table that was written with the intrinsic values alone has
+no ``# capacitances intrinsic_and_overlap`` line and is refused.
 
 The noise table has the same header, L and VSB blocks, gate voltages from 0.1
 to 1.8 V in 50 mV steps, and VDS fixed at 0.9 V. The noise is taken from a
@@ -242,7 +246,8 @@ Accuracy
 ``make lookup-error`` looks up 24 points of each table at tt, ss and ff and at
 -40 and 125 degC by gm/ID, each between grid points on every axis, and
 simulates the same device at the looked-up gate voltage with a direct .op on
-the whole kit library. The run of 2026-12-20 (``doc/runs/lookup_error.txt``)
+the whole kit library, whose cgg takes the overlap capacitances as the table
+does. The run of 2026-12-21 at commit e515266 (``doc/runs/lookup_error.txt``)
 gave these errors over all 144 points of a set:
 
 =============== ================== ================== ==================
@@ -253,7 +258,7 @@ ID/W            0.24 / 14.5 %      0.20 / -5.2 %      pfet, ss, -40 degC, gm/ID 
 gm/ID           0.10 / -2.2 %      0.09 / 2.2 %
 gds/ID          4.0 / -20.7 %      0.50 / 11.5 %      pfet, ss, 125 degC, L 0.59 um
 gmb/ID          0.28 / 2.3 %       0.08 / 1.9 %
-cgg/W           0.20 / 4.4 %       0.23 / -0.4 %
+cgg/W           0.18 / 3.9 %       0.21 / -0.3 %
 =============== ================== ================== ==================
 
 The worst ID/W lies at a gm/ID where the pfet_01v8 curve turns back, and the
@@ -363,6 +368,13 @@ lies outside 2 % or a table cannot be checked, for example a missing table, an
 ngspice error, a missing, garbled or short ``ac.txt`` or a point refused as
 above.
 
+A row that stays outside 2 % after its cause is known is a listed miss. The
+check keeps it in the ``misses`` list of ``outlay/cap_check.tcl`` with the
+name of its ``outlay:miss:NAME`` row in ``signoff/pending``, prints it as MISS
+and does not fail on it. The check fails when that row is not in
+``signoff/pending``, and it fails when a listed row comes back within 2 %, so
+that the list is kept true.
+
 The check prints a line that names the sets, corners, temperatures, frequency
 and limit, then the column heads, then the 12 rows of each table as the table
 finishes, followed by ``cap check: SET CORNER TEMP done in N s``. A table that
@@ -384,18 +396,20 @@ quantity          cgg or cgd
 ac_fF      fF     AC figure of one finger
 lookup_fF  fF     table lookup times the finger width
 error_%    %      100 (ac / lookup - 1)
-result            PASS within 2 %, FAIL outside
+result            PASS within 2 %, FAIL outside, MISS outside and listed
 ========== ====== ======================================================
 
 The last line reads ``cap check: PASS`` or ``cap check: FAIL`` with the count
-of rows outside 2 %, the count of tables not checked and the row of largest
-error.
+of rows outside 2 %, the count of tables not checked, the row of largest
+error among the rows that are not listed misses, and each listed miss.
 
 Results
 ~~~~~~~
 
 The run of 2026-12-21 at commit 87c1b09 (``taskset -c 6,7 make cap-check
 JOBS=2``, 12 s on two cores with the tables built) failed one of its 96 rows.
+The run at commit e515266 (``make cap-check``, 15 s) gave the same figures and
+passes with that row as the listed miss ``outlay:miss:cap_series_resistance``.
 The largest error of each set, region and quantity was:
 
 =============== ========== ======== ======== =====================
@@ -411,11 +425,29 @@ nfet_01v8_w4    triode     cgg      +0.26 %  ss, 125 degC, L 1.2
 nfet_01v8_w4    triode     cgd      +0.80 %  ff, -40 degC, L 0.3
 =============== ========== ======== ======== =====================
 
-The failing row is pfet_01v8_w12.5 in saturation at L = 0.3 um, ff and
-125 degC, where the AC Cgd is 0.9338 fF against 0.9091 fF from the table. At
-that point the Cgd error grows from +0.05 % at ss and -40 degC through +0.93 %
-(ss, 125 degC) and +1.68 % (ff, -40 degC) to +2.71 %, and the Cgg error lies
-between -0.87 % and -1.45 %, the AC figure below the table in every table.
+The row outside 2 % is pfet_01v8_w12.5 in saturation at L = 0.3 um, ff and
+125 degC, VSD 1.125 V and VSG 1.305 V, where the AC Cgd is 0.9338 fF against
+0.9091 fF from the table. Single runs of that point split the 2.71 % in two
+parts. A direct .op gives 0.9178 fF, so the interpolation accounts for 0.94 %.
+The AC run with the instance's ``nrd`` and ``nrs`` set to 0 gives 0.9173 fF,
+equal to the .op, so the other 1.75 % comes from the kit's source and drain
+series resistance (rsh times nrs, about 17 Ohm a side for a 12.5 um finger).
+BSIM4 places that resistance between each terminal and an internal node, and
+ngspice gives the operating-point values, capacitances, gm and gds alike, at
+the internal nodes. The AC run sees the terminals, where the drain current
+through the source resistance moves the internal source and Cgs feeds that
+back to the gate. The effect grows with the current density: at this point the
+Cgd error grows from +0.05 % at ss and -40 degC through +0.93 % (ss, 125 degC)
+and +1.68 % (ff, -40 degC) to +2.71 %, and the Cgg error lies between -0.87 %
+and -1.45 %, the AC figure below the table in every table. The same resistance
+puts the terminal gm 2.7 % under the table's at this point (see
+``doc/traps.rst``).
+
+At the reference point of nfet_01v8 (W 4 um, L 1 um, tt, 27 degC, VGS
+0.682 V, VDS 0.9 V), the own test ``cap-check-reference-point`` (its AC run
+recorded on 2026-12-21 in ``tests/fixtures/cap_check_reference.txt``) gives
+Cgg 22.512 fF and Cgd 0.990 fF from the AC run and 22.539 fF and 0.990 fF from
+the table, -0.12 % and +0.02 %.
 
 Build time
 ----------

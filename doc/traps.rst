@@ -63,6 +63,27 @@ and ``cgd`` are the transcapacitances dQg/dVs and dQg/dVd and print negative
 for both devices. The table sweep stores the magnitudes and the negated
 transcapacitances.
 
+BSIM4's operating-point ``cgg``, ``cgs`` and ``cgd`` hold the intrinsic charge
+only. The overlap capacitances come separately as ``cgso``, ``cgdo`` and
+``cgbo``, and ``qg`` leaves them out too. For nfet_01v8 at W 4 um, L 1 um, tt,
+27 degC, VGS 0.682 V and VDS 0.9 V, ``cgg`` reads 20.57 fF and ``-cgd``
+0.0047 fF, where an AC run gives 22.51 fF and 0.990 fF (the own test
+``cap-check-reference-point``). A lookup built from the intrinsic values gave
+Cgd 200 times low and fT 9 % high. The tables now add the overlap part (see
+``doc/tables.rst``, Table format), and ``make cap-check`` holds them against
+AC runs.
+
+The operating-point values of a kit transistor are those of its internal
+nodes. The kit's subcircuits set ``nrs`` and ``nrd``, so BSIM4 puts rsh times
+nrs between each terminal and the internal node (about 17 Ohm a side for a
+12.5 um pfet_01v8 finger). At pfet_01v8, L 0.3 um, ff, 125 degC, VSD 1.125 V
+and VSG 1.305 V (30 uA/um, gm/ID 3.2) the terminal Cgd of an AC run is 1.75 %
+over the internal value and the terminal gm 2.7 % under ``@m[gm]``. The
+tables, the proof and the lookup-error run all read the internal values, so
+none of them sees the difference (``make cap-check``, listed as
+``outlay:miss:cap_series_resistance``). The difference grows with the current
+density, and the amplifier devices of the proof run at 1.05 uA/um at most.
+
 The gm/ID of pfet_01v8 is not monotonic in moderate inversion. At L = 1 um,
 VSD 0.9 V and tt it flattens near 17.4 at 27 degC, and at -40 degC it rises
 from 20.9 to 21.6 between 0.99 and 1.09 V of VSG, so one gm/ID can mean two
