@@ -77,7 +77,7 @@ first-stage loads are nfet_01v8 of 44 fingers of 4/8 um with their gates on
 ``cmfb``. Each second stage is an nfet_01v8 of 2 fingers of 4/0.5 um with a
 PMOS load of 5 fingers mirrored from ``vbp``. The Miller capacitor of each
 side (cap_mim_m3_1, 44.58 um square) has a res_xhigh_po nulling resistor
-toward the first-stage output, and C2 (10.15 um square) lies across each R2.
+toward the first-stage output, and C2 (10.37 um square) lies across each R2.
 
 The CMFB amplifier has two NMOS pairs, one for each output, each against
 ``vocm``. Each pair has split tails copied from ``vbn`` with three 0.35/100 um

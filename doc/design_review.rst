@@ -415,6 +415,58 @@ the top cell in Release 3.
        the supply bench reads the held phases. The studies on the extracted
        netlist at each row's worst point wait for the top cell (Release 3).
 
+Findings of the device tables
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The tables took cgg, cgs and cgd from BSIM4's operating-point values,
+       which hold the intrinsic charge only. At nfet_01v8, W 4 um, L 1 um,
+       tt, 27 degC, VGS 0.682 V and VDS 0.9 V the lookup gave Cgg 20.57 fF
+       and Cgd 0.0047 fF, where an AC run gives 22.51 fF and 0.990 fF, so
+       Cgd was 200 times low and fT 9 % high. The closed-loop model took its
+       gate capacitances from the same columns.
+     - major
+     - The sweep adds the overlap capacitances that ngspice gives at every
+       point (``cgso``, ``cgdo``, ``cgbo``), and a table without them is
+       refused (``doc/tables.rst``, Table format). The proof, the lookup-error
+       run and the table tests add them to the direct .op's cgg. The tables,
+       sizes, sizing report, schematics and measured page were made again.
+       C2 grew from 10.15 to 10.37 um square, the summing node from 1.414 to
+       1.473 pF, and the chopped node's Cin at tt from 34.3 to 38.2 fF. The
+       predicted differential margin went from 86.9 to 87.5 deg and the
+       common-mode margin from 66.2 to 66.0 deg.
+     - ``make cap-check`` (in ``make checks``, so in CI) holds the lookup's
+       Cgg and Cgd against AC runs at 48 points between grid points of both
+       devices, at ss and ff, -40 and 125 degC, in saturation and triode,
+       within 2 %. Its run at commit e515266 passes 95 rows and lists one as
+       T2. At the point above the lookup now gives 22.54 fF and 0.990 fF
+       (``cap-check-reference-point``). ``make signoff`` at commit ab3f536
+       met every row on the schematic, with the least differential margin
+       87.61 deg (``doc/benches.rst``, Results).
+   * - T2
+     - ngspice gives a kit transistor's operating-point values at its
+       internal nodes, behind the source and drain series resistance that
+       the kit's ``nrs`` and ``nrd`` set. At pfet_01v8, L 0.3 um, ff,
+       125 degC, VSD 1.125 V and VSG 1.305 V (30 uA/um) the terminal Cgd of
+       an AC run is 2.71 % over the lookup, 1.75 % of it from that
+       resistance, and the terminal gm is 2.7 % under the table's.
+     - minor
+     - Not fixed. The tables, the proof and the lookup-error run read the
+       internal values alike. The amplifier devices of the proof run at
+       1.05 uA/um at most. The row stays as the listed miss
+       ``outlay:miss:cap_series_resistance`` (``doc/traps.rst``).
+     - ``make cap-check`` prints the row as MISS and fails if the row comes
+       back within 2 % or leaves ``signoff/pending``.
+
 The pair probe
 --------------
 

@@ -266,11 +266,11 @@ Row             Limit             Worst    Point
 gain            19.5 to 20.5 dB   19.967   ss, res low, cap low, 125 degC, 1.62 V
 supply_current  max 60 uA         49.5     ff, res low, cap low, 125 degC, 1.98 V
 noise           max 8 uVrms       5.95     ss, res high, cap high, 125 degC, 1.62 V
-phase_margin    min 60 deg        86.9     ss, res low, cap low, -40 degC, 1.62 V
-cm_phase_margin min 60 deg        66.2     ss, res low, cap low, -40 degC, 1.62 V
-cmrr            min 60 dB         62.7     fs, res typ, cap typ, -40 degC, 1.62 V
+phase_margin    min 60 deg        87.5     ss, res low, cap low, -40 degC, 1.62 V
+cm_phase_margin min 60 deg        66.0     ss, res low, cap low, -40 degC, 1.62 V
+cmrr            min 60 dB         62.6     fs, res typ, cap typ, -40 degC, 1.62 V
 conversion_gain 15.58 to 16.58 dB 16.051   ss, res high, cap high, 125 degC, 1.62 V
-zin             min 200 kOhm      469      ff, res high, cap high, 125 degC, 1.62 V
+zin             min 200 kOhm      470      ff, res high, cap high, 125 degC, 1.62 V
 offset          max 1.0 mV        1.39     tt, res typ, cap typ, 27 degC, 1.8 V
 =============== ================= ======== ========================================
 

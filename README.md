@@ -52,7 +52,7 @@ The project is judged by `signoff`, a tool that the project needs and does not c
 | R1, each half | 2 units in series, 2 strings in parallel | one unit's value with a quarter of its mismatch variance |
 | R2, each half | 10 units in series | gain R2/R1 = 10, the centre of the gain row |
 | bias | 1 uA at tt, 27 degC and 1.8 V; 24.4 uA typical supply | the supply row with the card's resistor coefficient |
-| C2, each half | cap_mim_m3_1, 10.15 x 10.15 um (0.212 pF) | 1.5 times the value that cancels the summing node's pole, the best differential margin of those tried |
+| C2, each half | cap_mim_m3_1, 10.37 x 10.37 um (0.221 pF) | 1.5 times the value that cancels the summing node's pole, the best differential margin of those tried |
 | Cc, each side | cap_mim_m3_1, 44.58 x 44.58 um (4.0 pF) | the least for which both loops keep 5 degrees over their rows and the output common mode moves at most 100 mV for 5 % of load imbalance |
 | Rz, each side | res_xhigh_po, 1.41/6.71 um (9.9 kOhm) | 1/gm2 at tt, 27 degC and 1.8 V |
 | CMFB degeneration | 3 res_xhigh_po units of 0.35/100 um between the split tails of each CMFB pair | the fewest that keep the common-mode margin |
