@@ -326,11 +326,13 @@ test network-block-zin "the block's Zin lies between 2(R1 + Ron) and 2(pi^2/8)(R
 } -result {1 1}
 
 test network-block-chopped-cap "the chopped node's capacitance is two switch gates and half of R1's end units by hand" -body {
-    # At tt, 27 degC: 2 x 4.02 fF of switch gate and 2 x 26.2 fF / 2 of
-    # body (1.41 x 175.4 um at 0.106 fF/um2) make 34.3 fF
+    # At tt, 27 degC each switch gate is 4.02 fF of channel and two
+    # overlaps of (cgdo + cf) W = (2.449e-10 + 1.41e-12) F/m x 4 um = 0.985 fF.
+    # Two gates of 5.99 fF and 2 x 26.2 fF / 2 of body (1.41 x 175.4 um at
+    # 0.106 fF/um2) make 38.2 fF.
     set figures [rfia::network::closed_figures $committed $tt_solution]
     format %.1f [expr {[dict get $figures chopped_cap] * 1e15}]
-} -result 34.3
+} -result 38.2
 
 test network-block-no-c2 "the differential margin with C2 removed reads under 60 degrees" -body {
     # C2 at the least drawn side of 1 um, 2.3 fF
