@@ -217,6 +217,19 @@ THD_PRINT_POINTS := "tt 27 1.8 300 100 75" "tt 27 1.8 300 100 300" "tt 27 1.8 30
 	"ss_hot -40 1.62 300 200"
 STUDY_CORES ?=
 
+# Run a bench's step study into build/probe/NAME.txt and keep it as
+# doc/runs/NAME.txt: $(call study,BENCH,NAME,POINTS)
+define study
+@mkdir -p build/probe doc/runs
+@(echo "# tclsh rfia/benches/$(1).tcl study build/probe/$(2) $(or $(STUDY_CORES),$(JOBS))$(if $(3), ...) (make $@)"; \
+	echo "# of $$(date -u '+%F %H:%M UTC') at commit $$(git rev-parse --short HEAD)"; \
+	tclsh rfia/benches/$(1).tcl study build/probe/$(2) $(or $(STUDY_CORES),$(JOBS)) $(3); \
+	echo $$? > build/probe/$(2).status) > build/probe/$(2).txt
+@cat build/probe/$(2).txt
+@test "$$(cat build/probe/$(2).status)" = 0
+cp build/probe/$(2).txt doc/runs/$(2).txt
+endef
+
 # Start-up bench: the step study at tt and at the row's worst point, which
 # a survey of every point finds first
 STARTUP_STEPS := 50 100 200 400 800 1600 3200 6400
@@ -225,39 +238,16 @@ STARTUP_PRINT_POINTS := $(foreach print,80 320 1280 5120,"tt 27 1.8 6400 $(print
 
 .PHONY: startup-step supply-op
 startup-step:
-	@mkdir -p build/probe doc/runs
-	@(echo "# tclsh rfia/benches/startup.tcl study build/probe/startup_step $(or $(STUDY_CORES),$(JOBS)) ... (make startup-step)"; \
-		echo "# of $$(date -u '+%F %H:%M UTC') at commit $$(git rev-parse --short HEAD)"; \
-		tclsh rfia/benches/startup.tcl study build/probe/startup_step $(or $(STUDY_CORES),$(JOBS)) \
-			$(STARTUP_STEP_POINTS) $(STARTUP_PRINT_POINTS); \
-		echo $$? > build/probe/startup_step.status) > build/probe/startup_step.txt
-	@cat build/probe/startup_step.txt
-	@test "$$(cat build/probe/startup_step.status)" = 0
-	cp build/probe/startup_step.txt doc/runs/startup_step.txt
+	$(call study,startup,startup_step,$(STARTUP_STEP_POINTS) $(STARTUP_PRINT_POINTS))
 
 # Supply bench: the held phases against the running chopper at every corner
 # at 27 degC
 supply-op:
-	@mkdir -p build/probe doc/runs
-	@(echo "# tclsh rfia/benches/supply.tcl study build/probe/supply_op $(or $(STUDY_CORES),$(JOBS)) (make supply-op)"; \
-		echo "# of $$(date -u '+%F %H:%M UTC') at commit $$(git rev-parse --short HEAD)"; \
-		tclsh rfia/benches/supply.tcl study build/probe/supply_op $(or $(STUDY_CORES),$(JOBS)); \
-		echo $$? > build/probe/supply_op.status) > build/probe/supply_op.txt
-	@cat build/probe/supply_op.txt
-	@test "$$(cat build/probe/supply_op.status)" = 0
-	cp build/probe/supply_op.txt doc/runs/supply_op.txt
+	$(call study,supply,supply_op)
 
 .PHONY: thd-step thd-run thd-fund
 thd-step:
-	@mkdir -p build/probe doc/runs
-	@(echo "# tclsh rfia/benches/thd.tcl study build/probe/thd_step $(or $(STUDY_CORES),$(JOBS)) ... (make thd-step)"; \
-		echo "# of $$(date -u '+%F %H:%M UTC') at commit $$(git rev-parse --short HEAD)"; \
-		tclsh rfia/benches/thd.tcl study build/probe/thd_step $(or $(STUDY_CORES),$(JOBS)) \
-			$(THD_STEP_POINTS) $(THD_PRINT_POINTS); \
-		echo $$? > build/probe/thd_step.status) > build/probe/thd_step.txt
-	@cat build/probe/thd_step.txt
-	@test "$$(cat build/probe/thd_step.status)" = 0
-	cp build/probe/thd_step.txt doc/runs/thd_step.txt
+	$(call study,thd,thd_step,$(THD_STEP_POINTS) $(THD_PRINT_POINTS))
 
 thd-run:
 	@mkdir -p build/probe doc/runs

@@ -530,6 +530,39 @@ proc outlay::study::judge {runs bounds} {
     return $verdicts
 }
 
+# Return 1 when some run of a series is at a quarter of another, so that
+# the series can be judged. A step that is not a number counts, to let
+# judge name it.
+proc outlay::study::has_quarter {runs} {
+    set steps [lmap run $runs {lindex $run 0}]
+    foreach step $steps {
+        if {![outlay::bench::is_number $step] || $step <= 0} {
+            return 1
+        }
+    }
+    foreach step $steps {
+        foreach other $steps {
+            if {abs(4.0 * $other / $step - 1) < 1e-9} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+# Judge every series of a dict of label to runs whose label matches a glob
+# pattern, leaving out a series without a run at a quarter of another;
+# return a dict of label to verdicts
+proc outlay::study::judge_series {groups bounds pattern} {
+    set verdicts {}
+    dict for {label runs} $groups {
+        if {[string match $pattern $label] && [has_quarter $runs]} {
+            dict set verdicts $label [judge $runs $bounds]
+        }
+    }
+    return $verdicts
+}
+
 # Return the largest step that passes at every point, from a dict of point
 # to its verdicts. A step must be judged at every point to be chosen.
 proc outlay::study::largest {verdicts} {

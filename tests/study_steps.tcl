@@ -73,6 +73,23 @@ test study-judge-orders "every step with a quarter is judged, coarsest first, in
         [verdict_list [outlay::study::judge [lreverse $runs] $thd_bounds]]
 } -result {{{200 0} {100 0} {80 1}} {{200 0} {100 0} {80 1}}}
 
+test study-judge-series "series are judged by their label, and one without a quarter is left out" -body {
+    set paired [thd_runs {{100 0.0034 63.5205} {25 0.0036 63.527}}]
+    set unpaired [thd_runs {{100 0.0034 63.5205} {50 0.0035 63.525}}]
+    set groups [dict create "tt, print 10 ns" $paired "ss_hot, print 10 ns" $unpaired \
+        "tt, print 40 ns" $paired]
+    set judged [outlay::study::judge_series $groups $thd_bounds "*, print 10 ns"]
+    list [dict keys $judged] [verdict_list [dict get $judged "tt, print 10 ns"]] \
+        [outlay::study::has_quarter $paired] [outlay::study::has_quarter $unpaired]
+} -result {{{tt, print 10 ns}} {{100 0}} 1 0}
+
+test study-judge-series-garbled "a garbled series fails the judgement of every series" -body {
+    set groups [dict create "tt, print 10 ns" [thd_runs {{100 0.0034 63.5} {25 nan 63.5}}]]
+    list [expect_error {outlay::study::judge_series $groups $thd_bounds "*"}] \
+        [expect_error {outlay::study::judge_series [dict create a [thd_runs {{0 0.0034 63.5} {25 0.0035 63.5}}]] \
+            $thd_bounds "*"}]
+} -result {{study: the thd_pct of the run at step 25 is 'nan', not a number} {study: '0' is not a step}}
+
 test study-largest-orders "the largest step that passes at every point is chosen, in either order" -body {
     set first [dict create tt {{step 200 pass 0} {step 100 pass 1} {step 80 pass 1}} \
         ss_hot {{step 200 pass 0} {step 100 pass 0} {step 80 pass 1}}]

@@ -299,18 +299,8 @@ proc rfia::startup::series {runs vary} {
 # Judge every series whose label ends in a tail and print one line a
 # judged step; return a dict of series to verdicts
 proc rfia::startup::judged {groups bounds tail} {
-    set verdicts {}
-    dict for {label runs} $groups {
-        if {![string match "*, $tail" $label]} {
-            continue
-        }
-        if {[catch {outlay::study::judge $runs $bounds} list]} {
-            if {[string match "*no step has a run at a quarter*" $list]} {
-                continue
-            }
-            error $list
-        }
-        dict set verdicts $label $list
+    set verdicts [outlay::study::judge_series $groups $bounds "*, $tail"]
+    dict for {label list} $verdicts {
         foreach verdict $list {
             puts [format "%-40s %6s ns against %6s ns: start_us %+.3f, %s" $label \
                 [dict get $verdict step] [dict get $verdict reference] \

@@ -318,18 +318,8 @@ proc rfia::thd::judge_study {runs} {
 # time and print one line a judged step; return a dict of series to
 # verdicts
 proc rfia::thd::judged {groups bounds tail settle_us} {
-    set verdicts {}
-    dict for {label runs} $groups {
-        if {![string match "*settle $settle_us us, $tail" $label]} {
-            continue
-        }
-        if {[catch {outlay::study::judge $runs $bounds} list]} {
-            if {[string match "*no step has a run at a quarter*" $list]} {
-                continue
-            }
-            error $list
-        }
-        dict set verdicts $label $list
+    set verdicts [outlay::study::judge_series $groups $bounds "*settle $settle_us us, $tail"]
+    dict for {label list} $verdicts {
         foreach verdict $list {
             set moves [dict get $verdict moves]
             puts [format "%-46s %6s ns against %6s ns: thd_pct %+.5f, fund_mv %+.4f %%, %s" $label \
