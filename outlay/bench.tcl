@@ -2,6 +2,10 @@
 
 namespace eval outlay::bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # BSIM4's cgg holds the intrinsic charge only; with the overlap
+    # capacitances it makes the whole dQg/dVg
+    variable gate_parts {cgg cgso cgdo cgbo}
 }
 
 # Return the kit's combined model library
@@ -50,6 +54,16 @@ proc outlay::bench::netlist_arguments {name default_folder} {
     }
     set folder [expr {$argc > 1 ? [lindex $argv 1] : $default_folder}]
     return [list $netlist $folder]
+}
+
+# Return the whole gate capacitance of a dict of .op values
+proc outlay::bench::gate_capacitance {op} {
+    variable gate_parts
+    set total 0.0
+    foreach part $gate_parts {
+        set total [expr {$total + [dict get $op $part]}]
+    }
+    return $total
 }
 
 # Return 1 for a finite number in plain decimal or exponent form

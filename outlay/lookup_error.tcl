@@ -10,7 +10,7 @@ namespace eval outlay::lookup_error {
     variable count 24
     variable seed 130
     variable gm_id_limits {5 22}
-    variable printed {id gm gds gmbs cgg cgso cgdo cgbo}
+    variable printed [concat {id gm gds gmbs} $::outlay::bench::gate_parts]
     variable quantities {id_w gm_id gds_id gmb_id cgg_w}
 }
 
@@ -182,8 +182,7 @@ proc outlay::lookup_error::errors {point op width} {
         gm_id [expr {[dict get $op gm] / $id}] \
         gds_id [expr {[dict get $op gds] / $id}] \
         gmb_id [expr {[dict get $op gmbs] / $id}] \
-        cgg_w [expr {([dict get $op cgg] + [dict get $op cgso] + [dict get $op cgdo]
-            + [dict get $op cgbo]) / $width}]]
+        cgg_w [expr {[outlay::bench::gate_capacitance $op] / $width}]]
     set result {}
     dict for {name value} $direct {
         if {$value == 0.0} {

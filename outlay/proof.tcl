@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] number.tcl]
 namespace eval outlay::proof {
     variable limit 5.0
     variable quantities {id gm gds cgg}
-    variable printed {id gm gds cgg cgso cgdo cgbo}
+    variable printed [concat {id gm gds} $::outlay::bench::gate_parts]
     variable keys {name model polarity finger_w fingers l vgs vds vsb id gm gds cgg}
     variable output
     variable finished {}
@@ -150,8 +150,7 @@ proc outlay::proof::parse {log devices} {
         $printed proof]
     dict for {name op} $values {
         dict set values $name [dict create id [dict get $op id] gm [dict get $op gm] \
-            gds [dict get $op gds] cgg [expr {[dict get $op cgg] + [dict get $op cgso]
-                + [dict get $op cgdo] + [dict get $op cgbo]}]]
+            gds [dict get $op gds] cgg [outlay::bench::gate_capacitance $op]]
     }
     return $values
 }
