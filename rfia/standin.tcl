@@ -3,6 +3,7 @@
 
 set rfia_root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $rfia_root outlay number.tcl]
+source [file join $rfia_root outlay study.tcl]
 
 namespace eval rfia::standin {
     variable root $::rfia_root
@@ -21,13 +22,6 @@ proc rfia::standin::read_file {path} {
     set text [read $channel]
     close $channel
     return $text
-}
-
-proc rfia::standin::write_file {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # Split a TOML file into {header lines} blocks, with "" as the top keys' header
@@ -302,7 +296,7 @@ proc rfia::standin::main {folder} {
 
     # Write the configuration
     lassign [config [read_file $source_config] $folder] text drawn undrawn pattern
-    write_file $folder/rfia.toml $text
+    outlay::study::write $folder/rfia.toml $text
     puts "standin: wrote $folder/rfia.toml ([join $drawn {, }] extracted, [join $undrawn {, }] finger by finger)"
 
     # Write the undrawn cells finger by finger
@@ -312,7 +306,7 @@ proc rfia::standin::main {folder} {
         set lines [lsearch -all -inline -not -glob [split $text \n] "\\* Written by *"]
         set text [join [linsert $lines 1 \
             "* Every finger its own device. Written by rfia/standin.tcl (make standin) from $path; do not edit."] \n]
-        write_file $folder/schematic/$cell.spice $text
+        outlay::study::write $folder/schematic/$cell.spice $text
         puts "standin: $cell, $devices instances from $path"
     }
 

@@ -103,7 +103,7 @@ test standin-config "the configuration extracts the pair with rc and the array w
     lassign [rfia::standin::config [rfia::standin::read_file signoff/rfia.toml] build/standin] \
         text drawn undrawn pattern
     set path $standin_scratch/rfia.toml
-    rfia::standin::write_file $path $text
+    outlay::study::write $path $text
     set code [catch {exec signoff validate $path 2>@1} output]
     set blocks [rfia::standin::toml_blocks $text]
     set cells {}
