@@ -29,7 +29,7 @@ because the summing node of half p reaches ``outp`` without an inversion.
    * - Port
      - Description
    * - ``inp``, ``inn``
-     - electrode inputs, carrier band, common mode 0.30 V
+     - electrode inputs, carrier band, common mode 0.30 V (see below)
    * - ``outp``, ``outn``
      - baseband differential output, 2 pF each to ``vss``
    * - ``vocm``
@@ -38,6 +38,19 @@ because the summing node of half p reaches ``outp`` without an inversion.
      - complementary chopper clock, 50 kHz, full swing
    * - ``vdd``, ``vss``
      - supply, 1.62 V to 1.98 V
+
+A DC offset between the electrodes leaves the chopper as a square wave at the
+chopper frequency and reaches the outputs G times its size, where G is the
+closed-loop gain of 10. An offset that drives an output to a rail stops the
+amplifier, and the conversion gain collapses. The specification's rows are
+measured with no electrode offset.
+
+The input common mode, any common-mode swing at the carrier included, must
+stay close to 0.30 V. The summing nodes follow ten elevenths of a rise, and at
+sf, -40 degC and 1.62 V the tail keeps only 0.226 V of headroom (the
+closed-loop model's pair-width trade at 400 um, ``make size``,
+``doc/runs/size.txt``), so a larger rise drives the tail out of saturation and
+the amplifier stops.
 
 These nets of the top cell are named so that benches can probe and cut them,
 and the layout of Release 3 must label them:

@@ -345,6 +345,12 @@ Findings of the Release 2 benches
        200 us with the chopper running, so the case passes. The startup
        bench with its output check met all 42 points in the spec run of
        2026-12-21 at commit e764c67.
+   * - B2
+     - No document gave the electrode DC offset or input common mode that
+       rfia takes; a large enough offset or rise stops the amplifier.
+     - major
+     - Both stated in words under the port table (``doc/cells.rst``).
+     - None yet: no bench drives either.
 
 With the 30 mismatch samples of each CMRR corner, the output common mode
 spreads from 0.765 V to 1.006 V about the 0.9 V of ``vocm`` (standard
